@@ -9,7 +9,7 @@ NPROC := $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup library check test fast views reports block seu variation mc release2 release3 clean
+.PHONY: all setup library check test fast views reports block seu variation mc release2 release3 release targets clean
 
 all: library
 
@@ -27,12 +27,22 @@ library: setup
 	$(PY) -m ebpcell.cli build --out build
 
 # The sign-off: a clean build/, then every check over every cell (pytest, in parallel, one test
-# file per worker so that each batched tool run happens once). Writes reports/signoff.md.
+# file per worker so that each batched tool run happens once; each worker scratches in a folder of
+# its own). Writes reports/signoff.md, and the unmet-target list with this run's measurements last.
 check: setup
 	rm -rf build
 	@start=$$(date +%s); $(PY) -m ebpcell.cli build --out build; echo "| build (all cells, all views) | $$(( $$(date +%s) - start )) s |"
-	EBPCELL_BUILD=build EBPCELL_SIGNOFF_REPORT=reports/signoff.md \
-	  $(PY) -m pytest -n $(NPROC) --dist loadfile -q -rfE --durations=20 tests
+	EBPCELL_BUILD=build EBPCELL_SIGNOFF_REPORT=reports/signoff.md EBPCELL_TARGETS_MEASURED=build/targets_measured.json \
+	  $(PY) -m pytest -n $(NPROC) --dist loadfile -q -rfE --durations=20 tests; \
+	  rc=$$?; $(PY) -m ebpcell.targets --measured build/targets_measured.json --require-measured || rc=$$((rc ? rc : 1)); exit $$rc
+
+# The unmet-target list (unmet_targets.toml) with the last `make check`'s measurements.
+targets: setup
+	@$(PY) -m ebpcell.targets --measured build/targets_measured.json
+
+# A versioned tarball of the views in dist/; refused while the unmet-target list holds a row.
+release: library
+	$(PY) -m ebpcell.cli release --out dist --build build
 
 test: check
 

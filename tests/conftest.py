@@ -1,4 +1,5 @@
-"""Shared fixtures: a scratch folder under build/test (kept for inspection) per test session."""
+"""Shared fixtures: one scratch folder per pytest-xdist worker (the worker id in its path), and the
+sign-off summary with the list of unmet targets printed at the end of the run."""
 from __future__ import annotations
 
 import os
@@ -10,13 +11,40 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="session")
-def scratch(tmp_path_factory) -> Path:
+def scratch(tmp_path_factory, worker_id) -> Path:
+    """This worker's own run folder: EBPCELL_SCRATCH/<worker id> when set (kept for inspection),
+    else one under pytest's per-worker base temp. No two workers write in the same folder."""
     base = os.environ.get("EBPCELL_SCRATCH")
     if base:
-        p = Path(base)
+        p = Path(base).resolve() / worker_id
         p.mkdir(parents=True, exist_ok=True)
         return p
-    return tmp_path_factory.mktemp("ebpcell")
+    return tmp_path_factory.mktemp(f"ebpcell_{worker_id}")
+
+
+# -- unmet targets ---------------------------------------------------------------------------------
+class TargetCheck:
+    """`target.check(id, measured, met, detail)`: record a target's measurement (printed at the end
+    of the run with the unmet-target list) and decide the test by the list (ebpcell.targets)."""
+
+    def __init__(self, record_property):
+        self._record = record_property
+
+    def check(self, id: str, measured, met: bool, detail: str = "") -> None:
+        from ebpcell import targets
+        rows = targets.load()
+        self._record("target", (id, str(measured)))
+        if id in rows:
+            assert not met, (f"target {id} ({rows[id].target}) is met, measured {measured}: remove its row "
+                             f"from {targets.path().name}")
+        else:
+            assert met, (f"target {id} is not met: measured {measured}" + (f" ({detail})" if detail else "")
+                         + f"; it has no row in {targets.path().name}")
+
+
+@pytest.fixture
+def target(record_property) -> TargetCheck:
+    return TargetCheck(record_property)
 
 
 # -- sign-off summary ------------------------------------------------------------------------------
@@ -25,14 +53,14 @@ def scratch(tmp_path_factory) -> Path:
 # pytest-xdist workers) and prints the summary. With EBPCELL_SIGNOFF_REPORT set (make check), the
 # summary without times is written there (it changes only when results change).
 import collections
-import time
 
-_RESULTS = {"signoff": [], "damage": [], "stage": [], "files": collections.defaultdict(float), "failed": []}
+_RESULTS = {"signoff": [], "damage": [], "stage": [], "target": [], "files": collections.defaultdict(float),
+            "failed": []}
 
 
 def pytest_runtest_logreport(report):
     for key, value in report.user_properties:
-        if key in ("signoff", "damage", "stage") and report.when == "call":
+        if key in ("signoff", "damage", "stage", "target") and report.when == "call":
             _RESULTS[key].append(tuple(value))
     _RESULTS["files"][report.nodeid.split("::")[0]] += report.duration
     if report.failed:
@@ -62,7 +90,10 @@ def _summary_markdown() -> str:
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
-    if hasattr(config, "workerinput") or not (_RESULTS["signoff"] or _RESULTS["damage"]):
+    if hasattr(config, "workerinput"):
+        return
+    _targets_summary(terminalreporter)
+    if not (_RESULTS["signoff"] or _RESULTS["damage"]):
         return
     tr = terminalreporter
     tr.section("ebpcell sign-off summary")
@@ -76,3 +107,20 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if out:
         Path(out).write_text(_summary_markdown())
         tr.write(f"\nwrote {out}\n")
+
+
+def _targets_summary(tr) -> None:
+    """The unmet-target list with this run's measurements; with EBPCELL_TARGETS_MEASURED set (make
+    check), the measurements are also written there for CI's last print (ebpcell.targets)."""
+    import json
+    from ebpcell import targets
+    now = dict(_RESULTS["target"])
+    tr.section("unmet targets")
+    try:
+        tr.write(targets.table(targets.load(), now))
+    except ValueError as e:
+        tr.write(f"{e}\n")
+    out = os.environ.get("EBPCELL_TARGETS_MEASURED")
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(json.dumps(now, indent=1, sort_keys=True) + "\n")

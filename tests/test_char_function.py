@@ -17,8 +17,8 @@ LOGIC = sorted(b for b, c in cells().items() if c.kind in ("comb", "tie"))
 
 
 @pytest.fixture(scope="module")
-def spice(tmp_path_factory, worker_id):
-    return extracted(tmp_path_factory, worker_id)
+def spice():
+    return extracted()
 
 
 @pytest.fixture(scope="module")

@@ -18,9 +18,6 @@ One ngspice run per cell simulates, on the same stimulus:
 """
 from __future__ import annotations
 
-import fcntl
-import os
-import pickle
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -288,7 +285,7 @@ def run_bench(base: str, netlist: Path, workdir: Path, schematic: bool = True) -
     """Simulate cell `base` with `netlist` as the DUT and judge every copy."""
     workdir = Path(workdir).resolve()
     deck, copies, checks = build_deck(base, netlist, workdir, schematic)
-    p = tools.ngspice_batch(deck, workdir, timeout=600)
+    p = tools.ngspice_batch(deck, workdir)
     dat = workdir / f"{base}.dat"
     (workdir / f"{base}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not dat.is_file():
@@ -299,29 +296,23 @@ def run_bench(base: str, netlist: Path, workdir: Path, schematic: bool = True) -
 
 
 @pytest.fixture(scope="session")
-def bench_dir(tmp_path_factory, scratch) -> Path:
-    """Where the bench of each cell runs once per session: under pytest-xdist the workers share
-    the folder (the parent of their base temp) and a lock, so no bench runs twice."""
-    if os.environ.get("PYTEST_XDIST_WORKER") and not os.environ.get("EBPCELL_SCRATCH"):
-        d = tmp_path_factory.getbasetemp().parent / "seq"
-    else:
-        d = scratch / "seq"
+def bench_dir(scratch) -> Path:
+    """Where the bench of each cell runs, in this worker's own folder (make check distributes by
+    file, so this file's tests share one worker and each bench runs once)."""
+    d = scratch / "seq"
     d.mkdir(parents=True, exist_ok=True)
     return d
 
 
+_BENCHES: dict = {}
+
+
 def _bench(bench_dir: Path, base: str):
-    work = bench_dir / base
-    work.mkdir(parents=True, exist_ok=True)
-    done = work / "result.pickle"
-    with open(work / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not done.is_file():
-            out = run_bench(base, read_schematic(PREFIX + base).path, work)
-            tmp = done.with_suffix(".tmp")
-            tmp.write_bytes(pickle.dumps(out))
-            os.replace(tmp, done)
-        return pickle.loads(done.read_bytes())
+    if base not in _BENCHES:
+        work = bench_dir / base
+        work.mkdir(parents=True, exist_ok=True)
+        _BENCHES[base] = run_bench(base, read_schematic(PREFIX + base).path, work)
+    return _BENCHES[base]
 
 
 @pytest.mark.parametrize("base", SEQ_CELLS)

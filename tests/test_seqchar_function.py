@@ -15,8 +15,8 @@ SEQ = sorted(seq_cells())
 
 
 @pytest.fixture(scope="module")
-def spice(tmp_path_factory, worker_id):
-    return seq_extracted(tmp_path_factory, worker_id)
+def spice():
+    return seq_extracted()
 
 
 @pytest.fixture(scope="module")

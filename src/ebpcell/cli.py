@@ -133,6 +133,42 @@ def cmd_build(a) -> int:
     return 0
 
 
+RELEASE_VIEWS = ("views/ebpcell.lef", "views/ebpcell__*.lib")     # committed, reviewed views
+RELEASE_BUILT = ("verilog/ebpcell.v", "gds/ebpcell.gds")             # from the build folder
+
+
+def cmd_release(a) -> int:
+    """A versioned tarball of the views; refused (exit 2, nothing written) while the unmet-target
+    list holds a row."""
+    import tarfile
+    from . import __version__
+    from .targets import load, path
+    rows = load()
+    if rows:
+        raise UsageError(f"release refused: the unmet-target list {path()} holds {len(rows)} row(s): "
+                         + ", ".join(rows))
+    root = Path(__file__).resolve().parents[2]
+    files = [f for pat in RELEASE_VIEWS for f in sorted(root.glob(pat))]
+    if len(files) < len(RELEASE_VIEWS):
+        raise UsageError(f"views missing: {root / 'views'} must hold {', '.join(RELEASE_VIEWS)}")
+    build = Path(a.build)
+    for rel in RELEASE_BUILT:
+        if not (build / rel).is_file():
+            raise UsageError(f"{build / rel} is missing: run `make` first")
+    name = f"ebpcell-{__version__}"
+    out = Path(a.out) / f"{name}.tar.gz"
+
+    def write(p: Path):
+        with tarfile.open(p, "w:gz") as tar:
+            for f in files:
+                tar.add(f, arcname=f"{name}/{f.relative_to(root)}")
+            for rel in RELEASE_BUILT:
+                tar.add(build / rel, arcname=f"{name}/{rel}")
+    atomic_write(out, write)
+    print(f"wrote {out} ({len(files) + len(RELEASE_BUILT)} files)")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "qcrit":
@@ -173,6 +209,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", default="build", help="build folder (default: build)")
     p.add_argument("--steps", help="comma-separated subset of gds,lef,spice,liberty,verilog,klayout")
     p.set_defaults(func=cmd_build)
+
+    p = sub.add_parser("release", help="a versioned tarball of the views (refused while targets are unmet)")
+    p.add_argument("--out", default="dist", help="folder for the tarball (default: dist)")
+    p.add_argument("--build", default="build", help="build folder with the Verilog and GDS (default: build)")
+    p.set_defaults(func=cmd_release)
 
     a = ap.parse_args(argv)
     from .signoff.tools import ToolMissing

@@ -257,13 +257,13 @@ def auto_columns(spec: CellSpec, sch: Schematic, seed: int = 1, iters: int = 400
     return best
 
 
-def generate(spec: CellSpec, layout: kdb.Layout | None = None, attempts: int = 4,
-             time_limit: float = 300.0) -> CellLayout:
+def generate(spec: CellSpec, layout: kdb.Layout | None = None, attempts: int = 4) -> CellLayout:
     """Lay out `spec`. With columns="auto", placements are tried from the tightest (several
     annealing seeds) to loose ones (a li1 channel beside every gate) until one routes; every
-    step is deterministic, so the same sources give the same layout."""
+    step is deterministic, so the same sources give the same layout. The search is bounded by
+    counts (placements x `attempts` net orders), never by seconds: a loaded machine routes
+    the same cells as a quiet one."""
     import dataclasses
-    import time as _time
     t = tech()
     fr = t.frame
     sch = read_schematic(spec.name)
@@ -281,7 +281,6 @@ def generate(spec: CellSpec, layout: kdb.Layout | None = None, attempts: int = 4
     cw = t.r("licon.1")
     edge = cw // 2 + t.r("licon.5c") + max(t.edge_keepout["diff"], t.edge_keepout["diff_in_implant"])
     site = 2 * fr.col_pitch
-    t_end = _time.monotonic() + time_limit
     errors = []
     for plan in plans:
         rows = _fingers(plan, sch)
@@ -298,9 +297,6 @@ def generate(spec: CellSpec, layout: kdb.Layout | None = None, attempts: int = 4
         first_nets: list[str] = list(plan.net_order)
         order_err = None
         for attempt in range(attempts):
-            if _time.monotonic() > t_end:
-                raise ValueError(f"{spec.name}: routing did not finish within {time_limit:g} s; "
-                                 f"tried: {'; '.join(errors + [str(order_err)])}")
             ly = layout or kdb.Layout()
             ly.dbu = t.dbu_um
             if ly.cell(spec.name):

@@ -158,10 +158,10 @@ def run_model(seq, library_text: str, workdir, module_name: str | None = None) -
     (wd / "models.v").write_text(library_text)
     tbt = testbench(seq, module_name)
     (wd / "tb.v").write_text(tbt)
-    r = tools.run(["iverilog", "-gspecify", "-o", "sim", "tb.v", "models.v"], cwd=wd, timeout=120)
+    r = tools.run(["iverilog", "-gspecify", "-o", "sim", "tb.v", "models.v"], cwd=wd)
     if r.returncode != 0:
         return False, [f"iverilog failed: {r.stderr.strip()[-800:]}"]
-    r = tools.run(["vvp", "-n", "sim"], cwd=wd, timeout=120)
+    r = tools.run(["vvp", "-n", "sim"], cwd=wd)
     checks = re.findall(r"^CHECK (\d) (.*)$", r.stdout, re.M)
     expected = tbt.count("$display(\"CHECK")
     bad = [f"{line}" for ok, line in checks if ok != "1"]

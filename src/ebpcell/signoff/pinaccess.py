@@ -72,7 +72,7 @@ def check_pin_access(lef: Path, workdir: Path, macros: list[str] | None = None) 
     (workdir / "pa.tcl").write_text(f"read_lef {tools.kit(TLEF)}\nread_lef {lef}\nread_def {workdir / 'pa.def'}\n"
                                     "make_tracks\nset_routing_layers -signal met1-met5\n"
                                     "if {[catch {pin_access} e]} { puts \"EBP_PA_FAIL $e\" } else { puts \"EBP_PA_OK\" }\n")
-    r = tools.run(["openroad", "-exit", "-no_init", str(workdir / "pa.tcl")], cwd=workdir, timeout=900)
+    r = tools.run(["openroad", "-exit", "-no_init", str(workdir / "pa.tcl")], cwd=workdir)
     text = r.stdout + r.stderr
     (workdir / "pa.log").write_text(text)
     ok = "EBP_PA_OK" in text and r.returncode == 0

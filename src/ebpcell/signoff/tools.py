@@ -22,6 +22,17 @@ class ToolMissing(RuntimeError):
     """A tool or the PDK is not there: the message names it."""
 
 
+class ToolHang(RuntimeError):
+    """A tool ran past HANG_GUARD: reported as a hang (an error), never as a failed check."""
+
+
+# Seconds after which a tool run is taken to hang and is killed. A guard against a stuck process,
+# not a limit on the work: no result or pass depends on it (every budget is a count), so it is far
+# beyond the longest run measured (a constraint deck of a 59-site flop: ~10 CPU-min on a loaded
+# 2-core machine).
+HANG_GUARD = 3 * 3600.0
+
+
 def require(name: str) -> str:
     if name not in TOOLS:
         raise ValueError(f"unknown tool {name!r}; known: {', '.join(TOOLS)}")
@@ -65,12 +76,17 @@ def spice_lib() -> Path:
     return kit("libs.tech/combined/sky130.lib.spice")
 
 
-def run(cmd: list[str], cwd: Path | None = None, timeout: float = 3600, env: dict | None = None) -> subprocess.CompletedProcess:
-    """Run a tool; its output is captured and returned, never printed."""
+def run(cmd: list[str], cwd: Path | None = None, env: dict | None = None) -> subprocess.CompletedProcess:
+    """Run a tool; its output is captured and returned, never printed. A run past HANG_GUARD is
+    killed and raises ToolHang."""
     e = dict(os.environ)
     if env:
         e.update(env)
-    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=e)
+    try:
+        return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=HANG_GUARD, env=e)
+    except subprocess.TimeoutExpired:
+        raise ToolHang(f"hang: {' '.join(map(str, cmd))} (in {cwd}) still ran after the "
+                       f"{HANG_GUARD:g} s hang guard and was killed") from None
 
 
 # ngspice (built with OpenMP) starts 2 threads per process whatever OMP_NUM_THREADS says: its
@@ -93,10 +109,10 @@ def ngspice_env(cwd: Path) -> dict:
     return {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
 
 
-def ngspice_batch(deck: Path | str, cwd: Path, timeout: float = 3600) -> subprocess.CompletedProcess:
+def ngspice_batch(deck: Path | str, cwd: Path) -> subprocess.CompletedProcess:
     """`ngspice -b deck` in `cwd`, one thread, output captured."""
     require("ngspice")
-    return run(["ngspice", "-b", str(deck)], cwd=cwd, timeout=timeout, env=ngspice_env(cwd))
+    return run(["ngspice", "-b", str(deck)], cwd=cwd, env=ngspice_env(cwd))
 
 
 def nproc() -> int:

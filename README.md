@@ -35,6 +35,16 @@ first): `make seu` (Qcrit per storage node, node pairs, the pass mark, damaged c
 (the kit's mismatch Monte Carlo: `reports/mc.md`), and `.venv/bin/ebpcell qcrit CELL [--node NET]
 [--state 0|1] [--tau PS] [--extracted]`.
 
+## Unmet targets and releases
+
+What the library has not reached yet is in ONE list, `unmet_targets.toml` (target, limit, the value last
+measured, the issue that set it, the test that measures it). Each row's test measures it on every
+`make check`: it passes while the row is listed and fails once the target is met (then the row goes); a
+test whose target has no row must meet it. `make check` (and so CI) prints the list with this run's
+measurements last; `make targets` prints it again. `make release` writes `dist/ebpcell-<version>.tar.gz`
+(the committed LEF and Liberty views, the build's Verilog and GDS) and is refused, naming the rows,
+while the list holds one.
+
 ## What `make` writes
 
 | path | what |
@@ -71,7 +81,7 @@ tool or PDK) stops with one line naming the value and the limit, exit code 2, an
 | `src/ebpcell/cells/` | the library: template frame, generator (column placement from a hand-written schematic, grid router) and one module per cell family |
 | `src/ebpcell/signoff/` | Magic and KLayout DRC, extraction and netgen LVS runners, test placements, LEF check, originality XOR, damaged copies |
 | `src/ebpcell/char/`, `views/` | ngspice characterization, Liberty, LEF, Verilog writers |
-| `block/` | Yosys + OpenROAD block that uses every cell |
+| `block/` | Yosys + OpenROAD block that uses every cell; `block/spec.toml` is its timing spec (clock, I/O delays, load, limits, uncertainty, derates and the RC corner of each corner), from which the flow writes each corner's SDC and OpenRCX set-up |
 | `schematics/` | hand-written SPICE (the LVS references) |
 
 ## Sign-off facts worth knowing
