@@ -121,13 +121,20 @@ def magic_drc(gds: Path, workdir: Path) -> list[tuple[str, tuple[float, float, f
     # drc listall why boxes are in Magic internal units; the sky130A magicrc sets 0.005 um each
     # (checked: '2 Magic internal units = 1 Lambda', lambda 0.01 um)
     unit = 0.005
-    res = []
+    tiles: dict[str, kdb.Region] = {}
     for line in out.read_text().splitlines():
         if not line.strip():
             continue
         coords, why = line.split("\t", 1)
-        x1, y1, x2, y2 = (float(v) * unit for v in coords.split())
-        res.append((why, (x1, y1, x2, y2)))
+        tiles.setdefault(why, kdb.Region()).insert(kdb.Box(*(int(v) for v in coords.split())))
+    # Magic lists the tiles of its error plane, which other layers' edges cut up (measured: one
+    # met1 spacing error came as 6 tiles); one error is one connected area of tiles of one rule.
+    # (A spacing error is two areas, the part of each shape too near the other, as Magic counts it.)
+    res = []
+    for why, region in tiles.items():
+        for area in region.merged().each():
+            b = area.bbox()
+            res.append((why, (b.left * unit, b.bottom * unit, b.right * unit, b.top * unit)))
     return res
 
 
