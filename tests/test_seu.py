@@ -123,6 +123,65 @@ def test_pass_mark_and_damage(scratch):
     assert not problems, "\n".join(problems)
 
 
+@pytest.mark.parametrize("zeroed", [True, False], ids=["charges_zeroed_per_state", "planted_stale_charge_fails"])
+def test_held_states_share_a_deck(zeroed, scratch, monkeypatch):
+    """Both held states run in one ngspice process: the first state's last strike (100 fC on the
+    DICE latch's CK, which upsets it) must not reach the second state's strike-free baseline.
+    Planted: charges not zeroed, the second state 'does not hold'."""
+    if not zeroed:
+        monkeypatch.setattr(seu, "_zero_charges", lambda n: [])
+    d = seu_cells.resolve("dicelat_1")
+    job = seu.StrikeJob(d, (0, 1), 10.0, (("CK",),), (100.0,))
+    if zeroed:
+        assert [(x.state, x.upset) for x in seu.strike_job(job, scratch / "stale_charge")] == [(0, True), (1, True)]
+    else:
+        with pytest.raises(RuntimeError, match="does not hold Q=1"):
+            seu.strike_job(job, scratch / "stale_charge")
+
+
+def test_weakest_needs_a_bracket():
+    """The limit of a pass mark is the smallest Qcrit, known to one bisection step only as a
+    bracket: a weakest node above the cap or below the floor is an error, not a limit."""
+    def q(node, result, lo, hi):
+        return seu.Qcrit("c", node, 1, 10.0, "tt", result, lo, hi, 10, 0.0, 0.0)
+    low = q("A", "bracket", 2.93, 2.97)
+    assert seu.weakest([q("B", "above", seu.CAP_FC, math.inf), low, q("C", "bracket", 5.8, 5.9)]) is low
+    with pytest.raises(RuntimeError, match="weakest B .* >1000"):
+        seu.weakest([q("B", "above", seu.CAP_FC, math.inf)])
+    with pytest.raises(RuntimeError, match="weakest D .* <0.5"):
+        seu.weakest([low, q("D", "below", 0.0, seu.FLOOR_FC)])
+
+
+LIMIT_COPY = ("ebpcell__dicelat_1", 10.0)       # the study's damaged copy (XMN14 cut), T (ps)
+
+
+@pytest.fixture(scope="module")
+def damaged_qcrit(scratch):
+    """Qcrit of the damaged copy on every storage node in both held states at one T (one ngspice
+    process): its weakest node is the limit of the pass mark for the copy."""
+    cell, tau = LIMIT_COPY
+    d = seu_cells.damaged(seu_cells.resolve(cell), seu_cells.DAMAGE[cell])
+    q = seu.weakest(seu.qcrit([d], scratch / "passmark_limit", taus=(tau,)))
+    assert q.hi / q.lo <= seu.RATIO + 1e-9, q
+    return d, q
+
+
+@pytest.mark.parametrize("over", [True, False], ids=[
+    "pass_charge_at_qcrit_hi_fails", f"pass_charge_at_qcrit_lo_{seu.RATIO:g}x_under_hi_passes"])
+def test_pass_mark_at_its_limit(over, damaged_qcrit, scratch):
+    """The pass mark (SeuStudy.passes: no single strike on any storage node, either state, upsets)
+    of the damaged dicelat_1 at T = 10 ps flips at its measured Qcrit, to one bisection step: the
+    bisection ends with lo < Qcrit <= hi, hi/lo <= seu.RATIO (2 %). A pass charge of hi (the
+    smallest charge measured to upset) must FAIL the copy; lo, one step under, must PASS it."""
+    d, q = damaged_qcrit
+    charge = q.hi if over else q.lo
+    ss = seu.strikes(d, seu.singles(d), charge, scratch / "passmark_limit", taus=(q.tau_ps,))
+    st = seu_report.SeuStudy((q.tau_ps,), "tt", [], {}, {q.tau_ps: charge}, ss, [], {}, {})
+    assert len(ss) == 2 * len(d.storage)
+    assert st.passes(d.name) is not over, (f"{d.name}: weakest {q.node} Q={q.state} ({q.lo:.3g}, {q.hi:.3g}] fC; "
+                                           f"at {charge:.3g} fC upsets: {seu_report._upsets(ss)}")
+
+
 def test_extracted_netlist_connects_by_port_name(scratch):
     """A Magic extraction (inv_1, ports in another order than the schematic) is connected by
     name: it inverts. Planted: the same body with the schematic's port order must fail."""

@@ -19,6 +19,9 @@ other side of VDD/2 than it was at the strike time. All the runs of one (cell, T
 ONE ngspice process: the model files load once, the held state is switched by altering the input
 sources, the charge by altering a DC control source; processes run in parallel over the cores.
 Bisection assumes upset is monotonic in Q; tests/test_seu.py checks it around a measured Qcrit.
+It is not everywhere: the extracted tpdicelat_1 struck on its clock net CKB (Q=0, T=10 ps) upsets
+at 27.6 fC and at every charge tried up to 808 fC, but not at 1009 fC, so ">1000" says only that
+the cap itself did not upset.
 """
 from __future__ import annotations
 
@@ -137,9 +140,15 @@ def _measure(n_nodes: int, tend: float) -> list[str]:
     return m
 
 
+def _zero_charges(n: int) -> list[str]:
+    """Every charge source back to 0: the previous held state's last strike left its charge set."""
+    return [f"alter vqc{i} dc = 0" for i in range(n)]
+
+
 def _baseline(n: int, tran: str, tend: float, pre: str = "") -> list[str]:
     """Strike-free run: held output and node values; sets variables sg<i> (+1 node holds 1)."""
-    c = [f"save v(out) {' '.join(f'v(sn{i}) i(vim{i})' for i in range(n))}", tran, *_measure(n, tend)]
+    c = [*_zero_charges(n), f"save v(out) {' '.join(f'v(sn{i}) i(vim{i})' for i in range(n))}", tran,
+         *_measure(n, tend)]
     for i in range(n):
         c += [f"meas tran vn{i} find v(sn{i}) at={sp.fmt(sp.T_STRIKE)}",
               f"let sgv = 2*(vn{i} gt {sp.VDD / 2})-1", f"set sg{i} = \"$&sgv\""]
@@ -220,6 +229,15 @@ class Qcrit:
     def value(self) -> float:
         """Qcrit (fC) for comparisons: inf above the cap, the floor below it."""
         return math.inf if self.result == "above" else self.hi
+
+
+def weakest(qc: list[Qcrit]) -> Qcrit:
+    """The smallest Qcrit of `qc`: where a pass mark over those nodes, states and T flips. Only
+    a bracket knows it to one bisection step (lo < Qcrit <= hi, hi/lo <= RATIO): else an error."""
+    w = min(qc, key=lambda q: q.value)
+    if w.result != "bracket":
+        raise RuntimeError(f"{w.cell}: weakest {w.node} Q={w.state} T={w.tau_ps:g} ps is {w.text} fC, not bracketed")
+    return w
 
 
 def _check_baseline(run: sp.Run, d: Dut, state: int, pre: str = "") -> int:
@@ -391,6 +409,26 @@ def strikes(d: Dut, sets: list[tuple[str, ...]], q_fc: float | list[float], work
     qs = tuple(q_fc) if isinstance(q_fc, (list, tuple)) else (q_fc,) * len(sets)
     work = [StrikeJob(d, tuple(states), t, tuple(tuple(x) for x in sets), qs, corner) for t in taus]
     return run_strikes(work, workdir, jobs)
+
+
+NOT_STRUCK = (*sp.GROUND_PORTS, *sp.SUPPLY_PORTS, "0")   # held by the supply, never struck
+
+
+def struck_nets(d: Dut) -> tuple[str, ...]:
+    """Every net of the cell a strike can hit that no source holds: all nets but the supplies and
+    the inputs the harness drives (storage nodes, internal clock and input-stage nets, the output,
+    error flags): the storage nodes first, then the others by name."""
+    driven = set(sp.pwl_points(d.sub, d.harness, 0))
+    free = {n for n in d.sub.nets if n not in NOT_STRUCK and n not in driven}
+    return tuple(n for n in d.storage if n in free) + tuple(sorted(free - set(d.storage)))
+
+
+def net_jobs(d: Dut, charges: dict[float, tuple[float, ...]], states=(0, 1), corner: str = "tt") -> list[StrikeJob]:
+    """Each net of `struck_nets` struck alone with each charge (fC) of its T, in each held state:
+    one job (one ngspice process) per T. `charges`: T in ps -> charges."""
+    sets = [(n,) for n in struck_nets(d)]
+    return [StrikeJob(d, tuple(states), t, tuple(sets * len(qs)), tuple(q for q in qs for _ in sets), corner)
+            for t, qs in charges.items()]
 
 
 def singles(d: Dut) -> list[tuple[str]]:

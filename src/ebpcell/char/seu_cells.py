@@ -43,6 +43,14 @@ DEV_DICE = Path(__file__).resolve().parents[3] / "tests" / "cases" / "seu_dice" 
 DEV_DAMAGE = ("XP2",)                     # dev DICE: X1 -> pull-up of X2 (X2 drives Q)
 
 
+def hardened_flops() -> tuple[str, ...]:
+    """The registry's flops whose ERR reports an upset of interlocked storage (seq err_window
+    "upset", the DICE flop): hardened by construction, like HARDENED."""
+    from ..cells.library import cells
+    from .seqcells import describe
+    return tuple(c.name for c in cells().values() if c.kind == "flop" and describe(c).err_window == "upset")
+
+
 def full_name(cell: str) -> str:
     pre = tech().template.prefix
     if cell.startswith(pre) or cell.startswith("sky130_") or cell == "seu_dice":
@@ -69,6 +77,13 @@ def resolve(cell: str, extracted: bool = False, workdir: Path | None = None) -> 
     spice = extract_c(name, workdir)
     ext = dut(spice, name, schem.storage)
     return replace(ext, harness=schem.harness)
+
+
+def resolve_all(cells, extracted: bool, workdir: Path) -> list[Dut]:
+    """Each cell as `resolve` gives it, ours from their extraction when extracted=True (a kit
+    cell never is), extracting into workdir/extract if the build has none."""
+    return [resolve(c, extracted=extracted and not full_name(c).startswith("sky130_"),
+                    workdir=Path(workdir) / "extract") for c in cells]
 
 
 def extract_c(name: str, workdir: Path) -> Path:

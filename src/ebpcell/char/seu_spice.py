@@ -142,14 +142,14 @@ class Run:
     seconds: float = 0.0
 
 
-def run_deck(text: str, deck: Path, timeout: float = 1800) -> Run:
+def run_deck(text: str, deck: Path) -> Run:
     """Run one ngspice deck in batch mode; parse its '@@ tag k=v ...' lines."""
     import time
     tools.require("ngspice")
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
     t = time.monotonic()
-    r = tools.ngspice_batch(deck.name, deck.parent, timeout=timeout)
+    r = tools.ngspice_batch(deck.name, deck.parent)
     log = r.stdout + "\n" + r.stderr
     deck.with_suffix(".log").write_text(log)
     recs = []
