@@ -1,39 +1,44 @@
 """The block: block/Makefile takes a Verilog design to a routed layout with ebpcell cells only and
 signs it off (every row cell present, taps within the latch-up distance, Magic + KLayout DRC,
-netgen LVS, OpenSTA at tt and ss). One run of the flow (make -k, so every check runs) into the
-scratch folder; then damaged copies of its results, each of which its check must catch.
+netgen LVS, OpenRCX + OpenSTA at every corner of the timing spec block/spec.toml). One run of the
+flow (make -k, so every check runs) in this worker's scratch folder; then damaged copies of its
+results, each of which its check must catch, and the timing gates at their limits.
 
 The library views are read from the build folder (EBPCELL_BUILD, default build/), as `make` wrote
 them, so the block signs off the library a user gets.
 """
-import fcntl
 import json
-import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from ebpcell.block import signoff as S
+from ebpcell.block import spec as P
 from ebpcell.block.config import derive, row_cells
 from ebpcell.block.merge import merge
+from ebpcell.build import CORNERS
 from ebpcell.signoff import library as L
+from ebpcell.signoff import tools
 from ebpcell.signoff.drc import run_drc
 from ebpcell.tech import tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECKS = ("census", "drc", "lvs", "sta")
+STA_TCL = ROOT / "block" / "scripts" / "sta.tcl"
+SPEC = P.load()                 # the block's timing spec (test ids carry its values)
+
 pytestmark = pytest.mark.slow
 
 
 def views() -> dict[str, Path]:
     b = L.build_dir().resolve()
     return {"lef": L.require(b / "lef" / "ebpcell.lef"), "gds": L.require(b / "gds" / "ebpcell.gds"),
-            "tt": L.require(b / "lib" / "ebpcell__tt_025C_1v80.lib"),
-            "ss": L.require(b / "lib" / "ebpcell__ss_100C_1v60.lib"), "dir": b}
+            **{c: L.require(b / "lib" / f"ebpcell__{c}.lib") for c in CORNERS}, "dir": b}
 
 
 def tlef() -> Path:
@@ -45,29 +50,17 @@ def make_block(out: Path, *targets: str, env: dict | None = None) -> subprocess.
     v = views()
     cmd = ["make", "-k", "-C", str(ROOT / "block"), f"OUT={out}", f"LIBDIR={v['dir']}",
            f"REPORT={out / 'block.md'}", f"PY={ROOT / '.venv' / 'bin' / 'python'}", *targets]
-    return subprocess.run(cmd, capture_output=True, text=True, timeout=1800, env=env)
+    return tools.run(cmd, env=env)
 
 
 @pytest.fixture(scope="session")
-def block(tmp_path_factory, worker_id):
-    """The flow runs once per test session: pytest-xdist workers share one run (a file lock in the
-    session's common temporary folder, or in EBPCELL_SCRATCH when it is set)."""
-    base = os.environ.get("EBPCELL_SCRATCH")
-    root = Path(base) if base else tmp_path_factory.getbasetemp()
-    if not base and worker_id != "master":
-        root = root.parent
-    root.mkdir(parents=True, exist_ok=True)
-    out = (root / "block").resolve()
-    done = root / "block.run.json"
-    with open(root / "block.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not done.exists():
-            if out.exists():
-                shutil.rmtree(out)
-            r = make_block(out)
-            done.write_text(json.dumps({"rc": r.returncode, "stdout": r.stdout, "stderr": r.stderr}))
-    run = json.loads(done.read_text())
-    return out, subprocess.CompletedProcess([], run["rc"], run["stdout"], run["stderr"])
+def block(scratch):
+    """One run of the flow in this worker's own scratch folder (make check gives every test of this
+    file to one worker: --dist loadfile)."""
+    out = (scratch / "block").resolve()
+    if out.exists():
+        shutil.rmtree(out)
+    return out, make_block(out)
 
 
 def result(block, check: str) -> dict:
@@ -81,7 +74,7 @@ def result(block, check: str) -> dict:
 
 def test_flow_writes_block_gds_verilog_and_report(block, record_property):
     out, r = block
-    for step in ("synth", "floorplan", "place", "cts", "route", "merge", *CHECKS):
+    for step in ("synth", "floorplan", "place", "cts", "route", "rcx", "merge", *CHECKS):
         t = out / "times" / f"{step}.s"
         if t.is_file():
             record_property("stage", (f"block {step}", float(t.read_text())))
@@ -89,7 +82,7 @@ def test_flow_writes_block_gds_verilog_and_report(block, record_property):
     for f in ("block.gds", "block.v", "block.md"):
         assert (out / f).is_file(), f
     text = (out / "block.md").read_text()
-    for key in ("utilisation", "routed wire length", "STA tt", "STA ss", "| route |"):
+    for key in ("utilisation", "routed wire length", *(f"STA {c}" for c in CORNERS), "## Timing", "| route |", "| rcx |"):
         assert key in text, key
 
 
@@ -130,14 +123,26 @@ def test_block_lvs_matches(block, record_property):
     assert r["ok"], r
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_block_timing_met(block, corner, record_property):
     s = result(block, "sta")
     c = s["corners"][corner]
     assert "error" not in c, c
-    record_property("signoff", (f"block STA {corner}", "block", int(c["setup_slack"] < 0 or c["hold_slack"] < 0),
-                                f"setup {c['setup_slack']} hold {c['hold_slack']}"))
-    assert c["setup_slack"] >= 0 and c["hold_slack"] >= 0, c
+    fails = int(c["setup_margin"] < 0 or c["hold_slack"] < 0 or c["slew_slack"] < 0 or c["capacitance_slack"] < 0)
+    record_property("signoff", (f"block STA {corner}", "block", fails,
+                                f"setup margin {c['setup_margin']} hold {c['hold_slack']} slew/cap slack "
+                                f"{c['slew_slack']}/{c['capacitance_slack']}"))
+    assert not fails and c["ok"], c
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sdc_read_back_matches_spec(block, corner, record_property):
+    """What OpenSTA holds at each corner (read back by getters and reports) equals the spec, and it
+    timed with the parasitics of the spec's RC corner."""
+    c = result(block, "sta")["corners"][corner]
+    record_property("signoff", (f"block SDC read back {corner}", "block", len(c["spec_mismatches"]),
+                                "; ".join(c["spec_mismatches"][:2])))
+    assert c["spec_mismatches"] == [] and c["rc"] == SPEC.corner(corner).rc, c
 
 
 def test_router_left_no_violations(block):
@@ -285,23 +290,6 @@ def test_removed_row_taps_caught_by_coverage(block, record_property):
     assert not r["ok"], r
 
 
-def test_tight_clock_caught_by_sta(block, scratch, record_property):
-    """The same routed block against a 0.1 ns clock must fail timing."""
-    out, _ = block
-    v = views()
-    d = scratch / "block_damage_sta"
-    d.mkdir(parents=True, exist_ok=True)
-    sdc = (ROOT / "block" / "constraints.sdc").read_text()
-    tight = re.sub(r"-period\s+[\d.]+", "-period 0.1", sdc)
-    tight = re.sub(r"set_(input|output)_delay\s+[\d.]+", r"set_\1_delay 0.02", tight)
-    assert tight != sdc
-    (d / "tight.sdc").write_text(tight)
-    r = S.sta(out / "block.v", out / "block.spef", d / "tight.sdc", {"tt": v["tt"]}, d,
-              ROOT / "block" / "scripts" / "sta.tcl")
-    record_property("damage", ("0.1 ns clock", "block", "STA", not r["ok"]))
-    assert not r["ok"] and r["corners"]["tt"]["setup_slack"] < 0, r
-
-
 def test_missing_macro_layout_refused_by_merge(block, scratch, record_property):
     out, _ = block
     v = views()
@@ -341,13 +329,160 @@ $a setLocation {{*}}[$b getLocation]
 $a setOrient [$b getOrient]
 write_db {d}/3_cts.odb
 """)
-    r0 = subprocess.run(["openroad", "-exit", "-no_init", str(d / "overlap.tcl")], capture_output=True, text=True)
+    r0 = tools.run(["openroad", "-exit", "-no_init", str(d / "overlap.tcl")])
     assert r0.returncode == 0, r0.stdout[-2000:]
-    env = dict(os.environ, EBP_OUT=str(d), EBP_TLEF=str(tlef()), EBP_LEF=str(v["lef"]),
-               EBP_LIB_TT=str(v["tt"]), EBP_SDC=str(ROOT / "block" / "constraints.sdc"),
+    env = dict(EBP_OUT=str(d), EBP_TLEF=str(tlef()), EBP_LEF=str(v["lef"]),
+               EBP_LIB_TT=str(v[SPEC.pnr_corner]), EBP_SDC=str(P.sdc_path(out, SPEC.pnr_corner)),
                EBP_DRT_END_ITER="2")   # the overlap is never cleared; 8 iterations took 342 s on 2 cores
-    r = subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "block" / "scripts" / "route.tcl")],
-                       capture_output=True, text=True, env=env, cwd=d, timeout=900)
+    r = tools.run(["openroad", "-exit", "-no_init", str(ROOT / "block" / "scripts" / "route.tcl")], env=env, cwd=d)
     caught = r.returncode != 0 and not (d / "4_route.odb").exists()
     record_property("damage", ("two cells overlapping", "block", "router violations", caught))
     assert caught and "violations" in r.stdout, r.stdout[-2000:]
+
+
+# -- the timing spec as OpenSTA reads it, and the timing gates at their limits ------------------
+# Each case re-times the routed block (its Verilog and SPEFs from the flow) with one changed SDC or
+# SPEF: one OpenSTA run, a fraction of a second.
+
+def sta_case(block, scratch, corner: str, name: str, spec=SPEC, sdc_text: str | None = None,
+             spef_rc: str | None = None) -> dict:
+    """OpenSTA at `corner` on the flow's block with the SDC generated from `spec` (or `sdc_text`)
+    and the SPEF of `spef_rc` (default: the spec's), judged against `spec`."""
+    out, _ = block
+    runs = S.sta_inputs(SPEC, views()["dir"], out)
+    d = scratch / "block_sta" / name
+    d.mkdir(parents=True, exist_ok=True)
+    files = dict(runs[corner], sdc=d / f"{corner}.sdc")
+    files["sdc"].write_text(P.sdc(spec, corner) if sdc_text is None else sdc_text)
+    if spef_rc:
+        files["spef"] = P.spef_path(out, spef_rc)
+    rb, log = S.sta_corner(out / "block.v", files, d, STA_TCL, corner)
+    assert rb, log[-2000:]
+    return S.judge_corner(spec, corner, rb, log, S.rc_totals_of(runs), d / f"sta_{corner}.rpt")
+
+
+def _f(v: float) -> str:
+    return f"{v:g}"
+
+
+# (what the mismatch names, the SDC command whose first number is planted, step): one step is the
+# least change that matters (1 ps, 0.1 fF, 0.001 of a derate); planted up and down
+PLANTS = [("clock period", r"-period ", 0.001), ("setup uncertainty", r"set_clock_uncertainty -setup ", 0.001),
+          ("hold uncertainty", r"set_clock_uncertainty -hold ", 0.001), ("input delay", r"set_input_delay ", 0.001),
+          ("output delay", r"set_output_delay ", 0.001), ("load", r"set_load ", 0.0001),
+          ("max transition", r"set_max_transition ", 0.001), ("max capacitance", r"set_max_capacitance ", 0.0001),
+          ("early derate", r"set_timing_derate -early ", 0.001), ("late derate", r"set_timing_derate -late ", 0.001)]
+PLANT_CORNER = CORNERS[0]
+
+
+def _plant_id(what, cmd, step, sign):
+    m = re.search(re.escape(cmd) + r"(\S+)", P.sdc(SPEC, PLANT_CORNER))
+    was = float(m.group(1))
+    return f"{what.replace(' ', '_')}_{_f(was)}_planted_{_f(was + sign * step)}_caught"
+
+
+@pytest.mark.parametrize("what,cmd,step,sign", [(w, c, st, sg) for w, c, st in PLANTS for sg in (1, -1)],
+                         ids=[_plant_id(w, c, st, sg) for w, c, st in PLANTS for sg in (1, -1)])
+def test_planted_sdc_value_caught_by_read_back(block, scratch, what, cmd, step, sign, record_property):
+    """One value of the generated SDC changed by one step: OpenSTA reads it back and the comparison
+    with the spec names it."""
+    text = P.sdc(SPEC, PLANT_CORNER)
+    planted, n = re.subn(re.escape(cmd) + r"(\S+)", lambda m: cmd + repr(float(m.group(1)) + sign * step), text)
+    assert n >= 1 and planted != text
+    v = sta_case(block, scratch, PLANT_CORNER, f"plant_{what.replace(' ', '_')}_{sign}", sdc_text=planted)
+    caught = any(m.startswith(what) or f" {what} " in f" {m}" for m in v["spec_mismatches"])
+    record_property("damage", (f"SDC {what} {'+' if sign > 0 else '-'}{_f(step)}", "block", "STA read back", caught))
+    assert caught and not v["ok"], v["spec_mismatches"]
+
+
+def test_generated_sdc_read_back_matches(block, scratch):
+    """The inside case of the planted ones: the SDC as generated reads back equal to the spec."""
+    v = sta_case(block, scratch, PLANT_CORNER, "plant_none")
+    assert v["spec_mismatches"] == [], v["spec_mismatches"]
+
+
+WRONG_RC = [(c, rc) for c in CORNERS for rc in SPEC.rc_corners() if rc != SPEC.corner(c).rc]
+
+
+@pytest.mark.parametrize("corner,rc", WRONG_RC, ids=[f"{c}_spec_{SPEC.corner(c).rc}_given_{rc}_caught" for c, rc in WRONG_RC])
+def test_wrong_corner_rc_pair_caught(block, scratch, corner, rc, record_property):
+    v = sta_case(block, scratch, corner, f"rc_{corner}_{rc}", spef_rc=rc)
+    caught = v["rc"] == rc and any(m.startswith("RC corner") for m in v["spec_mismatches"])
+    record_property("damage", (f"{corner} timed with the {rc} SPEF", "block", "STA RC corner", caught))
+    assert caught and not v["ok"], v
+
+
+# Gates at their limits: a changed spec (period, hold uncertainty, limits) gives the measured
+# quantity 1 ps (0.1 fF) past the limit on one side and inside it on the other.
+PS = 0.001
+
+
+@pytest.fixture(scope="module")
+def zero_margin(block, scratch):
+    """Per corner: the clock period at which the setup margin is 0 and the margin's slope there
+    (ns/ns), found by secant steps on measured margins (the margin is piecewise linear in the
+    period: 1 for paths to flops and outputs, 1/2 for a latch's borrow left)."""
+    found = {}
+
+    def get(corner):
+        if corner not in found:
+            c = result(block, "sta")["corners"][corner]
+            pts = [(SPEC.period, c["setup_margin"])]
+            p = SPEC.period - c["setup_margin"]
+            for i in range(12):                       # a count, not a time: it converges in 2-3
+                m = sta_case(block, scratch, corner, f"period_search_{corner}_{i}",
+                             spec=replace(SPEC, period=p))["setup_margin"]
+                pts.append((p, m))
+                (p0, m0), (p1, m1) = pts[-2], pts[-1]
+                slope = (m1 - m0) / (p1 - p0)
+                if abs(m1) <= 1e-6:
+                    break
+                p = p1 - m1 / slope
+            assert abs(pts[-1][1]) <= 1e-6, pts
+            found[corner] = (pts[-1][0], slope)
+        return found[corner]
+    return get
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("delta,passes", [(-PS, False), (PS, True)],
+                         ids=["setup_margin_-1ps_under_0ps_fails", "setup_margin_+1ps_over_0ps_passes"])
+def test_setup_gate_at_its_limit(block, scratch, zero_margin, corner, delta, passes):
+    """The clock period that puts the setup margin (see ebpcell.block.signoff.setup_margin) 1 ps
+    below / above 0: the gate fails / passes."""
+    p0, slope = zero_margin(corner)
+    period = p0 + delta / slope
+    v = sta_case(block, scratch, corner, f"setup_{corner}_{delta}", spec=replace(SPEC, period=period))
+    assert abs(v["setup_margin"] - delta) < 0.1 * PS, v
+    assert v["ok"] is passes, v
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("delta,passes", [(-PS, False), (PS, True)],
+                         ids=["hold_slack_-1ps_under_0ps_fails", "hold_slack_+1ps_over_0ps_passes"])
+def test_hold_gate_at_its_limit(block, scratch, corner, delta, passes):
+    """The hold uncertainty that puts the worst hold slack 1 ps below / above 0."""
+    c = result(block, "sta")["corners"][corner]
+    u = SPEC.uncertainty_hold + c["hold_slack"] - delta
+    v = sta_case(block, scratch, corner, f"hold_{corner}_{delta}", spec=replace(SPEC, uncertainty_hold=u))
+    assert abs(v["hold_slack"] - delta) < 0.1 * PS, v
+    assert v["ok"] is passes, v
+
+
+LIMITS = [("max_transition", "worst_slew", "slew_slack", PS, "ns"),
+          ("max_capacitance", "worst_capacitance", "capacitance_slack", 0.0001, "pF")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("limit,worst,slack,step,unit,delta,passes",
+                         [(*x, sg * x[3], sg > 0) for x in LIMITS for sg in (-1, 1)],
+                         ids=[f"{x[0]}_{_f(x[3])}{x[4]}_{'under' if sg < 0 else 'over'}_{x[1]}_"
+                              f"{'fails' if sg < 0 else 'passes'}" for x in LIMITS for sg in (-1, 1)])
+def test_design_limit_gate(block, scratch, corner, limit, worst, slack, step, unit, delta, passes):
+    """Max transition / max capacitance set one step below / above the worst measured on the block:
+    the worst check's slack is then minus / plus that step and the gate fails / passes."""
+    c = result(block, "sta")["corners"][corner]
+    v = sta_case(block, scratch, corner, f"{limit}_{corner}_{delta}",
+                 spec=replace(SPEC, **{limit: c[worst] + delta}))
+    assert abs(v[slack] - delta) < 0.1 * step, v
+    assert v["ok"] is passes, v

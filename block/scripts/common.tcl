@@ -1,8 +1,8 @@
 # Shared by every OpenROAD step. Environment (set by block/Makefile):
 #   EBP_OUT   build folder of the block (config.tcl, step databases, reports)
 #   EBP_TLEF  the kit's technology LEF (by path in PDK_ROOT)
-#   EBP_LEF   our library LEF; EBP_LIB_TT / EBP_LIB_SS our Liberty files
-#   EBP_SDC   the block's constraints
+#   EBP_LEF   our library LEF; EBP_LIB_TT the Liberty file of the corner OpenROAD works at
+#   EBP_SDC   the SDC of that corner (generated from block/spec.toml)
 source $::env(EBP_OUT)/config.tcl
 source [file join [file dirname [info script]] design.tcl]
 set out $::env(EBP_OUT)

@@ -1,12 +1,10 @@
 # Routing: global and detailed routing (must end with zero violations), then our fill cells,
-# then the routed views: DEF, Verilog with power pins, SPEF (global routes, LEF R and C).
+# then the routed views: DEF, Verilog with power pins (parasitics: the rcx step, OpenRCX).
 source [file join [file dirname [info script]] common.tcl]
 ebp_load 3_cts.odb
 ebp_routing_layers
 pin_access
 global_route -congestion_report_file $out/congestion.rpt -verbose
-# parasitics for sign-off STA: the global routes with the technology LEF's per-layer R and C
-estimate_parasitics -global_routing -spef_file $out/block.spef
 detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter $design(drt_end_iter)
 set n [detailed_route_num_drvs]
 puts "ebpcell: detailed route violations: $n"

@@ -1,11 +1,12 @@
 """Steps of the block flow written in Python (block/Makefile calls them).
 
     python -m ebpcell.block config  --out OUT
+    python -m ebpcell.block spec    --out OUT [--spec block/spec.toml]
     python -m ebpcell.block merge   --out OUT --def DEF --lef TLEF LEF --gds CELLS.gds --output block.gds
     python -m ebpcell.block census  --out OUT --verilog block.v --def block.def
     python -m ebpcell.block drc     --out OUT --gds block.gds
     python -m ebpcell.block lvs     --out OUT --gds block.gds --verilog block.v --schematics DIR
-    python -m ebpcell.block sta     --out OUT --verilog block.v --spef block.spef --sdc SDC --lib tt=LIB ...
+    python -m ebpcell.block sta     --out OUT --verilog block.v --libdir LIBDIR [--spec SPEC] [--script sta.tcl]
     python -m ebpcell.block report  --out OUT --report reports/block.md
     python -m ebpcell.block gate    --out OUT
 
@@ -18,6 +19,8 @@ import argparse
 import json
 import sys
 from pathlib import Path
+
+from .spec import SPEC
 
 STA_SCRIPT = Path(__file__).resolve().parents[3] / "block" / "scripts" / "sta.tcl"
 
@@ -59,7 +62,7 @@ def _need(*paths: str) -> None:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ebpcell.block", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("config", "merge", *CHECKS, "report", "gate"):
+    for name in ("config", "spec", "merge", *CHECKS, "report", "gate"):
         p = sub.add_parser(name)
         p.add_argument("--out", required=True, type=Path, help="the block's build folder")
         if name in CHECKS:
@@ -75,10 +78,10 @@ def main(argv: list[str] | None = None) -> int:
     sub.choices["lvs"].add_argument("--verilog", required=True)
     sub.choices["lvs"].add_argument("--schematics", required=True)
     sub.choices["sta"].add_argument("--verilog", required=True)
-    sub.choices["sta"].add_argument("--spef", required=True)
-    sub.choices["sta"].add_argument("--sdc", required=True)
-    sub.choices["sta"].add_argument("--lib", action="append", required=True, metavar="CORNER=PATH")
+    sub.choices["sta"].add_argument("--libdir", required=True, help="the library build (lib/ebpcell__<corner>.lib)")
     sub.choices["sta"].add_argument("--script", default=str(STA_SCRIPT))
+    for name in ("spec", "sta"):
+        sub.choices[name].add_argument("--spec", type=Path, default=SPEC, help="the timing spec")
     sub.choices["report"].add_argument("--report", required=True)
     a = ap.parse_args(argv)
     from ..signoff.tools import ToolMissing
@@ -99,6 +102,11 @@ def run(a) -> int:
     if a.cmd == "config":
         from .config import write_config
         write_config(out)
+        return 0
+    if a.cmd == "spec":
+        from .spec import load, write
+        for p in write(load(a.spec), out).values():
+            print(f"  {p}")
         return 0
     if a.cmd == "merge":
         from .merge import merge
@@ -128,15 +136,11 @@ def run(a) -> int:
         print(f"LVS: {'match' if res['ok'] else 'FAILED: ' + res['reason']} ({res['report']})")
         return _write_json(out, "lvs", res)
     if a.cmd == "sta":
-        _need(a.verilog, a.spef, a.sdc, a.script)
-        libs = {}
-        for item in a.lib:
-            if "=" not in item:
-                raise ValueError(f"--lib {item!r} must be CORNER=PATH")
-            k, v = item.split("=", 1)
-            _need(v)
-            libs[k] = Path(v)
-        res = signoff.sta(Path(a.verilog), Path(a.spef), Path(a.sdc), libs, out / "sta", Path(a.script))
+        from .spec import load
+        _need(a.verilog, a.script)
+        spec = load(a.spec)
+        res = signoff.sta(Path(a.verilog), spec, signoff.sta_inputs(spec, Path(a.libdir), out), out / "sta",
+                          Path(a.script))
         for c, v in res["corners"].items():
             print(f"STA {c}: {v}")
         return _write_json(out, "sta", res)

@@ -14,8 +14,19 @@ Written by `make -C block` (ebpcell.block.report) from the files of one run; the
 | Magic DRC (full) errors | 0 |
 | KLayout deck (feol, beol, offgrid, floating_met) errors | 0 |
 | LVS (netgen, extracted vs routed Verilog + schematics) | match |
-| STA ss: worst setup / hold slack, TNS (ns) | 0.000 / 0.878, 0.000 |
-| STA tt: worst setup / hold slack, TNS (ns) | 0.000 / 0.514, 0.000 |
+| STA tt_025C_1v80 (RC nom): setup margin, worst setup / hold slack, TNS (ns) | 2.898, 0.000 / 0.394, 0.000 |
+| STA ss_100C_1v60 (RC max): setup margin, worst setup / hold slack, TNS (ns) | 2.865, 0.000 / 0.748, 0.000 |
+
+## Timing (OpenSTA; constraints from block/spec.toml, read back from OpenSTA and compared)
+
+Clock clk 10 ns (uncertainty 0.25 ns setup, 0.1 ns hold); input / output delay 2 / 2 ns; output load 5 fF; max transition 0.75 ns, max capacitance 100 fF. Parasitics: OpenRCX on the detailed routes with the kit's rule file of each corner's RC corner.
+
+| corner | RC corner (wire C) | derate early / late | setup margin | worst non-borrowing path | least borrow left | most borrowed | hold slack | worst slew / cap | spec read back |
+|---|---|---|---:|---|---|---|---:|---|---|
+| tt_025C_1v80 | nom (301.7 fF) | 0.95 / 1.05 | 2.898 ns (latch borrow) | every_out[10]: 4.373 ns | u_every.keep_tpdicelat_1/D: 2.898 ns of 4.892 | u_every.keep_cgclat_1/D: 2.003 ns | 0.394 ns | 0.431 ns / 45.8 fF | matches |
+| ss_100C_1v60 | max (320.2 fF) | 0.95 / 1.05 | 2.865 ns (latch borrow) | every_out[10]: 3.625 ns | u_every.keep_tpdicelat_1/D: 2.865 ns of 4.728 | u_every.keep_cgclat_1/D: 1.876 ns | 0.748 ns | 0.690 ns / 46.6 fF | matches |
+
+Why the worst setup slack reads 0.000 ns: latch time borrowing. A level-sensitive latch whose data arrive while it is open borrows the difference from the next stage, and OpenSTA then reports its slack as 0 whatever room is left: at tt_025C_1v80, u_every.keep_cgclat_1/D borrows 2.003 ns (of at most 4.962 ns). The setup gate therefore acts on the setup margin: the least of every non-borrowing path's slack (worst: every_out[10], 4.373 ns) and every borrowing latch's borrow left (max time borrow - actual borrow).
 
 ## Size
 
@@ -63,14 +74,15 @@ Written by `make -C block` (ebpcell.block.report) from the files of one run; the
 
 | step | seconds |
 |---|---:|
-| synth | 0.2 |
-| floorplan | 0.4 |
-| place | 0.2 |
-| cts | 2.6 |
-| route | 141.2 |
-| merge | 0.3 |
-| census | 0.2 |
-| drc | 5.6 |
-| lvs | 13.5 |
-| sta | 0.3 |
-| total | 164.6 |
+| synth | 0.3 |
+| floorplan | 0.3 |
+| place | 0.4 |
+| cts | 8.2 |
+| route | 453.8 |
+| rcx | 0.3 |
+| merge | 0.9 |
+| census | 0.7 |
+| drc | 15.5 |
+| lvs | 34.1 |
+| sta | 1.0 |
+| total | 515.6 |
