@@ -2,6 +2,7 @@
 wiring by port name, the Liberty writer/reader and the ngspice output parser."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ import pytest
 from ebpcell.char import corners as K
 from ebpcell.char.logic import comb_arcs, evaluate, parse, states, variables
 from ebpcell.char.netlist import instance, subckt_ports
+from ebpcell.char.nldm import CURRENT_SETTLE, ENERGY_FLOOR
 from ebpcell.char.spice import SimulationError, parse_measures
 
 CASES = Path(__file__).parent / "cases"
@@ -148,3 +150,220 @@ def test_build_liberty_refuses_without_writing(tmp_path):
     with pytest.raises(ValueError, match="unknown corner"):
         build_liberty({}, {}, "tt_000C_1v80", tmp_path)
     assert not list(tmp_path.glob("*.lib"))
+
+
+# -- non_unate arcs: both input edges, merged to the worse --------------------------------------
+
+def _tabs(related, pin, sense, value, timing_type="combinational", in_cap=(0.002, 0.002)):
+    from ebpcell.char.nldm import LOADS, QUANTITIES, SLEWS, ArcTables
+    return ArcTables(related, pin, sense, (), SLEWS, LOADS,
+                     {q: [[value] * len(LOADS) for _ in SLEWS] for q in QUANTITIES}, in_cap, timing_type)
+
+
+@pytest.mark.parametrize("first,second,want", [
+    (0.4725, 0.4715, 0.4725),        # first 1 ps above: first
+    (0.4715, 0.4725, 0.4725),        # second 1 ps above: second
+    (-0.0010, -0.0005, -0.0005),     # energies below zero: the larger (less negative)
+])
+def test_non_unate_merge_takes_the_larger_entry(first, second, want):
+    from ebpcell.char.nldm import QUANTITIES, merge_worst
+    a, b = _tabs("D", "ERR", "non_unate", first, in_cap=(0.002, 0.003)), _tabs("D", "ERR", "non_unate", second, in_cap=(0.0025, 0.001))
+    a.tables["cell_rise"][2][3] = 9.0                    # one entry where the first is far worse
+    (m,) = merge_worst([a, b])
+    assert all(m.tables[q][i][j] == (9.0 if (q, i, j) == ("cell_rise", 2, 3) else want)
+               for q in QUANTITIES for i in range(len(m.slews)) for j in range(len(m.loads)))
+    assert m.in_cap == (0.0025, 0.003)
+    assert a.tables["cell_rise"][0][0] == first          # the inputs are not changed
+
+
+def test_merge_keeps_distinct_arcs_apart_and_refuses_mixed_indices():
+    from ebpcell.char.nldm import merge_worst
+    ts = [_tabs("A", "Y", "non_unate", 1.0), _tabs("B", "Y", "non_unate", 2.0), _tabs("A", "Y", "non_unate", 3.0, "rising_edge")]
+    assert [(t.related, t.timing_type, t.tables["cell_fall"][0][0]) for t in merge_worst(ts)] == \
+        [("A", "combinational", 1.0), ("B", "combinational", 2.0), ("A", "rising_edge", 3.0)]
+    odd = _tabs("A", "Y", "non_unate", 1.0)
+    odd.loads = odd.loads[:-1]
+    with pytest.raises(ValueError, match="A->Y: tables to merge differ"):
+        merge_worst([_tabs("A", "Y", "non_unate", 1.0), odd])
+
+
+def test_a_non_unate_arc_is_benched_under_both_senses():
+    from ebpcell.char.nldm import bench_arcs, opposite_arc
+    fx = {"Y": "A^B"}
+    arcs = comb_arcs(["A", "B"], fx)
+    both = bench_arcs(["A", "B"], fx, arcs)
+    assert [(a.related, dict(a.side), a.inverting) for a in both] == [
+        ("A", {"B": 0}, False), ("A", {"B": 1}, True), ("B", {"A": 0}, False), ("B", {"A": 1}, True)]
+    assert bench_arcs(["A", "B"], fx, arcs, both_edges=False) == arcs          # the old one-edge bench
+    inv = comb_arcs(["A"], {"Y": "!A"})
+    assert bench_arcs(["A"], {"Y": "!A"}, inv) == inv and opposite_arc(inv[0], ["A"], {"Y": "!A"}) is None
+
+
+# -- energy windows must end settled ----------------------------------------------------------
+
+SETTLE_CASES = [(30.0, 40.0, 0.99), (30.0, 40.0, 1.01),      # CURRENT_SETTLE of 30 fJ (+ floor), each side
+                (0.0, 20.0, 0.99), (0.0, 20.0, 1.01),        # zero energy: the floor alone
+                (-5.0, 20.0, 0.99), (-5.0, 20.0, 1.01)]      # a negative energy: its size
+
+
+@pytest.mark.parametrize("energy_fj,window_ns,factor", SETTLE_CASES, ids=[
+    f"{e:g}fJ_drift_{f:g}x_limit_{CURRENT_SETTLE * 100:g}pct_plus_{ENERGY_FLOOR * 1e15:g}fJ_{'passes' if f < 1 else 'fails'}"
+    for e, _, f in SETTLE_CASES])
+def test_supply_current_settle_limit(energy_fj, window_ns, factor):
+    settled = factor < 1
+    from ebpcell.char.nldm import check_settled
+    v = 1.6
+    limit_a = (CURRENT_SETTLE * abs(energy_fj) * 1e-15 + ENERGY_FLOOR) / (v * window_ns * 1e-9)
+    i_end = -2.7e-9
+    call = lambda: check_settled(i_end - factor * limit_a, i_end, energy_fj * 1e-15, window_ns, v, "copy 0")
+    if settled:
+        call()
+    else:
+        with pytest.raises(SimulationError, match=r"copy 0: supply current not settled at the end of the"):
+            call()
+
+
+def test_err_pullup_still_charging_is_an_error():
+    """Measured (edff_1 ERR rise at ss, 0.2 pF, the old 20 ns window): 0.25 uA then 0.11 uA over
+    the last two 2 ns stretches, 23.5 fJ; at 40 ns: 2.87 nA then 2.69 nA, 27.6 fJ."""
+    from ebpcell.char.nldm import check_settled
+    with pytest.raises(SimulationError, match="not settled"):
+        check_settled(-2.507e-07, -1.085e-07, 23.5e-15, 20.0, 1.6, "edff_1")
+    check_settled(-2.868e-09, -2.691e-09, 27.59e-15, 40.0, 1.6, "edff_1")
+
+
+def _inv_netlist(tmp_path):
+    sp = tmp_path / "inv.spice"
+    sp.write_text(".subckt ebpcell__inv_9 A Y VGND VNB VPB VPWR\n"
+                  "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                  "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+    from types import SimpleNamespace
+    return sp, SimpleNamespace(base="inv_9", name="ebpcell__inv_9", kind="comb", inputs=["A"], outputs=["Y"],
+                               functions={"Y": "!A"}, seq=None, description="")
+
+
+def _timing_values(deck, v, tail_a=0.0):
+    """Measurements of a settled inverter copy (the output at its rail); tail_a: amperes still
+    drawn over the STATIC_AVG before the last of the falling-input window beyond the last (not settled)."""
+    vals = {}
+    for n in deck.measures:
+        kind, e = n[0], n[1:].split("_")[0]
+        vals[n] = {"d": 5e-11, "s": 4e-11, "e": -3.3e-13, "q": 1e-15, "i": -1e-12,
+                   "j": -1e-12 - (tail_a if e == "2" else 0.0), "v": 0.0 if e == "1" else v}[kind]
+    return vals
+
+
+@pytest.mark.parametrize("tail_ua,settle,ok", [(0.0, True, True), (0.25, True, False), (0.25, False, True)],
+                         ids=["settled_passes", "tail_0.25uA_fails", "tail_0.25uA_old_bench_unchecked"])
+def test_timing_window_that_has_not_settled_is_an_error(tmp_path, tail_ua, settle, ok):
+    from ebpcell.char.nldm import tables_from, timing_deck
+    sp, cell = _inv_netlist(tmp_path)
+    c = K.corner("ss_100C_1v60")
+    deck, index = timing_deck([(cell, sp, comb_arcs(cell.inputs, cell.functions))], c, "t", slews=(0.1,), loads=(0.2,))
+    vals = _timing_values(deck, c.vdd, tail_ua * 1e-6)
+    if ok:
+        tabs = tables_from(vals, deck, index, c, slews=(0.1,), loads=(0.2,), settle=settle)["inv_9"][0]
+        assert tabs.tables["cell_rise"][0][0] == pytest.approx(0.05)
+    else:
+        with pytest.raises(SimulationError, match=r"inv_9 A->Y .* slew 0.1 ns, load 0.2 pF, falling input: supply current not settled"):
+            tables_from(vals, deck, index, c, slews=(0.1,), loads=(0.2,), settle=settle)
+
+
+# -- leakage gmin ------------------------------------------------------------------------------
+
+def test_leakage_decks_carry_the_stated_gmin_and_only_they(tmp_path):
+    from ebpcell.char.characterize import plan
+    from ebpcell.char.dc import dc_deck
+    from ebpcell.char.spice import LEAKAGE_ABSTOL, LEAKAGE_GMIN, OPTIONS
+    from ebpcell.views.liberty import header_comment
+    assert LEAKAGE_GMIN <= 1e-15                       # 1.8 fA per junction or less, against pA leakage
+    sp, cell = _inv_netlist(tmp_path)
+    c = K.corner("tt_025C_1v80")
+    text = dc_deck([(cell, sp)], c, "dc")[0].text()
+    assert f".option reltol=1e-4 trtol=3 chgtol=1e-16 klu gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}\n" in text
+    assert LEAKAGE_ABSTOL <= 1e-15                     # a current tolerance far below pA leakage
+    assert "gmin" not in dc_deck([(cell, sp)], c, "dc", gmin=None)[0].text()       # the old bench
+    p = plan({"inv_9": cell}, {"inv_9": sp}, c, {"inv_9": 1.0})
+    assert [("gmin" in d.text(), d.name) for d in p.decks[:2]] == [(True, "char_tt_025C_1v80_dc"), (False, "char_tt_025C_1v80_0")]
+    assert sum("gmin" in d.text() for d in p.decks) == 1 and OPTIONS in p.decks[0].text()
+    assert f"gmin {LEAKAGE_GMIN:g} S" in "\n".join(header_comment(c.name))
+
+
+# -- planted defects: the inputs are checked before anything is written -------------------------
+
+@pytest.mark.parametrize("defect,base,word", [
+    ("leakage_at_gmin", "inv_1", "unknown defect 'leakage_at_gmin'; known defects: non_unate_one_edge, energy_window_short, leakage_default_gmin"),
+    ("non_unate_one_edge", "inv_1", "cell 'inv_1' cannot carry defect non_unate_one_edge; known cells: canarydff_1, edff_1, edff_2, tdlat_1"),
+    ("energy_window_short", "dlat_1", "cell 'dlat_1' cannot carry defect energy_window_short; known cells: canarydff_1"),
+    ("leakage_default_gmin", "tap", "cell 'tap' cannot carry defect leakage_default_gmin; known cells: buf_2"),
+])
+def test_planted_defect_refuses_unknown_names(tmp_path, defect, base, word):
+    from ebpcell.char.planted import planted_cell_library
+    lib = tmp_path / "ebpcell__tt_025C_1v80.lib"
+    lib.write_text("library (ebpcell__tt_025C_1v80) {\n}\n")
+    with pytest.raises(ValueError, match=re.escape(word)):
+        planted_cell_library(defect, base, "tt", tmp_path / "x.spice", lib, tmp_path / "out")
+    with pytest.raises(ValueError, match="must not overwrite the build's library"):
+        planted_cell_library("leakage_default_gmin", "inv_1", "tt", lib, lib, tmp_path)
+    assert not (tmp_path / "out").exists()
+
+
+def test_planted_liberty_replaces_only_the_named_tables(tmp_path):
+    """The text edit behind planted_cell_library: one arc's tables and the leakage replaced in the
+    writer's layout, every other line as written."""
+    from ebpcell.char.planted import _cell_span, _children, _Edits, _replace_arcs
+    from ebpcell.views.liberty import parse_liberty, table, timing_group, write_liberty
+    text = write_liberty({"inv_9": _char()}, "tt_025C_1v80")
+    new = _char().arcs[0]
+    new.tables = {"cell_rise": [[7.0 + i + j / 10 for j in range(len(new.loads))] for i in range(len(new.slews))],
+                  "fall_power": [[-0.5] * len(new.loads) for _ in new.slews]}
+    ed = _Edits(text)
+    span = _cell_span(text, "ebpcell__inv_9")
+    assert _replace_arcs(ed, span, [new]) == 2
+    leak = [(a, b) for kind, _, a, b in _children(text, *span) if kind == "leakage_power"]
+    ed.attr(*leak[0], "value", "1.250000")
+    out = ed.apply()
+    cell = parse_liberty(out).groups[0].one("cell", "ebpcell__inv_9")
+    assert table(timing_group(cell, "Y", "A").one("cell_rise"))[2][1][2] == pytest.approx(8.2)
+    assert table(cell.one("pin", "Y").one("internal_power").one("fall_power"))[2][0][0] == -0.5
+    assert cell.find("leakage_power")[0].attrs["value"] == "1.250000"
+    changed = [(a, b) for a, b in zip(text.splitlines(), out.splitlines()) if a != b]
+    assert len(text.splitlines()) == len(out.splitlines()) and len(changed) == 2 * len(new.slews) + 1
+
+
+class _WindowDeck:
+    """A stand-in deck for settle_windows: its windows settle once they are `needs` ns long."""
+
+    def __init__(self, name, window, needs):
+        self.name, self.window, self.needs = name, window, needs
+
+    def remake(self, w):
+        return _WindowDeck(f"{self.name.split('_w')[0]}_w{w:g}", w, self.needs)
+
+
+@pytest.mark.parametrize("needs,runs,settles", [(20.0, [], True), (40.0, [["d_w40"]], True),
+                                                 (80.0, [["d_w40"], ["d_w80"]], True),
+                                                 (160.0, [["d_w40"], ["d_w80"]], False)],
+                         ids=["settled_at_20ns_no_rerun", "needs_40ns_1_doubling_of_2_passes",
+                              "needs_80ns_2_doublings_of_2_passes", "needs_160ns_3_doublings_of_2_fails"])
+def test_unsettled_windows_are_run_again_longer_then_an_error(needs, runs, settles):
+    from ebpcell.char.characterize import settle_windows
+    from ebpcell.char.nldm import WINDOW_DOUBLINGS, Unsettled
+    assert WINDOW_DOUBLINGS == 2 and issubclass(Unsettled, SimulationError)
+    deck, done = _WindowDeck("d", 20.0, needs), []
+
+    def read(vals):
+        if vals["w"] < needs:
+            raise Unsettled(f"window {vals['w']:g} ns not settled")
+
+    def run(decks):
+        done.append([d.name for d in decks])
+        return {d.name: {"w": d.window} for d in decks}
+    steady = _WindowDeck("s", 20.0, 20.0)
+    values = settle_windows([(deck, read), (steady, lambda vals: None)], {"d": {"w": 20.0}, "s": {"w": 20.0}}, run)
+    assert done == runs and steady.name == "s"                      # only the unsettled deck runs again
+    if settles:
+        read(values[deck.name])
+    else:
+        with pytest.raises(Unsettled, match="window 80 ns not settled"):
+            read(values[deck.name])

@@ -1,8 +1,11 @@
 """Characterise a set of cells at one or more corners: everything the Liberty view needs.
 
-Per corner: DC copies of all logic and tie cells (functional check + leakage per state) and timing
-copies of every combinational cell, packed into as few decks as keep the workers busy; the decks
-of ALL requested corners run in one pool of ngspice processes. A cell that fails its functional check stops the run (no library is written for a
+Per corner: DC copies of all logic and tie cells (functional check + leakage per state) in one
+deck (run with the leakage gmin, dc.py) and timing copies of every combinational cell in small
+decks (a non_unate arc benched under a side condition of each sense, its tables merged to the
+worse: nldm.merge_worst); the decks of ALL requested corners run in one pool of ngspice
+processes, and a deck whose energy windows have not settled runs again with longer windows
+(settle_windows). A cell that fails its functional check stops the run (no library is written for a
 cell that does not work).
 
 Kinds: comb (timing arcs from the function), tie (constant function, DC test), tap/fill (area
@@ -19,9 +22,9 @@ from typing import Callable
 
 from ..tech import tech
 from .corners import Corner, corner as get_corner
-from .dc import DcResult, dc_deck, dc_parts, judge
+from .dc import DcResult, dc_deck, judge
 from .logic import comb_arcs
-from .nldm import ArcTables, tables_from, timing_decks
+from .nldm import WINDOW_DOUBLINGS, ArcTables, Unsettled, bench_arcs, merge_worst, tables_from, timing_decks
 from .spice import Deck, run_decks
 from . import seqbench, seqchar
 from .seqcells import Seq, describe
@@ -80,6 +83,8 @@ def _spice_for(spice: dict, cell) -> Path:
 class Plan:
     decks: list[Deck]
     finish: Callable[[dict[str, dict[str, float]]], dict[str, CellChar]]
+    # the decks with energy windows, each with a reader of its values that raises nldm.Unsettled
+    windowed: list[tuple[Deck, Callable[[dict[str, float]], object]]] = field(default_factory=list)
 
 
 def is_sequential(cell) -> bool:
@@ -88,7 +93,7 @@ def is_sequential(cell) -> bool:
 
 def plan(cells: dict, spice: dict, corner: str | Corner, areas: dict[str, float]) -> Plan:
     """The decks to run for `cells` at one corner (the timing copies in small decks, see
-    nldm.COPIES_PER_DECK; the DC copies inside the first) and how to turn their results into CellChars."""
+    nldm.COPIES_PER_DECK; the DC copies in a deck of their own) and how to turn their results into CellChars."""
     c = get_corner(corner)
     out: dict[str, CellChar] = {}
     dc_items, groups, seq_items = [], [], []
@@ -113,25 +118,20 @@ def plan(cells: dict, spice: dict, corner: str | Corner, areas: dict[str, float]
             sp = _spice_for(spice, cell)
             dc_items.append((cell, sp))
             if cell.kind == "comb":
-                groups.append((cell, sp, comb_arcs(cell.inputs, cell.functions)))
-    dc_body, dc_meas, copies = dc_parts(dc_items, c) if dc_items else ([], [], [])
-    decks: list[tuple[Deck, list]] = []
-    if groups:
-        decks = timing_decks(groups, c, f"char_{c.name}", extra=(dc_body, dc_meas),
-                             includes=tuple(sp for _, sp in dc_items))
-    if dc_items and not decks:
-        decks.append((dc_deck(dc_items, c, f"char_{c.name}_dc")[0], []))
+                groups.append((cell, sp, bench_arcs(cell.inputs, cell.functions, comb_arcs(cell.inputs, cell.functions))))
+    dc = dc_deck(dc_items, c, f"char_{c.name}_dc") if dc_items else None
+    decks: list[tuple[Deck, list]] = timing_decks(groups, c, f"char_{c.name}") if groups else []
     seq_plan = _seq_plan(seq_items, c)
 
     def finish(values: dict[str, dict[str, float]]) -> dict[str, CellChar]:
         seq_plan.finish(values, out)
-        if dc_items:
-            dc: dict[str, DcResult] = judge(cells, copies, values[decks[0][0].name], c)
-            bad = {b: r.detail for b, r in dc.items() if not r.ok}
+        if dc:
+            res: dict[str, DcResult] = judge(cells, dc[1], values[dc[0].name], c)
+            bad = {b: r.detail for b, r in res.items() if not r.ok}
             if bad:
                 raise CharacterizationError(f"functional check failed at {c.name}: "
                                             + "; ".join(f"{b}: {d}" for b, d in sorted(bad.items())))
-            for b, r in dc.items():
+            for b, r in res.items():
                 out[b].leakage = r.leakage
                 out[b].function_check = r.detail
         tabs_by: dict = {}
@@ -139,19 +139,23 @@ def plan(cells: dict, spice: dict, corner: str | Corner, areas: dict[str, float]
             if index:
                 tables_from(values[deck.name], deck, index, c, out=tabs_by)
         for base, tabs in tabs_by.items():
+            tabs = merge_worst(tabs)
             out[base].arcs = sorted(out[base].arcs + tabs, key=lambda t: (t.pin, t.related))
             for t in tabs:
                 if out[base].seq is None or out[base].seq.type == "celem":
                     out[base].pin_caps.setdefault(t.related, t.in_cap)
         return out
 
-    return Plan([d for d, _ in decks] + seq_plan.decks, finish)
+    windowed = [(d, lambda vals, d=d, ix=ix: tables_from(vals, d, ix, c)) for d, ix in decks if ix]
+    return Plan(([dc[0]] if dc else []) + [d for d, _ in decks] + seq_plan.decks, finish,
+                windowed + seq_plan.windowed)
 
 
 @dataclass
 class _SeqPlan:
     decks: list[Deck]
     finish: Callable
+    windowed: list = field(default_factory=list)
 
 
 def _seq_plan(items: list[tuple[Seq, Path]], c: Corner) -> _SeqPlan:
@@ -196,7 +200,29 @@ def _seq_plan(items: list[tuple[Seq, Path]], c: Corner) -> _SeqPlan:
                 for a in out[s.base].arcs:
                     out[s.base].pin_caps.setdefault(a.related, a.in_cap)
 
-    return _SeqPlan([d for d, _ in fdecks + ldecks] + [d for d, _ in edges] + [d for *_, d, _ in cons], finish)
+    return _SeqPlan([d for d, _ in fdecks + ldecks] + [d for d, _ in edges] + [d for *_, d, _ in cons], finish,
+                    [(d, lambda vals, d=d, cs=cs: seqchar.edge_results([(vals, d, cs)], c)) for d, cs in edges])
+
+
+def settle_windows(windowed: list[tuple[Deck, Callable]], values: dict[str, dict[str, float]],
+                   run: Callable[[list[Deck]], dict[str, dict[str, float]]]) -> dict[str, dict[str, float]]:
+    """Run again, with windows twice as long, every deck whose windows have not settled (its reader
+    raises nldm.Unsettled), nldm.WINDOW_DOUBLINGS times at most; a deck still unsettled then is
+    left for its reader in finish to raise. The Deck objects are replaced in place (new name
+    <name>_w<ns>, so the first run's files stay), and `values` gains the new runs."""
+    for _ in range(WINDOW_DOUBLINGS):
+        redo = []
+        for deck, read in windowed:
+            try:
+                read(values[deck.name])
+            except Unsettled:
+                redo.append(deck)
+        if not redo:
+            break
+        for deck in redo:
+            vars(deck).update(vars(deck.remake(2 * deck.window)))
+        values.update(run(redo))
+    return values
 
 
 def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: Path,
@@ -211,7 +237,9 @@ def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: 
         if b not in areas:
             areas[b] = cell_area(cell)
     plans = {n: plan(cells, spice, n, areas) for n in names}
-    values = run_decks([d for p in plans.values() for d in p.decks], Path(workdir), jobs)
+    run = lambda decks: run_decks(decks, Path(workdir), jobs)
+    values = settle_windows([w for p in plans.values() for w in p.windowed],
+                            run([d for p in plans.values() for d in p.decks]), run)
     return {n: p.finish(values) for n, p in plans.items()}
 
 

@@ -7,10 +7,11 @@ Tie cells: the output must hold HI >= HIGH_FRAC*VDD while SOURCING TIE_CURRENT a
 LOW_FRAC*VDD while SINKING it (TIE_CURRENT = 10 uA, a stated test current: tie outputs drive gates,
 which draw only leakage, so 10 uA is a wide margin), and also unloaded.
 Leakage: VDD times the current drawn from the cell's VPWR source in each state (input sources
-and the bias pins are excluded), in nW.
-The copies of all cells of one corner run in one ngspice process: a deck of their own (.tran of
-1 ns with constant sources, values read at 1 ns) or, in characterisation, inside a timing deck
-(the sources are constant, so the reading at 1 ns is the same DC point).
+and the bias pins are excluded), in nW, with gmin spice.LEAKAGE_GMIN (far below the leakage;
+ngspice's default 1e-12 S would be most of it: see there).
+The copies of all cells of one corner run in one ngspice process, a deck of their own (.tran of
+1 ns with constant sources, values read at 1 ns), apart from the timing decks so that only this
+deck carries the leakage gmin.
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ from pathlib import Path
 from .corners import Corner, corner as get_corner
 from .logic import evaluate, states, when
 from .netlist import instance, subckt_ports
-from .spice import Deck, run_decks
+from .spice import LEAKAGE_GMIN, Deck, leakage_options, run_decks
 
 HIGH_FRAC, LOW_FRAC = 0.9, 0.1
 TIE_CURRENT = 10e-6          # A
@@ -87,11 +88,14 @@ def dc_parts(items: list[tuple[object, Path]], corner: Corner, p: str = "dc") ->
     return body, meas, copies
 
 
-def dc_deck(items: list[tuple[object, Path]], corner: Corner, name: str) -> tuple[Deck, list[DcCopy]]:
-    """A deck of its own holding every DC copy of every (cell, extracted spice) in `items`."""
+def dc_deck(items: list[tuple[object, Path]], corner: Corner, name: str,
+            gmin: float | None = LEAKAGE_GMIN) -> tuple[Deck, list[DcCopy]]:
+    """A deck of its own holding every DC copy of every (cell, extracted spice) in `items`, run
+    with `gmin` (None: ngspice's default, the old leakage bench kept for planted-defect tests)."""
     body, meas, copies = dc_parts(items, corner)
     body = body + [f".tran {T_READ / 10:g} {T_READ:g}"] + [f".meas tran {n} {m}" for n, m in meas]
-    return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items}))), copies
+    return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items})),
+                options=leakage_options(gmin)), copies
 
 
 def judge(cells: dict, copies: list[DcCopy], values: dict[str, float], corner: Corner) -> dict[str, DcResult]:

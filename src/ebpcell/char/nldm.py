@@ -12,12 +12,18 @@ kit's "ramp" driver waveform.
 Bench: for every arc, one copy of the extracted cell per (slew, load) point, each with its own
 VPWR source, input source and load capacitor; many cells share one ngspice process (their edges
 coincide in time, so a shared deck needs about the time points of one cell); the input
-rises at T1 and falls at T2, each edge followed by a window of WINDOW ns that must end settled
-(output within SETTLE_FRAC*VDD of its rail, else an error).
+rises at T1 and falls at T2, each edge followed by a window of WINDOW ns that must end settled:
+the output within SETTLE_FRAC*VDD of its rail and the supply current steady (see check_settled).
+A deck whose windows have not settled runs again with windows twice as long, WINDOW_DOUBLINGS
+times at most (characterize.settle_windows); still unsettled is an error naming the point: a
+window is never silently integrated.
 Internal energy (Liberty rise_power/fall_power, pJ): energy from the copy's VPWR source over the
 edge's window, less the static part (the supply current at the window's end times its length),
 less C_load*VDD^2 when the output rises (the energy the load takes from the supply; STA adds the
 load's switching power itself).
+Non-unate arcs: one table per output edge serves both input edges, so it holds the worse of the
+two (per output edge the larger delay, transition and energy): a non_unate arc is benched under
+a side condition of each sense (opposite_arc) and the tables are merged (merge_worst).
 Input pin capacitance (pF): charge delivered by the input source over an edge's window / VDD, at
 the stated point CAP_POINT (slew, load); rise from the rising input edge, fall from the falling.
 """
@@ -27,7 +33,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .corners import Corner, check_load, check_slew
-from .logic import ArcCond
+from .logic import ArcCond, evaluate, states
 from .netlist import instance, subckt_ports
 from .spice import FINE_OPTIONS, Deck, SimulationError
 
@@ -49,6 +55,20 @@ TSTEP = 0.2
 # in decks of 1 or 4 (tt, KLU). Small decks need FINE_OPTIONS (spice.py) for the same accuracy.
 COPIES_PER_DECK = 3
 STATIC_AVG = 2.0      # ns: the static supply current is the mean over the last STATIC_AVG of a window
+# A window has settled when its last STATIC_AVG and the STATIC_AVG before it draw the same mean
+# supply current to within CURRENT_SETTLE of the edge's energy spread over the window
+# (|i_prev - i_end| * VDD * window <= CURRENT_SETTLE * |energy| + ENERGY_FLOOR): else "static"
+# would hold the tail of the edge's own charge. Unsettled is an error. Measured at ss: edff_1's
+# ERR rise into 0.2 pF after 20 ns drifts 22-61 % of its energy (the weak pull-up still charging:
+# 16.7 fJ written, 35.5 fJ with a settled window); after seqchar.ERR_WINDOW 0.05 % (a slow tail that
+# moves the energy 0.4 % per doubling of the window); the closest Q/Y window of inv_1, dlat_1 and
+# edff_1 (inv_1 rising into 0.2 pF at slew 1.5 ns: a 1.2 ns tail, its true error 0.05 %) 0.19 %.
+CURRENT_SETTLE = 0.01
+ENERGY_FLOOR = 1e-18  # J: the Liberty's last energy decimal (1e-6 pJ)
+# Unsettled decks run again with doubled windows at most this many times (20 -> 40 -> 80 ns).
+# Measured at ss into 0.2 pF: tpdicelat_1's Q (8.1 ns delay) still drew 0.77 uA after 20 ns
+# (drift 59x the limit), celem2_1's Y 11x; after 40 ns both within 0.012 of the limit.
+WINDOW_DOUBLINGS = 2
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
@@ -71,35 +91,119 @@ def ramp(slew_ns: float) -> float:
     return check_slew(slew_ns) / RAMP_FRAC
 
 
+def opposite_arc(arc: ArcCond, inputs: list[str], functions: dict[str, str]) -> ArcCond | None:
+    """For a non_unate arc, the same arc under the first side condition (counting order) in which
+    the output moves the other way; None for a unate arc."""
+    if arc.sense != "non_unate":
+        return None
+    others = [i for i in inputs if i != arc.related]
+    for st in states(others):
+        lo, hi = (evaluate(functions[arc.pin], {**st, arc.related: x}) for x in (0, 1))
+        if lo != hi and (not hi) != arc.inverting:
+            return ArcCond(arc.related, arc.pin, arc.sense, tuple(st.items()), not hi)
+    raise ValueError(f"arc {arc.related}->{arc.pin} is non_unate but has no side condition of the other sense")
+
+
+def bench_arcs(inputs: list[str], functions: dict[str, str], arcs: list[ArcCond], both_edges: bool = True) -> list[ArcCond]:
+    """The arc conditions to bench: each arc, and for a non_unate one its opposite_arc too
+    (both_edges=False: the first condition alone, the old one-edge table)."""
+    out = []
+    for a in arcs:
+        out.append(a)
+        opp = opposite_arc(a, inputs, functions) if both_edges else None
+        if opp:
+            out.append(opp)
+    return out
+
+
+def merge_worst(tabs: list[ArcTables]) -> list[ArcTables]:
+    """One ArcTables per (related, pin, timing_type): tables of the same arc benched under
+    several conditions merged entry by entry to the larger value (delay, transition, energy:
+    the worse), and the larger input capacitance."""
+    merged: dict[tuple, ArcTables] = {}
+    for t in tabs:
+        key = (t.related, t.pin, t.timing_type)
+        m = merged.get(key)
+        if m is None:
+            merged[key] = ArcTables(t.related, t.pin, t.sense, t.side, t.slews, t.loads,
+                                    {q: [list(r) for r in v] for q, v in t.tables.items()}, t.in_cap, t.timing_type)
+            continue
+        if (m.slews, m.loads, m.sense) != (t.slews, t.loads, t.sense):
+            raise ValueError(f"arc {t.related}->{t.pin}: tables to merge differ in index or sense")
+        for q, v in t.tables.items():
+            if q not in m.tables:
+                m.tables[q] = [list(r) for r in v]
+            else:
+                m.tables[q] = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(m.tables[q], v)]
+        m.in_cap = (max(m.in_cap[0], t.in_cap[0]), max(m.in_cap[1], t.in_cap[1]))
+    return list(merged.values())
+
+
+class Unsettled(SimulationError):
+    """A window ended before the output or the supply current settled."""
+
+
+def check_settled(i_prev: float, i_end: float, energy: float, window_ns: float, v: float, where: str) -> None:
+    """The window's supply current must be steady at its end (see CURRENT_SETTLE): i_prev, i_end
+    are the mean VPWR currents (A) over the STATIC_AVG before the last and the last; energy in J."""
+    drift = abs(i_prev - i_end) * v * window_ns * 1e-9
+    limit = CURRENT_SETTLE * abs(energy) + ENERGY_FLOOR
+    if drift > limit:
+        raise Unsettled(f"{where}: supply current not settled at the end of the {window_ns:g} ns window "
+                              f"({i_prev:.4g} A then {i_end:.4g} A: {drift * 1e15:.4g} fJ over the window, "
+                              f"limit {CURRENT_SETTLE:g} x {abs(energy) * 1e15:.4g} fJ + {ENERGY_FLOOR * 1e15:g} fJ)")
+
+
+def window_energy(values: dict[str, float], e: int, k: int, window_ns: float, v: float, load_pf: float,
+                  out_rise: bool, where: str, settle: bool = True) -> float:
+    """Internal energy (J) of edge e of copy k: VPWR energy over the window less the static part
+    (end current x window) less C_load*VDD^2 on an output rise; the window must have settled
+    (settle=False: not checked, the old fixed-window bench kept for planted-defect tests)."""
+    i_end = values[f"i{e}_{k}"]
+    energy = -values[f"e{e}_{k}"] * v + i_end * v * window_ns * 1e-9
+    if out_rise:
+        energy -= load_pf * 1e-12 * v * v
+    if settle:
+        check_settled(values[f"j{e}_{k}"], i_end, energy, window_ns, v, where)
+    return energy
+
+
+def window_measures(vd: str, k: int, e: int, t_end: float) -> list[tuple[str, str]]:
+    """The supply current means over the last STATIC_AVG ns before t_end (i) and the STATIC_AVG
+    before that (j), for copy k's edge e."""
+    return [(f"{n}{e}_{k}", f"AVG i({vd}) FROM={t_end - (m + 1) * STATIC_AVG:.6g}n TO={t_end - m * STATIC_AVG:.6g}n")
+            for m, n in enumerate("ij")]
+
+
 def timing_decks(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner, name: str,
-                 slews=SLEWS, loads=LOADS, extra: tuple[list[str], list[tuple[str, str]]] = ([], []),
-                 includes: tuple[Path, ...] = (), per_deck: int = COPIES_PER_DECK) -> list[tuple[Deck, list]]:
+                 slews=SLEWS, loads=LOADS, includes: tuple[Path, ...] = (), per_deck: int = COPIES_PER_DECK,
+                 window: float = WINDOW) -> list[tuple[Deck, list]]:
     """timing_deck's copies cut into decks of at most `per_deck` copies (name_0, name_1, ...);
-    the first deck also carries `extra` and `includes`. tables_from(..., out=) merges them."""
+    the first deck also carries `includes`. tables_from(..., out=) merges them."""
     points = [(g, a_i, i, j) for g, (_, _, arcs) in enumerate(groups) for a_i in range(len(arcs))
               for i in range(len(slews)) for j in range(len(loads))]
     chunks = [points[k:k + per_deck] for k in range(0, len(points), per_deck)] or [[]]
-    return [timing_deck(groups, corner, f"{name}_{n}", slews, loads, extra if n == 0 else ([], []),
-                        includes if n == 0 else (), points=set(ch)) for n, ch in enumerate(chunks)]
+    return [timing_deck(groups, corner, f"{name}_{n}", slews, loads, includes if n == 0 else (),
+                        points=set(ch), window=window) for n, ch in enumerate(chunks)]
 
 
 def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner, name: str,
-                slews=SLEWS, loads=LOADS, extra: tuple[list[str], list[tuple[str, str]]] = ([], []),
-                includes: tuple[Path, ...] = (), points: set | None = None) -> tuple[Deck, list]:
+                slews=SLEWS, loads=LOADS, includes: tuple[Path, ...] = (), points: set | None = None,
+                window: float = WINDOW) -> tuple[Deck, list]:
     """One deck with a copy per (cell, arc, slew, load) of every (cell, extracted spice, arcs)
-    group (only the (group, arc, slew index, load index) in `points` if given); `extra` =
-    (circuit lines, [(name, .meas text)]) of other constant-input copies to run in the same
-    process (the DC bench), with their netlists in `includes`. Returns the deck and the copy index list."""
+    group (only the (group, arc, slew index, load index) in `points` if given), each edge followed
+    by a window of `window` ns; other netlists to include in `includes`. Returns the deck and the
+    copy index list."""
     for s in slews:
         check_slew(s)
     for c in loads:
         check_load(c)
     v = corner.vdd
     rmax = ramp(max(slews))
-    t2 = T1 + rmax + WINDOW
-    t3 = t2 + rmax + WINDOW
-    body = [f"Vhi hi 0 {v:g}"] + list(extra[0])
-    meas: list[tuple[str, str]] = list(extra[1])
+    t2 = T1 + rmax + window
+    t3 = t2 + rmax + window
+    body = [f"Vhi hi 0 {v:g}"]
+    meas: list[tuple[str, str]] = []
     index = []
     for g, (cell, spice, arcs) in enumerate(groups):
         if points is not None and not any(p[0] == g for p in points):
@@ -133,22 +237,26 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
                             (f"e{e}_{k}", f"INTEG i(Vd{k}) FROM={t0:g}n TO={t1:g}n"),
                             (f"q{e}_{k}", f"INTEG i(Va{k}) FROM={t0:g}n TO={t1:g}n"),
                             (f"v{e}_{k}", f"FIND v({y}) AT={t1:g}n"),
-                            (f"i{e}_{k}", f"AVG i(Vd{k}) FROM={t1 - STATIC_AVG:g}n TO={t1:g}n"),
-                        ]
+                        ] + window_measures(f"Vd{k}", k, e, t1)
     body.append(f".tran {TSTEP:g}n {t3 + 0.1:g}n")      # a little past the last window
     body += [f".meas tran {n} {m}" for n, m in meas]
     used = {g for g, *_ in index}
     includes = tuple(sorted({Path(sp) for g, (_, sp, _) in enumerate(groups) if g in used} | {Path(p) for p in includes}))
     deck = Deck(name, body, [n for n, _ in meas], corner, includes, options=FINE_OPTIONS)
     deck.windows = (T1, t2, t3)        # ns
+    deck.window = window
     deck.groups = groups
+    # the same copies with windows of w ns (characterize.settle_windows)
+    deck.remake = lambda w: timing_deck(groups, corner, f"{name}_w{w:g}", slews, loads, includes, points, w)[0]
     return deck, index
 
 
 def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corner,
-                slews=SLEWS, loads=LOADS, out: dict | None = None) -> dict[str, list[ArcTables]]:
-    """Turn the measurements of `timing_deck` into per-arc tables (ns, pF, pJ): base -> arcs.
-    `out`: tables of an earlier call to fill further (the decks of one timing_decks call)."""
+                slews=SLEWS, loads=LOADS, out: dict | None = None, settle: bool = True) -> dict[str, list[ArcTables]]:
+    """Turn the measurements of `timing_deck` into per-arc tables (ns, pF, pJ): base -> arcs, one
+    per arc condition (merge_worst joins the conditions of a non_unate arc).
+    `out`: tables of an earlier call to fill further (the decks of one timing_decks call).
+    settle=False skips the supply-current check (the old fixed-window bench)."""
     v = corner.vdd
     t1, t2, t3 = deck.windows
     if out is None:
@@ -164,15 +272,13 @@ def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corne
             out_rise = (e == 1) != arc.inverting
             settled = values[f"v{e}_{k}"]
             rail = v if out_rise else 0.0
+            where = (f"{deck.name}: {cell.base} {arc.related}->{arc.pin} ({', '.join(f'{n}={x}' for n, x in arc.side) or 'no side inputs'}) "
+                     f"at slew {slews[i]} ns, load {loads[j]} pF, {'rising' if e == 1 else 'falling'} input")
             if abs(settled - rail) > SETTLE_FRAC * v:
-                raise SimulationError(f"{deck.name}: {cell.base} {arc.related}->{arc.pin} at slew {slews[i]} ns, "
-                                      f"load {loads[j]} pF: output {settled:.4f} V has not settled to {rail:g} V "
-                                      f"within {WINDOW} ns")
+                raise Unsettled(f"{where}: output {settled:.4f} V has not settled to {rail:g} V "
+                                      f"within the {win - ramp(max(slews)):g} ns window")
             d, s = values[f"d{e}_{k}"] * 1e9, values[f"s{e}_{k}"] * 1e9
-            static = -values[f"i{e}_{k}"] * v * win * 1e-9
-            energy = -values[f"e{e}_{k}"] * v - static
-            if out_rise:
-                energy -= loads[j] * 1e-12 * v * v
+            energy = window_energy(values, e, k, win, v, loads[j], out_rise, where, settle)
             edge = "rise" if out_rise else "fall"
             tab.tables[f"cell_{edge}"][i][j] = d
             tab.tables[f"{edge}_transition"][i][j] = s

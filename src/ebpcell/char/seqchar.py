@@ -30,9 +30,14 @@ reported). Pass criteria:
       safe end (the kit's violation_delay_degrade_pct, 10 %);
   hold (latch): Q, which already holds the old value, never moves more than GLITCH*VDD toward
       the new one after GATE falls.
+ERR arcs (non_unate): benched with D rising and, mirrored, with D falling (err_programs); the
+tables hold the worse of the two per output edge (nldm.merge_worst). Their windows are ERR_WINDOW
+long: ERR's weak pull-up charging ERR_LOADS' 0.2 pF at ss is not settled after nldm.WINDOW.
+Every window must end settled (output and supply current, nldm.check_settled), else the deck runs
+again with longer windows (characterize.settle_windows) and, still unsettled, is an error.
 Leakage: VDD x the VPWR current in every stored state (latch: D, GATE, Q; ff: CLK, D, Q; celem:
 inputs and Y), each state written by a transient and held with constant inputs; the VPWR current is
-read after LEAK_T (see there).
+read after LEAK_T (see there), with gmin spice.LEAKAGE_GMIN.
 """
 from __future__ import annotations
 
@@ -43,10 +48,10 @@ from pathlib import Path
 from .corners import Corner, check_load, check_slew
 from .logic import ArcCond
 from .netlist import instance, subckt_ports
-from .nldm import (CAP_POINT, COPIES_PER_DECK, STATIC_AVG, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SLEWS, TSTEP, WINDOW,
-                   ArcTables, ramp, tables_from, timing_deck)
+from .nldm import (CAP_POINT, COPIES_PER_DECK, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SLEWS, TSTEP, WINDOW,
+                   ArcTables, Unsettled, merge_worst, ramp, tables_from, timing_deck, window_energy, window_measures)
 from .seqcells import Seq
-from .spice import FINE_OPTIONS, Deck, SimulationError
+from .spice import FINE_OPTIONS, LEAKAGE_GMIN, Deck, SimulationError, leakage_options
 
 PREP_SLEW = 0.1                   # ns, set-up edges before a measured edge
 SLOTS = (0.1, 2.0, 4.0)           # ns after the previous window: clock set-up edges A, B; data edge C
@@ -57,6 +62,10 @@ CONSTRAINT_SLEWS = (0.01, 0.3, 1.5)   # ns, index_1 (related pin) and index_2 (c
 # path, so 3x3 tables (slew of the related pin x load on ERR) span the same range as Q's 6x6
 ERR_SLEWS = (0.01, 0.3, 1.5)          # ns
 ERR_LOADS = (0.0015, 0.015, 0.2)      # pF
+# ns per ERR edge (nldm.WINDOW elsewhere). Measured, edff_1 ERR rise at ss into 0.2 pF: after 20 ns
+# the supply current still fell from 0.25 to 0.11 uA over the last 4 ns (half the energy lost to
+# "static"); after 40 ns from 2.87 to 2.69 nA, a drift of 0.05 % of the energy (nldm.check_settled).
+ERR_WINDOW = 40.0
 SEARCH = 3.0                      # ns, offset bracket [-SEARCH, +SEARCH]
 RESOLUTION = 0.001                # ns, final bracket width
 NARROW = 0.125                    # ns, half-width of the bracket around the previous search's result
@@ -111,19 +120,27 @@ def celem_programs(s: Seq, related: str) -> Program:
     return Program({related: 0, other: 0}, [([(2, other, 1)], related, 1, e), ([(2, other, 0)], related, 0, -e)])
 
 
-def err_program(s: Seq) -> Program:
+def err_program(s: Seq, d_rise: bool = True) -> Program:
     """The ERR arcs of an error-detecting cell, two measured edges per copy:
     after  (edff, tdlat): the clock opens, D rises late in the open phase -> ERR rises (D->ERR);
            the clock closes and opens again -> ERR clears (CLK/GATE->ERR, ERR falls);
     before (canarydff): D rises err_late ns before the clock edge, inside the canary's window ->
-           ERR rises at the edge; the next edge with D steady -> ERR falls (CLK->ERR both ways)."""
+           ERR rises at the edge; the next edge with D steady -> ERR falls (CLK->ERR both ways).
+    d_rise=False: the same with D falling (D starts at 1)."""
     c, d = s.clock, s.data
+    d0, d1 = (0, 1) if d_rise else (1, 0)
     if s.err_window == "after":
-        return Program({c: 0, d: 0}, [([(0, c, 1)], d, 1, +1), ([(0, c, 0)], c, 1, -1)])
+        return Program({c: 0, d: d0}, [([(0, c, 1)], d, d1, +1), ([(0, c, 0)], c, 1, -1)])
     if s.err_window == "before":
-        return Program({c: 0, d: 0}, [([(0, c, 1), (1, c, 0), (float(s.err_late), d, 1)], c, 1, +1),
+        return Program({c: 0, d: d0}, [([(0, c, 1), (1, c, 0), (float(s.err_late), d, d1)], c, 1, +1),
                                       ([(0, c, 0)], c, 1, -1)])
     raise ValueError(f"cell {s.base}: ERR arcs need err_window after or before, not {s.err_window!r}")
+
+
+def err_programs(s: Seq, both_edges: bool = True) -> list[Program]:
+    """The ERR programs to bench: D rising and D falling (both_edges=False: D rising alone, the
+    old one-edge non_unate tables)."""
+    return [err_program(s, True)] + ([err_program(s, False)] if both_edges else [])
 
 
 @dataclass
@@ -135,14 +152,15 @@ class EdgeCopy:
     load: float
     program: Program
     k: int = 0
+    variant: int = 0          # which of the role's programs (err: 0 D rising, 1 D falling)
 
 
-def _times(n_edges: int, rmax: float) -> list[tuple[float, float, float]]:
+def _times(n_edges: int, rmax: float, window: float) -> list[tuple[float, float, float]]:
     """(window start of the previous stretch, measured edge start, window end) per edge."""
     out, t = [], 0.0
     for _ in range(n_edges):
         te = t + PREP
-        end = te + rmax + WINDOW
+        end = te + rmax + window
         out.append((t, te, end))
         t = end
     return out
@@ -158,12 +176,20 @@ def _pwl(start: int, events: list[tuple[float, int, float]], v: float) -> str:
     return "PWL(" + " ".join(f"{t:.6g}n {x * v:g}" for t, x in pts) + ")"
 
 
-def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, name: str) -> tuple[Deck, list[EdgeCopy]]:
+def edge_window(copies: list[EdgeCopy]) -> float:
+    """ns after each measured edge's ramp: ERR_WINDOW if the deck holds ERR copies, else WINDOW."""
+    return ERR_WINDOW if any(c.role == "err" for c in copies) else WINDOW
+
+
+def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, name: str,
+              window: float | None = None) -> tuple[Deck, list[EdgeCopy]]:
     """One deck holding every EdgeCopy of every item; measures per copy and edge e (1, 2):
     d (delay, arcs only), s (transition, arcs only), e (VPWR charge), q (input charge),
-    v (output at the window end), i (VPWR current at the window end)."""
+    v (output at the window end), i and j (VPWR current over the window's last STATIC_AVG and
+    the one before). window: ns (default edge_window; a shorter one only for planted defects)."""
     v = corner.vdd
     rmax = max(ramp(c.slew) for _, _, cs in items for c in cs)
+    window = edge_window([c for _, _, cs in items for c in cs]) if window is None else window
     rp = ramp(PREP_SLEW)
     body, meas, copies = [f"* {name}: sequential edge bench"], [], []
     t_end = 0.0
@@ -175,7 +201,7 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
             k = c.k = len(copies)
             copies.append(c)
             r = ramp(c.slew)
-            times = _times(len(c.program.edges), rmax)
+            times = _times(len(c.program.edges), rmax, window)
             ev: dict[str, list] = {p: [] for p in s.inputs}
             for (prep, pin, lvl, _), (t0, te, _) in zip(c.program.edges, times):
                 for slot, p, x in prep:
@@ -205,8 +231,7 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
                 m += [(f"e{e}_{k}", f"INTEG i(Vd{k}) FROM={te:.6g}n TO={tw:.6g}n"),
                       (f"q{e}_{k}", f"INTEG i(Vin{k}_{pin}) FROM={te:.6g}n TO={tw:.6g}n"),
                       (f"v{e}_{k}", f"FIND v({y}) AT={tw:.6g}n"),
-                      (f"b{e}_{k}", f"FIND v({y}) AT={te:.6g}n"),
-                      (f"i{e}_{k}", f"AVG i(Vd{k}) FROM={tw - STATIC_AVG:.6g}n TO={tw:.6g}n")]
+                      (f"b{e}_{k}", f"FIND v({y}) AT={te:.6g}n")] + window_measures(f"Vd{k}", k, e, tw)
                 meas += m
             t_end = max(t_end, times[-1][2])
     body.append(f".tran {TSTEP:g}n {t_end + 0.1:.6g}n")
@@ -214,15 +239,18 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
     deck = Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp, _ in items})),
                 options=FINE_OPTIONS)
     deck.rmax = rmax
+    deck.window = window
+    # the same copies with windows of w ns (characterize.settle_windows)
+    deck.remake = lambda w: edge_deck(items, corner, f"{name}_w{w:g}", w)[0]
     return deck, copies
 
 
 def edge_decks(s: Seq, spice: Path, corner: Corner, name: str, copies: list[EdgeCopy] | None = None,
-               per_deck: int = COPIES_PER_DECK) -> list[tuple[Deck, list[EdgeCopy]]]:
+               per_deck: int = COPIES_PER_DECK, window: float | None = None) -> list[tuple[Deck, list[EdgeCopy]]]:
     """A cell's edge copies (default: all of edge_copies) in decks of at most `per_deck` copies
     (name_0, name_1, ...); edge_results takes the list."""
     cs = edge_copies(s) if copies is None else copies
-    return [edge_deck([(s, spice, cs[k:k + per_deck])], corner, f"{name}_{n}")
+    return [edge_deck([(s, spice, cs[k:k + per_deck])], corner, f"{name}_{n}", window)
             for n, k in enumerate(range(0, len(cs), per_deck))]
 
 
@@ -236,14 +264,15 @@ class PinPower:
 
 
 def edge_results(parts: list[tuple[dict[str, float], Deck, list[EdgeCopy]]], corner: Corner,
-                 slews=SLEWS, loads=LOADS) -> tuple[dict[str, list[ArcTables]], dict[str, list[PinPower]]]:
+                 slews=SLEWS, loads=LOADS, settle: bool = True) -> tuple[dict[str, list[ArcTables]], dict[str, list[PinPower]]]:
     """Arc tables (base -> [ArcTables]) and pin power (base -> [PinPower]) from the values of
-    edge decks: [(values, deck, its copies)]."""
+    edge decks: [(values, deck, its copies)]. settle=False skips the supply-current check (the
+    old fixed-window bench, for planted-defect tests)."""
     v = corner.vdd
-    arcs: dict[str, dict[str, ArcTables]] = {}
+    arcs: dict[str, dict[tuple, ArcTables]] = {}
     power: dict[str, dict[str, PinPower]] = {}
     for values, deck, c in [(vals, d, c) for vals, d, cs in parts for c in cs]:
-        times = _times(2, deck.rmax)
+        times = _times(2, deck.rmax, deck.window)
         s, k = c.seq, c.k
         out = s.err if c.role == "err" else s.q
         for e, ((_, pin, lvl, oe), (_, te, tw)) in enumerate(zip(c.program.edges, times), 1):
@@ -252,14 +281,14 @@ def edge_results(parts: list[tuple[dict[str, float], Deck, list[EdgeCopy]]], cor
             held = v if start > v / 2 else 0.0
             rail = held if want is None else want
             if abs(settled - rail) > SETTLE_FRAC * v or (want is None and abs(start - held) > SETTLE_FRAC * v):
-                raise SimulationError(f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, load "
+                raise Unsettled(f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, load "
                                       f"{c.load} pF): {out} went {start:.3f} -> {settled:.3f} V, expected "
                                       f"{'to stay at' if want is None else 'to end at'} {rail:g} V")
-            energy = -values[f"e{e}_{k}"] * v + values[f"i{e}_{k}"] * v * (tw - te) * 1e-9
-            if oe > 0:
-                energy -= c.load * 1e-12 * v * v
+            energy = window_energy(values, e, k, tw - te, v, c.load, oe > 0,
+                                   f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, "
+                                   f"load {c.load} pF)", settle)
             if c.role == "err":
-                key = (pin, out)
+                key = (pin, out, c.variant)
                 edge = "rise" if oe > 0 else "fall"
                 if key not in arcs.setdefault(s.base, {}):
                     typ = "rising_edge" if pin == s.clock else "combinational"
@@ -301,13 +330,16 @@ def edge_results(parts: list[tuple[dict[str, float], Deck, list[EdgeCopy]]], cor
                     q = values[f"q{e}_{k}"]
                     cap = (-q if lvl else q) / v * 1e12
                     pp.cap = (cap, pp.cap[1]) if lvl else (pp.cap[0], cap)
-    return ({b: [a[k] for k in sorted(a, key=str)] for b, a in arcs.items()},
+    return ({b: sorted(merge_worst([a[k] for k in sorted(a, key=str)]), key=lambda t: (t.related, t.pin))
+             for b, a in arcs.items()},
             {b: [p[k] for k in sorted(p)] for b, p in power.items()})
 
 
-def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True) -> list[EdgeCopy]:
+def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True, err_both_edges: bool = True,
+                err_slews=ERR_SLEWS, err_loads=ERR_LOADS) -> list[EdgeCopy]:
     """Every EdgeCopy of a cell: the clocked arc (or each C-element input) over slews x loads,
-    the clock / data pin power over slews, and (err) the ERR arcs over ERR_SLEWS x ERR_LOADS."""
+    the clock / data pin power over slews, and (err) the ERR arcs over err_slews x err_loads, for
+    each of err_programs(s, err_both_edges)."""
     out = []
     if s.type == "celem":
         for rel in s.inputs:
@@ -318,8 +350,8 @@ def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True) -> list[Edge
     out += [EdgeCopy(s, "clock", s.clock, sl, CAP_POINT[1], progs["clock"]) for sl in slews]
     out += [EdgeCopy(s, "data", s.data, sl, CAP_POINT[1], progs["data"]) for sl in slews]
     if err and s.err and s.err_window in ("after", "before"):
-        ep = err_program(s)
-        out += [EdgeCopy(s, "err", s.clock, sl, ld, ep) for sl in ERR_SLEWS for ld in ERR_LOADS]
+        for n, ep in enumerate(err_programs(s, err_both_edges)):
+            out += [EdgeCopy(s, "err", s.clock, sl, ld, ep, variant=n) for sl in err_slews for ld in err_loads]
     return out
 
 
@@ -588,18 +620,23 @@ def leak_results(values: dict[str, float], index: list, corner: Corner, p: str =
     return out
 
 
-def leak_decks(items: list[tuple[Seq, Path]], corner: Corner, prefix: str) -> list[tuple[Deck, list]]:
+def leak_decks(items: list[tuple[Seq, Path]], corner: Corner, prefix: str,
+               gmin: float | None = LEAKAGE_GMIN) -> list[tuple[Deck, list]]:
     """One leakage deck per cell (named prefix_base). One deck for all ten latches and flops of a
     corner took 210 s; a deck per cell, 36 s in all (tt, extracted): every copy's edges force
     small steps on the whole matrix."""
-    return [leak_deck([(s, sp)], corner, f"{prefix}_{s.base}") for s, sp in items]
+    return [leak_deck([(s, sp)], corner, f"{prefix}_{s.base}", gmin) for s, sp in items]
 
 
-def leak_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str) -> tuple[Deck, list]:
+def leak_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str,
+              gmin: float | None = LEAKAGE_GMIN) -> tuple[Deck, list]:
+    """The leakage states of `items` in one deck, run with `gmin` (None: ngspice's default, the
+    old bench kept for planted-defect tests)."""
     body, meas, index = leak_parts(items, corner)
     body = body + [".option method=gear", f".tran {TSTEP:g}n {LEAK_T[1] * 1.02:g} 0 {LEAK_T[1] / 20:g}"]
     body += [f".meas tran {n} {m}" for n, m in meas]
-    return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items}))), index
+    return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items})),
+                options=leakage_options(gmin)), index
 
 
 __all__ = ["edge_deck", "edge_decks", "edge_copies", "edge_results", "constraint_deck", "constraint_results", "leak_deck", "leak_decks",

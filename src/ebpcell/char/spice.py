@@ -30,6 +30,24 @@ from .models import deck_models
 # current at a window's end ringing at 0.5 uA where it settles to 10 pA).
 OPTIONS = ".option reltol=1e-4 trtol=3 chgtol=1e-16 klu"
 FINE_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu method=gear"
+# Leakage is read with gmin far below the currents it measures. ngspice's default gmin (1e-12 S)
+# sits across every pn junction: ~1.8 pA per junction at 1.8 V, which was most of every leakage
+# entry (inv_1 3.4/5.9 pW with it, 0.205/2.708 pW at 1e-15 or 1e-18 S, which agree within 1 %).
+# At 1e-18 S a junction carries 1.8 aA, under 1e-4 of the smallest leakage (inv_1 at tt: 0.11 pA).
+# Measured on inv_1..buf_4, dlat_1, edff_1/2, canarydff_1: 1e-15 and 1e-18 agree within 0.5 % at
+# tt and ss, the leakage states settle (seqchar.LEAK_AGREE) and the CPU time is the same.
+# The current tolerance goes down with it: at ngspice's default abstol (1e-12 A) buf_4's pA-level
+# leakage in state A moved 3.29 to 4.25 pW with the other copies in its deck; at 1e-15 and 1e-16 A
+# it is 3.385 pW in every deck (1e-17 A: "timestep too small"); the sequential leakage decks read
+# the same to 0.01 % either way.
+# Only the leakage decks (DC bench, sequential leakage states) use them; the others keep the defaults.
+LEAKAGE_GMIN = 1e-18      # S
+LEAKAGE_ABSTOL = 1e-15    # A
+
+
+def leakage_options(gmin: float | None = LEAKAGE_GMIN, base: str = OPTIONS) -> str:
+    """`base` with gmin and abstol set (gmin=None: ngspice's defaults, the old leakage bench)."""
+    return base if gmin is None else f"{base} gmin={gmin:g} abstol={LEAKAGE_ABSTOL:g}"
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})(?:\s|$)", re.M)
@@ -87,8 +105,6 @@ def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
     return parse_measures(out, deck.measures, str(src), err)
 
 
-TIMEOUT = 900.0          # s; a deck still running then is killed (and fails)
-
 # CPU seconds (user + system) of the ngspice process of each deck run, for the speed report
 CPU_SECONDS: dict[str, float] = {}
 _LOCK = threading.Lock()
@@ -100,12 +116,19 @@ def _ngspice(src: Path, cwd: Path) -> tuple[str, str, int, float]:
     env = dict(os.environ, **tools.ngspice_env(cwd))
     with tempfile.TemporaryFile("w+") as fo, tempfile.TemporaryFile("w+") as fe:
         p = subprocess.Popen(["ngspice", "-b", str(src)], cwd=cwd, stdout=fo, stderr=fe, text=True, env=env)
-        watchdog = threading.Timer(TIMEOUT, p.kill)
+        hung = threading.Event()
+
+        def kill():
+            hung.set()
+            p.kill()
+        watchdog = threading.Timer(tools.HANG_GUARD, kill)
         watchdog.start()
         try:
             _, status, ru = os.wait4(p.pid, 0)
         finally:
             watchdog.cancel()
+        if hung.is_set():
+            raise tools.ToolHang(f"hang: ngspice -b {src} still ran after the {tools.HANG_GUARD:g} s hang guard and was killed")
         p.returncode = os.waitstatus_to_exitcode(status)
         fo.seek(0)
         fe.seek(0)

@@ -13,7 +13,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..char.corners import corner as get_corner
-from ..char.nldm import CAP_POINT, DELAY_TH, LOADS, SLEW_HI, SLEW_LO, SLEWS
+from ..char.nldm import (CAP_POINT, CURRENT_SETTLE, DELAY_TH, LOADS, SLEW_HI, SLEW_LO, SLEWS, STATIC_AVG,
+                         WINDOW_DOUBLINGS)
+from ..char.spice import LEAKAGE_ABSTOL, LEAKAGE_GMIN
 from ..char.seqchar import CONSTRAINT_SLEWS, DEGRADE, GLITCH, RESOLUTION
 
 # decimals per quantity (units: ns, pF, pJ, nW, um^2)
@@ -86,9 +88,15 @@ def header_comment(corner_name: str, sequential: bool = False) -> list[str]:
         f"{SLEW_LO * 100:g}-{SLEW_HI * 100:g} %, slew_derate 1.0;",
         " * the input is a linear ramp whose 20-80 % time is the index_1 value.",
         " * Internal power: energy per transition from VPWR, less static current, less C_load*VDD^2",
-        " * on output rise (pJ). Input capacitance: input-source charge / VDD at slew "
-        f"{CAP_POINT[0]:g} ns, load {CAP_POINT[1]:g} pF.",
-        " * Leakage: VDD * VPWR current per input state (nW); cell_leakage_power = mean over states.",
+        " * on output rise (pJ), over a window that ends settled: output at its rail, supply current",
+        f" * steady (its last-{STATIC_AVG:g}-ns drift times the window within {CURRENT_SETTLE * 100:g} % of the energy); a",
+        f" * window that had not settled was run again twice as long (at most {WINDOW_DOUBLINGS} times, else no library).",
+        f" * Input capacitance: input-source charge / VDD at slew {CAP_POINT[0]:g} ns, load {CAP_POINT[1]:g} pF.",
+        " * non_unate arcs: each table holds the worse of both input edges (larger delay, transition",
+        " * and energy per output edge).",
+        f" * Leakage: VDD * VPWR current per input state (nW), simulated with gmin {LEAKAGE_GMIN:g} S and abstol",
+        f" * {LEAKAGE_ABSTOL:g} A: ngspice's default gmin, 1e-12 S across every junction (1.8 pA each), would",
+        " * be most of it; cell_leakage_power = mean over states.",
         " * Area: sites * site width * cell height. Rounding (decimals): "
         + ", ".join(f"{k} {v}" for k, v in ROUNDING.items()) + ".",
     ] + ([
@@ -331,7 +339,7 @@ def sta_read(paths: list[Path], workdir: Path) -> tuple[bool, str]:
     for p in paths:
         lines.append(f"puts \"LIBRARY [get_full_name [get_libs {Path(p).stem}]]\"")
     script.write_text("\n".join(lines + ["exit", ""]))
-    r = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=workdir, timeout=300)
+    r = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=workdir)
     out = r.stdout + r.stderr
     bad = [l for l in out.splitlines() if re.match(r"\s*(error|warning)", l, re.I)]
     missing = [Path(p).stem for p in paths if f"LIBRARY {Path(p).stem}" not in out]
