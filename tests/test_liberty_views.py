@@ -1,36 +1,29 @@
-"""The Liberty files: OpenSTA reads them, their content matches the cells, and table entries
-agree with an independent re-simulation; damaged copies must be caught."""
+"""The Liberty files: OpenSTA reads them, their content matches the cells; damaged copies must be
+caught. Table entries against an independent bench: test_liberty_bench.py."""
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
 import pytest
 
 from ebpcell.cells.library import cells
 from ebpcell.char.nldm import LOADS, SLEWS
-from ebpcell.char.resim import check_entry
 from ebpcell.tech import tech
 from ebpcell.views.liberty import read_library, sta_read, table, timing_group
 from test_char_shared import CORNERS, extracted, libraries
 
 CELLS = cells()
 COMB = sorted(b for b, c in CELLS.items() if c.kind == "comb" and not c.seq)   # sequential: test_seqchar_*
-# one re-simulated entry per combinational cell: (quantity, slew index, load index), spread
-# over the four quantities and over the table
-RESIM = {b: (q, i, j) for b, (q, i, j) in zip(COMB, [
-    ("cell_rise", 2, 2), ("cell_fall", 3, 4), ("rise_transition", 4, 3),
-    ("fall_transition", 1, 4), ("cell_rise", 5, 5), ("cell_fall", 0, 3)] * 4)}
 
 
 @pytest.fixture(scope="module")
-def libs(tmp_path_factory, worker_id):
-    return libraries(tmp_path_factory, worker_id)
+def libs():
+    return libraries()
 
 
 @pytest.fixture(scope="module")
-def spice(tmp_path_factory, worker_id):
-    return extracted(tmp_path_factory, worker_id)
+def spice():
+    return extracted()
 
 
 @pytest.fixture(scope="module")
@@ -120,36 +113,3 @@ def test_tables_are_complete_and_physical(parsed, base, corner_name):
                     if "transition" in q:
                         assert min(row) > 0, (q, row)
             assert pin.find("internal_power"), (base, out)
-
-
-@pytest.mark.parametrize("base", COMB)
-def test_table_entry_agrees_with_resimulation(libs, spice, scratch, base, record_property):
-    q, i, j = RESIM[base]
-    c = CELLS[base]
-    arc = f"{c.inputs[0]}->{c.outputs[0]}:{q}"
-    ok, detail = check_entry(base, spice[base], CORNERS[0], libs[CORNERS[0]], arc, (i, j), scratch / "resim")
-    record_property("signoff", ("Liberty vs re-simulation", base, 0 if ok else 1, "" if ok else detail))
-    assert ok, detail
-    # the same entry halved in a copy of the library must fail the same check
-    bad = _halved(libs[CORNERS[0]], c.name, c.outputs[0], c.inputs[0], q, i, j, scratch / "resim_damaged" / base)
-    ok_bad, detail_bad = check_entry(base, spice[base], CORNERS[0], bad, arc, (i, j), scratch / "resim")
-    record_property("damage", (f"{q}[{i}][{j}] halved", base, "Liberty vs re-simulation", not ok_bad))
-    assert not ok_bad, detail_bad
-
-
-def _halved(src: Path, cell: str, pin: str, related: str, q: str, i: int, j: int, folder: Path) -> Path:
-    """A copy of the library with one table entry halved (found by walking the text)."""
-    text = src.read_text()
-    c0 = text.index(f"cell ({cell})")
-    p0 = text.index(f"pin ({pin})", c0)
-    t0 = text.index(f'related_pin : "{related}"', p0)
-    q0 = text.index(f"{q} (", t0)
-    v0 = text.index("values (", q0)
-    rows = re.compile(r'"([^"]*)"')
-    m = list(rows.finditer(text, v0))[i]
-    vals = m.group(1).split(", ")
-    vals[j] = f"{float(vals[j]) / 2:.5f}"
-    out = text[:m.start(1)] + ", ".join(vals) + text[m.end(1):]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / src.name).write_text(out)
-    return folder / src.name

@@ -1,48 +1,36 @@
 """Liberty of the sequential cells: OpenSTA reads it and times through the latch/ff as sequential
 cells, Yosys dfflibmap maps $_DLATCH_P_ / $_DFF_P_ onto them, the tables are complete and
-physical, and entries agree with an independent re-simulation; damaged copies must be caught.
-
-The flop path (ff group, CLK->Q, setup/hold_rising) is exercised on the kit's dfxtp_1 run through
-OUR benches (flop_library) until the library has its own flops."""
+physical; damaged copies must be caught. Entries against an independent bench: test_liberty_bench.py."""
 from __future__ import annotations
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from ebpcell.char.seqcells import describe
 from ebpcell.char.seqchar import CONSTRAINT_SLEWS
-from ebpcell.char.seqresim import check_clock_entry, check_constraint_entry
 from ebpcell.signoff import tools
 from ebpcell.views.liberty import read_library, sta_read, table
-from test_seqchar_shared import CORNERS, flop_library, kit_flop, kit_netlist, seq_cells, seq_extracted, seq_libraries
+from test_seqchar_shared import CORNERS, seq_cells, seq_extracted, seq_libraries
 
 SEQ = sorted(seq_cells())
 CLOCKED = [b for b in SEQ if describe(seq_cells()[b]).type in ("latch", "ff")]
 
 
 @pytest.fixture(scope="module")
-def libs(tmp_path_factory, worker_id):
-    return seq_libraries(tmp_path_factory, worker_id)
+def libs():
+    return seq_libraries()
 
 
 @pytest.fixture(scope="module")
-def flop_lib(tmp_path_factory, worker_id):
-    return flop_library(tmp_path_factory, worker_id)[CORNERS[0]]
+def spice():
+    return seq_extracted()
 
 
-@pytest.fixture(scope="module")
-def spice(tmp_path_factory, worker_id):
-    return seq_extracted(tmp_path_factory, worker_id)
-
-
-def test_sta_reads_the_sequential_libraries(libs, flop_lib, scratch, record_property):
+def test_sta_reads_the_sequential_libraries(libs, scratch, record_property):
     ok, detail = sta_read(list(libs.values()), scratch / "seqchar_sta_read")
-    if ok:      # the flop library has the same library name as the tt one: a run of its own
-        ok, detail = sta_read([flop_lib], scratch / "seqchar_sta_read_ff")
     record_property("signoff", ("sta read_liberty (sequential)", "all corners", 0 if ok else 1, detail if not ok else ""))
     assert ok, detail
 
@@ -115,20 +103,19 @@ def _sta_script(lib: Path, cell: str, pins: dict, wd: Path) -> str:
         "set_input_transition 0.1 [all_inputs]", "set_load 0.005 [get_ports q]",
         "report_checks -to u0/D -path_delay max -format full", "report_checks -to u0/D -path_delay min -format full",
         "report_checks -from u0/" + [p for p in pins if pins[p] == "clk"][0] + " -format full", "exit", ""]))
-    r = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(wd / "sta.tcl")], cwd=wd, timeout=300)
+    r = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(wd / "sta.tcl")], cwd=wd)
     return r.stdout + r.stderr
 
 
 def _seq_sta(libpath: Path, base: str, wd: Path) -> str:
-    s = describe(seq_cells()[base]) if base in seq_cells() else describe(kit_flop())
+    s = describe(seq_cells()[base])
     name = s.name
     return _sta_script(libpath, name, {s.clock: "clk", s.data: "d", s.q: "q"}, wd)
 
 
-@pytest.mark.parametrize("base", CLOCKED + ["kit dfxtp_1 (ff path)"])
-def test_sta_times_through_the_cell_as_sequential(libs, flop_lib, base, scratch, record_property):
-    lib = flop_lib if base.startswith("kit") else libs[CORNERS[0]]
-    out = _seq_sta(lib, "dfxtp_1" if base.startswith("kit") else base, scratch / "seqchar_sta" / re.sub(r"\W+", "_", base))
+@pytest.mark.parametrize("base", CLOCKED)
+def test_sta_times_through_the_cell_as_sequential(libs, base, scratch, record_property):
+    out = _seq_sta(libs[CORNERS[0]], base, scratch / "seqchar_sta" / base)
     ok = ("library setup time" in out and "library hold time" in out and "slack" in out
           and not re.search(r"^\s*(Error|Warning)", out, re.M | re.I))
     record_property("signoff", ("sta setup/hold checks", base, 0 if ok else 1, "" if ok else out[-300:]))
@@ -160,7 +147,7 @@ def _yosys_map(lib: Path, verilog: str, wd: Path) -> str:
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "t.v").write_text(verilog)
     r = tools.run(["yosys", "-p", f"read_verilog {wd / 't.v'}; proc; opt; techmap; opt; "
-                   f"dfflibmap -liberty {lib.resolve()}; tee -o {wd / 'stat.txt'} stat"], cwd=wd, timeout=300)
+                   f"dfflibmap -liberty {lib.resolve()}; tee -o {wd / 'stat.txt'} stat"], cwd=wd)
     if r.returncode != 0:         # e.g. "cannot be legalized: D latches are not supported"
         return "yosys failed: " + "\n".join(l for l in (r.stdout + r.stderr).splitlines() if "ERROR" in l)
     return (wd / "stat.txt").read_text()      # the statistics only: the cells left after mapping
@@ -178,9 +165,9 @@ def test_yosys_maps_a_latch_onto_our_latch(libs, scratch, record_property):
     assert ok, out
 
 
-def test_yosys_maps_a_flop_onto_the_ff_cell(flop_lib, scratch):
-    out = _yosys_map(flop_lib, FF_V, scratch / "seqchar_yosys_ff")
-    assert re.search(r"^\s*1\s+sky130_fd_sc_hd__dfxtp_1\s*$", out, re.M) and "$_DFF_P_" not in out, out
+def test_yosys_maps_a_flop_onto_our_flop(libs, scratch):
+    out = _yosys_map(libs[CORNERS[0]], FF_V, scratch / "seqchar_yosys_ff")
+    assert re.search(r"^\s*1\s+ebpcell__\w+\s*$", out, re.M) and "$_DFF_P_" not in out, out
 
 
 def test_yosys_without_the_latch_group_maps_nothing(libs, scratch, record_property):
@@ -194,44 +181,6 @@ def test_yosys_without_the_latch_group_maps_nothing(libs, scratch, record_proper
     caught = not re.search(r"^\s*1\s+ebpcell__\w+\s*$", out, re.M)
     record_property("damage", ("latch groups removed", "all latches", "yosys dfflibmap", caught))
     assert caught, out
-
-
-# --- independent re-simulation of entries: (check, D rise, related slew index, D slew index)
-ENTRIES = [("setup", True, 0, 0), ("hold", False, 2, 1)]
-
-
-def _entry(lib: Path, base: str, check: str, d_rise: bool, i: int, j: int) -> float:
-    s = describe(seq_cells()[base])
-    g = _cell(lib, base)
-    for tg in g.one("pin", s.data).find("timing"):
-        if tg.attrs["timing_type"].startswith(check):
-            return table(tg.one("rise_constraint" if d_rise else "fall_constraint"))[2][i][j]
-    raise AssertionError(f"{base}: no {check} group")
-
-
-@pytest.mark.parametrize("base", CLOCKED)
-def test_entries_agree_with_resimulation(libs, spice, base, scratch, record_property):
-    s = describe(seq_cells()[base])
-    lib = libs[CORNERS[0]]
-    wd = scratch / "seqchar_resim" / base
-    g = _cell(lib, base)
-    rising = [tg for tg in g.one("pin", s.q).find("timing") if tg.attrs["timing_type"] == "rising_edge"][0]
-    i1, i2, vals = table(rising.one("cell_rise"))
-    with ThreadPoolExecutor(max_workers=tools.nproc()) as ex:
-        jobs = [ex.submit(check_constraint_entry, s, spice[base], CORNERS[0], chk, dr, CONSTRAINT_SLEWS[i],
-                          CONSTRAINT_SLEWS[j], _entry(lib, base, chk, dr, i, j), wd / f"{chk}{i}{j}")
-                for chk, dr, i, j in ENTRIES]
-        jobs.append(ex.submit(check_clock_entry, s, spice[base], CORNERS[0], vals[2][2], True, i1[2], i2[2], wd / "clk"))
-        # a damaged entry (+50 ps) must fail the same check
-        bad = ex.submit(check_constraint_entry, s, spice[base], CORNERS[0], "setup", True, CONSTRAINT_SLEWS[0],
-                        CONSTRAINT_SLEWS[0], _entry(lib, base, "setup", True, 0, 0) + 0.05, wd / "damaged")
-        res = [j.result() for j in jobs]
-        ok_bad, detail_bad = bad.result()
-    for ok, detail in res:
-        record_property("signoff", ("Liberty vs re-simulation (sequential)", base, 0 if ok else 1, "" if ok else detail))
-        assert ok, detail
-    record_property("damage", ("setup entry +50 ps", base, "Liberty vs re-simulation", not ok_bad))
-    assert not ok_bad, detail_bad
 
 
 ERR_CELLS = [b for b in SEQ if describe(seq_cells()[b]).err_window in ("after", "before")]
