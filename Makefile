@@ -9,7 +9,7 @@ NPROC := $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup library check test fast views reports block seu variation mc release2 release3 release targets clean
+.PHONY: all setup library check test fast views reports block seu variation mc release1 release2 release3 release targets clean
 
 all: library
 
@@ -71,6 +71,10 @@ variation: setup
 
 mc: setup
 	$(PY) -m ebpcell.char.mc --out reports/mc.md --workdir build/char/mc
+
+# Release 1's cells beside the kit's (draws, extracts and characterises its seven cells itself).
+release1: setup
+	$(PY) -m ebpcell.char.report_release1 --out reports/release1.md
 
 # Release 2's latches beside the kit's dlxtp_1 on the same benches (reads build/: run `make` first).
 release2: setup

@@ -26,10 +26,14 @@ import numpy as np
 from ..signoff import tools
 from . import seu_spice as sp
 from . import variation as var
+from .report_check import Resolution
 from .seu import Dut
 
 BASE_SEED = 20240417
 MM_CORNER = "tt_mm"
+N_SEEDS = 20            # seeds per cell in reports/mc.md
+RESOLUTION = Resolution(note="Each sample's mismatch is drawn from its fixed seed: a regeneration draws the same "
+                             "device offsets and repeats every run, so its statistics agree to the printed digit.")
 
 
 def seed_of(k: int, base: int = BASE_SEED) -> int:
@@ -112,6 +116,7 @@ def mc_markdown(res: list[McResult], n: int, command: str, seconds: float) -> st
          __doc__.split("\n\n", 1)[1].strip(), "",
          f"{n} seeds per cell (ngspice .option seed = crc32('{BASE_SEED}/k')), corner {MM_CORNER}; nominal = "
          f"corner tt. Delay and power as in reports/variation.md, normalised to the nominal.", "",
+         RESOLUTION.sentence(), "",
          "| cell | nominal delay (ps) | std delay | nominal power (uW) | std power | two seeds differ | "
          "one seed repeats | delvto of device 0, first 3 seeds (V) |", "|---|---|---|---|---|---|---|---|"]
     for r in res:
@@ -132,7 +137,7 @@ def main(argv: list[str] | None = None) -> int:
     from . import seu_cells
     ap = argparse.ArgumentParser(prog="python -m ebpcell.char.mc")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--n", type=int, default=20)
+    ap.add_argument("--n", type=int, default=N_SEEDS)
     ap.add_argument("--workdir", default="build/char/mc")
     ap.add_argument("cells", nargs="*", default=list(seu_cells.LATCHES))
     a = ap.parse_args(argv)

@@ -2,7 +2,7 @@
 
     python -m ebpcell.char.report_release1 --out reports/release1.md [--jobs 2] [--build build/release1]
 
-Steps (all measured here): draw every cell, extract with Magic (mode "c": devices + parasitic
+Steps (all measured here): draw every Release-1 cell, extract with Magic (mode "c": devices + parasitic
 C), functional check and characterisation at tt_025C_1v80 and ss_100C_1v60 in one pool of
 ngspice processes (timed, wall clock), write both
 Liberty files, have OpenSTA read them, re-simulate one table entry per logic cell, and compare
@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..signoff import tools
+from .report_check import Resolution
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 POINT = (0.1, 0.005)                # ns, pF: on our grid (nldm.SLEWS / LOADS)
@@ -29,6 +30,8 @@ PAIRS = [  # our base, kit cell, kit output pin
     ("buf_4", "sky130_fd_sc_hd__buf_4", "X"), ("tiehi", "sky130_fd_sc_hd__conb_1", "HI"),
     ("tielo", "sky130_fd_sc_hd__conb_1", "LO"),
 ]
+RELEASE1 = tuple(dict.fromkeys(b for b, _, _ in PAIRS))   # the Release-1 cells (the library has grown since)
+REPORT_RESOLUTION = Resolution(exact=(("our sites|hd sites", "site counts"),))
 
 
 def kit_site() -> tuple[float, float]:
@@ -85,7 +88,7 @@ def build(build_dir: Path, jobs: int | None) -> dict:
     from .resim import check_entry
     build_dir = build_dir.resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
-    cs = cells()
+    cs = {b: c for b, c in cells().items() if b in RELEASE1}
     ly = kdb.Layout()
     ly.dbu = 0.001
     drawn = {b: c.draw(ly) for b, c in cs.items()}
@@ -134,7 +137,7 @@ def render(r: dict) -> str:
          "the four surrounding index points of its 7x7 tables.", "",
          "Energy = rise_power + fall_power at the point: the cell's internal energy per output rise+fall "
          "pair, excluding the load's C*VDD^2. Leakage = cell_leakage_power (mean over input states). "
-         "Cin = pin `capacitance`.", "",
+         "Cin = pin `capacitance`.", "", REPORT_RESOLUTION.sentence(), "",
          "| cell | area um2 | Cin fF | rise ps | fall ps | rise tr ps | fall tr ps | energy fJ | leak pW |",
          "|---|---|---|---|---|---|---|---|---|"]
     for base, kname, pin in PAIRS:
@@ -175,9 +178,9 @@ def render(r: dict) -> str:
           "- Re-simulation of cell_rise at (slew 0.1 ns, load 0.005 pF), single-copy bench, 10 % limit:", ""]
     L += [f"  - {d}" for _, _, d in r["resim"]]
     L += ["", "## Speed", "",
-          f"Characterisation of all logic cells at {' and '.join(CORNERS)} (functional DC check, leakage, 6x6 "
-          f"NLDM + power tables): {r['t_char']:.1f} s wall, at most {r['jobs']} single-threaded ngspice processes "
-          f"at a time ({r['decks']} processes in all), so at most {r['jobs']} cores busy. The machine is shared "
+          f"Characterisation of the Release-1 cells ({', '.join(RELEASE1)}) at {' and '.join(CORNERS)} "
+          f"(functional DC check, leakage, 6x6 NLDM + power tables): {r['t_char']:.1f} s wall, at most {r['jobs']} "
+          f"single-threaded ngspice processes at a time ({r['decks']} processes in all), so at most {r['jobs']} cores busy. The machine is shared "
           f"(1-min load average {r['load'][0]:.1f} before, {r['load'][1]:.1f} after), so this is an upper figure. "
           f"Extraction (Magic, all cells, one run): {r['t_ext']:.1f} s.", ""]
     return "\n".join(L)

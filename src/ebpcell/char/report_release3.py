@@ -17,6 +17,8 @@ import os
 from pathlib import Path
 
 from ..signoff import tools
+from .report_check import Resolution
+from .seu import RATIO as QCRIT_RATIO
 
 RELEASE3 = ("edff_1", "edff_2", "tdlat_1", "canarydff_1", "dicedff_1")
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -24,9 +26,13 @@ KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 SEU_TAUS = (10.0, 50.0)
+REPORT_RESOLUTION = Resolution(exact=(("transistors", "transistor counts"), ("tau ps", "pulse time constants")),
+                               ratio=((r"lowest Qcrit fC .*", QCRIT_RATIO, "the critical charge"),))
 
 
-def build(build_dir: Path, jobs: int | None) -> dict:
+def build(build_dir: Path, jobs: int | None, work: Path | None = None) -> dict:
+    """Everything the report needs, from the build folder and its runs (decks in `work`, default
+    <build>/work/release3)."""
     from ..cells.library import get
     from ..signoff.library import require
     from ..views.liberty import read_library, sta_read
@@ -42,7 +48,7 @@ def build(build_dir: Path, jobs: int | None) -> dict:
     libs = {k: require(build_dir / "lib" / f"ebpcell__{k}.lib") for k in CORNERS}
     area = {b: float(read_library(libs[CORNERS[0]], [c.name]).one("cell", c.name).attrs["area"])
             for b, c in cells.items()}
-    work = build_dir / "work" / "release3"
+    work = Path(work).resolve() if work else build_dir / "work" / "release3"
     sta = sta_read(list(libs.values()), work / "sta")
     kit_net = tools.kit(KIT_SPICE)
     kit = foreign(KIT_FLOP, {"type": "ff", "clock": "CLK", "data": "D", "q": "Q"}, ["CLK", "D"], ["Q"])
@@ -59,8 +65,15 @@ def build(build_dir: Path, jobs: int | None) -> dict:
     values = S.run_decks([d for *_, d, _ in decks], work / "windows", jobs)
     for b, k, d, idx in decks:
         wins[(b, k)] = window_results(seqs[b], values[d.name], idx, get_corner(k), d.name)
+    before = os.environ.get("EBPCELL_BUILD")
     os.environ["EBPCELL_BUILD"] = str(build_dir)          # seu_cells.extract_c: the build's extraction
-    dice = seu_cells.resolve("dicedff_1", extracted=True, workdir=work / "seu")
+    try:
+        dice = seu_cells.resolve("dicedff_1", extracted=True, workdir=work / "seu")
+    finally:
+        if before is None:
+            del os.environ["EBPCELL_BUILD"]
+        else:
+            os.environ["EBPCELL_BUILD"] = before
     qc = seu.qcrit([dice], work / "seu", taus=SEU_TAUS, corner="tt", jobs=jobs)
     count = {b: transistors(spice[b], cells[b].name) for b in RELEASE3}
     count[KIT_FLOP] = transistors(kit_net, KIT_FLOP)
@@ -88,7 +101,8 @@ def render(r: dict) -> str:
          f"slew {POINT[0]} ns, load {POINT[1]} pF, the corner's supply and temperature; setup/hold against CLK "
          f"rising (tdlat_1: GATE falling) by bisection to {RESOLUTION * 1e3:g} ps, fail = Q wrong or delayed "
          f"more than {DEGRADE * 100:g} %; energy per cycle at {1e3 / PERIOD:g} MHz with D toggling in "
-         f"{', '.join(f'{a * 100:g} %' for a in ACTIVITIES)} of {CYCLES} cycles; leakage = mean over stored states.", ""]
+         f"{', '.join(f'{a * 100:g} %' for a in ACTIVITIES)} of {CYCLES} cycles; leakage = mean over stored states.", "",
+         REPORT_RESOLUTION.sentence(), ""]
     for k in CORNERS:
         L += [f"## {k}", "", "| cell | area um2 | transistors | CLK->Q rise/fall ps | setup D rise/fall ps | "
               "hold D rise/fall ps | E/cycle 10 % fJ | E/cycle 50 % fJ | leakage pW |", "|---|---|---|---|---|---|---|---|---|"]

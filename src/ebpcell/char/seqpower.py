@@ -22,7 +22,8 @@ from .seqcells import Seq
 from .spice import Deck
 
 PERIOD = 10.0          # ns (100 MHz)
-CYCLES = 40
+CYCLES = 20           # 2 and 10 toggles at 10 % and 50 %: the pattern is exact; 40 cycles cost twice
+                      # the CPU (release3's activity deck: 455 CPU-s) for the same kind of figure
 WARMUP = 2
 SEED = 20240601
 

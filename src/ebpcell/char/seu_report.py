@@ -20,6 +20,7 @@ from ..cli import atomic_write
 from ..signoff import tools
 from . import seu, seu_cells
 from . import variation as var
+from .report_check import Resolution
 
 MARGIN = 2.0     # pass charge = MARGIN x the charge that flips the reference latch at every node
 
@@ -62,6 +63,17 @@ THESIS_DIFFERENCES = (
     "sigma is max/3 (the thesis gives no sigma); our Vth deviation is a fraction of each device's own |Vth| "
     "at its operating point. Power here is a whole cycle's mean, dominated by switching charge, which W/L "
     "and Vth move little.")
+
+
+SEU_RESOLUTION = Resolution(
+    exact=(("Q held", "held states"), (r"T \(ps\)", "pulse time constants"), ("runs", "run counts"),
+           ("pair strikes that upset", "strike counts")),
+    ratio=((r"T=.* ps|(reference|pass) charge \(fC\)", seu.RATIO, "Qcrit and the reference and pass charges taken "
+            "from it"),))
+VARIATION_RESOLUTION = Resolution(
+    exact=(("max dev", "maximum deviations"),),
+    note=f"The deviations are drawn from the fixed seed {var.SEED}: a regeneration draws the same ones and "
+         "repeats every run, so its statistics agree to the printed digit.")
 
 
 @dataclass
@@ -189,7 +201,7 @@ def seu_markdown(st: SeuStudy, command: str) -> str:
          f"{seu.CAP_FC:g} fC to hi/lo <= {seu.RATIO} ({(seu.RATIO - 1) * 100:g} % resolution); per node and held "
          f"state: 1 run at the cap, {seu.bisection_steps()} bisection runs (plus the floor only if all upset), "
          "and one strike-free baseline shared by the nodes of one (cell, state, T). '>1000' = no upset at the cap; "
-         "Qcrit = the smallest charge measured to upset.", ""]
+         "Qcrit = the smallest charge measured to upset.", "", SEU_RESOLUTION.sentence(), ""]
     L += ["## Critical charge (fC, delivered)", "",
           "| cell | node | Q held | " + " | ".join(f"T={t:g} ps" for t in st.taus) + " | runs | worst charge error |",
           "|---|---|---|" + "---|" * len(st.taus) + "---|---|"]
@@ -257,7 +269,7 @@ def variation_markdown(res: list[var.VarResult], reference: str, png: str | None
          "Delay = mean of the rising and falling D->Q 50 % delays (transparent); power = mean VPWR power over a "
          f"{var.PERIOD * 1e9:g} ns cycle with D toggling twice transparent and twice in hold. Values are normalised to the same cell "
          f"without variation; 'std / ref' is the std divided by the reference latch's ({reference}) at the "
-         "same max deviation.", ""]
+         "same max deviation.", "", VARIATION_RESOLUTION.sentence(), ""]
     L += ["| cell | nominal delay (ps) | nominal power (uW) |", "|---|---|---|"]
     seen = set()
     for r in res:
@@ -340,6 +352,17 @@ def variation_plot(res: list[var.VarResult], path: Path) -> None:
     plt.close(fig)
 
 
+def variation_study(workdir: Path, extracted: bool, quick: bool = False,
+                    procs: int | None = None) -> tuple[list[var.VarResult], int]:
+    """The variation runs of the report (--quick: the reduced CI set); (results, runs per point)."""
+    cells = ("ebpcell__dlat_1", "ebpcell__dicelat_1") if quick else seu_cells.LATCHES
+    n_runs = 5 if quick else var.N_RUNS
+    devs = (0.16,) if quick else var.MAX_DEVS
+    duts = [seu_cells.resolve(c, extracted=extracted and not c.startswith("sky130_"), workdir=workdir / "extract")
+            for c in cells]
+    return var.run_all(duts, workdir, max_devs=devs, n_runs=n_runs, procs=procs), n_runs
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ebpcell.char.seu_report")
     ap.add_argument("study", choices=("seu", "variation"))
@@ -361,12 +384,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0 if not st.errors and all(st.passes(c) for c in dict.fromkeys(s.cell for s in st.singles)) \
             and all(st.caught(n) for n in st.damage) else 1
     t0 = time.monotonic()
-    cells = ("ebpcell__dlat_1", "ebpcell__dicelat_1") if a.quick else seu_cells.LATCHES
-    n_runs = 5 if a.quick else var.N_RUNS
-    devs = (0.16,) if a.quick else var.MAX_DEVS
-    duts = [seu_cells.resolve(c, extracted=a.extracted and not c.startswith("sky130_"), workdir=wd / "extract")
-            for c in cells]
-    res = var.run_all(duts, wd, max_devs=devs, n_runs=n_runs)
+    res, n_runs = variation_study(wd, a.extracted, a.quick)
     png = out.with_suffix(".png")
     variation_plot(res, png)
     text = variation_markdown(res, "ebpcell__dlat_1", png.name, cmd, time.monotonic() - t0, n_runs)
