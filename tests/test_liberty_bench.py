@@ -214,14 +214,6 @@ def _swap_tables(text: str, base: str, pin: str, group_head: str, inside: str, a
     return text[:a0] + head(a0, a1) + body(b0, b1) + text[a1:b0] + head(b0, b1) + body(a0, a1) + text[b1:]
 
 
-def _first(bench, typ: str, **where):
-    for b in CELLS:
-        for c in bench.by[(CORNERS[0], b, typ)]:
-            if all(getattr(c.probe, k) == v for k, v in where.items()):
-                return c
-    raise AssertionError(f"no {typ} check")
-
-
 PLANTED = ["swapped edge: cell_rise<->cell_fall (inv_1 A->Y)", "swapped edge: rise<->fall_constraint (dlat_1 setup)",
            "wrong sense: negative->positive_unate (inv_1 A->Y)", "wrong sense: positive->negative_unate (buf_2 A->X)",
            "factor 2: rise_power table (buf_4 A->X)", "factor 2: cell_fall table (edff_1 CLK->Q)",
@@ -259,7 +251,10 @@ def test_planted_fault_is_caught(bench, scratch, damage, record_property):
         bad = text[:v0] + doubled + text[t1:]
         types = None
     elif "D->ERR" in damage:
-        ch = _first(bench, "err_cell_rise")
+        # the sampled edff_1 D->ERR entry whose two input edges differ most (min for max must then
+        # be more than the 10 % gate off; where the edges agree it could not show)
+        ch = max((c for c in bench.by[(k, "edff_1", "err_cell_rise")] if c.probe.arc.related == "D"),
+                 key=lambda c: max(c.scenarios.values()) / min(c.scenarios.values()))
         base = ch.base
         assert len(ch.scenarios) == 2, ch.scenarios
         bad = set_entry(text, ch, min(ch.scenarios.values()))

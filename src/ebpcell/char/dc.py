@@ -10,8 +10,8 @@ Leakage: VDD times the current drawn from the cell's VPWR source in each state (
 and the bias pins are excluded), in nW, with gmin spice.LEAKAGE_GMIN (far below the leakage;
 ngspice's default 1e-12 S would be most of it: see there).
 The copies of all cells of one corner run in one ngspice process, a deck of their own (.tran of
-1 ns with constant sources, values read at 1 ns), apart from the timing decks so that only this
-deck carries the leakage gmin.
+10 ms with constant sources, read at T_SETTLED and T_READ: see there), apart from the timing decks
+so that only this deck carries the leakage gmin.
 """
 from __future__ import annotations
 
@@ -25,7 +25,14 @@ from .spice import LEAKAGE_GMIN, Deck, leakage_options, run_decks
 
 HIGH_FRAC, LOW_FRAC = 0.9, 0.1
 TIE_CURRENT = 10e-6          # A
-T_READ = 1e-9                # s
+# The copies sit at constant inputs; outputs and the VPWR current are read at T_READ and the current
+# also at T_SETTLED: the two must agree within LEAK_AGREE (else an error). Leakage is read after ms,
+# not at 1 ns: with gmin 1e-18 a node between two off devices settles through leakage alone, and a
+# 1 ns reading kept the initial operating point's guess (buf_4 state A: 3.385 pW alone in a deck,
+# 3.52 among every cell, 4.25 in the build's deck; 3.525 pW in all three at 1 ms).
+T_READ = 10e-3               # s
+T_SETTLED = 5e-3             # s
+LEAK_AGREE = 0.01
 
 
 @dataclass
@@ -85,6 +92,7 @@ def dc_parts(items: list[tuple[object, Path]], corner: Corner, p: str = "dc") ->
                     body.append(f"I{p}l{k} {p}hi {p}o{k}_{o} DC {TIE_CURRENT:g}")
                 meas.append((f"{p}v{k}_{o}", f"FIND v({p}o{k}_{o}) AT={T_READ:g}"))
             meas.append((f"{p}i{k}", f"FIND i(V{p}d{k}) AT={T_READ:g}"))
+            meas.append((f"{p}j{k}", f"FIND i(V{p}d{k}) AT={T_SETTLED:g}"))
     return body, meas, copies
 
 
@@ -116,7 +124,12 @@ def judge(cells: dict, copies: list[DcCopy], values: dict[str, float], corner: C
             r.ok = False
             r.detail += ("; " if r.detail else "") + "; ".join(bad)
         if c.load == "":
-            r.leakage.append((when(c.state), -values[f"{c.prefix}i{c.k}"] * v * 1e9))
+            i1, i0 = values[f"{c.prefix}i{c.k}"], values[f"{c.prefix}j{c.k}"]
+            if abs(i1 - i0) > LEAK_AGREE * abs(i1) + 1e-15:
+                from .spice import SimulationError
+                raise SimulationError(f"DC bench: {c.base} at {when(c.state) or 'no inputs'}: VPWR current "
+                                      f"{i0:.4g} A at {T_SETTLED:g} s, {i1:.4g} A at {T_READ:g} s: not settled")
+            r.leakage.append((when(c.state), -i1 * v * 1e9))
     for base, r in res.items():
         if r.ok:
             n = sum(1 for c in copies if c.base == base)

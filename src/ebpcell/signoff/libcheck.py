@@ -28,7 +28,7 @@ sequential cells from their Seq), never from the Liberty's timing_sense, which i
 A non_unate arc is measured for every input edge that moves the output; its entry must equal the worse
 (larger) measurement per output edge. Which conditions a stimulus sets where the Liberty has no `when`
 (the characteriser's, stated in its docstrings): pin energies of a latch/flop with Q = 0 and Q not
-moving; an ERR arc's own scenario (CLK->ERR clears with D held at its late value, so Q takes it);
+moving; an ERR arc's own scenarios (each ERR edge after D rose and after D fell, the worse counts);
 an output not measured carries CAP_POINT's load on the sequential benches and none on the
 combinational bench (comb cells and a latch's D->Q, as the characteriser's two benches do).
 
@@ -63,6 +63,7 @@ TOLERANCE = 0.10            # relative agreement of every numeric entry with its
 UNITS = {"ns": "time", "pF": "cap", "pJ": "energy", "nW": "leakage"}    # unit -> views.liberty ROUNDING kind
 STEP = RESOLUTION           # ns: a constraint entry must pass and fail one STEP toward violation
 GMIN = 1e-15                # S, leakage decks (1e-15 and 1e-18 agree within 1 %)
+ABSTOL = 1e-15              # A, leakage decks: ngspice's default 1e-12 A is the size of the currents read
 OPTIONS = ".option reltol=1e-4 trtol=3 chgtol=1e-16 klu method=gear"   # gear: no trapezoidal ringing
 CONSTRAINT_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu method=gear"
 TSTEP = 0.2                 # ns, the largest time step (measured on edff_1: 10 ps gives the same to 1e-5)
@@ -427,13 +428,18 @@ def arc_program(cell, arc: Arc) -> Program:
                                                Phase(((c, 0), (dt, 0)), c, 1, y, -1, tag="Q fall")))
         return Program(((c, 0), (dt, 0)), (Phase(((c, 1), (c, 0), (dt, 1)), c, 1, y, 1, tag="Q rise"),
                                            Phase(((c, 0), (dt, 0)), c, 1, y, -1, tag="Q fall")))
-    if arc.kind == "err_after":    # open; late D rises -> ERR; close, open -> ERR clears; late D falls -> ERR
+    # ERR arcs are non_unate: every output edge is measured after D rose and after D fell (the
+    # state the edge meets differs: Q moves with a clearing edge after D fell), the worse one counts
+    if arc.kind == "err_after":    # open; late D rises -> ERR; close, open -> ERR clears; the same with D falling
         return Program(((c, 0), (dt, 0)), (Phase(((c, 1),), dt, 1, y, 1, tag="D rise"),
-                                           Phase(((c, 0),), c, 1, y, -1, tag="CLK clears"),
-                                           Phase((), dt, 0, y, 1, tag="D fall")))
-    if arc.kind == "err_before":   # D rises err_late before the edge -> ERR; the next edge with D steady clears it
-        return Program(((c, 0), (dt, 0)), (Phase(((c, 1), (c, 0)), c, 1, y, 1, late=((dt, 1, s.err_late),), tag="late D"),
-                                           Phase(((c, 0),), c, 1, y, -1, tag="steady D")))
+                                           Phase(((c, 0),), c, 1, y, -1, tag="CLK clears after D rose"),
+                                           Phase((), dt, 0, y, 1, tag="D fall"),
+                                           Phase(((c, 0),), c, 1, y, -1, tag="CLK clears after D fell")))
+    if arc.kind == "err_before":   # D moves err_late before the edge -> ERR; the next edge with D steady clears it
+        return Program(((c, 0), (dt, 0)), (Phase(((c, 1), (c, 0)), c, 1, y, 1, late=((dt, 1, s.err_late),), tag="late D rise"),
+                                           Phase(((c, 0),), c, 1, y, -1, tag="steady D = 1"),
+                                           Phase(((c, 0),), c, 1, y, 1, late=((dt, 0, s.err_late),), tag="late D fall"),
+                                           Phase(((c, 0),), c, 1, y, -1, tag="steady D = 0")))
     raise ValueError(f"arc kind {arc.kind!r}")
 
 
@@ -477,8 +483,9 @@ def leak_state(cell, when: str) -> tuple[dict[str, int], list[tuple[str, int]], 
         moves = [(p, st[p]) for p in (a, b) if st[p] != x]
         return {a: x, b: x}, moves, {s.q: y}
     c, d, q = s.clock, s.data, st[s.q]
-    if s.type == "latch":     # open with D = Q, then GATE and D to the state
-        return {c: 1, d: q}, [(c, st[c]), (d, st[d])], {s.q: q}
+    if s.type == "latch":     # closed with D = Q, GATE rises (a node only an edge sets is then set,
+        # e.g. tdlat_1's error flag), then GATE and D to the state
+        return {c: 0, d: q}, [(c, 1), (c, st[c]), (d, st[d])], {s.q: q}
     # flop: capture Q, then CLK and D to the state
     return {c: 0, d: q}, [(c, 1), (c, 0), (c, st[c]), (d, st[d])], {s.q: q}
 
@@ -498,7 +505,7 @@ def leakage(base: str, spice: str, corner: str, when: str, workdir: Path) -> flo
     hold, why = LEAK_T, ""
     for _ in range(DOUBLINGS + 1):
         w = simulate(base, spice, c, {p: (start[p], events[p]) for p in cell.inputs}, {},
-                     f".tran {TSTEP:g}n {hold:g} 0 {hold / 50:g}", OPTIONS + f" gmin={GMIN:g}", workdir,
+                     f".tran {TSTEP:g}n {hold:g} 0 {hold / 50:g}", OPTIONS + f" gmin={GMIN:g} abstol={ABSTOL:g}", workdir,
                      f"lc_leak_{base}_{c.name}")
         t = w["t"]
         for o, x in expect.items():

@@ -94,3 +94,25 @@ tool or PDK) stops with one line naming the value and the limit, exit code 2, an
   kit's, but nf is kept and summed over parallel fingers, so a finger count that differs fails.
 - Tap spacing comes from the kit's latch-up rule LU.2/LU.3 (15 um, `sky130A.tech`, full style), recorded in
   the rule table; logic cells carry no taps.
+- Every gate has cases one step past its limit on each side that must fail and cases just inside that
+  must pass, with the limit and the case in the test id (e.g. the tap distance at 15.005 / 15.000 /
+  14.995 um, a LEF pin 5 nm off its shape, netgen's W/L tolerance at 1.01x / 0.99x, a one-error layout
+  counted as 1, the SEU pass charge one bisection step over / under a damaged copy's Qcrit, the block's
+  setup margin at -1 / +1 ps). Magic measures LU.2/LU.3 from the tap's licon, per axis, to the far edge
+  of the diffusion, and equality passes (`tests/test_limits_physical.py`).
+- The Liberty is checked by an independent bench (`src/ebpcell/signoff/libcheck.py`: one copy per deck,
+  waveforms read back, crossings and integrals in Python, the input edge from the cell's function, never
+  from the file's timing_sense): every entry type at every corner built, sampled points; an entry
+  scaled 1.11 or 0.89 fails, 1.09 or 0.91 passes; a swapped edge, a wrong sense, a factor of 2 and min
+  taken for max are planted and caught (`tests/test_liberty_bench.py`).
+- Characterisation conventions the bench holds it to: a non_unate table holds the worse of both input
+  edges per output edge; an energy window must end settled (output at its rail, supply current steady),
+  else it is extended, else an error; leakage is simulated with gmin 1e-18 S (ngspice's default 1e-12 S
+  puts ~1.8 pA across every junction, most of a cell's leakage); every latch leakage state is written
+  through a GATE edge; a setup/hold point passes only with Q settled at its rail.
+- Every table figure of `reports/release*.md`, `seu.md`, `variation.md` and `mc.md` is regenerated from
+  the build by `tests/test_reports.py` and compared within the resolution each report states.
+  Regenerate them with `make release1 release2 release3 seu variation mc` after `make`.
+- No result depends on the machine's load: the cell generator's search and every other budget is a
+  count; a tool's only time limit is a hang guard that reports "hang". Each pytest-xdist worker
+  scratches in its own folder; what all workers read is built by `make` first.
