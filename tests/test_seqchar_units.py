@@ -1,4 +1,5 @@
-"""Fast checks of the sequential characterisation's pure parts (no simulator)."""
+"""Fast checks of the sequential characterisation's pure parts (no simulator, except the constraint
+searches' settle loop, run on a voltage source standing in for Q: tens of ms per case)."""
 from __future__ import annotations
 
 import pytest
@@ -158,3 +159,82 @@ def test_leakage_deck_carries_the_stated_gmin(tmp_path):
     (deck, _), = leak_decks([(s, sp)], c, "lk")
     assert f" gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}\n" in deck.text() and LEAKAGE_GMIN <= 1e-15
     assert "gmin" not in leak_decks([(s, sp)], c, "lk", gmin=None)[0][0].text()     # the old bench
+
+
+# -- constraint searches: Q must end settled at a rail (seqchar.settled_tran) ------------------------
+
+def _settle_run(scratch, name, q_pwl, cand="1", tlast=1.0, v=1.8):
+    """seqchar.settled_tran on a PWL source standing in for Q (tlast ns: the later edge's end);
+    returns settled, cand, the last tail (ns) and the transients run."""
+    from ebpcell.char.seqchar import settled_tran
+    from ebpcell.signoff import tools
+    wd = scratch / "settle_units"
+    wd.mkdir(parents=True, exist_ok=True)
+    deck = ["* settled_tran unit case", f"Vq q 0 PWL({q_pwl})", "Rq q 0 1k", ".control", f"let tlast = {tlast:g}",
+            *settled_tran(v, [f"let cand = {cand}"]),
+            "echo result settled=$&settled cand=$&cand tail=$tail", "quit", ".endc", ".end", ""]
+    (wd / f"{name}.sp").write_text("\n".join(deck))
+    r = tools.ngspice_batch(wd / f"{name}.sp", wd)
+    line = next(l for l in r.stdout.splitlines() if l.startswith("result"))
+    got = dict(x.split("=") for x in line.split()[1:])
+    return int(float(got["settled"])), int(float(got["cand"])), float(got["tail"]), r.stdout.count("Initial Transient")
+
+
+def _ends_at(level_v, at_ns=3.0):
+    return f"0 0.9 2n 0.9 {at_ns:g}n {level_v:.6g}"
+
+
+# Q's level at the end of the first tail, against SETTLE_FRAC (1 %) of VDD 1.8 V from a rail
+SETTLE_CASES = [("0.99pct_from_gnd_within_1pct_settled", 0.0099, 1), ("1.01pct_from_gnd_over_1pct_unsettled", 0.0101, 0),
+                ("0.99pct_from_vdd_within_1pct_settled", 0.9901, 1), ("1.01pct_from_vdd_over_1pct_unsettled", 0.9899, 0)]
+
+
+@pytest.mark.parametrize("frac,settled", [c[1:] for c in SETTLE_CASES], ids=[c[0] for c in SETTLE_CASES])
+def test_constraint_run_settles_within_settle_frac_of_a_rail(scratch, frac, settled):
+    from ebpcell.char.seqchar import TAIL, TAIL_DOUBLINGS
+    from ebpcell.char.nldm import SETTLE_FRAC
+    assert SETTLE_FRAC == 0.01
+    got = _settle_run(scratch, f"frac_{frac:g}", _ends_at(frac * 1.8))
+    # settled: one run of TAIL ns; not settled: the tail doubled TAIL_DOUBLINGS times, then a failure
+    assert got == ((1, 1, TAIL, 1) if settled else (0, 1, TAIL * 2 ** (TAIL_DOUBLINGS + 1), TAIL_DOUBLINGS + 1))
+
+
+# Q reaches its rail only late: the last run (tail TAIL * 2**TAIL_DOUBLINGS = 80 ns after tlast 1 ns)
+# reads Q 50 ps before its end, at 80.95 ns
+LATE_CASES = [("rail_at_80.90ns_before_80.95ns_read_settles", 80.90, 1), ("rail_at_81.00ns_after_80.95ns_read_fails", 81.00, 0)]
+
+
+@pytest.mark.parametrize("at_ns,settled", [c[1:] for c in LATE_CASES], ids=[c[0] for c in LATE_CASES])
+def test_constraint_run_doubles_its_tail_until_q_settles(scratch, at_ns, settled):
+    from ebpcell.char.seqchar import TAIL, TAIL_DOUBLINGS
+    assert TAIL * 2 ** TAIL_DOUBLINGS + 1 - 0.05 == 80.95
+    s, cand, tail, runs = _settle_run(scratch, f"late_{at_ns:g}", f"0 0.9 {at_ns - 1:g}n 0.9 {at_ns:g}n 0")
+    assert (s, runs) == (settled, TAIL_DOUBLINGS + 1)
+
+
+@pytest.mark.parametrize("cand,runs", [(0, 1), (1, 4)], ids=["point_already_failed_stops_after_one_run",
+                                                            "point_that_may_pass_runs_on"])
+def test_constraint_run_stops_once_the_point_has_failed(scratch, cand, runs):
+    """Q between the rails at the tail's end: the tail doubles only while the point can pass."""
+    assert _settle_run(scratch, f"cand_{cand}", _ends_at(0.5 * 1.8), cand=str(cand))[3] == runs
+
+
+@pytest.mark.parametrize("limit_ns,ok", [(9.99, True), (10.01, False)],
+                         ids=["delay_limit_9.99ns_under_10ns_tail_passes", "delay_limit_10.01ns_over_10ns_tail_fails"])
+def test_constraint_delay_limit_must_be_under_the_tail(limit_ns, ok):
+    """settled_tran stops a run whose Q is on the wrong side after TAIL ns: exact only while the
+    delay limit (1 + DEGRADE) x reference is under TAIL, so a longer reference is an error."""
+    from ebpcell.char.seqchar import DEGRADE, TAIL, constraint_results
+    from ebpcell.char.spice import SimulationError
+    assert TAIL == 10.0
+    s = foreign("x_ff", FF, ["CLK", "D"], ["Q"])
+    todo = [x for x in searches() if x.check == "setup"]
+    vals = {}
+    for k in range(len(todo)):
+        vals.update({f"c{k}_hi": 0.1, f"c{k}_lo": 0.0995, f"c{k}_safe": 1, f"c{k}_unsafe": 0,
+                     f"c{k}_ref": limit_ns * 1e-9 / (1 + DEGRADE)})
+    if ok:
+        constraint_results(s, vals, todo, "setup", "deck")
+    else:
+        with pytest.raises(SimulationError, match=r"delay limit 10.01 ns is not under the 10 ns tail"):
+            constraint_results(s, vals, todo, "setup", "deck")

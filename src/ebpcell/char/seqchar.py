@@ -24,12 +24,14 @@ ONE ngspice process per (cell, corner, check) as a .control loop (the models loa
 step is one small transient). The offset is searched in [-SEARCH, +SEARCH] ns, the safe end must
 pass and the other must fail (else an error names the point), and the bisection stops at a
 bracket of at most RESOLUTION ns; the table holds the passing end (the smaller margin is never
-reported). Pass criteria:
-  setup (latch and ff), hold (ff): Q ends at the intended value and its delay (latch setup:
+reported). Every run ends TAIL ns after the later of the two edges with Q within SETTLE_FRAC of
+a rail, else it runs again with the tail doubled (TAIL_DOUBLINGS times at most; settled_tran) and a
+Q still between the rails fails the point. Numerics: spice.CONSTRAINT_OPTIONS. Pass criteria:
+  setup (latch and ff), hold (ff): Q ends settled at the intended value and its delay (latch setup:
       D 50 % -> Q 50 %; ff: CLK 50 % -> Q 50 %) is at most (1 + DEGRADE) times the delay at the
       safe end (the kit's violation_delay_degrade_pct, 10 %);
   hold (latch): Q, which already holds the old value, never moves more than GLITCH*VDD toward
-      the new one after GATE falls.
+      the new one after GATE falls, and ends settled at the old value.
 ERR arcs (non_unate): benched with D rising and, mirrored, with D falling (err_programs); the
 tables hold the worse of the two per output edge (nldm.merge_worst). Their windows are ERR_WINDOW
 long: ERR's weak pull-up charging ERR_LOADS' 0.2 pF at ss is not settled after nldm.WINDOW.
@@ -51,7 +53,7 @@ from .netlist import instance, subckt_ports
 from .nldm import (CAP_POINT, COPIES_PER_DECK, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SLEWS, TSTEP, WINDOW,
                    ArcTables, Unsettled, merge_worst, ramp, tables_from, timing_deck, window_energy, window_measures)
 from .seqcells import Seq
-from .spice import FINE_OPTIONS, LEAKAGE_GMIN, Deck, SimulationError, leakage_options
+from .spice import CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, SimulationError, leakage_options
 
 PREP_SLEW = 0.1                   # ns, set-up edges before a measured edge
 SLOTS = (0.1, 2.0, 4.0)           # ns after the previous window: clock set-up edges A, B; data edge C
@@ -75,13 +77,19 @@ GLITCH = 0.10                     # fraction of VDD the held Q may move (latch h
 CONSTRAINT_LOAD = CAP_POINT[1]    # pF on Q during the searches
 T_CLOSE = 7.5                     # ns, 50 % time of the clock edge in a constraint run
 CAPTURE_END = 2.5                 # ns, end of the ff's capture pulse (from 0.5 ns) before the searched edge
-SETTLE = 3.0                      # ns simulated after the later of the two edges
+TAIL = 10.0                       # ns simulated after the later of the clock and D edges; Q must then
+TAIL_DOUBLINGS = 3                # sit within SETTLE_FRAC of a rail, else the tail doubles (this often
+                                  # at most) and a Q still between the rails fails the point. (3 ns was
+                                  # too short: cgclat_1's Q, written near its setup limit, flipped back
+                                  # 3-10 ns after GATE closed; quiet tail steps are TSTEP long and cheap)
 LEAK_READ = 12.0                  # ns, where Q is read (the state is written by then)
-LEAK_T = (1e-3, 2e-3)             # s: the VPWR current is read at both; they must agree within
+LEAK_T = (5e-3, 1e-2)             # s: the VPWR current is read at both; they must agree within
 LEAK_AGREE = 0.01                 # this fraction (else the state has not settled: an error).
 # Why so long: nodes between two off devices settle through leakage alone (fF / pA: time
-# constants of ~0.1 ms). Measured on dlat_1 in hold at tt: 69 pW at 1 us, 38.8 at 0.1 ms, 38.87
-# at 1 ms and 10 ms. Gear integration: trapezoidal ringing put nA of noise on single readings.
+# constants of ~0.1 ms, ~1 ms at gmin 1e-18). Measured on dlat_1 in hold at tt (default gmin):
+# 69 pW at 1 us, 38.8 at 0.1 ms, 38.87 at 1 ms and 10 ms; cgclat_1 D&!GATE&!Q at tt, gmin 1e-18:
+# 9.19 pA at 1 ms, 9.09 at 2 ms (not settled). Gear integration: trapezoidal ringing put nA of
+# noise on single readings. The step is LEAK_T[1]/20 at most, so the longer hold costs few steps.
 
 
 @dataclass
@@ -381,6 +389,26 @@ def bisection_steps(search: float = SEARCH, resolution: float = RESOLUTION) -> i
     return max(1, math.ceil(math.log2(2 * search / resolution)))
 
 
+def settled_tran(v: float, judge: list[str], node: str = "q", tstep: float = TSTEP) -> list[str]:
+    """Control lines: a transient to TAIL ns after `tlast` (a vector, ns), run again with the tail
+    doubled (TAIL_DOUBLINGS times at most) while v(node) at the end is not within SETTLE_FRAC*v of
+    a rail and the point can still pass. After each run `judge` (control lines) reads the run and
+    sets cand: 1 if the point passes should Q settle where it is, 0 if it fails whatever follows
+    (the criteria only get worse with a longer run: a delay is to Q's last crossing, an excursion
+    is a maximum). Leaves ve (v(node) 50 ps before the end), settled and cand in the last plot and
+    $tve (that time, s)."""
+    lo, hi = SETTLE_FRAC * v, (1 - SETTLE_FRAC) * v
+    return [f"set tail = {TAIL:g}", "set more = 1", f"repeat {TAIL_DOUBLINGS + 1}", "  if $more",
+            # shell variables: a `let` after the first transient lands in that transient's plot
+            "    let tstop = (tlast + $tail)*1e-9", "    set tstop = \"$&tstop\"",
+            "    let tve = tstop - 50e-12", "    set tve = \"$&tve\"",
+            f"    tran {tstep * 1e-9:.6g} $tstop",
+            f"    meas tran ve find v({node}) at=$tve"] + ["    " + l for l in judge] + [
+            f"    let settled = (ve le {lo:.6g}) or (ve ge {hi:.6g})",
+            "    if settled or (cand eq 0)", "      set more = 0", "    else", "      let tnext = 2*$tail",
+            "      set tail = \"$&tnext\"", "    end", "  end", "end"]
+
+
 def _run_block(s: Seq, srch: Search, corner: Corner, slews, tag: str) -> list[str]:
     """Control lines: one transient at offset $off (ns, a shell variable); sets $ok (1 pass) and
     vector-valued results dl (delay, s) into shell variables dl_<tag>."""
@@ -413,32 +441,33 @@ def _run_block(s: Seq, srch: Search, corner: Corner, slews, tag: str) -> list[st
             q_want = old
     # tdn: 50 % time of the D edge, from $off: setup -> tc - off, hold -> tc + off
     sign = "-" if srch.check == "setup" else "+"
-    # hold: D moves up to SEARCH after the edge and Q must be seen to keep its value after that;
-    # setup: a D edge after the clock edge fails anyway, so the run ends SETTLE after the edge
-    # (20 % fewer time points per setup run)
-    tend = tc + (SEARCH if srch.check == "hold" else 0.0) + max(rc, rd) + SETTLE
     lines = [f"let tdn = {tc:g} {sign} ($off)",
              f"let ta = (tdn - {rd / 2:.6g})*1e-9", f"let tb = (tdn + {rd / 2:.6g})*1e-9",
              "alter @vclk[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in clk) + " ]",
              "alter @vdat[pwl] = [ 0 " + f"{d0 * v:g} " + " ".join(f"{t * 1e-9:.6g} {x * v:g}" for t, x in pre)
              + f" $&ta {old * v:g} $&tb {new * v:g} ]",
-             # largest step TSTEP as in the tables (was TSTEP/5: tpdicelat_1's setup searches at tt
-             # took 58 CPU-s, now 38, every result within one 0.73 ps bisection step)
-             f"tran {TSTEP * 1e-9:.6g} {tend * 1e-9:.6g}",
-             "let tq = -1",
+             # the later of the two edges' ends (ns): the tail is counted from there
+             f"let tlast = tdn + {rd / 2:.6g}", f"if tlast lt {tc + rc / 2:.6g}", f"  let tlast = {tc + rc / 2:.6g}", "end"]
+    judge = ["let tq = -1",
              f"meas tran tq when v(q)={DELAY_TH * v:g} cross=last",
-             f"meas tran ve find v(q) at={(tend - 0.05) * 1e-9:.6g}",
-             f"meas tran vmax max v(q) from={tc * 1e-9:.6g} to={(tend - 0.05) * 1e-9:.6g}",
-             f"meas tran vmin min v(q) from={tc * 1e-9:.6g} to={(tend - 0.05) * 1e-9:.6g}"]
+             f"meas tran vmax max v(q) from={tc * 1e-9:.6g} to=$tve",
+             f"meas tran vmin min v(q) from={tc * 1e-9:.6g} to=$tve"]
+    # Q on the intended side at the end (settled: see settled_tran). A Q on the wrong side that
+    # turns later crosses more than TAIL after the edges: a delay over its limit (constraint_results
+    # checks that the limit is under TAIL), a latch's held Q past GLITCH.
     right = f"(ve gt {0.5 * v:g})" if q_want else f"(ve lt {0.5 * v:g})"
     if latch and srch.check == "hold":
         # Q holds `old` throughout: its excursion toward the new value is the criterion
-        lines += [f"let dl = {'vmax' if old == 0 else f'{v:g} - vmin'}",
-                  f"let okv = {right} and (dl lt {GLITCH * v:g})"]
+        judge += [f"let dl = {'vmax' if old == 0 else f'{v:g} - vmin'}",
+                  f"let cand = {right} and (dl lt {GLITCH * v:g})"]
     else:
         ref = "tdn*1e-9" if (latch and srch.check == "setup") else f"{tc * 1e-9:.6g}"
-        lines += [f"let dl = tq - {ref}",
-                  f"let okv = {right} and (tq gt 0) and (dl le (1 + {DEGRADE:g})*$ref)"]
+        judge += [f"let dl = tq - {ref}",
+                  f"let cand = {right} and (tq gt 0) and (dl le (1 + {DEGRADE:g})*$ref)"]
+    # largest step TSTEP as in the tables (was TSTEP/5: tpdicelat_1's setup searches at tt
+    # took 58 CPU-s, now 38, every result within one 0.73 ps bisection step)
+    lines += settled_tran(v, judge)
+    lines += ["let okv = settled and cand"]
     lines += ["set ok = \"$&okv\"", f"set dl_{tag} = \"$&dl\"", "destroy all"]
     return lines
 
@@ -512,7 +541,7 @@ def constraint_deck(s: Seq, spice: Path, corner: Corner, check: str, name: str,
                 f"echo c{k}_unsafe = $unsafe", f"echo c{k}_ref = $ref"]
         names += [f"c{k}_hi", f"c{k}_lo", f"c{k}_safe", f"c{k}_unsafe", f"c{k}_ref"]
     ctl += ["quit", ".endc"]
-    deck = Deck(name, body + ctl, names, corner, tuple(includes) + (Path(spice),))
+    deck = Deck(name, body + ctl, names, corner, tuple(includes) + (Path(spice),), options=CONSTRAINT_OPTIONS)
     return deck, todo
 
 
@@ -541,6 +570,9 @@ def constraint_results(s: Seq, values: dict[str, float], todo: list[Search], che
         if values[f"c{k}_ref"] <= 0 and not (s.type == "latch" and check == "hold"):
             raise SimulationError(f"{where}: Q does not cross after the edge at the safe end (reference delay "
                                   f"{values[f'c{k}_ref'] * 1e9:.4g} ns): the bench did not write the old state")
+        if not (s.type == "latch" and check == "hold") and (1 + DEGRADE) * values[f"c{k}_ref"] >= TAIL * 1e-9:
+            raise SimulationError(f"{where}: delay limit {(1 + DEGRADE) * values[f'c{k}_ref'] * 1e9:.4g} ns is not under "
+                                  f"the {TAIL:g} ns tail (settled_tran stops a run whose Q is on the wrong side)")
         if values[f"c{k}_unsafe"] != 0:
             raise SimulationError(f"{where}: passes even with D {SEARCH} ns on the wrong side of the edge")
         hi, lo = values[f"c{k}_hi"], values[f"c{k}_lo"]
@@ -556,12 +588,16 @@ def leak_states(s: Seq) -> list[tuple[dict[str, int], dict[str, list[tuple[float
     """(start levels, events (ns, level), state as read) per stored state."""
     out = []
     if s.type == "latch":
+        # every state opens the latch with a rising GATE first: a node that only an edge sets (tdlat_1's
+        # error flag FB/E, reset after each rising edge) is otherwise left where the initial operating
+        # point put it. Measured: tdlat_1 D&GATE&Q held from t=0 at ss, gmin 1e-15, kept its keeper
+        # loop at 0.76/0.59 V and drew 4.1 uA; written through a GATE edge it draws tens of pA.
         g, d, q = s.clock, s.data, s.q
         for dv in (0, 1):
-            out.append(({g: 1, d: dv}, {}, {d: dv, g: 1, q: dv}))
+            out.append(({g: 0, d: dv}, {g: [(2, 1)]}, {d: dv, g: 1, q: dv}))
         for qv in (0, 1):
             for dv in (0, 1):
-                out.append(({g: 1, d: qv}, {g: [(2, 0)], d: [(4, dv)]}, {d: dv, g: 0, q: qv}))
+                out.append(({g: 0, d: qv}, {g: [(2, 1), (4, 0)], d: [(6, dv)]}, {d: dv, g: 0, q: qv}))
     elif s.type == "ff":
         c, d, q = s.clock, s.data, s.q
         for qv in (0, 1):

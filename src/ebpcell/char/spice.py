@@ -21,7 +21,7 @@ from .corners import Corner
 from .models import deck_models
 
 # Integration accuracy. KLU: the same numbers as ngspice's SPARSE solver (0.003 % at most on an
-# edge deck) in 80 % of the time. OPTIONS serve the searches, leakage and functional decks.
+# edge deck) in 80 % of the time. OPTIONS serve the leakage and functional decks.
 # FINE_OPTIONS serve the table decks (nldm.COPIES_PER_DECK copies each): a deck of few copies takes
 # the steps its own edges need, so reltol must be tight, and Gear integration keeps the supply
 # current free of trapezoidal ringing. Measured on tpdicelat_1's edge copies (tt, one per deck)
@@ -30,6 +30,13 @@ from .models import deck_models
 # current at a window's end ringing at 0.5 uA where it settles to 10 pA).
 OPTIONS = ".option reltol=1e-4 trtol=3 chgtol=1e-16 klu"
 FINE_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu method=gear"
+# CONSTRAINT_OPTIONS serve the setup/hold searches (seqchar.constraint_deck): their gate is one
+# 1 ps step of D offset, so the pass/fail boundary must be converged well under that. Boundary by
+# interpolation of the criterion (glitch or delay) over 1 ps steps, against reltol 1e-6 gear, on
+# dlat_1 tt hold, ss hold and ss setup and tpdicelat_1 ss hold: reltol 1e-5 trapezoidal within
+# 0.09 ps (1e-5 gear 0.25, 3e-5 gear 0.57, 1e-4 gear 1.3, 1e-4 trapezoidal 0.53) at 0.85x the
+# CPU of 1e-5 gear; the supply-current ringing that rules trapezoidal out for energies is not read here.
+CONSTRAINT_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu"
 # Leakage is read with gmin far below the currents it measures. ngspice's default gmin (1e-12 S)
 # sits across every pn junction: ~1.8 pA per junction at 1.8 V, which was most of every leakage
 # entry (inv_1 3.4/5.9 pW with it, 0.205/2.708 pW at 1e-15 or 1e-18 S, which agree within 1 %).

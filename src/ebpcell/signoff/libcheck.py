@@ -19,8 +19,10 @@ integral and settle check done here in Python. It measures what the Liberty says
                 its constants): Q ends settled at the intended value (CONSTRAINT_TAIL) and its delay (latch setup: D 50 % ->
                 Q 50 %; flop: clock 50 % -> Q 50 %) is at most (1 + DEGRADE) x the delay with D SEARCH
                 ns on the safe side; latch hold: the held Q never moves more than GLITCH x VDD from its
-                rail after GATE falls. These runs use CONSTRAINT_OPTIONS (reltol 1e-5: converged to
-                ~0.1 ps of offset against 1e-6 on dlat_1's hold; 1e-4 trapezoidal moved it 0.35 ps).
+                rail after GATE falls. These runs use CONSTRAINT_OPTIONS (reltol 1e-6, gear: the
+                reference; 1e-5 gear put knife-edge boundaries up to 0.53 ps off it, where the delay
+                moves 0.1-0.2 ps of its limit per ps of offset: cgclat_1 ss setup_rise, tdlat_1 ss
+                setup_rise, edff_1 tt hold_fall; 1e-4 trapezoidal moved dlat_1's hold 0.35 ps).
 Numeric entries must agree within TOLERANCE (relative) of the measurement.
 
 The input edge of an arc comes from the cell's FUNCTION (Cell.functions through char.logic;
@@ -65,7 +67,7 @@ STEP = RESOLUTION           # ns: a constraint entry must pass and fail one STEP
 GMIN = 1e-15                # S, leakage decks (1e-15 and 1e-18 agree within 1 %)
 ABSTOL = 1e-15              # A, leakage decks: ngspice's default 1e-12 A is the size of the currents read
 OPTIONS = ".option reltol=1e-4 trtol=3 chgtol=1e-16 klu method=gear"   # gear: no trapezoidal ringing
-CONSTRAINT_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu method=gear"
+CONSTRAINT_OPTIONS = ".option reltol=1e-6 trtol=3 chgtol=1e-16 klu method=gear"
 TSTEP = 0.2                 # ns, the largest time step (measured on edff_1: 10 ps gives the same to 1e-5)
 PREP_SLEW = 0.1             # ns, the edges that set a state before a measured edge
 PREP_STEP = 2.0             # ns between those edges (a flop's capture pulse is one PREP_STEP high)
@@ -210,6 +212,7 @@ class EdgeResult:
 
 _CACHE: dict[str, object] = {}
 _CACHE_LOCK = threading.Lock()
+_DECK_LOCKS: dict[str, threading.Lock] = {}    # one per deck: two threads never write one .txt
 
 
 def _ports_and_name(base: str, spice: str) -> tuple[str, list[str], object]:
@@ -245,6 +248,13 @@ def simulate(base: str, spice: str, c: Corner, drives: dict, loads: dict, tran: 
     body = "\n".join([deck_models(c.models, lines, [spice]), f".include {Path(spice).resolve()}",
                       f".temp {c.temp:g}", options, *lines, tran])
     key = hashlib.sha1(body.encode()).hexdigest()[:16]
+    with _CACHE_LOCK:
+        lock = _DECK_LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        return _simulate_once(key, body, probes, name, cell, c, workdir, tag)
+
+
+def _simulate_once(key, body, probes, name, cell, c, workdir, tag) -> dict[str, np.ndarray]:
     with _CACHE_LOCK:
         if key in _CACHE:
             return _CACHE[key]
