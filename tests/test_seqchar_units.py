@@ -22,8 +22,9 @@ def test_toggle_pattern_is_fixed_and_exact():
 
 
 def test_bisection_reaches_the_stated_resolution():
+    from ebpcell.char.seqchar import BRACKET
     n = bisection_steps()
-    assert 2 * SEARCH / 2 ** n <= 0.001 < 2 * SEARCH / 2 ** (n - 1)
+    assert 2 * SEARCH / 2 ** n <= BRACKET < 2 * SEARCH / 2 ** (n - 1)
     assert 5.0 / 2 ** steps(0.0, 5.0) <= 0.001
 
 
@@ -67,6 +68,30 @@ def test_constraint_without_a_q_edge_at_the_safe_end_is_an_error():
     bad = dict(good, c0_hi=SEARCH, c0_lo=SEARCH - 0.0007, c0_ref=-5.5e-9)
     with pytest.raises(SimulationError, match="does not cross after the edge"):
         constraint_results(s, bad, todo, "setup", "deck")
+
+
+@pytest.mark.parametrize("bracket_x,ok", [(0.99, True), (1.01, False)],
+                         ids=["bracket_0.99x_within_half_step_passes", "bracket_1.01x_over_half_step_fails"])
+def test_constraint_entry_sits_a_guard_inside_the_one_step_gate(bracket_x, ok):
+    """The entry is the passing end plus GUARD: the boundary (somewhere in the bracket) lies GUARD
+    or more on the failing side of the entry, and one RESOLUTION step past the entry lies GUARD or
+    more beyond the boundary; a bracket wider than BRACKET is an error."""
+    from ebpcell.char.seqcells import foreign
+    from ebpcell.char.seqchar import BRACKET, GUARD, RESOLUTION, constraint_results, searches
+    from ebpcell.char.spice import SimulationError
+    s = foreign("x_ff", {"type": "ff", "clock": "CLK", "data": "D", "q": "Q"}, ["CLK", "D"], ["Q"])
+    todo = [x for x in searches() if x.check == "setup"]
+    hi, lo = 0.1, 0.1 - bracket_x * BRACKET
+    vals = {}
+    for k in range(len(todo)):
+        vals.update({f"c{k}_hi": hi, f"c{k}_lo": lo, f"c{k}_safe": 1, f"c{k}_unsafe": 0, f"c{k}_ref": 3e-10})
+    if not ok:
+        with pytest.raises(SimulationError, match="bracket of"):
+            constraint_results(s, vals, todo, "setup", "deck")
+        return
+    entry = constraint_results(s, vals, todo, "setup", "deck").rise[0][0]
+    assert entry == pytest.approx(hi + GUARD)
+    assert entry - hi >= GUARD - 1e-12 and lo - (entry - RESOLUTION) >= GUARD - 1e-12
 
 
 # -- ERR arcs (non_unate): both D edges, the worse kept; windows that must end settled ----------

@@ -23,8 +23,12 @@ and D fall): bisection on the offset between the 50 % crossings of D and of the 
 ONE ngspice process per (cell, corner, check) as a .control loop (the models load once; each
 step is one small transient). The offset is searched in [-SEARCH, +SEARCH] ns, the safe end must
 pass and the other must fail (else an error names the point), and the bisection stops at a
-bracket of at most RESOLUTION ns; the table holds the passing end (the smaller margin is never
-reported). Every run ends TAIL ns after the later of the two edges with Q within SETTLE_FRAC of
+bracket of at most BRACKET = RESOLUTION/2 ns; the table holds the passing end plus GUARD =
+RESOLUTION/4 (the smaller margin is never reported). So the entry passes with GUARD to spare and
+one RESOLUTION step past it, toward violation, fails with GUARD to spare: the Liberty bench's gate
+holds although its numerics put a boundary up to GUARD elsewhere (where Q's delay moves 0.1 ps per
+ps of D offset, a 0.1 ps difference in a delay is 1 ps of boundary: edff_1 ss setup, edff_2 ss
+hold, canarydff_1 ss setup read 0.05-0.1 ps over the delay limit at the bare passing end). Every run ends TAIL ns after the later of the two edges with Q within SETTLE_FRAC of
 a rail, else it runs again with the tail doubled (TAIL_DOUBLINGS times at most; settled_tran) and a
 Q still between the rails fails the point. Numerics: spice.CONSTRAINT_OPTIONS. Pass criteria:
   setup (latch and ff), hold (ff): Q ends settled at the intended value and its delay (latch setup:
@@ -69,7 +73,9 @@ ERR_LOADS = (0.0015, 0.015, 0.2)      # pF
 # "static"); after 40 ns from 2.87 to 2.69 nA, a drift of 0.05 % of the energy (nldm.check_settled).
 ERR_WINDOW = 40.0
 SEARCH = 3.0                      # ns, offset bracket [-SEARCH, +SEARCH]
-RESOLUTION = 0.001                # ns, final bracket width
+RESOLUTION = 0.001                # ns, the stated resolution of a constraint entry (the bench's step)
+BRACKET = RESOLUTION / 2          # ns, final bisection bracket
+GUARD = RESOLUTION / 4            # ns added to the passing end (see the docstring)
 NARROW = 0.125                    # ns, half-width of the bracket around the previous search's result
                                   # (8 bisection steps instead of 13 when the guess holds)
 DEGRADE = 0.10                    # delay push-out that fails setup/hold
@@ -385,7 +391,7 @@ def searches(slews=CONSTRAINT_SLEWS) -> list[Search]:
             for i in range(len(slews)) for j in range(len(slews))]
 
 
-def bisection_steps(search: float = SEARCH, resolution: float = RESOLUTION) -> int:
+def bisection_steps(search: float = SEARCH, resolution: float = BRACKET) -> int:
     return max(1, math.ceil(math.log2(2 * search / resolution)))
 
 
@@ -576,9 +582,9 @@ def constraint_results(s: Seq, values: dict[str, float], todo: list[Search], che
         if values[f"c{k}_unsafe"] != 0:
             raise SimulationError(f"{where}: passes even with D {SEARCH} ns on the wrong side of the edge")
         hi, lo = values[f"c{k}_hi"], values[f"c{k}_lo"]
-        if hi - lo > RESOLUTION * (1 + 1e-6):
+        if hi - lo > BRACKET * (1 + 1e-6):
             raise SimulationError(f"{where}: bisection ended at a bracket of {(hi - lo) * 1e3:.3f} ps")
-        (con.rise if x.d_rise else con.fall)[x.i][x.j] = hi
+        (con.rise if x.d_rise else con.fall)[x.i][x.j] = hi + GUARD
     return con
 
 

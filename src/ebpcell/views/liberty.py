@@ -16,7 +16,7 @@ from ..char.corners import corner as get_corner
 from ..char.nldm import (CAP_POINT, CURRENT_SETTLE, DELAY_TH, LOADS, SLEW_HI, SLEW_LO, SLEWS, STATIC_AVG,
                          WINDOW_DOUBLINGS)
 from ..char.spice import LEAKAGE_ABSTOL, LEAKAGE_GMIN
-from ..char.seqchar import CONSTRAINT_LOAD, CONSTRAINT_SLEWS, DEGRADE, GLITCH, RESOLUTION, TAIL
+from ..char.seqchar import BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, DEGRADE, GLITCH, GUARD, RESOLUTION, TAIL
 
 # decimals per quantity (units: ns, pF, pJ, nW, um^2)
 ROUNDING = {"time": 5, "cap": 6, "energy": 6, "leakage": 6, "area": 4}
@@ -102,10 +102,11 @@ def header_comment(corner_name: str, sequential: bool = False) -> list[str]:
     ] + ([
         " * Sequential cells (ebpcell.char.seqchar): GATE/CLK->Q from a stored state; input pin",
         " * energy with Q unchanged; leakage per stored state. Setup/hold: bisection to "
-        f"{RESOLUTION * 1e3:g} ps on the D-to-clock",
+        f"{BRACKET * 1e3:g} ps on the D-to-clock",
         f" * 50 % offset; fail = Q not settled at the intended rail {TAIL:g} ns after the later edge (tail",
         f" * doubled while Q is between the rails), or its delay pushed out more than {DEGRADE * 100:g} % (latch hold: held Q",
-        f" * moves more than {GLITCH * 100:g} % of VDD); the table holds the passing end.",
+        f" * moves more than {GLITCH * 100:g} % of VDD); the table holds the passing end + {GUARD * 1e3:g} ps, so that it",
+        f" * passes and {RESOLUTION * 1e3:g} ps past it fails, each with {GUARD * 1e3:g} ps to spare.",
     ] if sequential else []) + [
         f" * Outputs not measured carry {CONSTRAINT_LOAD:g} pF on the sequential benches, none on the combinational (and latch D->Q).",
         " */"]
