@@ -40,8 +40,9 @@ check: setup
 targets: setup
 	@$(PY) -m ebpcell.targets --measured build/targets_measured.json
 
-# A versioned tarball of the views in dist/; refused while the unmet-target list holds a row.
-release: library
+# A versioned tarball of the views in dist/ (reads build/: run `make` first); refused while the
+# unmet-target list holds a row.
+release: setup
 	$(PY) -m ebpcell.cli release --out dist --build build
 
 test: check
@@ -56,8 +57,9 @@ views: library
 	cp build/lef/ebpcell.lef views/
 	cp build/lib/ebpcell__*.lib views/
 
-# The block: Yosys + OpenROAD on our cells only, merged GDS signed off (DRC, LVS), reports/block.md.
-block: library
+# The block: Yosys + OpenROAD on our cells only, merged GDS signed off (DRC, LVS), reports/block.md
+# (reads build/; block/Makefile builds the library only when its views are missing).
+block: setup
 	$(MAKE) -C block OUT=$(CURDIR)/build/block LIBDIR=$(CURDIR)/build REPORT=$(CURDIR)/reports/block.md
 
 # SEU: Qcrit per storage node by bisection, node pairs, the pass mark (reports/seu.md); the W/L and

@@ -22,6 +22,21 @@ def scratch(tmp_path_factory, worker_id) -> Path:
     return tmp_path_factory.mktemp(f"ebpcell_{worker_id}")
 
 
+# -- order -----------------------------------------------------------------------------------------
+# make check distributes whole files over the workers in collection order: the longest files go
+# first, so that no worker is left alone with one of them at the end (measured with -n 6: the
+# block flow, pin access, report regeneration, the Liberty bench and the every-net strikes each
+# take minutes; most other files seconds).
+LONGEST_FIRST = ("test_reports.py", "test_block.py", "test_library_views.py", "test_liberty_bench.py",
+                 "test_seu_targets.py", "test_seqchar_function.py", "test_seq_schematics.py", "test_pcell_sweep.py",
+                 "test_seu.py", "test_library_drc.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    rank = {name: k for k, name in enumerate(LONGEST_FIRST)}
+    items.sort(key=lambda it: rank.get(it.path.name, len(rank)))      # stable: the rest keep their order
+
+
 # -- unmet targets ---------------------------------------------------------------------------------
 class TargetCheck:
     """`target.check(id, measured, met, detail)`: record a target's measurement (printed at the end

@@ -71,7 +71,8 @@ def _ps(x):
 
 
 def render(r: dict) -> str:
-    from .seqchar import DEGRADE, GLITCH, RESOLUTION
+    from .seqchar import DEGRADE, GLITCH, LEAK_T, RESOLUTION, TAIL
+    from .spice import LEAKAGE_GMIN
     from .seqcompare import ACTIVITIES, POINT
     from .seqpower import CYCLES, PERIOD
     L = ["# Release 2: hardened latches, characterisation and comparison with sky130_fd_sc_hd__dlxtp_1", "",
@@ -89,13 +90,15 @@ def render(r: dict) -> str:
           f"Same bench for every cell (ebpcell.char.seqcompare): input slew {POINT[0]} ns (20-80 %, linear ramp), "
           f"load {POINT[1]} pF on Q, supply and temperature of the corner. D->Q: GATE held at 1 (transparent). "
           "GATE->Q: D set while GATE = 0, GATE rises. Delays 50 %-50 %. Setup/hold against GATE falling, both "
-          f"pins at {POINT[0]} ns, bisection to {RESOLUTION * 1e3:g} ps; fail = Q wrong or its delay pushed out "
+          f"pins at {POINT[0]} ns, bisection to {RESOLUTION * 1e3:g} ps; fail = Q wrong, not settled at its rail "
+          f"{TAIL:g} ns after the later edge, or its delay pushed out "
           f"more than {DEGRADE * 100:g} % (hold: the held Q moves more than {GLITCH * 100:g} % of VDD). E(D): the "
           "cell's internal energy per D transition in transparent mode (mean of Q rise and Q fall; load "
           f"C*VDD^2 excluded). E/cycle: VPWR energy per clock cycle at {1e3 / PERIOD:g} MHz, 50 % duty, D "
           f"toggling in {', '.join(f'{a * 100:g} %' for a in ACTIVITIES)} of {CYCLES} cycles (the same seeded "
           "pattern for all), load charging included, input drivers not. Leakage: mean over the six stored "
-          "states (D, GATE, Q), each read after 2 ms of constant inputs. Cin: (rise+fall)/2 at the point. "
+          f"states (D, GATE, Q), each written through a GATE edge and read after {LEAK_T[1] * 1e3:g} ms of constant "
+          f"inputs, gmin {LEAKAGE_GMIN:g} S. Cin: (rise+fall)/2 at the point. "
           "The C-element (no kit counterpart) is measured by the same code.", "", REPORT_RESOLUTION.sentence(), ""]
     for k in CORNERS:
         L += [f"### {k}", "",

@@ -90,7 +90,8 @@ def _ps(x):
 
 
 def render(r: dict) -> str:
-    from .seqchar import DEGRADE, RESOLUTION
+    from .seqchar import DEGRADE, LEAK_T, RESOLUTION, TAIL
+    from .spice import LEAKAGE_GMIN
     from .seqcompare import ACTIVITIES, POINT
     from .seqpower import CYCLES, PERIOD
     L = ["# Release 3: error-detecting and hardened flops, comparison with sky130_fd_sc_hd__dfxtp_1", "",
@@ -99,9 +100,11 @@ def render(r: dict) -> str:
          "Ours: Magic extraction with parasitic capacitance. Kit: dfxtp_1 from its netlist "
          f"`$PDK_ROOT/sky130A/{KIT_SPICE}` by path (devices only). Same bench for all (ebpcell.char.seqcompare): "
          f"slew {POINT[0]} ns, load {POINT[1]} pF, the corner's supply and temperature; setup/hold against CLK "
-         f"rising (tdlat_1: GATE falling) by bisection to {RESOLUTION * 1e3:g} ps, fail = Q wrong or delayed "
+         f"rising (tdlat_1: GATE falling) by bisection to {RESOLUTION * 1e3:g} ps, fail = Q wrong, not settled "
+         f"at its rail {TAIL:g} ns after the later edge, or delayed "
          f"more than {DEGRADE * 100:g} %; energy per cycle at {1e3 / PERIOD:g} MHz with D toggling in "
-         f"{', '.join(f'{a * 100:g} %' for a in ACTIVITIES)} of {CYCLES} cycles; leakage = mean over stored states.", "",
+         f"{', '.join(f'{a * 100:g} %' for a in ACTIVITIES)} of {CYCLES} cycles; leakage = mean over stored states, "
+         f"each read after {LEAK_T[1] * 1e3:g} ms, gmin {LEAKAGE_GMIN:g} S.", "",
          REPORT_RESOLUTION.sentence(), ""]
     for k in CORNERS:
         L += [f"## {k}", "", "| cell | area um2 | transistors | CLK->Q rise/fall ps | setup D rise/fall ps | "

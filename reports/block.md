@@ -74,15 +74,15 @@ Why the worst setup slack reads 0.000 ns: latch time borrowing. A level-sensitiv
 
 | step | seconds |
 |---|---:|
-| synth | 0.3 |
-| floorplan | 0.3 |
-| place | 0.4 |
-| cts | 8.2 |
-| route | 453.8 |
-| rcx | 0.3 |
-| merge | 0.9 |
-| census | 0.7 |
-| drc | 15.5 |
-| lvs | 34.1 |
-| sta | 1.0 |
-| total | 515.6 |
+| synth | 0.2 |
+| floorplan | 0.5 |
+| place | 0.3 |
+| cts | 3.2 |
+| route | 187.4 |
+| rcx | 0.2 |
+| merge | 0.3 |
+| census | 0.2 |
+| drc | 6.3 |
+| lvs | 13.9 |
+| sta | 0.5 |
+| total | 213.1 |

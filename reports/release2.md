@@ -17,34 +17,40 @@ Ours: the library build's Magic extraction of each cell's layout, with parasitic
 
 ## Comparison bench
 
-Same bench for every cell (ebpcell.char.seqcompare): input slew 0.1 ns (20-80 %, linear ramp), load 0.005 pF on Q, supply and temperature of the corner. D->Q: GATE held at 1 (transparent). GATE->Q: D set while GATE = 0, GATE rises. Delays 50 %-50 %. Setup/hold against GATE falling, both pins at 0.1 ns, bisection to 1 ps; fail = Q wrong or its delay pushed out more than 10 % (hold: the held Q moves more than 10 % of VDD). E(D): the cell's internal energy per D transition in transparent mode (mean of Q rise and Q fall; load C*VDD^2 excluded). E/cycle: VPWR energy per clock cycle at 100 MHz, 50 % duty, D toggling in 10 %, 50 % of 40 cycles (the same seeded pattern for all), load charging included, input drivers not. Leakage: mean over the six stored states (D, GATE, Q), each read after 2 ms of constant inputs. Cin: (rise+fall)/2 at the point.
+Same bench for every cell (ebpcell.char.seqcompare): input slew 0.1 ns (20-80 %, linear ramp), load 0.005 pF on Q, supply and temperature of the corner. D->Q: GATE held at 1 (transparent). GATE->Q: D set while GATE = 0, GATE rises. Delays 50 %-50 %. Setup/hold against GATE falling, both pins at 0.1 ns, bisection to 1 ps; fail = Q wrong, not settled at its rail 10 ns after the later edge, or its delay pushed out more than 10 % (hold: the held Q moves more than 10 % of VDD). E(D): the cell's internal energy per D transition in transparent mode (mean of Q rise and Q fall; load C*VDD^2 excluded). E/cycle: VPWR energy per clock cycle at 100 MHz, 50 % duty, D toggling in 10 %, 50 % of 20 cycles (the same seeded pattern for all), load charging included, input drivers not. Leakage: mean over the six stored states (D, GATE, Q), each written through a GATE edge and read after 10 ms of constant inputs, gmin 1e-18 S. Cin: (rise+fall)/2 at the point. The C-element (no kit counterpart) is measured by the same code.
+
+Resolution: every figure in the tables is given to its last printed digit, and a regeneration from the same build must agree with it within one unit of that digit (each printed value is within half a unit of what was measured); site counts, transistor counts: exact, must be equal.
 
 ### tt_025C_1v80
 
 | cell | D->Q rise/fall ps | GATE->Q rise/fall ps | setup D rise/fall ps | hold D rise/fall ps | E(D) fJ | E/cycle 10 % fJ | E/cycle 50 % fJ | leakage pW | Cin D / GATE fF |
 |---|---|---|---|---|---|---|---|---|---|
-| dlat_1 | 227/309 | 293/316 | 15/187 | 14/-116 | 27.4 | 32.2 | 47.1 | 38.3 | 1.98 / 2.07 |
-| dicelat_1 | 252/371 | 413/419 | 45/146 | -22/-112 | 90.7 | 47.5 | 87.9 | 62.2 | 5.10 / 2.06 |
-| tpdicelat_1 | 883/1313 | 901/1014 | 198/746 | -157/-678 | 122.9 | 68.9 | 120.9 | 100.8 | 6.00 / 2.29 |
-| cgclat_1 | 185/83 | 445/397 | 97/166 | 325/250 | 75.3 | 90.5 | 128.4 | 57.7 | 4.57 / 1.93 |
-| hd dlxtp_1 (kit netlist) | 270/200 | 249/196 | 135/37 | -128/-30 | 16.9 | 14.4 | 24.2 | 36.7 | 1.33 / 1.33 |
+| dlat_1 | 227/309 | 293/316 | 16/187 | 14/-116 | 27.4 | 32.2 | 47.2 | 9.2 | 1.98 / 2.07 |
+| dicelat_1 | 252/371 | 413/419 | 45/146 | -22/-112 | 90.7 | 47.5 | 87.9 | 16.8 | 5.10 / 2.06 |
+| tpdicelat_1 | 883/1313 | 901/1014 | 198/745 | -156/-678 | 122.9 | 68.6 | 120.9 | 28.8 | 6.00 / 2.29 |
+| cgclat_1 | 185/83 | 445/397 | 97/252 | 326/251 | 75.3 | 91.4 | 128.7 | 14.1 | 4.57 / 1.93 |
+| hd dlxtp_1 (kit netlist) | 270/200 | 249/196 | 136/37 | -128/-30 | 16.9 | 14.4 | 24.2 | 9.2 | 1.33 / 1.33 |
 
-C-element (no kit counterpart): A->Y rise/fall 239/96 ps, B->Y rise/fall 234/102 ps, leakage 15.7 pW (mean of its six states), Cin A 4.44 fF, B 4.31 fF.
+| C-element | A->Y rise/fall ps | B->Y rise/fall ps | leakage pW (six states) | Cin A fF | Cin B fF |
+|---|---|---|---|---|---|
+| celem2_1 | 239/96 | 234/102 | 4.3 | 4.44 | 4.31 |
 
 ### ss_100C_1v60
 
 | cell | D->Q rise/fall ps | GATE->Q rise/fall ps | setup D rise/fall ps | hold D rise/fall ps | E(D) fJ | E/cycle 10 % fJ | E/cycle 50 % fJ | leakage pW | Cin D / GATE fF |
 |---|---|---|---|---|---|---|---|---|---|
-| dlat_1 | 365/479 | 468/504 | 54/301 | -5/-229 | 22.0 | 26.0 | 38.0 | 46.5 | 1.94 / 2.03 |
-| dicelat_1 | 386/579 | 633/676 | 81/215 | -46/-168 | 70.7 | 37.5 | 68.2 | 79.6 | 5.01 / 2.02 |
-| tpdicelat_1 | 1396/1996 | 1435/1607 | 404/1375 | -308/-1151 | 94.8 | 54.6 | 95.3 | 115.4 | 5.88 / 2.24 |
-| cgclat_1 | 279/109 | 676/628 | 171/224 | 457/387 | 59.5 | 71.7 | 102.0 | 74.3 | 4.81 / 1.89 |
-| hd dlxtp_1 (kit netlist) | 420/306 | 390/318 | 229/81 | -214/-64 | 13.1 | 11.3 | 19.0 | 30.4 | 1.29 / 1.29 |
+| dlat_1 | 365/479 | 468/504 | 54/301 | -5/-228 | 22.0 | 26.0 | 38.0 | 23.5 | 1.94 / 2.03 |
+| dicelat_1 | 386/579 | 633/676 | 82/215 | -46/-168 | 70.7 | 37.5 | 68.2 | 43.7 | 5.01 / 2.02 |
+| tpdicelat_1 | 1396/1996 | 1435/1607 | 404/1376 | -308/-1150 | 94.8 | 54.3 | 95.2 | 58.6 | 5.88 / 2.24 |
+| cgclat_1 | 279/109 | 676/628 | 171/386 | 458/387 | 59.5 | 72.4 | 102.2 | 39.7 | 4.81 / 1.89 |
+| hd dlxtp_1 (kit netlist) | 420/306 | 390/318 | 229/81 | -214/-64 | 13.1 | 11.3 | 19.0 | 8.7 | 1.29 / 1.29 |
 
-C-element (no kit counterpart): A->Y rise/fall 333/144 ps, B->Y rise/fall 326/149 ps, leakage 17.6 pW (mean of its six states), Cin A 4.34 fF, B 4.21 fF.
+| C-element | A->Y rise/fall ps | B->Y rise/fall ps | leakage pW (six states) | Cin A fF | Cin B fF |
+|---|---|---|---|---|---|
+| celem2_1 | 333/144 | 326/149 | 8.5 | 4.34 | 4.21 |
 
 ## Liberty
 
 Every cell above is in the library's ebpcell__tt_025C_1v80.lib and ebpcell__ss_100C_1v60.lib (`make`; views/ holds the committed copies): D->Q (combinational) and GATE->Q (rising_edge) 6x6 NLDM and energy tables, setup_falling/hold_falling 3x3 constraint tables, `latch` groups (C-element: a `statetable`), clock/data pin energy, input capacitance, leakage per state. OpenSTA read_liberty: clean.
 
-The comparison benches took 52 s wall at 6 parallel ngspice processes.
+The comparison benches took 65 s wall at 8 parallel ngspice processes.
