@@ -63,7 +63,7 @@ def test_cli_missing_tool_is_named(tmp_path):
     assert ok.returncode == 0
     env_path = str(tmp_path / "nothing")
     r = subprocess.run([sys.executable, "-m", "ebpcell.cli", "drc", str(tmp_path / "f.gds")],
-                       capture_output=True, text=True, env={"PATH": env_path, "PDK_ROOT": "/nonexistent"})
+                       capture_output=True, text=True, env={"PATH": env_path, "PDK_ROOT": str(tmp_path / "nokit")})
     assert r.returncode == 2 and "missing tool: 'magic'" in r.stderr, r.stderr
 
 
