@@ -303,6 +303,15 @@ class Router:
             return False
         return self.cols[0] <= i <= self.cols[1] and 0 <= j <= self.nj
 
+    def clear_of_row_edges(self, L: str, box: kdb.Box) -> bool:
+        """met2 keeps half its spacing from the cell's top and bottom edges: the abutting row is
+        flipped, so the cell above or below holds the mirror image of this shape (measured: a via
+        pad on the first met2 row came 0.01 um from the edge, met2.2 against its own mirror)."""
+        if L != "met2":
+            return True
+        half = -(-self.s[L] // 2)
+        return box.bottom >= half and box.top <= self.f.height - half
+
     # -- legality: (legal, nets in the way) ------------------------------------------------------
     def _owners_to_nets(self, owners: set[str]) -> set[str]:
         return {self.gate_net.get(o, o) for o in owners}
@@ -318,6 +327,8 @@ class Router:
         lo, hi = LAYERS[k], LAYERS[k + 1]
         blk: set[str] = set()
         for L in (lo, hi):
+            if not self.clear_of_row_edges(L, self.sq(i, j, self.pad[(cut, L)])):
+                return False, set()
             ok, b = self.stores[L].probe(cut, i, j, net, soft)
             if not ok:
                 return False, set()

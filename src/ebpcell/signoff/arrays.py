@@ -9,6 +9,11 @@ abutment_array: every cell side by side in a row, with tap cells at the latch-up
     every cell, three rows where it meets itself corner to corner across both the VPWR and the
     VGND row boundary, with fill (and, for the tap, taps) beside it: the arrangement in which
     shapes of two cells touch only at a corner.
+mirror_stacks: every cell stacked right on top of its own mirror image and of every other cell,
+    at the shared VPWR rail (an unflipped row under a flipped one) and at the shared VGND rail (a
+    flipped row under an unflipped one), the cells' left edges aligned: the placement of two
+    neighbouring rows of a block, where the shapes near a cell's top or bottom edge meet those of
+    the cell above or below it shape for shape.
 """
 from __future__ import annotations
 
@@ -92,4 +97,34 @@ def abutment_array(layout: kdb.Layout, cells: list[kdb.Cell], tap: kdb.Cell, row
                 for cc in [tap] + seq + [tap]:
                     _place(top, cc, x, row, H)
                     x += width(cc, layout)
+    return top
+
+
+def stack_sequence(k: int, n: int) -> list[int]:
+    """Tower k of mirror_stacks, bottom row first: cell k on its own mirror image at both rails
+    (k, k, k), then every later cell j between two copies of k. Consecutive rows share a rail,
+    VPWR and VGND in turn, so over all towers every unordered pair of cells (a cell with itself
+    too) faces across the VPWR rail once and across the VGND rail once, whichever the first row's
+    orientation."""
+    seq = [k, k, k]
+    for j in range(k + 1, n):
+        seq += [j, k]
+    return seq
+
+
+def mirror_stacks(layout: kdb.Layout, cells: list[kdb.Cell], tap: kdb.Cell,
+                  name: str = "MIRROR_STACKS") -> kdb.Cell:
+    """The towers of stack_sequence one above the other in one column of rows (row 0 unflipped,
+    then alternating); each row is tap, cell, tap, so every cell sits between two taps as a
+    placer leaves it, its left edge aligned with the cells above and below."""
+    H = tech().frame.height
+    top = layout.create_cell(name)
+    row = 0
+    for k in range(len(cells)):
+        for c in stack_sequence(k, len(cells)):
+            x = 0
+            for part in (tap, cells[c], tap):
+                _place(top, part, x, row, H)
+                x += width(part, layout)
+            row += 1
     return top

@@ -14,7 +14,7 @@ import klayout.db as kdb
 
 from ..cells.library import cells
 from ..tech import tech
-from .arrays import abutment_array, between_taps
+from .arrays import abutment_array, between_taps, mirror_stacks
 from .drc import DrcResult, run_drc
 from .lvs import LvsResult, run_lvs
 
@@ -58,11 +58,13 @@ def load(bdir: Path | None = None) -> Library:
 
 
 def drc_targets(lib: Library) -> dict[str, tuple[kdb.Layout, kdb.Cell]]:
-    """Every cell between two tap cells, plus the abutment array of all cells."""
+    """Every cell between two tap cells, the abutment array of all cells, and every cell stacked on
+    its own mirror image and on every other cell (signoff.arrays)."""
     tap = lib.cell("tap")
     targets = {f"taps_{b}": (lib.layout, between_taps(lib.layout, c, tap)) for b, c in lib.gds.items()}
     fills = [c for b, c in lib.gds.items() if lib.cells[b].kind == "fill"]
     targets["abutment_array"] = (lib.layout, abutment_array(lib.layout, list(lib.gds.values()), tap, fills=fills))
+    targets["mirror_stacks"] = (lib.layout, mirror_stacks(lib.layout, list(lib.gds.values()), tap))
     return targets
 
 
