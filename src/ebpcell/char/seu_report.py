@@ -55,8 +55,8 @@ THESIS_STD_BY_CELL = {
 }
 # why our numbers may differ from the thesis's (method and technology, not measured here)
 THESIS_DIFFERENCES = (
-    "Why they may differ: the thesis simulates minimum-size devices (ch.3: TSMC 65 nm, W/L 130/65 and "
-    "120/65 nm; ch.4: 22 nm PTM at 0.8 V) where a ratioed write (DICE: the access devices overpower an "
+    "Why they may differ: the thesis simulates minimum-size devices in the thesis's 65 nm and 22 nm "
+    "processes (ch.3: W/L 130/65 and 120/65 nm; ch.4: at 0.8 V) where a ratioed write (DICE: the access devices overpower an "
     "interlocked pair) sits close to failing, so a small W/L or Vth change moves its delay a lot; ours are "
     "SKY130 devices of 0.42-1.0 um at 1.8 V, sized for the write (schematic headers), far from that edge. "
     "Our W/L deviation is a device multiplier (the current scales, the model bin does not change) and our "

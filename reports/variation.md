@@ -101,6 +101,6 @@ Thesis cells map to ours as: ebpcell__dicelat_1 = DICE, ebpcell__tpdicelat_1 = T
 
 Ranking: W/L delay: most variable here ch.3 proposed (CG C-element), in the thesis DICE (differs). W/L power: most variable here DICE, in the thesis DICE (the same). Vth delay: most variable here ch.3 proposed (CG C-element), in the thesis DICE (differs). Vth power: most variable here TPDICE, in the thesis TPDICE (the same).
 
-Why they may differ: the thesis simulates minimum-size devices (ch.3: TSMC 65 nm, W/L 130/65 and 120/65 nm; ch.4: 22 nm PTM at 0.8 V) where a ratioed write (DICE: the access devices overpower an interlocked pair) sits close to failing, so a small W/L or Vth change moves its delay a lot; ours are SKY130 devices of 0.42-1.0 um at 1.8 V, sized for the write (schematic headers), far from that edge. Our W/L deviation is a device multiplier (the current scales, the model bin does not change) and our sigma is max/3 (the thesis gives no sigma); our Vth deviation is a fraction of each device's own |Vth| at its operating point. Power here is a whole cycle's mean, dominated by switching charge, which W/L and Vth move little.
+Why they may differ: the thesis simulates minimum-size devices in the thesis's 65 nm and 22 nm processes (ch.3: W/L 130/65 and 120/65 nm; ch.4: at 0.8 V) where a ratioed write (DICE: the access devices overpower an interlocked pair) sits close to failing, so a small W/L or Vth change moves its delay a lot; ours are SKY130 devices of 0.42-1.0 um at 1.8 V, sized for the write (schematic headers), far from that edge. Our W/L deviation is a device multiplier (the current scales, the model bin does not change) and our sigma is max/3 (the thesis gives no sigma); our Vth deviation is a fraction of each device's own |Vth| at its operating point. Power here is a whole cycle's mean, dominated by switching charge, which W/L and Vth move little.
 
 ![std of the normalised delay and power vs max deviation](variation.png)
