@@ -92,7 +92,7 @@ def draw_all(selected: dict, workdir: Path | None = None, jobs: int | None = Non
 
 
 def write_gds(built: Built) -> None:
-    from .cli import atomic_write
+    from .files import atomic_write
     gdir = built.out / "gds"
     for b, d in built.drawn.items():
         one = kdb.Layout()
@@ -105,7 +105,7 @@ def write_gds(built: Built) -> None:
 
 
 def write_lyt(out: Path) -> Path:
-    from .cli import atomic_write
+    from .files import atomic_write
     from .signoff.tools import kit
     lyp = kit("libs.tech/klayout/tech/sky130A.lyp")
     t = tech()
@@ -154,7 +154,7 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
         if not gds.exists():
             write_gds(built)
         got = extract(gds, [d.cell.name for d in drawn.values()], work, mode="c")
-        from .cli import atomic_write
+        from .files import atomic_write
         for b, d in drawn.items():
             dst = out / "spice" / f"{d.cell.name}.spice"
             atomic_write(dst, lambda p, src=got[d.cell.name]: shutil.copyfile(src, p))

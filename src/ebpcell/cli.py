@@ -5,7 +5,6 @@ Exit codes: 0 success, 1 a check failed (DRC errors, LVS mismatch), 2 bad input 
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 import tempfile
@@ -13,25 +12,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .files import atomic_write
+
 
 class UsageError(Exception):
     pass
-
-
-def atomic_write(path: Path, writer) -> None:
-    """Write through a temporary file in the same folder and rename, so a failure never leaves a
-    half-written file at `path` (and an existing good file stays until the new one is whole)."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=path.suffix, dir=path.parent)
-    os.close(fd)
-    try:
-        writer(Path(tmp))
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
 
 
 def parse_kv(items: list[str]) -> dict[str, str]:

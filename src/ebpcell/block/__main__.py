@@ -30,7 +30,7 @@ _NO_FAIL = False
 
 
 def _write_json(out: Path, name: str, data: dict) -> int:
-    from ..cli import atomic_write
+    from ..files import atomic_write
     text = json.dumps(data, indent=1, sort_keys=True) + "\n"
     atomic_write(out / f"{name}.json", lambda p: p.write_text(text))
     if not data["ok"]:

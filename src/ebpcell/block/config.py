@@ -214,7 +214,7 @@ def inverter_map_verilog(c: BlockConfig) -> str:
 
 
 def write_config(out: Path) -> dict[str, Path]:
-    from ..cli import atomic_write
+    from ..files import atomic_write
     c = derive()
     files = {"config.tcl": config_tcl(c), "block_config.vh": config_vh(c), "every_cell.v": every_cell_verilog(),
              "inverter_map.v": inverter_map_verilog(c)}

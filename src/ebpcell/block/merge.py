@@ -74,7 +74,7 @@ def check_macros(ly: kdb.Layout, masters: set[str], cell_gds: Path) -> list[str]
 
 
 def merge(def_path: Path, lefs: list[Path], cell_gds: Path, out: Path, top: str = "block") -> Path:
-    from ..cli import atomic_write
+    from ..files import atomic_write
     ly = read_routed(def_path, lefs, cell_gds)
     cell = ly.cell(top)
     if cell is None:

@@ -134,7 +134,7 @@ def timing_section(sta: dict) -> list[str]:
 
 
 def write_report(out: Path, report: Path) -> Path:
-    from ..cli import atomic_write
+    from ..files import atomic_write
     text = render(out)
     atomic_write(Path(report), lambda p: p.write_text(text))
     return Path(report)

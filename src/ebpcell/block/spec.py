@@ -178,7 +178,7 @@ def spef_path(out: Path, rc: str) -> Path:
 
 def write(spec: Spec, out: Path) -> dict[str, Path]:
     """Write every corner's SDC and rcx.tcl; a file whose text is unchanged keeps its time (make)."""
-    from ..cli import atomic_write
+    from ..files import atomic_write
     files = {sdc_path(out, c): sdc(spec, c) for c in spec.corners}
     files[Path(out) / "rcx.tcl"] = rcx_tcl(spec)
     for p, text in files.items():

@@ -133,7 +133,7 @@ def main(argv: list[str] | None = None) -> int:
     import sys
     import time
 
-    from ..cli import atomic_write
+    from ..files import atomic_write
     from . import seu_cells
     ap = argparse.ArgumentParser(prog="python -m ebpcell.char.mc")
     ap.add_argument("--out", required=True)

@@ -182,7 +182,7 @@ def planted_cell_library(defect: str, base: str, corner: str, spice: Path, libra
     Returns the new file's path (same file name as `library`). Unknown defect or cell: ValueError
     naming the known ones; nothing is written before the inputs are checked."""
     from ..cells.library import cells
-    from ..cli import atomic_write
+    from ..files import atomic_write
     known = known_cells(defect)
     if base not in known:
         raise ValueError(f"cell {base!r} cannot carry defect {defect}; known cells: {', '.join(known)}")

@@ -15,7 +15,7 @@ def report_main(module: str, doc: str, build: Callable, render: Callable, defaul
     a = ap.parse_args(argv)
     if a.jobs is not None and a.jobs < 1:
         ap.error(f"--jobs={a.jobs} must be at least 1")
-    from ..cli import atomic_write
+    from ..files import atomic_write
     text = render(build(Path(a.build), a.jobs))
     atomic_write(Path(a.out), lambda p: p.write_text(text))
     print(f"wrote {a.out}")

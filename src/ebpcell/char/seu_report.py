@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..cli import atomic_write
+from ..files import atomic_write
 from ..signoff import tools
 from . import seu, seu_cells
 from . import variation as var

@@ -165,7 +165,7 @@ def main(argv=None) -> int:
     text = s.markdown()
     print(text)
     if a.report:
-        from ..cli import atomic_write
+        from ..files import atomic_write
         atomic_write(Path(a.report), lambda p: p.write_text(text))
     return 0 if not s.failures else 1
 

@@ -178,7 +178,7 @@ def write(bases: list[str], build: Path, out: Path) -> list[Path]:
     from ..cells.library import get
     from ..char.seqcells import describe, foreign
     from ..char.seqcompare import transistors
-    from ..cli import atomic_write
+    from ..files import atomic_write
     from ..signoff.library import require
     from ..tech import tech
     from .liberty import read_library

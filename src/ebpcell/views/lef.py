@@ -110,7 +110,7 @@ def library_lef(entries: list[tuple[object, object]]) -> str:
 
 
 def write_lef(entries, path: Path) -> Path:
-    from ..cli import atomic_write
+    from ..files import atomic_write
     text = library_lef(entries)
     atomic_write(Path(path), lambda p: p.write_text(text))
     return Path(path)

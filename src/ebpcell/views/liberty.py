@@ -319,7 +319,7 @@ def build_libraries(cells: dict, spice: dict[str, Path], corners: list[str], out
     """build_liberty for several corners with one shared pool of ngspice processes (faster than
     one call per corner). areas: base -> um^2, else from drawing each cell."""
     from ..char.characterize import characterize_corners
-    from ..cli import atomic_write
+    from ..files import atomic_write
     paths = {get_corner(c).name: library_path(outdir, c) for c in corners}
     wd = Path(workdir) if workdir else Path(outdir) / ".char"
     chars = characterize_corners(cells, spice, list(paths), wd, areas=areas, jobs=jobs)

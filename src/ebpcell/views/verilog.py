@@ -72,7 +72,7 @@ def library_verilog(cells) -> str:
 
 
 def write_verilog(cells, path: Path) -> Path:
-    from ..cli import atomic_write
+    from ..files import atomic_write
     text = library_verilog(cells)
     atomic_write(Path(path), lambda p: p.write_text(text))
     return Path(path)
