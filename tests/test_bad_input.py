@@ -26,14 +26,88 @@ CASES = [
     ("poly_contact", {"rows": "0"}, r"rows=0 must be a whole number >= 1"),
     ("via_stack", {"bottom": "met2", "top": "met1"}, r"bottom='met2' must be li1 or met1"),
     ("via_stack", {"bottom": "met1", "top": "met1"}, r"top='met1' must be above bottom='met1'"),
+    # upper limits: the kit's model bins (w x nf, l), the layout's 32-bit coordinates; nan and inf by name
+    ("fet", {"w": "1010.005"}, r"w=1010.005 um is above the nfet_01v8 maximum width 1010 um \(the widest of the kit's model bins\)"),
+    ("fet", {"device": "pfet_01v8", "l": "20.205"}, r"l=20.205 um is above the pfet_01v8 maximum length 20.2 um \(the longest of the kit's model bins\)"),
+    ("fet", {"w": "10.1", "nf": "101"}, r"nf=101 with w=10.1 um is a total width of 1020.1 um, above the nfet_01v8 maximum 1010 um"),
+    ("fet", {"w": "1e9"}, r"w=1000000000 um is above the nfet_01v8 maximum width 1010 um"),
+    ("fet", {"w": "inf"}, r"w='inf' must be a finite number"),
+    ("fet", {"w": "nan"}, r"w='nan' must be a finite number"),
+    ("fet", {"l": "-inf"}, r"l='-inf' must be a finite number"),
+    ("fet", {"pitch": "100000", "nf": "2000"}, r"nf=2000 at pitch=100000 um makes an extent of 200000002.22 um, beyond the layout's coordinate range \+-2147483.647 um"),
+    ("tap", {"w": "1e9"}, r"w=1000000000 um is beyond the layout's coordinate range \+-2147483.647 um"),
+    ("tap", {"h": "nan"}, r"h='nan' must be a finite number"),
+    ("guard_ring", {"inner_w": "2147482.71"}, r"a ring of width=0.29 um around inner_w x inner_h = 2147482.71 x 1.84 um makes an extent of 2147483.65 um"),
+    ("guard_ring", {"width": "inf"}, r"width='inf' must be a finite number"),
+    ("poly_contact", {"rows": "6316129"}, r"rows=6316129 makes an extent of 2147483.89 um, beyond the layout's coordinate range"),
+    ("via_stack", {"cols": "5965233"}, r"cols=5965233 makes an extent of 2147483.81 um, beyond the layout's coordinate range"),
 ]
 
 
-@pytest.mark.parametrize("name,params,msg", CASES, ids=[f"{c[0]}-{'-'.join(c[1])}" for c in CASES])
+@pytest.mark.parametrize("name,params,msg", CASES, ids=[f"{c[0]}-{'-'.join(f'{k}{v}' for k, v in c[1].items())}" for c in CASES])
 def test_value_error_names_parameter_and_rule(name, params, msg):
     ly = kdb.Layout()
     with pytest.raises(ValueError, match=msg):
         draw_pcell(name, ly, ly.create_cell("X"), coerce(name, params))
+
+
+# just inside each upper limit above (one 5 nm step, or one finger or cut, less): drawn without error
+INSIDE = [
+    ("fet", {"w": "1010"}),                                   # model bins: 1010 um total width
+    ("fet", {"device": "pfet_01v8", "l": "20.2"}),            # 20.2 um length
+    ("fet", {"w": "10.1", "nf": "100"}),                      # 1010 um total width
+    ("fet", {"pitch": "1073740.71", "nf": "2"}),              # coordinate range: 2147483.63 um
+]
+
+
+@pytest.mark.parametrize("name,params", INSIDE, ids=[f"{c[0]}-{'-'.join(f'{k}{v}' for k, v in c[1].items())}" for c in INSIDE])
+def test_just_inside_the_upper_limits_draws(name, params):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("X")
+    draw_pcell(name, ly, c, coerce(name, params))
+    assert not c.bbox().empty()
+
+
+def test_fet_one_pitch_step_past_the_coordinate_range_is_refused():
+    ly = kdb.Layout()
+    with pytest.raises(ValueError, match=r"nf=2 at pitch=1073740.72 um makes an extent of 2147483.66 um"):
+        draw_pcell("fet", ly, ly.create_cell("X"), coerce("fet", {"pitch": "1073740.72", "nf": "2"}))
+
+
+def _ring(w):
+    from ebpcell.pcells.guard_ring import check_guard_ring
+    from ebpcell.tech import tech
+    t = tech()
+    return check_guard_ring(t, kdb.Box(0, 0, t.dbu(w, "inner_w"), 1840), "p", None)
+
+
+# The coordinate-range gates of the tap, ring and contact arrays, at their limit (what lies inside
+# would draw millions of contacts: the gate, which runs before any drawing, is called alone).
+def _gates():
+    from ebpcell.pcells.poly_contact import check_poly_contact
+    from ebpcell.pcells.tap import check_tap
+    from ebpcell.pcells.via_stack import check_via_stack
+    from ebpcell.tech import tech
+    t = tech()
+    return [
+        ("tap-w-2147483.285", lambda: check_tap(t, "p", 2147483.285, 0.41), lambda: check_tap(t, "p", 2147483.29, 0.41),
+         r"tap 2147483.29 x 0.41 um makes an extent of 2147483.65 um"),
+        ("guard_ring-inner_w-2147482.705", lambda: _ring(2147482.705), lambda: _ring(2147482.71),
+         r"inner_w x inner_h = 2147482.71 x 1.84 um makes an extent of 2147483.65 um"),
+        ("poly_contact-rows-6316128", lambda: check_poly_contact(t, 6316128, 1), lambda: check_poly_contact(t, 6316129, 1),
+         r"rows=6316129 makes an extent of 2147483.89 um"),
+        ("via_stack-cols-5965232", lambda: check_via_stack(t, "li1", "met1", 1, 5965232),
+         lambda: check_via_stack(t, "li1", "met1", 1, 5965233), r"cols=5965233 makes an extent of 2147483.81 um"),
+    ]
+
+
+@pytest.mark.parametrize("k", range(4), ids=[g[0] for g in _gates()])
+def test_coordinate_range_gate_inside_passes_one_step_past_fails(k):
+    _, inside, past, msg = _gates()[k]
+    inside()
+    with pytest.raises(ValueError, match=msg):
+        past()
 
 
 def cli(*args):

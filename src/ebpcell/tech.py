@@ -23,8 +23,10 @@ class Device:
     implant: str           # nsdm / psdm
     well: str              # "" or nwell
     vt_layer: str          # "" / lvtn / hvtp
-    w_min: float
-    l_min: float
+    w_min: float           # per finger (difftap.2)
+    l_min: float           # poly.1a
+    w_total_max: float     # w x nf: the widest of the kit's model bins
+    l_max: float           # the longest of the kit's model bins
 
 
 @dataclass(frozen=True)
@@ -58,6 +60,7 @@ class Tech:
         self.dbu_um: float = proc["dbu"]
         self.grid: float = proc["grid"]
         self.grid_dbu = round(self.grid / self.dbu_um)
+        self.coord_max: int = proc["coord_max"]
         self.rules: dict[str, tuple[float, str]] = {k: (float(v[0]), v[1]) for k, v in self.data["rules"].items()}
         self.devices: dict[str, Device] = {k: Device(name=k, **v) for k, v in self.data["devices"].items()}
         self.template = Template(**self.data["template"])
@@ -94,12 +97,25 @@ class Tech:
 
     # -- units ----------------------------------------------------------------------------------
     def dbu(self, um: float, what: str = "value") -> int:
-        """um -> database units; raises ValueError if the value is off the manufacturing grid."""
+        """um -> database units; raises ValueError naming `what` if the value is not a finite number,
+        lies beyond the database's coordinate range or is off the manufacturing grid."""
+        finite(um, what)
         d = um / self.dbu_um
+        if abs(d) > self.coord_max:
+            raise ValueError(f"{what}={um:.12g} um is beyond the layout's coordinate range "
+                             f"+-{self.um(self.coord_max):.3f} um (32-bit coordinates of {self.dbu_um:g} um)")
         di = round(d)
         if abs(d - di) > 1e-6 or di % self.grid_dbu:
             raise ValueError(f"{what}={um:g} um is off the {self.grid:g} um manufacturing grid (x.1b)")
         return di
+
+    def extent(self, dbu: int, what: str) -> int:
+        """A drawn extent (dbu) that must stay inside the database's coordinate range; `what` says
+        which parameters made it."""
+        if abs(dbu) > self.coord_max:
+            raise ValueError(f"{what} makes an extent of {self.um(dbu):.12g} um, beyond the layout's coordinate "
+                             f"range +-{self.um(self.coord_max):.3f} um (32-bit coordinates of {self.dbu_um:g} um)")
+        return dbu
 
     def snap_up(self, dbu: int | float) -> int:
         """Round a database-unit length up to the manufacturing grid."""
@@ -212,6 +228,13 @@ class Frame:
         if f.pdiff_top + max(t.r("nsd.5a"), t.r("hvtp.3")) > H - f.implant_inset:
             raise ValueError("template: pdiff_top leaves no room for psd.5a/hvtp.3 inside the implant inset")
         return f
+
+
+def finite(v, what: str) -> float:
+    """v as a float; nan and inf are refused naming `what` (they would pass a < or > check)."""
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+        raise ValueError(f"{what}={v!r} must be a finite number")
+    return float(v)
 
 
 _TECH: Tech | None = None

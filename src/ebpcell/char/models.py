@@ -96,30 +96,80 @@ def deck_models(corner: str, texts: list[str] = (), files=()) -> str:
 
 _FATAL = re.compile(r"Fatal error: detected during \S+ parameter checking for\s*\n\s*model \S+ of device "
                     r"instance m\.x(\d+)\.", re.M)
+# a size outside every bin of the model: ngspice prints the instance line, then this
+_NO_BIN = re.compile(r"^\s*m\.x(\d+)\.\S+ .*\n\s*could not find a valid modelname", re.M)
 
 
 def bin_errors(devices: list[tuple[str, float, float]], corner, workdir: Path) -> list[tuple[str, float, float]]:
     """The (model, W, L) of `devices` (finger width and length, um) for which ngspice's BSIM4
     parameter check of the kit's model bin fails at `corner` (a char.corners Corner): such a
-    device aborts every simulation it is in. One ngspice run: each device alone, biased on."""
+    device aborts every simulation it is in; so does one outside every bin of its model. One
+    ngspice run: each device alone, biased on (ngspice stops at the first device it finds no bin
+    for, so the run is repeated without it, at most once per device)."""
+    fatal, unbinned = _bin_check(devices, corner, workdir)
+    return sorted(fatal | unbinned)
+
+
+def no_bin(devices: list[tuple[str, float, float]], corner, workdir: Path) -> list[tuple[str, float, float]]:
+    """The (model, W, L) of `devices` that lie outside every bin of their model (ngspice: "could
+    not find a valid modelname"); a size inside a bin whose parameter check fails is not listed."""
+    return sorted(_bin_check(devices, corner, workdir)[1])
+
+
+def _bin_check(devices, corner, workdir) -> tuple[set, set]:
     from . import corners
     c = corners.corner(corner)
-    devices = sorted(set(devices))
+    todo = sorted(set(devices))
+    fatal, unbinned = set(), set()
+    for _ in range(len(todo) + 1):
+        f, u = _bin_run(todo, c, Path(workdir))
+        fatal |= f
+        unbinned |= u
+        if not u:
+            break
+        todo = [d for d in todo if d not in u]
+    return fatal, unbinned
+
+
+def _bin_run(devices: list[tuple[str, float, float]], c, workdir: Path) -> tuple[set, set]:
+    """One ngspice run of bin_errors: (devices failing the parameter check, devices with no bin)."""
     lines = [f"* model bins at {c.name}", model_lib(c.models, {m for m, _, _ in devices}), f".temp {c.temp:g}",
              f"Vdd vdd 0 {c.vdd:g}"]
     for k, (m, w, l) in enumerate(devices):
         p = "pfet" in m
-        lines.append(f"X{k} d{k} {'0' if p else 'vdd'} {'vdd' if p else '0'} {'vdd' if p else '0'} {m} w={w:g} l={l:g} nf=1")
+        lines.append(f"X{k} d{k} {'0' if p else 'vdd'} {'vdd' if p else '0'} {'vdd' if p else '0'} {m} w={w:.12g} l={l:.12g} nf=1")
         lines.append(f"R{k} d{k} {'0' if p else 'vdd'} 1e6")
     lines += [".op", ".end", ""]
-    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"bins_{c.name}.sp"
     deck.write_text("\n".join(lines))
     r = tools.ngspice_batch(deck.name, workdir)
     out = r.stdout + r.stderr
-    bad = sorted({devices[int(k)] for k in _FATAL.findall(out)})
-    if not bad and "Fatal" in out:
+    fatal = {devices[int(k)] for k in _FATAL.findall(out)}
+    unbinned = {devices[int(k)] for k in _NO_BIN.findall(out)}
+    if not (fatal or unbinned) and ("Fatal" in out or "valid modelname" in out):
         raise RuntimeError(f"{deck}: ngspice reports a fatal error this check cannot place: "
-                           + next(x for x in out.splitlines() if "Fatal" in x))
-    return bad
+                           + next(x for x in out.splitlines() if "Fatal" in x or "valid modelname" in x))
+    return fatal, unbinned
+
+
+FET_MODELS = "libs.tech/combined/continuous/models_fet.spice"
+_BIN_KEYS = ("lmin", "lmax", "wmin", "wmax")
+
+
+def model_bins(model: str) -> list[tuple[float, float, float, float]]:
+    """(lmin, lmax, wmin, wmax) in um of every bin of the kit's MOSFET `model` (the `.model X.N`
+    cards inside its subckt in the kit's models_fet.spice, which give them in metres)."""
+    text = tools.kit(FET_MODELS).read_text(errors="replace")
+    m = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"model {model!r} has no subckt in {tools.kit(FET_MODELS)}")
+    bins = []
+    for card in re.split(r"^\.model\s+", m.group(0), flags=re.M | re.I)[1:]:
+        vals = {k.lower(): float(v) for k, v in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", card, re.I)}
+        if set(vals) != set(_BIN_KEYS):
+            raise ValueError(f"{model}: a .model card without all of {', '.join(_BIN_KEYS)}: {card[:60]!r}")
+        bins.append(tuple(round(vals[k] * 1e6, 6) for k in _BIN_KEYS))
+    if not bins:
+        raise ValueError(f"model {model!r}: its subckt holds no .model card")
+    return bins

@@ -6,6 +6,8 @@ of them from a parameter dict, checking names and types the same way for the CLI
 """
 from __future__ import annotations
 
+import math
+
 import klayout.db as kdb
 
 from .fet import GATE_SIDES, draw_fet, draw_fet_guarded, fet_netlist
@@ -192,6 +194,8 @@ def coerce(name: str, raw: dict[str, str]) -> dict[str, object]:
             kind = {H.TypeDouble: "a number", H.TypeInt: "a whole number",
                     H.TypeBoolean: "0 or 1"}.get(ty, "a string")
             raise ValueError(f"{k}={v!r} must be {kind}") from None
+        if ty == H.TypeDouble and not math.isfinite(out[k]):       # float() takes nan and inf
+            raise ValueError(f"{k}={v!r} must be a finite number")
     return out
 
 

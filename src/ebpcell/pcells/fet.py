@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from ..geom import Canvas, box, centred_positions, fit_count, min_width
-from ..tech import Tech, tech
+from ..tech import Tech, finite, tech
 
 GATE_SIDES = ("top", "bottom", "both", "none")
 
@@ -49,14 +49,27 @@ class FetGeom:
 
 def _check(t: Tech, device: str, w: float, l: float, nf: int, contacts, gate: str) -> tuple:
     dev = t.device(device)
+    finite(w, "w")
+    finite(l, "l")
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise ValueError(f"nf={nf!r} must be a whole number of fingers >= 1")
+    # the upper limits first, in whole dbu (exact, and before a huge value meets the coordinate range)
+    n = lambda um: round(um / t.dbu_um)
+    if n(l) > n(dev.l_max):
+        raise ValueError(f"l={l:.12g} um is above the {device} maximum length {dev.l_max:g} um "
+                         f"(the longest of the kit's model bins)")
+    if n(w) > n(dev.w_total_max):
+        raise ValueError(f"w={w:.12g} um is above the {device} maximum width {dev.w_total_max:g} um "
+                         f"(the widest of the kit's model bins)")
+    if n(w) * nf > n(dev.w_total_max):
+        raise ValueError(f"nf={nf} with w={w:.12g} um is a total width of {t.um(n(w) * nf):.12g} um, above the {device} "
+                         f"maximum {dev.w_total_max:g} um (the widest of the kit's model bins, which bin w x nf)")
     wd = t.dbu(w, "w")
     ld = t.dbu(l, "l")
     if wd < t.dbu(dev.w_min, "w_min"):
         raise ValueError(f"w={w:g} um is below the {device} minimum width {dev.w_min:g} um (difftap.2)")
     if ld < t.dbu(dev.l_min, "l_min"):
         raise ValueError(f"l={l:g} um is below the {device} minimum length {dev.l_min:g} um (poly.1a)")
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-        raise ValueError(f"nf={nf!r} must be a whole number of fingers >= 1")
     if gate not in GATE_SIDES:
         raise ValueError(f"gate={gate!r} must be one of {', '.join(GATE_SIDES)}")
     cw, csp, enc = t.r("licon.1"), t.r("licon.2"), t.r("licon.5a")
@@ -80,6 +93,14 @@ def _check(t: Tech, device: str, w: float, l: float, nf: int, contacts, gate: st
 def fet_end(t: Tech, L: int, P: int) -> int:
     """Diffusion length beyond the outer gate edge (dbu) for gate length L and pitch P (dbu)."""
     return max((P - L) // 2 + t.r("licon.1") // 2 + t.r("licon.5c"), t.r("poly.7"))
+
+
+def fet_reach(t: Tech, L: int) -> int:
+    """An upper bound (dbu) of how far a fet's shapes reach beyond its diffusion along x: a dummy
+    finger, then a guard ring at its largest clearance, the ring, and its well or implant."""
+    from .guard_ring import ring_clearance, ring_width_min
+    clr = max(max(ring_clearance(t, k).values()) for k in ("p", "n"))
+    return t.r("poly.4") + L + clr + ring_width_min(t) + max(t.r("difftap.10"), t.r("nsd.5a"))
 
 
 def draw_fet(layout: kdb.Layout, cell: kdb.Cell, device: str = "nfet_01v8", w: float | None = None,
@@ -132,6 +153,7 @@ def draw_fet(layout: kdb.Layout, cell: kdb.Cell, device: str = "nfet_01v8", w: f
     # end stripe: the contact half an end pitch outside the gate centre, licon.5c beyond it (poly.7 at least)
     sd_end = fet_end(t, L, PL)
     diff_len = sd_end + fet_end(t, L, PR) + nf * L + (nf - 1) * (P - L)
+    t.extent(diff_len + 2 * fet_reach(t, L), f"nf={nf} at pitch={t.um(P):.12g} um")
     pitch = P
     endcap = t.r("poly.8")
 

@@ -23,10 +23,9 @@ def ring_width_min(t: Tech) -> int:
     return t.r("licon.1") + 2 * t.r("licon.5c")
 
 
-def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, inner: kdb.Box, kind: str = "p",
-                    width: float | None = None, label: str | None = None) -> RingGeom:
-    """Draw a ring whose inside edge is `inner` (dbu)."""
-    t = tech()
+def check_guard_ring(t: Tech, inner: kdb.Box, kind: str, width: float | None) -> int:
+    """The ring width in dbu, after the kind, the width, the inner box and the whole ring (with its
+    implant and well) inside the layout's coordinate range are checked."""
     if kind not in KINDS:
         raise ValueError(f"kind={kind!r} must be 'p' (p+ ring) or 'n' (n+ ring in n-well)")
     wmin = ring_width_min(t)
@@ -34,9 +33,21 @@ def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, inner: kdb.Box, kind: st
     if rw < wmin:
         raise ValueError(f"width={t.um(rw):g} um is below the ring minimum {t.um(wmin):g} um "
                          f"(licon.1 + 2*licon.5c)")
-    cw, csp = t.r("licon.1"), t.r("licon.2")
+    cw = t.r("licon.1")
     if inner.width() < cw or inner.height() < cw:
         raise ValueError(f"inner box {t.um(inner.width()):g} x {t.um(inner.height()):g} um is too small for a ring")
+    t.extent(max(inner.width(), inner.height()) + 2 * (rw + max(t.r("nsd.5a"), t.r("difftap.10"))),
+             f"a ring of width={t.um(rw):.12g} um around inner_w x inner_h = "
+             f"{t.um(inner.width()):.12g} x {t.um(inner.height()):.12g} um")
+    return rw
+
+
+def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, inner: kdb.Box, kind: str = "p",
+                    width: float | None = None, label: str | None = None) -> RingGeom:
+    """Draw a ring whose inside edge is `inner` (dbu)."""
+    t = tech()
+    rw = check_guard_ring(t, inner, kind, width)
+    cw, csp = t.r("licon.1"), t.r("licon.2")
     cv = Canvas(layout, cell, t)
     outer = inner.enlarged(rw, rw)
     sides = [

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from ..geom import Canvas
-from ..tech import tech
+from ..tech import Tech, tech
 from .tap import _grow_to_area
 
 
@@ -17,6 +17,16 @@ class PolyContactGeom:
     npc: kdb.Box
 
 
+def check_poly_contact(t: Tech, rows, cols) -> None:
+    """rows and cols: whole numbers >= 1 whose array, with the poly, npc and li1 around it, stays
+    inside the layout's coordinate range."""
+    cw, csp = t.r("licon.1"), t.r("licon.2")
+    for name, v in (("rows", rows), ("cols", cols)):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+            raise ValueError(f"{name}={v!r} must be a whole number >= 1")
+        t.extent(v * cw + (v - 1) * csp + 2 * max(t.r("licon.8a"), t.r("licon.15"), t.r("li.5")), f"{name}={v}")
+
+
 def draw_poly_contact(layout: kdb.Layout, cell: kdb.Cell, rows: int = 1, cols: int = 1,
                       origin: tuple[int, int] = (0, 0), label: str | None = None,
                       orient: str = "auto") -> PolyContactGeom:
@@ -24,11 +34,9 @@ def draw_poly_contact(layout: kdb.Layout, cell: kdb.Cell, rows: int = 1, cols: i
     the one-direction enclosures (licon.8a, li.5): "h" (left/right), "v" (top/bottom) or "auto"
     (the array's longer side)."""
     t = tech()
-    for name, v in (("rows", rows), ("cols", cols)):
-        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
-            raise ValueError(f"{name}={v!r} must be a whole number >= 1")
-    cv = Canvas(layout, cell, t)
+    check_poly_contact(t, rows, cols)
     cw, csp = t.r("licon.1"), t.r("licon.2")
+    cv = Canvas(layout, cell, t)
     ox, oy = origin
     for i in range(cols):
         for j in range(rows):

@@ -30,6 +30,8 @@ def check_tap(t: Tech, kind: str, w: float, h: float) -> tuple[int, int]:
     if kind not in KINDS:
         raise ValueError(f"kind={kind!r} must be 'p' (substrate tap) or 'n' (well tap)")
     W, H = t.dbu(w, "w"), t.dbu(h, "h")
+    # with its implant and well around it
+    t.extent(max(W, H) + 2 * max(t.r("nsd.5a"), t.r("difftap.10")), f"tap {w:.12g} x {h:.12g} um")
     short, long_ = tap_limits(t)
     if min(W, H) < short or max(W, H) < long_:
         raise ValueError(

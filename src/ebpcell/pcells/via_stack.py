@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from ..geom import Canvas
-from ..tech import tech
+from ..tech import Tech, tech
 from .tap import _grow_to_area
 
 ORDER = ("li1", "met1", "met2")
@@ -25,6 +25,25 @@ class ViaStackGeom:
     pads: dict[str, kdb.Box] = field(default_factory=dict)
 
 
+def check_via_stack(t: Tech, bottom: str, top: str, rows, cols) -> None:
+    """Layers in order, and rows and cols whole numbers >= 1 whose every cut array, with its pads
+    around it, stays inside the layout's coordinate range."""
+    if bottom not in ORDER[:2]:
+        raise ValueError(f"bottom={bottom!r} must be li1 or met1")
+    if top not in ORDER[1:]:
+        raise ValueError(f"top={top!r} must be met1 or met2")
+    if ORDER.index(top) <= ORDER.index(bottom):
+        raise ValueError(f"top={top!r} must be above bottom={bottom!r}")
+    layers = ORDER[ORDER.index(bottom):ORDER.index(top) + 1]
+    for name, v in (("rows", rows), ("cols", cols)):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+            raise ValueError(f"{name}={v!r} must be a whole number >= 1")
+        for lower in layers[:-1]:
+            _, size_r, space_r, lo_enc, up_enc = CUTS[lower]
+            enc = max(t.r(r) for r in lo_enc + up_enc)
+            t.extent(v * t.r(size_r) + (v - 1) * t.r(space_r) + 2 * enc, f"{name}={v}")
+
+
 def draw_via_stack(layout: kdb.Layout, cell: kdb.Cell, bottom: str = "li1", top: str = "met1",
                    rows: int = 1, cols: int = 1, centre: tuple[int, int] = (0, 0),
                    label: str | None = None, square: bool = False,
@@ -35,15 +54,7 @@ def draw_via_stack(layout: kdb.Layout, cell: kdb.Cell, bottom: str = "li1", top:
     suits a wire leaving in any direction). min_area: grow pads to the layer's minimum area (off
     when the caller's wire continues the pad)."""
     t = tech()
-    if bottom not in ORDER[:2]:
-        raise ValueError(f"bottom={bottom!r} must be li1 or met1")
-    if top not in ORDER[1:]:
-        raise ValueError(f"top={top!r} must be met1 or met2")
-    if ORDER.index(top) <= ORDER.index(bottom):
-        raise ValueError(f"top={top!r} must be above bottom={bottom!r}")
-    for name, v in (("rows", rows), ("cols", cols)):
-        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
-            raise ValueError(f"{name}={v!r} must be a whole number >= 1")
+    check_via_stack(t, bottom, top, rows, cols)
     cv = Canvas(layout, cell, t)
     cx, cy = centre
     pads: dict[str, kdb.Box] = {}
