@@ -65,49 +65,76 @@ def _draw_one(base: str, path: str) -> tuple[str, int]:
     return base, d.sites
 
 
-def draw_all(selected: dict, workdir: Path | None = None, jobs: int | None = None) -> tuple[kdb.Layout, dict]:
-    """Draw every selected cell (in parallel processes) into one layout."""
+def draw_all(selected: dict, workdir: Path | None = None, jobs: int | None = None,
+             log=lambda line: None) -> tuple[kdb.Layout, dict]:
+    """Draw every selected cell (in parallel processes) into one layout; log one line per cell as
+    it is drawn. The scratch folder (in workdir) is removed however it ends."""
     import tempfile
-    from concurrent.futures import ProcessPoolExecutor
+    from concurrent.futures import ProcessPoolExecutor, as_completed
     from .cells.schematic import read_schematic
     from .signoff.tools import nproc
     ly = kdb.Layout()
     ly.dbu = tech().dbu_um
     tmp = Path(tempfile.mkdtemp(prefix="draw_", dir=workdir)) if workdir else Path(tempfile.mkdtemp(prefix="ebpcell_draw_"))
-    paths = {b: str(tmp / f"{b}.gds") for b in selected}
-    # biggest first so the pool stays busy
-    order = sorted(selected, key=lambda b: -len(getattr(selected[b], "base", "")))
-    with ProcessPoolExecutor(max_workers=jobs or nproc()) as ex:
-        sites = dict(ex.map(_draw_one, order, [paths[b] for b in order]))
-    drawn = {}
-    for b, c in selected.items():
-        part = kdb.Layout()
-        part.read(paths[b])
-        src = part.cell(c.name)
-        dst = ly.create_cell(c.name)
-        dst.copy_tree(src)
-        drawn[b] = Drawn(ly, dst, sites[b], read_schematic(c.name, allow_empty=c.kind in ("tap", "fill")))
-    shutil.rmtree(tmp, ignore_errors=True)
+    try:
+        paths = {b: str(tmp / f"{b}.gds") for b in selected}
+        # biggest first so the pool stays busy
+        order = sorted(selected, key=lambda b: -len(getattr(selected[b], "base", "")))
+        sites = {}
+        with ProcessPoolExecutor(max_workers=jobs or nproc()) as ex:
+            futs = [ex.submit(_draw_one, b, paths[b]) for b in order]
+            for k, f in enumerate(as_completed(futs), 1):
+                b, sites[b] = f.result()
+                log(f"[{k}/{len(order)}] draw {b}")
+        drawn = {}
+        for b, c in selected.items():
+            part = kdb.Layout()
+            part.read(paths[b])
+            src = part.cell(c.name)
+            dst = ly.create_cell(c.name)
+            dst.copy_tree(src)
+            drawn[b] = Drawn(ly, dst, sites[b], read_schematic(c.name, allow_empty=c.kind in ("tap", "fill")))
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     return ly, drawn
 
 
-def write_gds(built: Built) -> None:
+def write_gds(built: Built, log=lambda line: None) -> None:
     from .files import atomic_write
     gdir = built.out / "gds"
-    for b, d in built.drawn.items():
+    for k, (b, d) in enumerate(built.drawn.items(), 1):
         one = kdb.Layout()
         one.dbu = built.layout.dbu
         c = one.create_cell(d.cell.name)
         c.copy_tree(d.cell)
         atomic_write(gdir / f"{d.cell.name}.gds", lambda p, one=one: one.write(str(p)))
+        log(f"[{k}/{len(built.drawn)}] gds {b}")
     atomic_write(gdir / "ebpcell.gds", lambda p: built.layout.write(str(p)))
     built.files["gds"] = gdir / "ebpcell.gds"
+    log(f"gds: {built.files['gds']} ({len(built.drawn)} cells)")
+
+
+KLAYOUT_LYP = "libs.tech/klayout/tech/sky130A.lyp"
+
+
+def preflight(steps) -> None:
+    """Every tool and kit file that `steps` will use, checked before the build writes anything
+    (raises ToolMissing naming the first one missing). Drawing, LEF and Verilog need neither."""
+    from .signoff import tools
+    if "spice" in steps or "liberty" in steps:
+        tools.require("magic")
+        tools.magicrc()
+    if "liberty" in steps:
+        tools.require("ngspice")
+        tools.spice_lib()
+    if "klayout" in steps:
+        tools.kit(KLAYOUT_LYP)
 
 
 def write_lyt(out: Path) -> Path:
     from .files import atomic_write
     from .signoff.tools import kit
-    lyp = kit("libs.tech/klayout/tech/sky130A.lyp")
+    lyp = kit(KLAYOUT_LYP)
     t = tech()
     text = f"""<?xml version="1.0" encoding="utf-8"?>
 <technology>
@@ -126,25 +153,30 @@ def write_lyt(out: Path) -> Path:
 
 def build_library(names: list[str] | None = None, out: Path = Path("build"), steps=STEPS,
                   corners=CORNERS, log=print) -> Built:
+    """Build `names` (default: every cell) into `out`. Cell names, steps, tools and the kit are
+    checked before any folder is made; `log` gets one line per cell and step as each finishes
+    ("[3/21] draw dicelat_1"), then the seconds per step."""
     unknown = [s for s in steps if s not in STEPS]
     if unknown:
         raise ValueError(f"unknown build step(s) {', '.join(unknown)}; steps: {', '.join(STEPS)}")
     selected = select(names)          # raises ValueError naming the known cells
+    preflight(steps)                  # raises ToolMissing naming the tool or kit file
     out = Path(out)
     t0 = time.monotonic()
     (out / "work").mkdir(parents=True, exist_ok=True)
-    ly, drawn = draw_all(selected, out / "work")
+    ly, drawn = draw_all(selected, out / "work", log=log)
     built = Built(out, selected, drawn, ly)
     built.seconds["draw"] = time.monotonic() - t0
     if "gds" in steps:
         t0 = time.monotonic()
-        write_gds(built)
+        write_gds(built, log)
         built.seconds["gds"] = time.monotonic() - t0
     if "lef" in steps:
         from .views.lef import write_lef
         t0 = time.monotonic()
         built.files["lef"] = write_lef([(selected[b], drawn[b]) for b in selected], out / "lef" / "ebpcell.lef")
         built.seconds["lef"] = time.monotonic() - t0
+        log(f"lef: {built.files['lef']} ({len(selected)} cells)")
     spice = {}
     if "spice" in steps or "liberty" in steps:
         from .signoff.lvs import extract
@@ -153,27 +185,32 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
         gds = out / "gds" / "ebpcell.gds"
         if not gds.exists():
             write_gds(built)
+        log(f"spice: Magic extraction with C of {len(drawn)} cells (one run)")
         got = extract(gds, [d.cell.name for d in drawn.values()], work, mode="c")
         from .files import atomic_write
-        for b, d in drawn.items():
+        for k, (b, d) in enumerate(drawn.items(), 1):
             dst = out / "spice" / f"{d.cell.name}.spice"
             atomic_write(dst, lambda p, src=got[d.cell.name]: shutil.copyfile(src, p))
             spice[b] = dst
+            log(f"[{k}/{len(drawn)}] spice {b}")
         built.seconds["spice"] = time.monotonic() - t0
     if "liberty" in steps:
         from .views.liberty import build_libraries
         t0 = time.monotonic()
-        libs = build_libraries(selected, spice, list(corners), out / "lib", workdir=out / "work" / "char")
+        libs = build_libraries(selected, spice, list(corners), out / "lib", workdir=out / "work" / "char", log=log)
         for corner, path in libs.items():
             built.files[f"lib:{corner}"] = path
+            log(f"liberty: {path}")
         built.seconds["liberty " + ", ".join(corners)] = time.monotonic() - t0
     if "verilog" in steps:
         from .views.verilog import write_verilog
         t0 = time.monotonic()
         built.files["verilog"] = write_verilog(list(selected.values()), out / "verilog" / "ebpcell.v")
         built.seconds["verilog"] = time.monotonic() - t0
+        log(f"verilog: {built.files['verilog']} ({len(selected)} cells)")
     if "klayout" in steps:
         built.files["lyt"] = write_lyt(out / "klayout" / "ebpcell.lyt")
+        log(f"klayout: {built.files['lyt']}")
     for k, v in built.seconds.items():
         log(f"  {k:<24s} {v:7.1f} s")
     return built

@@ -226,9 +226,12 @@ def settle_windows(windowed: list[tuple[Deck, Callable]], values: dict[str, dict
 
 
 def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: Path,
-                         areas: dict[str, float] | None = None, jobs: int | None = None) -> dict[str, dict[str, CellChar]]:
+                         areas: dict[str, float] | None = None, jobs: int | None = None,
+                         log: Callable[[str], None] | None = None) -> dict[str, dict[str, CellChar]]:
     """cells: base -> Cell; spice: base or full name -> extracted (mode="c") netlist.
-    Returns corner name -> base -> CellChar; all decks of all corners share one process pool."""
+    Returns corner name -> base -> CellChar; all decks of all corners share one process pool.
+    log: one line per cell and corner when its last deck has run ("[7/21] liberty tt_025C_1v80
+    dicelat_1"), and one per round of decks run again with longer windows."""
     names = [get_corner(c).name for c in corners]
     if len(set(names)) != len(names):
         raise ValueError(f"corners repeat: {names}")
@@ -237,10 +240,47 @@ def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: 
         if b not in areas:
             areas[b] = cell_area(cell)
     plans = {n: plan(cells, spice, n, areas) for n in names}
-    run = lambda decks: run_decks(decks, Path(workdir), jobs)
+    done = _progress(cells, spice, plans, log) if log else None
+    rounds = []
+
+    def run(decks):
+        if rounds and log:
+            log(f"liberty: {len(decks)} deck(s) again with their energy windows doubled (not settled)")
+        rounds.append(len(decks))
+        return run_decks(decks, Path(workdir), jobs, done=done)
     values = settle_windows([w for p in plans.values() for w in p.windowed],
                             run([d for p in plans.values() for d in p.decks]), run)
     return {n: p.finish(values) for n, p in plans.items()}
+
+
+def _progress(cells: dict, spice: dict, plans: dict[str, Plan], log: Callable[[str], None]) -> Callable[[Deck], None]:
+    """A run_decks `done` callback that logs each (corner, cell) once every deck that includes the
+    cell's netlist has run; a cell without decks (tap, fill: area only) is logged at once."""
+    count = dict.fromkeys(plans, 0)
+
+    def report(n, b):
+        count[n] += 1
+        log(f"[{count[n]}/{len(cells)}] liberty {n} {b}")
+    pending: dict[tuple[str, str], set[str]] = {}
+    for n, p in plans.items():
+        for b in sorted(cells):
+            try:
+                sp = _spice_for(spice, cells[b]).resolve()
+            except ValueError:                    # no netlist: nothing simulated
+                sp = None
+            decks = {d.name for d in p.decks if sp is not None and sp in {Path(i).resolve() for i in d.includes}}
+            if decks:
+                pending[(n, b)] = decks
+            else:
+                report(n, b)
+
+    def done(deck: Deck) -> None:
+        for key in [k for k, v in pending.items() if deck.name in v]:
+            pending[key].discard(deck.name)
+            if not pending[key]:
+                del pending[key]
+                report(*key)
+    return done
 
 
 def characterize(cells: dict, spice: dict, corner: str | Corner, workdir: Path,

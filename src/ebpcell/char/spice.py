@@ -12,9 +12,10 @@ import re
 import subprocess
 import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 from ..signoff import tools
 from .corners import Corner
@@ -142,8 +143,10 @@ def _ngspice(src: Path, cwd: Path) -> tuple[str, str, int, float]:
         return fo.read(), fe.read(), p.returncode, ru.ru_utime + ru.ru_stime
 
 
-def run_decks(decks: list[Deck], workdir: Path, jobs: int | None = None) -> dict[str, dict[str, float]]:
-    """Run all decks (in parallel); deck name -> {measure: value}. The first failure is raised."""
+def run_decks(decks: list[Deck], workdir: Path, jobs: int | None = None,
+              done: Callable[[Deck], None] | None = None) -> dict[str, dict[str, float]]:
+    """Run all decks (in parallel); deck name -> {measure: value}. The first failure (by deck name)
+    is raised. done(deck) is called in this thread as each deck finishes well (progress)."""
     names = [d.name for d in decks]
     if len(set(names)) != len(names):
         raise ValueError("deck names must be unique")
@@ -151,4 +154,9 @@ def run_decks(decks: list[Deck], workdir: Path, jobs: int | None = None) -> dict
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         # biggest decks first, so the last ones to finish are short
         futs = {d.name: ex.submit(run_deck, d, workdir) for d in sorted(decks, key=lambda d: (-len(d.body), d.name))}
+        if done is not None:
+            by_future = {f: d for d in decks for f in (futs[d.name],)}
+            for f in as_completed(by_future):
+                if f.exception() is None:
+                    done(by_future[f])
         return {n: futs[n].result() for n in sorted(futs)}

@@ -315,14 +315,15 @@ def build_liberty(cells: dict, spice: dict[str, Path], corner: str, out: Path,
 
 def build_libraries(cells: dict, spice: dict[str, Path], corners: list[str], outdir: Path,
                     workdir: Path | None = None, jobs: int | None = None,
-                    areas: dict[str, float] | None = None) -> dict[str, Path]:
+                    areas: dict[str, float] | None = None, log=None) -> dict[str, Path]:
     """build_liberty for several corners with one shared pool of ngspice processes (faster than
-    one call per corner). areas: base -> um^2, else from drawing each cell."""
+    one call per corner). areas: base -> um^2, else from drawing each cell. log: progress lines
+    (characterize_corners)."""
     from ..char.characterize import characterize_corners
     from ..files import atomic_write
     paths = {get_corner(c).name: library_path(outdir, c) for c in corners}
     wd = Path(workdir) if workdir else Path(outdir) / ".char"
-    chars = characterize_corners(cells, spice, list(paths), wd, areas=areas, jobs=jobs)
+    chars = characterize_corners(cells, spice, list(paths), wd, areas=areas, jobs=jobs, log=log)
     for name, path in paths.items():
         text = write_liberty(chars[name], name)
         atomic_write(path, lambda p, t=text: p.write_text(t))
