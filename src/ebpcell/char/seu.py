@@ -439,16 +439,8 @@ def pairs(d: Dut) -> list[tuple[str, str]]:
     return list(itertools.combinations(d.storage, 2))
 
 
-def qcrit_main(argv: list[str] | None = None) -> int:
-    """`ebpcell qcrit CELL [--node NET] [--state 0|1] [--tau PS] [--corner tt]`: prints a table.
-    Exit 0 on success, 2 on bad input or a missing tool, 1 when a run fails (e.g. the cell does
-    not hold its state)."""
-    import argparse
-    import sys
-    import tempfile
-
-    from . import seu_cells
-    ap = argparse.ArgumentParser(prog="ebpcell qcrit", description="critical charge (fC, delivered) by bisection")
+def add_qcrit_args(ap) -> None:
+    """The arguments of `ebpcell qcrit` (the CLI's subcommand and qcrit_main share them)."""
     ap.add_argument("cell", help="library cell (dlat_1, ebpcell__dicelat_1, ...), sky130_fd_sc_hd__dlxtp_1, "
                                  "or the subckt name of --netlist")
     ap.add_argument("--node", action="append", help="storage node (repeatable; default: all storage nodes)")
@@ -459,31 +451,68 @@ def qcrit_main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--netlist", help="any SPICE netlist holding subckt CELL (e.g. a Magic extraction)")
     ap.add_argument("--storage", nargs="+", help="storage nodes of --netlist (default: its '* storage:' line)")
-    ap.add_argument("--extracted", action="store_true", help="library cell: its Magic extraction with C")
+    ap.add_argument("--extracted", action="store_true",
+                    help="library cell: the build's Magic extraction with C (BUILD/spice/<cell>.spice; run `make` first)")
+    ap.add_argument("--build", default="build", help="build folder that --extracted reads (default: build)")
     ap.add_argument("--cap", type=float, default=CAP_FC, help=f"largest charge tried, fC (default {CAP_FC:g})")
-    ap.add_argument("--workdir", help="keep decks and logs here (default: a temporary folder)")
-    a = ap.parse_args(argv)
+    ap.add_argument("--workdir", help="keep decks and logs here (default: a temporary folder, removed after)")
+
+
+QCRIT_DESCRIPTION = ("Critical charge (fC, delivered) of each storage node of a cell: bisection on the charge "
+                     "of a current pulse of time constant T injected at the node while the cell holds 0 and 1; "
+                     "one row per node, held state and T. Reads the cell's schematic, or with --extracted the "
+                     "build's Magic extraction with C, and prints which netlist it read.")
+
+
+def qcrit_main(argv: list[str] | None = None) -> int:
+    """`ebpcell qcrit CELL [--node NET] [--state 0|1] [--tau PS] [--corner tt]`: prints a table.
+    Exit 0 on success, 2 on bad input or a missing tool, 1 when a run fails (e.g. the cell does
+    not hold its state)."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="ebpcell qcrit", description=QCRIT_DESCRIPTION)
+    add_qcrit_args(ap)
+    return run_qcrit(ap.parse_args(argv))
+
+
+def run_qcrit(a) -> int:
+    """qcrit_main on parsed arguments (add_qcrit_args)."""
+    import shutil
+    import sys
+    import tempfile
+
+    from . import seu_cells
     from ..signoff.tools import ToolMissing
+    wd, scratch = None, False
     try:
         if a.cap <= FLOOR_FC:
             raise ValueError(f"--cap={a.cap}: must be above the floor {FLOOR_FC} fC")
         if any(t <= 0 for t in a.tau or ()):
             raise ValueError(f"--tau={a.tau}: time constants must be > 0 ps")
-        wd = Path(a.workdir) if a.workdir else Path(tempfile.mkdtemp(prefix="ebpcell_qcrit_"))
         if a.netlist:
+            if a.extracted:
+                raise ValueError("--extracted is for a library cell; --netlist names the netlist itself")
             d = dut(a.netlist, a.cell, a.storage)
         else:
             if a.storage:
                 raise ValueError("--storage is for --netlist; a library cell's storage nodes come from its schematic")
-            d = seu_cells.resolve(a.cell, extracted=a.extracted, workdir=wd / "extract")
+            d = seu_cells.resolve(a.cell, extracted=a.extracted, build=Path(a.build) if a.extracted else None)
         if a.node:
             d.sub.check_nodes(a.node)
+        if a.workdir:
+            from ..files import check_output
+            wd = check_output(a.workdir, "--workdir", folder=True)
+        else:        # nothing left behind: removed below
+            wd, scratch = Path(tempfile.mkdtemp(prefix="ebpcell_qcrit_")), True
+        print(f"netlist: {d.sub.path}", flush=True)
         errors: list = []
         res = qcrit([d], wd, nodes=a.node, states=tuple(a.state or (0, 1)), taus=tuple(a.tau or TAUS_PS),
                     corner=a.corner, errors=errors, cap=a.cap)
     except (ValueError, ToolMissing) as e:
         print(f"ebpcell qcrit: error: {e}", file=sys.stderr)
         return 2
+    finally:
+        if scratch:
+            shutil.rmtree(wd, ignore_errors=True)
     print(f"Qcrit of {d.name} ({d.sub.path}), corner {a.corner}; charge = delivered charge (fC), "
           f"resolution {(RATIO - 1) * 100:g} %")
     print(f"{'node':<14} {'Q':>2} {'T(ps)':>6} {'Qcrit(fC)':>10} {'bracket':>20} {'runs':>5}")
@@ -492,5 +521,6 @@ def qcrit_main(argv: list[str] | None = None) -> int:
         print(f"{r.node:<14} {r.state:>2} {r.tau_ps:>6g} {r.text:>10} {br:>20} {r.runs:>5}")
     for c, s, t, m in errors:
         print(f"FAILED {c} state {s} T={t:g} ps: {m}", file=sys.stderr)
-    print(f"decks and logs: {wd}")
+    if not scratch:
+        print(f"decks and logs: {wd}")
     return 1 if errors else 0

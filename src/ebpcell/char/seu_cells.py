@@ -58,7 +58,9 @@ def full_name(cell: str) -> str:
     return pre + cell
 
 
-def resolve(cell: str, extracted: bool = False, workdir: Path | None = None) -> Dut:
+def resolve(cell: str, extracted: bool = False, workdir: Path | None = None, build: Path | None = None) -> Dut:
+    """build: with extracted, read the extraction from this build folder only (build_extraction),
+    never drawing and extracting the cell elsewhere."""
     if cell == "seu_dice":
         return dev_dice()
     name = full_name(cell)
@@ -72,9 +74,12 @@ def resolve(cell: str, extracted: bool = False, workdir: Path | None = None) -> 
     schem = dut(ref, name)
     if not extracted:
         return schem
-    if workdir is None:
-        raise ValueError("extracted=True needs a workdir")
-    spice = extract_c(name, workdir)
+    if build is not None:
+        spice = build_extraction(name, build)
+    elif workdir is None:
+        raise ValueError("extracted=True needs a workdir or a build")
+    else:
+        spice = extract_c(name, workdir)
     ext = dut(spice, name, schem.storage)
     return replace(ext, harness=schem.harness)
 
@@ -84,6 +89,15 @@ def resolve_all(cells, extracted: bool, workdir: Path) -> list[Dut]:
     cell never is), extracting into workdir/extract if the build has none."""
     return [resolve(c, extracted=extracted and not full_name(c).startswith("sky130_"),
                     workdir=Path(workdir) / "extract") for c in cells]
+
+
+def build_extraction(name: str, build: Path) -> Path:
+    """The cell's Magic extraction with C in a build folder (`make` writes build/spice/<cell>.spice)."""
+    p = Path(build) / "spice" / f"{name}.spice"
+    if not p.is_file():
+        raise ValueError(f"--build={build} has no extraction of {name} ({p} is missing): run `make` "
+                         f"first, or point --build at a build folder that has one")
+    return p
 
 
 def extract_c(name: str, workdir: Path) -> Path:
