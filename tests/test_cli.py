@@ -232,3 +232,29 @@ def test_drc_and_lvs_leave_no_scratch(tmp_path):
     v = run(["lvs", gds, net, "--workdir", tmp_path / "keep"], tmp_path)
     assert v.returncode == 0 and f"report {tmp_path / 'keep'}" in v.stdout, v.stdout
     assert any((tmp_path / "keep").iterdir())
+
+
+# -- CI installs or names every program the project runs -------------------------------------------
+def _programs_run() -> set[str]:
+    """Programs that src/, tests/ and block/ start: literal argv[0]s of subprocess/tools.run calls
+    and `cmd = [...]` lists, the tools registry, and block/Makefile's steps and variables."""
+    from ebpcell.signoff.tools import TOOLS
+    root = Path(__file__).resolve().parents[1]
+    call = re.compile(r"(?:subprocess\.(?:run|Popen|check_output|check_call|call)|tools\.run|\bcmd\s*=)\(?\s*\[\s*\"([\w.+-]+)\"")
+    progs = set(TOOLS)
+    for f in [*(root / "src").rglob("*.py"), *(root / "tests").rglob("*.py")]:
+        progs |= set(call.findall(f.read_text()))
+    mk = (root / "block" / "Makefile").read_text()
+    progs |= set(re.findall(r"\$\(RUN\) \w+ -- ([a-z][\w-]*)", mk)) | set(re.findall(r"^OR := (\S+)", mk, re.M))
+    if any(re.search(r"^\s*abc\b", f.read_text(), re.M) for f in (root / "block" / "scripts").glob("*.tcl")):
+        progs.add("yosys-abc")                  # yosys's abc pass runs it
+    progs |= set(re.findall(r"^PYTHON \?= (\S+)", (root / "Makefile").read_text(), re.M))
+    return progs
+
+
+def test_ci_checks_every_program_the_project_runs():
+    text = (Path(__file__).resolve().parents[1] / ".ci" / "run").read_text()
+    needed = {e.split(":")[0] for e in re.search(r'NEEDED="([^"]*)"', text).group(1).split()}
+    progs = _programs_run()
+    assert {"magic", "ngspice", "iverilog", "vvp", "make", "which", "openroad", "yosys-abc"} <= progs   # the scan works
+    assert progs - needed == set(), f"programs run but not checked or installed by .ci/run: {sorted(progs - needed)}"
