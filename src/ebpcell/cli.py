@@ -109,7 +109,10 @@ def cmd_drc(a) -> int:
     from .signoff import tools
     from .signoff.drc import run_drc
     ly, cell = _read_top(a.gds, a.top)
-    tools.require("magic"), tools.require("klayout"), tools.magicrc(), tools.klayout_deck()
+    for t in ("magic", "klayout"):          # before any scratch folder is made
+        tools.require(t)
+    tools.magicrc()
+    tools.klayout_deck()
     with _workdir(a) as wd:
         res = run_drc({cell.name: (ly, cell)}, wd)
     n = 0
@@ -141,7 +144,9 @@ def cmd_lvs(a) -> int:
     ref = cell.name if cell.name in subckts else (subckts[0] if len(subckts) == 1 else None)
     if ref is None:
         raise UsageError(f"{a.netlist} has no subckt {cell.name!r} (it has {', '.join(subckts)})")
-    tools.require("magic"), tools.require("netgen"), tools.magicrc()
+    for t in ("magic", "netgen"):           # before any scratch folder is made
+        tools.require(t)
+    tools.magicrc()
     with _workdir(a) as wd:
         res = run_lvs({cell.name: (ly, cell, net.resolve(), ref)}, wd)[cell.name]
     where = f"report {res.report}" if a.workdir else "--workdir DIR keeps netgen's report"
