@@ -37,6 +37,12 @@ def one_error_line(r, cmd: str) -> str:
     return lines[0]
 
 
+def test_unknown_command_is_one_line(tmp_path):
+    r = run(["route"], tmp_path)
+    assert r.returncode == 2 and len(r.stderr.splitlines()) == 1, r.stderr
+    assert re.match(r"ebpcell: error: argument cmd: invalid choice: 'route' \(choose from 'pcell', ", r.stderr), r.stderr
+
+
 def tree(p: Path) -> list[str]:
     return sorted(str(x.relative_to(p)) for x in p.rglob("*")) if p.exists() else []
 
@@ -73,6 +79,10 @@ BAD = [
     ("build-out-is-a-file", "build inv_1 --out {out}/keep.txt", r"--out=\S+/keep.txt: is a file; it must name a folder"),
     ("qcrit-no-extraction", "qcrit dlat_1 --extracted --build {out}/nobuild",
      r"--build=\S+/nobuild has no extraction of ebpcell__dlat_1 \(\S+ is missing\): run `make` first"),
+    # argparse's own usage errors, one line too
+    ("pcell-no-output", "pcell fet", r"the following arguments are required: -o/--output \(see ebpcell pcell --help\)"),
+    ("qcrit-no-cell", "qcrit", r"the following arguments are required: cell \(see ebpcell qcrit --help\)"),
+    ("qcrit-state-2", "qcrit dlat_1 --state 2", r"argument --state: invalid choice: 2 \(choose from 0, 1\)"),
 ]
 
 

@@ -224,9 +224,17 @@ def cmd_release(a) -> int:
     return 0
 
 
+class OneLineParser(argparse.ArgumentParser):
+    """argparse's own usage errors (a missing argument, an unknown command) as every other bad
+    input: one line naming the problem, exit 2 (argparse prints the usage too)."""
+
+    def error(self, message: str):
+        self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    ap = argparse.ArgumentParser(prog="ebpcell", description=__doc__.splitlines()[0])
+    ap = OneLineParser(prog="ebpcell", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
 
     p = sub.add_parser("pcell", help="draw one PCell instance into a GDS file",
