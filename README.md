@@ -112,6 +112,12 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   kit's, but nf is kept and summed over parallel fingers, so a finger count that differs fails.
 - Tap spacing comes from the kit's latch-up rule LU.2/LU.3 (15 um, `sky130A.tech`, full style), recorded in
   the rule table; logic cells carry no taps.
+- Placers alternate row orientation, so a cell meets a flipped copy of itself shape for shape. The
+  library DRC places every cell between taps, in the abutment array (all cells side by side, rows
+  alternately flipped) and in the mirror stacks (`signoff/arrays.py`: every cell right on top of its
+  own mirror image and of every other cell, across the shared VPWR and the shared VGND rail), both
+  engines. Cell met2 keeps half the met2 spacing (0.07 um) from the cell's top and bottom edges; a
+  via pad 0.065 um from the edge, stacked on its mirror image, fails (`tests/test_mirror_stacks.py`).
 - Every gate has cases one step past its limit on each side that must fail and cases just inside that
   must pass, with the limit and the case in the test id (e.g. the tap distance at 15.005 / 15.000 /
   14.995 um, a LEF pin 5 nm off its shape, netgen's W/L tolerance at 1.01x / 0.99x, a one-error layout
