@@ -14,8 +14,8 @@ Written by `make -C block` (ebpcell.block.report) from the files of one run; the
 | Magic DRC (full) errors | 0 |
 | KLayout deck (feol, beol, offgrid, floating_met) errors | 0 |
 | LVS (netgen, extracted vs routed Verilog + schematics) | match |
-| STA tt_025C_1v80 (RC nom): setup margin, worst setup / hold slack, TNS (ns) | 2.898, 0.000 / 0.394, 0.000 |
-| STA ss_100C_1v60 (RC max): setup margin, worst setup / hold slack, TNS (ns) | 2.865, 0.000 / 0.748, 0.000 |
+| STA tt_025C_1v80 (RC nom): setup margin, worst setup / hold slack, TNS (ns) | 2.884, 0.000 / 0.391, 0.000 |
+| STA ss_100C_1v60 (RC max): setup margin, worst setup / hold slack, TNS (ns) | 2.844, 0.000 / 0.743, 0.000 |
 
 ## Timing (OpenSTA; constraints from block/spec.toml, read back from OpenSTA and compared)
 
@@ -23,10 +23,10 @@ Clock clk 10 ns (uncertainty 0.25 ns setup, 0.1 ns hold); input / output delay 2
 
 | corner | RC corner (wire C) | derate early / late | setup margin | worst non-borrowing path | least borrow left | most borrowed | hold slack | worst slew / cap | spec read back |
 |---|---|---|---:|---|---|---|---:|---|---|
-| tt_025C_1v80 | nom (301.7 fF) | 0.95 / 1.05 | 2.898 ns (latch borrow) | every_out[10]: 4.373 ns | u_every.keep_tpdicelat_1/D: 2.898 ns of 4.892 | u_every.keep_cgclat_1/D: 2.003 ns | 0.394 ns | 0.431 ns / 45.8 fF | matches |
-| ss_100C_1v60 | max (320.2 fF) | 0.95 / 1.05 | 2.865 ns (latch borrow) | every_out[10]: 3.625 ns | u_every.keep_tpdicelat_1/D: 2.865 ns of 4.728 | u_every.keep_cgclat_1/D: 1.876 ns | 0.748 ns | 0.690 ns / 46.6 fF | matches |
+| tt_025C_1v80 | nom (300.7 fF) | 0.95 / 1.05 | 2.884 ns (latch borrow) | every_out[10]: 4.376 ns | u_every.keep_tpdicelat_1/D: 2.884 ns of 4.879 | u_every.keep_cgclat_1/D: 2.003 ns | 0.391 ns | 0.431 ns / 45.2 fF | matches |
+| ss_100C_1v60 | max (319.2 fF) | 0.95 / 1.05 | 2.844 ns (latch borrow) | every_out[10]: 3.629 ns | u_every.keep_tpdicelat_1/D: 2.844 ns of 4.709 | u_every.keep_cgclat_1/D: 1.876 ns | 0.743 ns | 0.690 ns / 45.9 fF | matches |
 
-Why the worst setup slack reads 0.000 ns: latch time borrowing. A level-sensitive latch whose data arrive while it is open borrows the difference from the next stage, and OpenSTA then reports its slack as 0 whatever room is left: at tt_025C_1v80, u_every.keep_cgclat_1/D borrows 2.003 ns (of at most 4.962 ns). The setup gate therefore acts on the setup margin: the least of every non-borrowing path's slack (worst: every_out[10], 4.373 ns) and every borrowing latch's borrow left (max time borrow - actual borrow).
+Why the worst setup slack reads 0.000 ns: latch time borrowing. A level-sensitive latch whose data arrive while it is open borrows the difference from the next stage, and OpenSTA then reports its slack as 0 whatever room is left: at tt_025C_1v80, u_every.keep_cgclat_1/D borrows 2.003 ns (of at most 4.962 ns). The setup gate therefore acts on the setup margin: the least of every non-borrowing path's slack (worst: every_out[10], 4.376 ns) and every borrowing latch's borrow left (max time borrow - actual borrow).
 
 ## Size
 
@@ -38,11 +38,11 @@ Why the worst setup slack reads 0.000 ns: latch time borrowing. A level-sensitiv
 | tap cells | 47 (176.4 um^2) |
 | fill cells | 423 (2903.4 um^2) |
 | utilisation (logic + taps) / core | 40.9 % |
-| routed wire length | 2198 um |
-| ... on met1 | 357 um |
-| ... on met2 | 798 um |
-| ... on met3 | 978 um |
-| ... on met4 | 63 um |
+| routed wire length | 2194 um |
+| ... on met1 | 356 um |
+| ... on met2 | 789 um |
+| ... on met3 | 967 um |
+| ... on met4 | 80 um |
 
 ## Cells (placed, from the routed DEF)
 
@@ -74,15 +74,15 @@ Why the worst setup slack reads 0.000 ns: latch time borrowing. A level-sensitiv
 
 | step | seconds |
 |---|---:|
-| synth | 0.2 |
-| floorplan | 0.5 |
-| place | 0.3 |
-| cts | 3.2 |
-| route | 187.4 |
-| rcx | 0.2 |
-| merge | 0.3 |
-| census | 0.2 |
-| drc | 6.3 |
-| lvs | 13.9 |
-| sta | 0.5 |
-| total | 213.1 |
+| synth | 0.6 |
+| floorplan | 1.4 |
+| place | 0.4 |
+| cts | 5.7 |
+| route | 316.8 |
+| rcx | 0.5 |
+| merge | 0.6 |
+| census | 0.6 |
+| drc | 13.2 |
+| lvs | 33.0 |
+| sta | 0.9 |
+| total | 373.7 |
