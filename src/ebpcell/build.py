@@ -3,6 +3,7 @@
     build/gds/<cell>.gds, build/gds/ebpcell.gds   layout (every cell; the library file holds all)
     build/lef/ebpcell.lef                          LEF (our SITE and every cell, from the layout)
     build/spice/<cell>.spice                       Magic extraction with parasitic capacitance
+    build/kit/<kit cell>.spice                     the compared kit cells extracted the same way (ebpcell.kit)
     build/lib/ebpcell__<corner>.lib                Liberty per corner, from ngspice on build/spice
     build/verilog/ebpcell.v                        behavioural Verilog with specify blocks
     build/klayout/ebpcell.lyt                      KLayout technology (the kit's .lyp by path)
@@ -21,7 +22,7 @@ import klayout.db as kdb
 from .cells.library import cells as all_cells, get
 from .tech import tech
 
-STEPS = ("gds", "lef", "spice", "liberty", "verilog", "klayout")
+STEPS = ("gds", "lef", "spice", "liberty", "verilog", "klayout", "kit")
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
 
@@ -174,6 +175,11 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
         built.seconds["verilog"] = time.monotonic() - t0
     if "klayout" in steps:
         built.files["lyt"] = write_lyt(out / "klayout" / "ebpcell.lyt")
+    if "kit" in steps:
+        from .kit import write_build
+        t0 = time.monotonic()
+        built.files.update(write_build(out))
+        built.seconds["kit (extraction)"] = time.monotonic() - t0
     for k, v in built.seconds.items():
         log(f"  {k:<24s} {v:7.1f} s")
     return built

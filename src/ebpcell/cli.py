@@ -207,7 +207,7 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("build", help="build library cells and their views into a build folder")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
     p.add_argument("--out", default="build", help="build folder (default: build)")
-    p.add_argument("--steps", help="comma-separated subset of gds,lef,spice,liberty,verilog,klayout")
+    p.add_argument("--steps", help="comma-separated subset of gds,lef,spice,liberty,verilog,klayout,kit")
     p.set_defaults(func=cmd_build)
 
     p = sub.add_parser("release", help="a versioned tarball of the views (refused while targets are unmet)")
