@@ -86,9 +86,11 @@ def dc_parts(items: list[tuple[object, Path]], corner: Corner, p: str = "dc") ->
             body.append(f"V{p}d{k} {p}vd{k} 0 {v:g}")
             body.append(instance(f"{p}{k}", cell.name, ports, nets))
             for o in cell.outputs:
-                if c.load == "source":       # current flows out of the output into ground
+                # the load is on the output under test only (a tie cell with HI and LO, the kit's
+                # conb_1, is tested one output per copy)
+                if c.load == "source" and o in c.expect:     # current flows out of the output into ground
                     body.append(f"I{p}l{k} {p}o{k}_{o} 0 DC {TIE_CURRENT:g}")
-                elif c.load == "sink":       # current flows from the supply into the output
+                elif c.load == "sink" and o in c.expect:     # current flows from the supply into the output
                     body.append(f"I{p}l{k} {p}hi {p}o{k}_{o} DC {TIE_CURRENT:g}")
                 meas.append((f"{p}v{k}_{o}", f"FIND v({p}o{k}_{o}) AT={T_READ:g}"))
             meas.append((f"{p}i{k}", f"FIND i(V{p}d{k}) AT={T_READ:g}"))
