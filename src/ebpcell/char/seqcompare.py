@@ -19,6 +19,7 @@ from .spice import run_decks
 
 POINT = (0.1, 0.005)          # ns, pF
 ACTIVITIES = (0.1, 0.5)
+KINDS = ("dq", "edge", "setup", "hold", "leak", "activity")    # what a Point holds, by bench
 
 
 @dataclass
@@ -36,38 +37,43 @@ class Point:
     cin: dict[str, float] = field(default_factory=dict)       # pin -> pF (mean of rise and fall)
 
 
-def point_decks(items: list[tuple[Seq, Path]], corner: str, includes=(), tag: str = "cmp"):
-    """The decks of the comparison point for `items` at one corner, and how to read them."""
+def point_decks(items: list[tuple[Seq, Path]], corner: str, includes=(), tag: str = "cmp", kinds=KINDS):
+    """The decks of the comparison point for `items` at one corner, and how to read them (only the
+    benches of `kinds`: the others' fields of each Point stay unset)."""
+    unknown = set(kinds) - set(KINDS)
+    if unknown:
+        raise ValueError(f"kinds {sorted(unknown)}: known {', '.join(KINDS)}")
     c = get_corner(corner)
     slew, load = POINT
     decks, readers = [], []
     lat = [(s, sp) for s, sp in items if s.type == "latch"]
-    if lat:
+    if lat and "dq" in kinds:
         d, idx = timing_deck([(s, sp, [seqchar.transparent_arc(s)]) for s, sp in lat], c, f"{tag}_dq_{c.name}",
                              slews=(slew,), loads=(load,), includes=tuple(includes))
         decks.append(d)
         readers.append(("dq", d, idx))
     parts = []
-    for s, sp in items:
+    for s, sp in (items if "edge" in kinds else []):
         cs = seqchar.edge_copies(s, slews=(slew,), loads=(load,), err=False)
         for d, cl in seqchar.edge_decks(s, sp, c, f"{tag}_edge_{s.base}_{c.name}", copies=cs):
             d.includes = tuple(includes) + tuple(x for x in d.includes if x not in includes)
             decks.append(d)
             parts.append((d, cl))
-    readers.append(("edge", None, parts))
+    if parts:
+        readers.append(("edge", None, parts))
     for s, sp in items:
         if s.type in ("latch", "ff"):
-            for chk in ("setup", "hold"):
+            for chk in [k for k in ("setup", "hold") if k in kinds]:
                 dd, todo = seqchar.constraint_deck(s, sp, c, chk, f"{tag}_{chk}_{s.base}_{c.name}", slews=(slew,),
                                                    includes=[p for p in includes if Path(p) != Path(sp)])
                 decks.append(dd)
                 readers.append((chk, dd, (s, todo)))
-    for d, li in seqchar.leak_decks(items, c, f"{tag}_leak_{c.name}"):
+    for d, li in (seqchar.leak_decks(items, c, f"{tag}_leak_{c.name}") if "leak" in kinds else []):
         d.includes = tuple(includes) + tuple(x for x in d.includes if x not in includes)
         decks.append(d)
         readers.append(("leak", d, li))
     clocked = [(s, sp) for s, sp in items if s.type in ("latch", "ff")]
-    if clocked:
+    if clocked and "activity" in kinds:
         d, ai = seqpower.activity_deck(clocked, c, f"{tag}_activity_{c.name}", ACTIVITIES, slew, load, includes)
         decks.append(d)
         readers.append(("activity", d, ai))
@@ -116,9 +122,9 @@ def read_points(values: dict, readers: list, corner: str) -> dict[str, Point]:
 
 
 def compare(items: list[tuple[Seq, Path]], corners: list[str], workdir: Path, includes=(),
-            jobs: int | None = None) -> dict[str, dict[str, Point]]:
-    """corner -> base -> Point, all corners' decks in one pool."""
-    plans = {k: point_decks(items, k, includes) for k in corners}
+            jobs: int | None = None, kinds=KINDS) -> dict[str, dict[str, Point]]:
+    """corner -> base -> Point, all corners' decks in one pool (the benches of `kinds`)."""
+    plans = {k: point_decks(items, k, includes, kinds=kinds) for k in corners}
     values = run_decks([d for ds, _ in plans.values() for d in ds], workdir, jobs)
     return {get_corner(k).name: read_points(values, r, k) for k, (_, r) in plans.items()}
 
