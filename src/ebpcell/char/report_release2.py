@@ -5,22 +5,21 @@
 Reads the library build (`make` / `ebpcell build`: the Magic extractions with parasitic C and the
 Liberty files it characterised from them), has OpenSTA read that Liberty, and runs ONE comparison
 bench (ebpcell.char.seqcompare: same slew, load, supply, corner, same code) on our cells'
-extractions and on the kit's dlxtp_1, simulated from the kit's own netlist by its $PDK_ROOT path
-(devices only: the kit's spice netlist carries no parasitics).
+extractions and on the kit's dlxtp_1 extracted the same way from the kit's GDS (ebpcell.kit: the
+build's build/kit/).
 """
 from __future__ import annotations
 
 import time
 from pathlib import Path
 
+from .. import kit as K
 from ..signoff import tools
 from .report_check import Resolution
 
 RELEASE2 = ("dlat_1", "dicelat_1", "tpdicelat_1", "cgclat_1", "celem2_1")
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
+KIT_LATCH = K.LATCH
 REPORT_RESOLUTION = Resolution(exact=(("sites", "site counts"), ("transistors", "transistor counts")))
 
 
@@ -31,7 +30,7 @@ def build(build_dir: Path, jobs: int | None, work: Path | None = None) -> dict:
     from ..signoff.library import require
     from ..tech import tech
     from ..views.liberty import read_library, sta_read
-    from .seqcells import describe, foreign
+    from .seqcells import describe
     from .seqcompare import compare, transistors
     t = tech().template
     build_dir = Path(build_dir).resolve()
@@ -43,9 +42,8 @@ def build(build_dir: Path, jobs: int | None, work: Path | None = None) -> dict:
     sites = {b: round(a / (t.site_width * t.height)) for b, a in area.items()}
     work = Path(work).resolve() if work else build_dir / "work"
     sta = sta_read(list(libs.values()), work / "release2_sta")
-    kit_net = tools.kit(KIT_SPICE)
-    kit = foreign(KIT_LATCH, {"type": "latch", "enable": "GATE", "data": "D", "q": "Q"}, ["D", "GATE"], ["Q"])
-    items = [(describe(cells[b]), spice[b]) for b in RELEASE2] + [(kit, kit_net)]
+    kit_net = K.spice(KIT_LATCH, build_dir)
+    items = [(describe(cells[b]), spice[b]) for b in RELEASE2] + [(K.seq(KIT_LATCH), kit_net)]
     t0 = time.perf_counter()
     pts = compare(items, list(CORNERS), work / "release2_compare", includes=[], jobs=jobs)
     t_cmp = time.perf_counter() - t0
@@ -62,8 +60,7 @@ def tools_schematic(base: str) -> Path:
 
 
 def kit_area() -> float:
-    from ..views.liberty import read_library
-    return float(read_library(tools.kit(KIT_LIB), [KIT_LATCH]).one("cell", KIT_LATCH).attrs["area"])
+    return K.cell(KIT_LATCH).area
 
 
 def _ps(x):
@@ -80,12 +77,13 @@ def render(r: dict) -> str:
          "number below comes from that run (issue 6).", "",
          "## Netlists", "",
          "Ours: the library build's Magic extraction of each cell's layout, with parasitic capacitance (the "
-         "netlist its Liberty was characterised from). Kit: `sky130_fd_sc_hd__dlxtp_1` from "
-         f"`$PDK_ROOT/sky130A/{KIT_SPICE}` (devices only: that netlist has no parasitics), simulated by path.", "",
+         f"netlist its Liberty was characterised from). Kit: `{KIT_LATCH}` extracted the same way (Magic, "
+         f"parasitic C, the same extraction function) from the kit's GDS `$PDK_ROOT/sky130A/{K.GDS}`, read by "
+         "path by the library build (build/kit/).", "",
          "| cell | netlist | sites | area um2 | transistors |", "|---|---|---|---|---|"]
     for b in RELEASE2:
         L.append(f"| {b} | extracted (C) | {r['sites'][b]} | {r['area'][b]:.3f} | {r['count'][b]} |")
-    L.append(f"| hd dlxtp_1 | kit netlist | - | {kit_area():.3f} (kit Liberty) | {r['count'][KIT_LATCH]} |")
+    L.append(f"| hd dlxtp_1 | kit GDS, extracted (C) | - | {kit_area():.3f} (kit Liberty) | {r['count'][KIT_LATCH]} |")
     L += ["", "## Comparison bench", "",
           f"Same bench for every cell (ebpcell.char.seqcompare): input slew {POINT[0]} ns (20-80 %, linear ramp), "
           f"load {POINT[1]} pF on Q, supply and temperature of the corner. D->Q: GATE held at 1 (transparent). "
@@ -108,7 +106,7 @@ def render(r: dict) -> str:
         pts = r["points"][k]
         for b in [x for x in RELEASE2 if x != "celem2_1"] + [KIT_LATCH]:
             p = pts[b]
-            label = "hd dlxtp_1 (kit netlist)" if b == KIT_LATCH else b
+            label = "hd dlxtp_1 (extracted)" if b == KIT_LATCH else b
             L.append(f"| {label} | {_ps(p.d_q[0])}/{_ps(p.d_q[1])} | {_ps(p.clk_q[0])}/{_ps(p.clk_q[1])} | "
                      f"{_ps(p.setup[0])}/{_ps(p.setup[1])} | {_ps(p.hold[0])}/{_ps(p.hold[1])} | "
                      f"{p.d_energy * 1e3:.1f} | {p.cycle[ACTIVITIES[0]] * 1e3:.1f} | {p.cycle[ACTIVITIES[1]] * 1e3:.1f} | "
