@@ -37,7 +37,8 @@ def _release(module):
 
 
 def _release1(build: Path, work: Path) -> str:
-    # release1 reads no build: it draws, extracts and characterises its seven cells itself
+    # release1 draws, extracts and characterises its seven cells itself; the kit's from the build's
+    # build/kit (EBPCELL_BUILD, set by `regenerated`)
     from ebpcell.char import report_release1 as r1
     return r1.render(r1.build(work, None))
 
@@ -50,12 +51,13 @@ def _seu(build: Path, work: Path) -> str:
 def _variation(build: Path, work: Path) -> str:
     from ebpcell.char import seu_report
     res, n_runs = seu_report.variation_study(work, extracted=True)
-    return seu_report.variation_markdown(res, "ebpcell__dlat_1", "variation.png", "tests/test_reports.py", 0.0, n_runs)
+    return seu_report.variation_markdown(res, "ebpcell__dlat_1", "variation.png", "tests/test_reports.py", 0.0, n_runs,
+                                         extracted=True)
 
 
 def _mc(build: Path, work: Path) -> str:
     from ebpcell.char import mc, seu_cells
-    res = mc.run_mc([seu_cells.resolve(c) for c in seu_cells.LATCHES], mc.N_SEEDS, work)
+    res = mc.run_mc(seu_cells.resolve_all(seu_cells.LATCHES, True, work), mc.N_SEEDS, work)
     return mc.mc_markdown(res, mc.N_SEEDS, "tests/test_reports.py", 0.0)
 
 
@@ -87,7 +89,7 @@ def regenerated(scratch):
             work = scratch / "reports" / name
             c0, t0 = _cpu(), time.monotonic()
             with pytest.MonkeyPatch.context() as mp:
-                mp.setenv("EBPCELL_BUILD", str(_build()))     # seu_cells.extract_c: the build's extraction
+                mp.setenv("EBPCELL_BUILD", str(_build()))     # the build's extractions, ours and the kit's
                 text = _regenerators()[name](_build(), work)
             cache[name] = (text, _cpu() - c0, time.monotonic() - t0)
         return cache[name]

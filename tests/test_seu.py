@@ -202,32 +202,32 @@ def test_extracted_netlist_connects_by_port_name(scratch):
 
 def test_internal_node_names_in_ngspice(scratch):
     """ngspice names an internal net of instance Xdut 'xdut.<net>' and the kit device inside
-    device X2 'm.xdut.x2.m<model>' (what the variation tool alters)."""
+    device X2 'm.xdut.x2.m<model>' (what the variation tool alters), on the kit latch's extraction."""
     from ebpcell.char.variation import device_path
-    d = seu_cells.resolve("sky130_fd_sc_hd__dlxtp_1")
+    d = seu_cells.resolve("sky130_fd_sc_hd__dlxtp_1", workdir=scratch / "extract")
     dev = next(x for x in d.sub.devices if x.name == "X2")
     text = "\n".join(["* names", sp.model_lib("tt", d.sub.models), d.sub.text(), *sp.sources(d.sub, d.harness, 1),
                       f"Xdut {' '.join(sp.port_nets(d.sub, d.harness))} {d.name}",
-                      ".control", "tran 10p 1.5n", "let a = v(xdut.a_560_47#)[length(time)-1]",
+                      ".control", "tran 10p 1.5n", f"let a = v(xdut.{d.storage[0]})[length(time)-1]",
                       f"let b = @{device_path(dev.name, dev.model)}[w]", "echo @@ n v=$&a w=$&b", "quit",
                       ".endc", ".end", ""])
     run = sp.run_deck(text, scratch / "names" / "names.sp")
     kv = dict(run.records)["n"]
-    assert sp.num(run, kv, "v") > 0.9 * sp.VDD            # D=1 held: a_560_47# = D
+    assert sp.num(run, kv, "v") > 0.9 * sp.VDD            # D=1 held: the first storage node = D
     assert sp.num(run, kv, "w") == pytest.approx(0.36e-6)
 
 
 def test_lean_model_files_give_the_kit_section_numbers(scratch, monkeypatch):
     """The MOSFET-only model files (25x faster start) give the same numbers as the kit's whole
     'tt' and 'ss' sections, on the kit latch (with its special_nfet devices)."""
-    d = seu_cells.resolve("sky130_fd_sc_hd__dlxtp_1")
+    d = seu_cells.resolve("sky130_fd_sc_hd__dlxtp_1", workdir=scratch / "extract")
     assert ".lib " not in sp.model_lib("tt", d.sub.models)
     assert ".lib " in sp.model_lib("tt", d.sub.models | {"sky130_fd_pr__diode_pw2nd_05v5"})
     out = {}
     for corner in ("tt", "ss"):
         for lean in (True, False):
             monkeypatch.setattr(models, "LEAN", lean)
-            out[corner, lean] = seu.strike_job(seu.StrikeJob(d, (0, 1), 10.0, (("a_560_47#",), ("a_713_21#",)),
+            out[corner, lean] = seu.strike_job(seu.StrikeJob(d, (0, 1), 10.0, tuple((n,) for n in d.storage),
                                                              (6.0, 20.0), corner), scratch / f"lean_{lean}")
     for corner in ("tt", "ss"):
         a, b = out[corner, True], out[corner, False]

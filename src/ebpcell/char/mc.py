@@ -13,6 +13,10 @@ AGAUSS is drawn when ngspice expands the netlist, so one sample = one ngspice pr
 draw for neighbouring small seeds is nearly the same (measured: seeds 1 and 2 gave -0.1022 and
 -0.1029 V on the first device). Every run prints each device's delvto, so the report proves
 that two seeds give different device parameters and that one seed repeats exactly.
+
+Every cell runs from its Magic extraction with parasitic C, ours and the kit's alike (like for
+like): ours the library build's (EBPCELL_BUILD/spice, else drawn and extracted into the workdir), the
+kit's dlxtp_1 from the kit's GDS (ebpcell.kit).
 """
 from __future__ import annotations
 
@@ -145,7 +149,7 @@ def main(argv: list[str] | None = None) -> int:
         print("python -m ebpcell.char.mc: error: --n must be >= 2", file=sys.stderr)
         return 2
     t0 = time.monotonic()
-    res = run_mc([seu_cells.resolve(c) for c in a.cells], a.n, Path(a.workdir))
+    res = run_mc(seu_cells.resolve_all(a.cells, True, Path(a.workdir)), a.n, Path(a.workdir))
     cmd = "python -m ebpcell.char.mc " + " ".join(argv if argv is not None else sys.argv[1:])
     text = mc_markdown(res, a.n, cmd, time.monotonic() - t0)
     atomic_write(Path(a.out), lambda p: p.write_text(text))

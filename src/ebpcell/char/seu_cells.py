@@ -5,25 +5,21 @@ A name resolves to (netlist file, subckt, storage nodes):
   the schematic's '* storage:' line; with extracted=True the Magic extraction of the drawn cell
   with parasitic C (ebpcell.signoff.lvs.extract mode "c"), the same storage names (the layout
   must label them);
-- the kit's latch sky130_fd_sc_hd__dlxtp_1, read by path from $PDK_ROOT (never copied), with its
-  two storage nodes named below.
+- the kit's latch sky130_fd_sc_hd__dlxtp_1: only ever its Magic extraction with parasitic C from the
+  kit's GDS (ebpcell.kit: the build's build/kit/, else extracted into the workdir), whatever
+  `extracted` says, with its two storage nodes read from the circuit (kit.latch_storage).
 """
 from __future__ import annotations
 
 from dataclasses import replace
 from pathlib import Path
 
+from .. import kit
 from ..cells.schematic import schematic_path
-from ..signoff import tools
 from ..tech import tech
 from .seu import Dut, dut
 
-KIT_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# dlxtp_1 in hold (GATE=0): a_560_47# is the node behind the input clocked inverter (= D) held by
-# the feedback clocked inverter X0/X2; a_713_21# = !a_560_47# drives Q. Read from the kit netlist.
-KIT_STORAGE = {"sky130_fd_sc_hd__dlxtp_1": ("a_560_47#", "a_713_21#")}
-
-REFERENCES = ("ebpcell__dlat_1", "sky130_fd_sc_hd__dlxtp_1")     # unhardened latches
+REFERENCES = ("ebpcell__dlat_1", kit.LATCH)                      # unhardened latches
 HARDENED = ("ebpcell__dicelat_1", "ebpcell__tpdicelat_1", "ebpcell__cgclat_1")
 OTHERS = ("ebpcell__celem2_1",)                                  # Qcrit only (not a latch)
 LATCHES = REFERENCES + HARDENED                                  # the variation study
@@ -62,13 +58,13 @@ def resolve(cell: str, extracted: bool = False, workdir: Path | None = None) -> 
     if cell == "seu_dice":
         return dev_dice()
     name = full_name(cell)
-    if name in KIT_STORAGE:
-        if extracted:
-            raise ValueError(f"{name} is a kit cell: it is never drawn or extracted here")
-        return dut(tools.kit(KIT_NETLIST), name, KIT_STORAGE[name])
+    if name == kit.LATCH:
+        # compared like for like: the kit's extraction, never its device-only netlist
+        spice = kit.spice(name, workdir=workdir)
+        return dut(spice, name, kit.latch_storage(spice, name))
     ref = schematic_path(name)
     if not ref.is_file():
-        raise ValueError(f"unknown cell {cell!r}: no schematic {ref} and not one of {', '.join(KIT_STORAGE)}")
+        raise ValueError(f"unknown cell {cell!r}: no schematic {ref} and not the kit's {kit.LATCH}")
     schem = dut(ref, name)
     if not extracted:
         return schem
@@ -80,10 +76,9 @@ def resolve(cell: str, extracted: bool = False, workdir: Path | None = None) -> 
 
 
 def resolve_all(cells, extracted: bool, workdir: Path) -> list[Dut]:
-    """Each cell as `resolve` gives it, ours from their extraction when extracted=True (a kit
-    cell never is), extracting into workdir/extract if the build has none."""
-    return [resolve(c, extracted=extracted and not full_name(c).startswith("sky130_"),
-                    workdir=Path(workdir) / "extract") for c in cells]
+    """Each cell as `resolve` gives it, ours from their extraction when extracted=True (the kit's
+    always), extracting into workdir/extract if the build has none."""
+    return [resolve(c, extracted=extracted, workdir=Path(workdir) / "extract") for c in cells]
 
 
 def extract_c(name: str, workdir: Path) -> Path:
