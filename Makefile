@@ -8,6 +8,8 @@ PY := $(VENV)/bin/python
 NPROC := $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
+# the library build the reports read (`make release2 BUILD=other/build`); they write decks under $(BUILD)/work
+BUILD ?= build
 
 .PHONY: all setup library check test fast views reports block seu variation mc release1 release2 release3 release targets clean
 
@@ -64,30 +66,32 @@ block: setup
 
 # SEU: Qcrit per storage node by bisection, node pairs, the pass mark (reports/seu.md); the W/L and
 # Vth variation study (reports/variation.md); the kit's mismatch Monte Carlo (reports/mc.md). Our
-# cells from the Magic extractions with C of build/ (run `make` first; else each is drawn and extracted).
+# cells from the Magic extractions with C of $(BUILD) (run `make` first; else each is drawn and
+# extracted), the kit's dlxtp_1 from its extraction in $(BUILD)/kit (ebpcell.kit).
 seu: setup
-	EBPCELL_BUILD=build $(PY) -m ebpcell.char.seu_report seu --extracted --out reports/seu.md --workdir build/char
+	EBPCELL_BUILD=$(BUILD) $(PY) -m ebpcell.char.seu_report seu --extracted --out reports/seu.md --workdir $(BUILD)/char
 
 variation: setup
-	EBPCELL_BUILD=build $(PY) -m ebpcell.char.seu_report variation --extracted --out reports/variation.md --workdir build/char
+	EBPCELL_BUILD=$(BUILD) $(PY) -m ebpcell.char.seu_report variation --extracted --out reports/variation.md --workdir $(BUILD)/char
 
 mc: setup
-	$(PY) -m ebpcell.char.mc --out reports/mc.md --workdir build/char/mc
+	EBPCELL_BUILD=$(BUILD) $(PY) -m ebpcell.char.mc --out reports/mc.md --workdir $(BUILD)/char/mc
 
-# Release 1's cells beside the kit's (draws, extracts and characterises its seven cells itself).
+# Release 1's cells beside the kit's (draws, extracts and characterises its seven cells itself in
+# $(BUILD)/release1; the kit's cells from their extraction in $(BUILD)/kit, characterised the same way).
 release1: setup
-	$(PY) -m ebpcell.char.report_release1 --out reports/release1.md
+	EBPCELL_BUILD=$(BUILD) $(PY) -m ebpcell.char.report_release1 --out reports/release1.md --build $(BUILD)/release1
 
-# Release 2's latches beside the kit's dlxtp_1 on the same benches (reads build/: run `make` first).
+# Release 2's latches beside the kit's dlxtp_1 on the same benches (reads $(BUILD): run `make` first).
 release2: setup
-	$(PY) -m ebpcell.char.report_release2 --out reports/release2.md --build build
+	$(PY) -m ebpcell.char.report_release2 --out reports/release2.md --build $(BUILD)
 
 # Release 3's flops beside the kit's dfxtp_1 on the same benches, and their one-page datasheets
 # (reports/datasheets/<cell>.svg); reads build/ (run `make` first).
 RELEASE3 := edff_1 edff_2 tdlat_1 canarydff_1 dicedff_1
 release3: setup
-	$(PY) -m ebpcell.char.report_release3 --out reports/release3.md --build build
-	$(PY) -m ebpcell.views.datasheet $(RELEASE3) --build build --out reports/datasheets
+	$(PY) -m ebpcell.char.report_release3 --out reports/release3.md --build $(BUILD)
+	$(PY) -m ebpcell.views.datasheet $(RELEASE3) --build $(BUILD) --out reports/datasheets
 
 reports/primitives.md: setup
 	$(PY) -m ebpcell.signoff.sweep --workdir build/sweep --report $@

@@ -20,6 +20,13 @@ buf_2/4, tiehi, tielo, tap, fill_1/2/4, and the Release-2 latches `dlat_1` (stat
 C-element latch). `make release2` writes `reports/release2.md` (the latches beside the kit's
 `sky130_fd_sc_hd__dlxtp_1`, same benches) from the build.
 
+Every comparison with the kit (`reports/release1.md`, `release2.md`, `release3.md`, the datasheets,
+`seu.md`, `variation.md`, `mc.md`) simulates the kit's cells from their Magic extraction with parasitic
+C, made from the kit's own GDS (by its `$PDK_ROOT` path, never copied) by the same function as ours:
+the build writes them to `build/kit/` (the list of compared kit cells is `src/ebpcell/kit.py`). The
+kit's libs.ref spice netlist has devices only and is 20-40 % fast on the same bench
+(`tests/test_kit_extracted.py` fails if a comparison goes back to it).
+
 The Release-3 error-detecting and timing-monitor cells are released the same way: `edff_1`,
 `edff_2` (Razor-style shadow-latch flops, ERR on late data), `tdlat_1` (latch with a transition
 detector), `canarydff_1` (canary flop: ERR ahead of a timing failure) and `dicedff_1` (master-slave
@@ -52,6 +59,7 @@ while the list holds one.
 | `build/gds/<cell>.gds`, `build/gds/ebpcell.gds` | layout of each cell, and all of them in one file |
 | `build/lef/ebpcell.lef` | LEF: our SITE `ebpcell_12t` (0.46 x 4.08 um) and one MACRO per cell, from the layout |
 | `build/spice/<cell>.spice` | Magic extraction with parasitic capacitance |
+| `build/kit/<kit cell>.spice` | the compared sky130_fd_sc_hd cells, extracted from the kit's GDS the same way |
 | `build/lib/ebpcell__<corner>.lib` | Liberty per corner (tt_025C_1v80, ss_100C_1v60), from ngspice on build/spice |
 | `build/verilog/ebpcell.v` | behavioural Verilog with specify blocks |
 | `build/klayout/ebpcell.lyt` | KLayout technology (the kit's layer properties, by path) |
@@ -112,7 +120,8 @@ tool or PDK) stops with one line naming the value and the limit, exit code 2, an
   through a GATE edge; a setup/hold point passes only with Q settled at its rail.
 - Every table figure of `reports/release*.md`, `seu.md`, `variation.md` and `mc.md` is regenerated from
   the build by `tests/test_reports.py` and compared within the resolution each report states.
-  Regenerate them with `make release1 release2 release3 seu variation mc` after `make`.
+  Regenerate them with `make release1 release2 release3 seu variation mc` after `make` (they read
+  `build/`; `make release2 BUILD=other` reads another build folder and writes its decks under it).
 - No result depends on the machine's load: the cell generator's search and every other budget is a
   count; a tool's only time limit is a hang guard that reports "hang". Each pytest-xdist worker
   scratches in its own folder; what all workers read is built by `make` first.
