@@ -178,7 +178,7 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
     if "kit" in steps:
         from .kit import write_build
         t0 = time.monotonic()
-        built.files.update(write_build(out))
+        built.files["kit"] = write_build(out)
         built.seconds["kit (extraction)"] = time.monotonic() - t0
     for k, v in built.seconds.items():
         log(f"  {k:<24s} {v:7.1f} s")

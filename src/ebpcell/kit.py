@@ -44,18 +44,15 @@ def extract(workdir: Path, cells=CELLS) -> dict[str, Path]:
     return lvs.extract(tools.kit(GDS), [name(c) for c in cells], Path(workdir), mode="c")
 
 
-def write_build(out: Path) -> dict[str, Path]:
-    """The build step "kit": every compared kit cell's extraction into <out>/kit/<cell>.spice."""
+def write_build(out: Path) -> Path:
+    """The build step "kit": every compared kit cell's extraction into <out>/kit/<cell>.spice
+    (returns that folder)."""
     import shutil
 
     from .cli import atomic_write
-    got = extract(Path(out) / "work" / "kit_extract")
-    files = {}
-    for c, src in got.items():
-        dst = Path(out) / "kit" / f"{c}.spice"
-        atomic_write(dst, lambda p, s=src: shutil.copyfile(s, p))
-        files[f"kit:{c}"] = dst
-    return files
+    for c, src in extract(Path(out) / "work" / "kit_extract").items():
+        atomic_write(Path(out) / "kit" / f"{c}.spice", lambda p, s=src: shutil.copyfile(s, p))
+    return Path(out) / "kit"
 
 
 def spice(cell: str, build: Path | None = None, workdir: Path | None = None) -> Path:
