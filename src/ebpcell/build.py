@@ -220,8 +220,8 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
     if "kit" in steps:
         from .kit import write_build
         t0 = time.monotonic()
-        log(f"kit: Magic extraction with C of the compared sky130_fd_sc_hd cells (one run)")
-        built.files.update(write_build(out))
+        built.files["kit"] = write_build(out)
+        log(f"kit: {built.files['kit']} (Magic extraction with C of the compared sky130_fd_sc_hd cells, one run)")
         built.seconds["kit (extraction)"] = time.monotonic() - t0
     for k, v in built.seconds.items():
         log(f"  {k:<24s} {v:7.1f} s")
