@@ -25,9 +25,9 @@ Resolution: every figure in the tables is given to its last printed digit, and a
 
 | cell | D->Q rise/fall ps | GATE->Q rise/fall ps | setup D rise/fall ps | hold D rise/fall ps | E(D) fJ | E/cycle 10 % fJ | E/cycle 50 % fJ | leakage pW | Cin D / GATE fF |
 |---|---|---|---|---|---|---|---|---|---|
-| dlat_1 | 227/309 | 293/316 | 16/187 | 14/-116 | 27.4 | 32.2 | 47.2 | 9.2 | 1.98 / 2.07 |
+| dlat_1 | 227/309 | 293/316 | 16/187 | 14/-116 | 27.4 | 32.2 | 47.1 | 9.2 | 1.98 / 2.07 |
 | dicelat_1 | 252/371 | 413/419 | 45/146 | -22/-112 | 90.7 | 47.5 | 87.9 | 16.8 | 5.10 / 2.06 |
-| tpdicelat_1 | 883/1313 | 901/1014 | 198/745 | -156/-678 | 122.9 | 68.6 | 120.9 | 28.8 | 6.00 / 2.29 |
+| tpdicelat_1 | 883/1311 | 895/1007 | 209/752 | -168/-687 | 122.8 | 66.6 | 118.9 | 28.8 | 6.09 / 2.24 |
 | cgclat_1 | 185/83 | 445/397 | 97/252 | 326/251 | 75.3 | 91.4 | 128.7 | 14.1 | 4.57 / 1.93 |
 | hd dlxtp_1 (extracted) | 375/274 | 351/314 | 202/34 | -188/-25 | 26.1 | 30.7 | 44.4 | 9.0 | 2.04 / 1.98 |
 
@@ -41,7 +41,7 @@ Resolution: every figure in the tables is given to its last printed digit, and a
 |---|---|---|---|---|---|---|---|---|---|
 | dlat_1 | 365/479 | 468/504 | 54/301 | -5/-228 | 22.0 | 26.0 | 38.0 | 23.5 | 1.94 / 2.03 |
 | dicelat_1 | 386/579 | 633/676 | 82/215 | -46/-168 | 70.7 | 37.5 | 68.2 | 43.7 | 5.01 / 2.02 |
-| tpdicelat_1 | 1396/1996 | 1435/1607 | 404/1376 | -308/-1150 | 94.8 | 54.3 | 95.2 | 58.6 | 5.88 / 2.24 |
+| tpdicelat_1 | 1397/1993 | 1425/1595 | 422/1364 | -327/-1156 | 94.9 | 52.8 | 93.7 | 58.6 | 5.97 / 2.19 |
 | cgclat_1 | 279/109 | 676/628 | 171/386 | 458/387 | 59.4 | 72.4 | 102.2 | 39.7 | 4.81 / 1.89 |
 | hd dlxtp_1 (extracted) | 594/435 | 563/520 | 345/82 | -316/-61 | 20.8 | 24.8 | 35.6 | 21.3 | 2.00 / 1.94 |
 
@@ -53,4 +53,4 @@ Resolution: every figure in the tables is given to its last printed digit, and a
 
 Every cell above is in the library's ebpcell__tt_025C_1v80.lib and ebpcell__ss_100C_1v60.lib (`make`; views/ holds the committed copies): D->Q (combinational) and GATE->Q (rising_edge) 6x6 NLDM and energy tables, setup_falling/hold_falling 3x3 constraint tables, `latch` groups (C-element: a `statetable`), clock/data pin energy, input capacitance, leakage per state. OpenSTA read_liberty: clean.
 
-The comparison benches took 154 s wall at 3 parallel ngspice processes.
+The comparison benches took 250 s wall at 8 parallel ngspice processes.
