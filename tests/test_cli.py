@@ -198,7 +198,8 @@ def test_every_subcommand_help_has_a_description(tmp_path):
 
 # -- long work: progress, scratch under the build --------------------------------------------------
 def test_small_build_prints_progress_and_leaves_tmp_empty(tmp_path):
-    """inv_1 and tap, every step: one line per cell and step with its count, as they finish."""
+    """inv_1 and tap, every step: one line per cell and step with its count, as they finish, and
+    one per characterisation deck (counted 1..N)."""
     out = tmp_path / "build"
     r = run(["build", "inv_1", "tap", "--out", out], tmp_path)
     assert r.returncode == 0, r.stderr
@@ -206,7 +207,10 @@ def test_small_build_prints_progress_and_leaves_tmp_empty(tmp_path):
     for step in ("draw", "gds", "spice", "liberty tt_025C_1v80", "liberty ss_100C_1v60"):
         got = sorted(l for l in lines if re.fullmatch(rf"\[[12]/2\] {step} (inv_1|tap)", l))
         assert len(got) == 2 and {l[:5] for l in got} == {"[1/2]", "[2/2]"}, (step, r.stdout)
-    for step in ("lef", "verilog", "klayout"):
+    decks = [l for l in lines if re.match(r"\[\d+/\d+ decks\] liberty \S+$", l)]
+    n = int(decks[0].split("/")[1].split()[0]) if decks else 0
+    assert n > 0 and [int(l[1:].split("/")[0]) for l in decks] == list(range(1, n + 1)), r.stdout
+    for step in ("lef", "verilog", "klayout", "kit"):
         assert any(l.startswith(f"{step}: ") for l in lines), (step, r.stdout)
     assert any(re.fullmatch(r"  draw +\d+\.\d s", l) for l in lines), r.stdout       # the seconds table stays
     assert (out / "lib" / "ebpcell__tt_025C_1v80.lib").is_file()

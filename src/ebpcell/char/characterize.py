@@ -230,8 +230,9 @@ def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: 
                          log: Callable[[str], None] | None = None) -> dict[str, dict[str, CellChar]]:
     """cells: base -> Cell; spice: base or full name -> extracted (mode="c") netlist.
     Returns corner name -> base -> CellChar; all decks of all corners share one process pool.
-    log: one line per cell and corner when its last deck has run ("[7/21] liberty tt_025C_1v80
-    dicelat_1"), and one per round of decks run again with longer windows."""
+    log: one line per deck as it finishes ("[12/240 decks] liberty seqhold_edff_1_tt_025C_1v80"),
+    one per cell and corner when its last deck has run ("[7/21] liberty tt_025C_1v80 dicelat_1"),
+    and one per round of decks run again with longer windows."""
     names = [get_corner(c).name for c in corners]
     if len(set(names)) != len(names):
         raise ValueError(f"corners repeat: {names}")
@@ -247,7 +248,15 @@ def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: 
         if rounds and log:
             log(f"liberty: {len(decks)} deck(s) again with their energy windows doubled (not settled)")
         rounds.append(len(decks))
-        return run_decks(decks, Path(workdir), jobs, done=done)
+        finished = []
+
+        def each(deck: Deck) -> None:
+            # a line per deck too: the big constraint decks of the flops run first and take most
+            # of the step, so a cell's own line comes late
+            finished.append(deck.name)
+            log(f"[{len(finished)}/{len(decks)} decks] liberty {deck.name}")
+            done(deck)
+        return run_decks(decks, Path(workdir), jobs, done=each if log else None)
     values = settle_windows([w for p in plans.values() for w in p.windowed],
                             run([d for p in plans.values() for d in p.decks]), run)
     return {n: p.finish(values) for n, p in plans.items()}
