@@ -7,8 +7,9 @@ make          # sets up .venv (klayout, numpy, pytest) and builds every cell and
 make check    # the full sign-off from a clean build/ (what CI runs)
 ```
 
-`make` prints one line per cell and step as each finishes (`[3/21] draw dicelat_1`, `[7/21] liberty
-tt_025C_1v80 dicelat_1`), then the seconds each step took. `bash .ci/run` (CI) first checks every
+`make` prints one line per cell and step as each finishes (`[3/21] draw dicelat_1`, one per
+characterisation deck `[12/240 decks] liberty seqhold_edff_1_tt_025C_1v80`, `[7/21] liberty
+tt_025C_1v80 dicelat_1` once a cell's last deck has run), then the seconds each step took. `bash .ci/run` (CI) first checks every
 program the project runs: it installs the Debian ones a fresh machine lacks (iverilog, make, which)
 and stops, naming it, when an EDA tool is missing.
 
