@@ -120,8 +120,19 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         tr.write(f"| {f} | {sec:.1f} |\n")
     out = os.environ.get("EBPCELL_SIGNOFF_REPORT")
     if out:
-        Path(out).write_text(_summary_markdown())
+        Path(out).write_text(_summary_markdown() + _kept(Path(out)))
         tr.write(f"\nwrote {out}\n")
+
+
+# A section of the sign-off report that `make check` keeps as it is: the characterisation cost
+# before and after issue 25, measured by two builds (each run named in it), not by this test run.
+KEPT_HEADING = "## Characterisation cost"
+
+
+def _kept(path: Path) -> str:
+    text = path.read_text() if path.is_file() else ""
+    at = text.find("\n" + KEPT_HEADING)
+    return text[at:] if at >= 0 else ""
 
 
 def _targets_summary(tr) -> None:

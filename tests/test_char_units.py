@@ -284,7 +284,7 @@ def test_leakage_decks_carry_the_stated_gmin_and_only_they(tmp_path):
     assert LEAKAGE_ABSTOL <= 1e-15                     # a current tolerance far below pA leakage
     assert "gmin" not in dc_deck([(cell, sp)], c, "dc", gmin=None)[0].text()       # the old bench
     p = plan({"inv_9": cell}, {"inv_9": sp}, c, {"inv_9": 1.0})
-    assert [("gmin" in d.text(), d.name) for d in p.decks[:2]] == [(True, "char_tt_025C_1v80_dc"), (False, "char_tt_025C_1v80_0")]
+    assert [("gmin" in d.text(), d.name) for d in p.decks[:2]] == [(True, "char_tt_025C_1v80_dc"), (False, "char_tt_025C_1v80_inv_9")]
     assert sum("gmin" in d.text() for d in p.decks) == 1 and OPTIONS in p.decks[0].text()
     assert f"gmin {LEAKAGE_GMIN:g} S" in "\n".join(header_comment(c.name))
 
@@ -332,38 +332,56 @@ def test_planted_liberty_replaces_only_the_named_tables(tmp_path):
 
 
 class _WindowDeck:
-    """A stand-in deck for settle_windows: its windows settle once they are `needs` ns long."""
+    """A stand-in deck for settle_windows: copy k's window settles once it is needs[k] ns long."""
 
-    def __init__(self, name, window, needs):
+    def __init__(self, name, window, needs, copy_windows=None):
         self.name, self.window, self.needs = name, window, needs
+        self.copy_windows = dict(copy_windows or {})
+        self.copy_ids = sorted(needs)
 
-    def remake(self, w):
-        return _WindowDeck(f"{self.name.split('_w')[0]}_w{w:g}", w, self.needs)
+    def remake(self, ws):
+        return _WindowDeck(f"{self.name}_w{max(ws.values()):g}", self.window, self.needs, ws)
 
 
-@pytest.mark.parametrize("needs,runs,settles", [(20.0, [], True), (40.0, [["d_w40"]], True),
-                                                 (80.0, [["d_w40"], ["d_w80"]], True),
-                                                 (160.0, [["d_w40"], ["d_w80"]], False)],
+def _values(deck):
+    return {f"w{k}": deck.copy_windows.get(k, deck.window) for k in deck.copy_ids if not deck.copy_windows or k in deck.copy_windows}
+
+
+def _reader(deck):
+    from ebpcell.char.nldm import Unsettled
+
+    def read(vals):
+        late = {k for k in deck.needs if vals[f"w{k}"] < deck.needs[k]}
+        if late:
+            raise Unsettled(f"window {min(vals[f'w{k}'] for k in late):g} ns not settled", late)
+    return read
+
+
+@pytest.mark.parametrize("need,runs,settles", [(20.0, [], True), (40.0, [["d_w40"]], True),
+                                                (80.0, [["d_w40"], ["d_w80"]], True),
+                                                (160.0, [["d_w40"], ["d_w80"]], False)],
                          ids=["settled_at_20ns_no_rerun", "needs_40ns_1_doubling_of_2_passes",
                               "needs_80ns_2_doublings_of_2_passes", "needs_160ns_3_doublings_of_2_fails"])
-def test_unsettled_windows_are_run_again_longer_then_an_error(needs, runs, settles):
+def test_unsettled_windows_are_run_again_longer_then_an_error(need, runs, settles):
+    """Copy 1 of deck d needs `need` ns; copy 0 and deck s settle at 20 ns: only copy 1 runs
+    again (its window doubled each time, twice at most), and its values replace its own."""
     from ebpcell.char.characterize import settle_windows
     from ebpcell.char.nldm import WINDOW_DOUBLINGS, Unsettled
     assert WINDOW_DOUBLINGS == 2 and issubclass(Unsettled, SimulationError)
-    deck, done = _WindowDeck("d", 20.0, needs), []
-
-    def read(vals):
-        if vals["w"] < needs:
-            raise Unsettled(f"window {vals['w']:g} ns not settled")
+    deck, done = _WindowDeck("d", 20.0, {0: 20.0, 1: need}), []
+    steady = _WindowDeck("s", 20.0, {0: 20.0})
 
     def run(decks):
         done.append([d.name for d in decks])
-        return {d.name: {"w": d.window} for d in decks}
-    steady = _WindowDeck("s", 20.0, 20.0)
-    values = settle_windows([(deck, read), (steady, lambda vals: None)], {"d": {"w": 20.0}, "s": {"w": 20.0}}, run)
-    assert done == runs and steady.name == "s"                      # only the unsettled deck runs again
+        assert all(sorted(d.copy_windows) == [1] for d in decks)          # copy 1 alone
+        return {d.name: _values(d) for d in decks}
+    values = settle_windows([(deck, _reader(deck)), (steady, _reader(steady))],
+                            {"d": _values(deck), "s": _values(steady)}, run)
+    assert done == runs and steady.name == "s" and deck.name == "d"     # only the unsettled copy runs again
+    assert values["d"]["w0"] == 20.0 and values["s"] == {"w0": 20.0}
     if settles:
-        read(values[deck.name])
+        _reader(deck)(values["d"])
+        assert deck.copy_windows == ({1: need} if need > 20 else {})
     else:
         with pytest.raises(Unsettled, match="window 80 ns not settled"):
-            read(values[deck.name])
+            _reader(deck)(values["d"])

@@ -5,6 +5,8 @@
     build/spice/<cell>.spice                       Magic extraction with parasitic capacitance
     build/kit/<kit cell>.spice                     the compared kit cells extracted the same way (ebpcell.kit)
     build/lib/ebpcell__<corner>.lib                Liberty per corner, from ngspice on build/spice
+    build/cost.md, build/cost.json                 CPU seconds of every characterisation deck (wait4),
+                                                   by cell, corner and deck kind
     build/verilog/ebpcell.v                        behavioural Verilog with specify blocks
     build/klayout/ebpcell.lyt                      KLayout technology (the kit's .lyp by path)
 
@@ -19,11 +21,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import costs
 from .cells.library import cells as all_cells, get
 from .tech import tech
 
 STEPS = ("gds", "lef", "spice", "liberty", "verilog", "klayout", "kit")
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+# The committed Liberty views: their setup/hold entries are where the constraint searches look
+# first (views.liberty.constraint_hints; a hint never decides a result, tests/test_constraint_search.py)
+VIEWS = Path(__file__).resolve().parents[2] / "views"
 
 
 @dataclass
@@ -158,15 +164,20 @@ def write_lyt(out: Path) -> Path:
 
 
 def build_library(names: list[str] | None = None, out: Path = Path("build"), steps=STEPS,
-                  corners=CORNERS, log=print) -> Built:
+                  corners=CORNERS, log=print, hints: Path | None = VIEWS) -> Built:
     """Build `names` (default: every cell) into `out`. Cell names, steps, tools and the kit are
     checked before any folder is made; `log` gets one line per cell and step as each finishes
-    ("[3/21] draw dicelat_1"), then the seconds per step."""
+    ("[3/21] draw dicelat_1"), then the seconds per step and the characterisation's CPU seconds.
+    hints: a folder of Liberty files whose setup/hold entries the searches probe first (None:
+    none, every search from its neighbours)."""
     unknown = [s for s in steps if s not in STEPS]
     if unknown:
         raise ValueError(f"unknown build step(s) {', '.join(unknown)}; steps: {', '.join(STEPS)}")
     selected = select(names)          # raises ValueError naming the known cells
     preflight(steps)                  # raises ToolMissing naming the tool or kit file
+    if "liberty" in steps:
+        from .views.liberty import constraint_hints
+        hinted = constraint_hints(hints, list(corners))   # raises ValueError naming an unreadable file
     out = Path(out)
     t0 = time.monotonic()
     (out / "work").mkdir(parents=True, exist_ok=True)
@@ -200,14 +211,23 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
             spice[b] = dst
             log(f"[{k}/{len(drawn)}] spice {b}")
         built.seconds["spice"] = time.monotonic() - t0
+    cpu = None
     if "liberty" in steps:
+        from .char.spice import COSTS
         from .views.liberty import build_libraries
         t0 = time.monotonic()
-        libs = build_libraries(selected, spice, list(corners), out / "lib", workdir=out / "work" / "char", log=log)
+        first = len(COSTS)
+        # the areas from the cells as drawn above (characterize would draw each again)
+        t = tech()
+        areas = {b: round(d.sites * t.template.site_width * t.template.height, 6) for b, d in drawn.items()}
+        libs = build_libraries(selected, spice, list(corners), out / "lib", workdir=out / "work" / "char", log=log,
+                               hints=hinted, areas=areas)
         for corner, path in libs.items():
             built.files[f"lib:{corner}"] = path
             log(f"liberty: {path}")
         built.seconds["liberty " + ", ".join(corners)] = time.monotonic() - t0
+        built.files["cost"], cpu = costs.write(COSTS[first:], out)
+        log(f"cost: {built.files['cost']} (CPU seconds per cell, corner and deck kind)")
     if "verilog" in steps:
         from .views.verilog import write_verilog
         t0 = time.monotonic()
@@ -225,4 +245,7 @@ def build_library(names: list[str] | None = None, out: Path = Path("build"), ste
         built.seconds["kit (extraction)"] = time.monotonic() - t0
     for k, v in built.seconds.items():
         log(f"  {k:<24s} {v:7.1f} s")
+    if cpu is not None:
+        log(f"  {'characterisation (CPU)':<24s} {cpu:7.1f} s of ngspice in {len(COSTS[first:])} decks (build/cost.md)")
     return built
+

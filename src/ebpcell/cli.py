@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .build import VIEWS
 from .files import atomic_write, atomic_write_all, check_output
 
 
@@ -159,7 +160,10 @@ def cmd_build(a) -> int:
     steps = tuple(a.steps.split(",")) if a.steps else STEPS
     out = check_output(a.out, "--out", folder=True)
     # progress to stdout, flushed line by line (make and CI pipe it)
-    b = build_library(a.cells or None, out, steps=steps, log=lambda line: print(line, flush=True))
+    hints = Path(a.hints) if a.hints else None
+    if hints is not None and not hints.is_dir():
+        raise UsageError(f"--hints={a.hints}: not a folder (of Liberty files; '' for none)")
+    b = build_library(a.cells or None, out, steps=steps, log=lambda line: print(line, flush=True), hints=hints)
     print(f"built {len(b.cells)} cells into {a.out}/: " + ", ".join(str(p) for p in b.files.values()))
     return 0
 
@@ -290,6 +294,10 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("cells", nargs="*", help="cell names (default: all; `ebpcell cells` lists them)")
     p.add_argument("--out", default="build", help="build folder (default: build)")
     p.add_argument("--steps", help="comma-separated subset of gds,lef,spice,liberty,verilog,klayout,kit")
+    p.add_argument("--hints", default=str(VIEWS),
+                   help="folder of Liberty files whose setup/hold entries the constraint searches probe first; "
+                        "they decide only where a search starts, never its result (default: the committed "
+                        "views/; '' for none)")
     p.set_defaults(func=cmd_build)
 
     p = sub.add_parser("release", help="a versioned tarball of the views (refused while targets are unmet)",

@@ -24,14 +24,15 @@ from ..tech import tech
 from .corners import Corner, corner as get_corner
 from .dc import DcResult, dc_deck, judge
 from .logic import comb_arcs
-from .nldm import WINDOW_DOUBLINGS, ArcTables, Unsettled, bench_arcs, merge_worst, tables_from, timing_decks
+from .nldm import (WINDOW_DOUBLINGS, ArcTables, Unsettled, bench_arcs, merge_worst, tables_from, timing_decks,
+                   window_of)
 from .spice import Deck, run_decks
 from . import seqbench, seqchar
 from .seqcells import Seq, describe
 
 LOGIC_KINDS = ("comb", "tie")
-# Timing copies go into decks of nldm.COPIES_PER_DECK copies, cut in a fixed order (not by the
-# core count), so the tables do not depend on the machine that ran them.
+# Timing points run one transient each, one ngspice process per cell, corner and bench (nldm,
+# seqchar), so the tables do not depend on the machine or on which other points ran beside them.
 PHYSICAL_KINDS = ("tap", "fill")
 
 
@@ -91,9 +92,9 @@ def is_sequential(cell) -> bool:
     return bool(getattr(cell, "seq", None) and cell.seq.get("type"))
 
 
-def plan(cells: dict, spice: dict, corner: str | Corner, areas: dict[str, float]) -> Plan:
-    """The decks to run for `cells` at one corner (the timing copies in small decks, see
-    nldm.COPIES_PER_DECK; the DC copies in a deck of their own) and how to turn their results into CellChars."""
+def plan(cells: dict, spice: dict, corner: str | Corner, areas: dict[str, float], hints: dict | None = None) -> Plan:
+    """The decks to run for `cells` at one corner (a timing deck per cell, nldm.timing_decks;
+    the DC copies in a deck of their own) and how to turn their results into CellChars."""
     c = get_corner(corner)
     out: dict[str, CellChar] = {}
     dc_items, groups, seq_items = [], [], []
@@ -121,7 +122,7 @@ def plan(cells: dict, spice: dict, corner: str | Corner, areas: dict[str, float]
                 groups.append((cell, sp, bench_arcs(cell.inputs, cell.functions, comb_arcs(cell.inputs, cell.functions))))
     dc = dc_deck(dc_items, c, f"char_{c.name}_dc") if dc_items else None
     decks: list[tuple[Deck, list]] = timing_decks(groups, c, f"char_{c.name}") if groups else []
-    seq_plan = _seq_plan(seq_items, c)
+    seq_plan = _seq_plan(seq_items, c, hints or {})
 
     def finish(values: dict[str, dict[str, float]]) -> dict[str, CellChar]:
         seq_plan.finish(values, out)
@@ -158,9 +159,10 @@ class _SeqPlan:
     windowed: list = field(default_factory=list)
 
 
-def _seq_plan(items: list[tuple[Seq, Path]], c: Corner) -> _SeqPlan:
+def _seq_plan(items: list[tuple[Seq, Path]], c: Corner, hints: dict) -> _SeqPlan:
     """Decks of the sequential cells at one corner: per cell a functional deck, a leakage deck,
-    its edge decks, and one constraint deck per check (latch/ff)."""
+    its edge decks, and one constraint deck per check (latch/ff), its searches hinted by
+    hints[cell name][(check, d_rise, i, j)] (views.liberty.constraint_hints) where given."""
     if not items:
         return _SeqPlan([], lambda values, out: None)
     fdecks = seqbench.seq_decks(items, c, f"seqfunc_{c.name}")
@@ -170,7 +172,8 @@ def _seq_plan(items: list[tuple[Seq, Path]], c: Corner) -> _SeqPlan:
         edges += seqchar.edge_decks(s, sp, c, f"seqedge_{s.base}_{c.name}")
         if s.type in ("latch", "ff"):
             for chk in ("setup", "hold"):
-                d, todo = seqchar.constraint_deck(s, sp, c, chk, f"seq{chk}_{s.base}_{c.name}")
+                mine = {k[1:]: v for k, v in hints.get(s.name, {}).items() if k[0] == chk}
+                d, todo = seqchar.constraint_deck(s, sp, c, chk, f"seq{chk}_{s.base}_{c.name}", hints=mine)
                 cons.append((s, chk, d, todo))
 
     def finish(values: dict[str, dict[str, float]], out: dict[str, CellChar]):
@@ -206,33 +209,39 @@ def _seq_plan(items: list[tuple[Seq, Path]], c: Corner) -> _SeqPlan:
 
 def settle_windows(windowed: list[tuple[Deck, Callable]], values: dict[str, dict[str, float]],
                    run: Callable[[list[Deck]], dict[str, dict[str, float]]]) -> dict[str, dict[str, float]]:
-    """Run again, with windows twice as long, every deck whose windows have not settled (its reader
-    raises nldm.Unsettled), nldm.WINDOW_DOUBLINGS times at most; a deck still unsettled then is
-    left for its reader in finish to raise. The Deck objects are replaced in place (new name
-    <name>_w<ns>, so the first run's files stay), and `values` gains the new runs."""
+    """Run again, each with its window twice as long, the copies whose windows have not settled
+    (the deck's reader raises nldm.Unsettled naming them), nldm.WINDOW_DOUBLINGS times at most;
+    a copy still unsettled then is left for its reader in finish to raise. A re-run is a deck of
+    its own (deck.remake({k: window}): <name>_w<ns>, so the first run's files stay); its values
+    replace those copies' values under the deck's name, and the deck records the copies' windows
+    (copy_windows) for its reader."""
     for _ in range(WINDOW_DOUBLINGS):
         redo = []
         for deck, read in windowed:
             try:
                 read(values[deck.name])
-            except Unsettled:
-                redo.append(deck)
+            except Unsettled as e:
+                ks = e.copies if e.copies is not None else deck.copy_ids
+                redo.append((deck, deck.remake({k: 2 * window_of(deck, k) for k in sorted(ks)})))
         if not redo:
             break
-        for deck in redo:
-            vars(deck).update(vars(deck.remake(2 * deck.window)))
-        values.update(run(redo))
+        got = run([again for _, again in redo])
+        for deck, again in redo:
+            values[deck.name] = {**values[deck.name], **got[again.name]}
+            deck.copy_windows.update(again.copy_windows)
     return values
 
 
 def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: Path,
                          areas: dict[str, float] | None = None, jobs: int | None = None,
-                         log: Callable[[str], None] | None = None) -> dict[str, dict[str, CellChar]]:
+                         log: Callable[[str], None] | None = None,
+                         hints: dict | None = None) -> dict[str, dict[str, CellChar]]:
     """cells: base -> Cell; spice: base or full name -> extracted (mode="c") netlist.
     Returns corner name -> base -> CellChar; all decks of all corners share one process pool.
     log: one line per deck as it finishes ("[12/240 decks] liberty seqhold_edff_1_tt_025C_1v80"),
     one per cell and corner when its last deck has run ("[7/21] liberty tt_025C_1v80 dicelat_1"),
-    and one per round of decks run again with longer windows."""
+    and one per round of decks run again with longer windows. hints: corner -> cell name ->
+    constraint hints (views.liberty.constraint_hints): where the searches look first."""
     names = [get_corner(c).name for c in corners]
     if len(set(names)) != len(names):
         raise ValueError(f"corners repeat: {names}")
@@ -240,7 +249,7 @@ def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: 
     for b, cell in cells.items():
         if b not in areas:
             areas[b] = cell_area(cell)
-    plans = {n: plan(cells, spice, n, areas) for n in names}
+    plans = {n: plan(cells, spice, n, areas, (hints or {}).get(n)) for n in names}
     done = _progress(cells, spice, plans, log) if log else None
     rounds = []
 

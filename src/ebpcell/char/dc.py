@@ -105,7 +105,8 @@ def dc_deck(items: list[tuple[object, Path]], corner: Corner, name: str,
     body, meas, copies = dc_parts(items, corner)
     body = body + [f".tran {T_READ / 10:g} {T_READ:g}"] + [f".meas tran {n} {m}" for n, m in meas]
     return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items})),
-                options=leakage_options(gmin)), copies
+                options=leakage_options(gmin), kind="function and leakage (DC)",
+                cell=items[0][0].base if len(items) == 1 else ""), copies
 
 
 def judge(cells: dict, copies: list[DcCopy], values: dict[str, float], corner: Corner) -> dict[str, DcResult]:

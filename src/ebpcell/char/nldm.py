@@ -35,7 +35,7 @@ from pathlib import Path
 from .corners import Corner, check_load, check_slew
 from .logic import ArcCond, evaluate, states
 from .netlist import instance, subckt_ports
-from .spice import FINE_OPTIONS, Deck, SimulationError
+from .spice import FINE_OPTIONS, Deck, Run, SimulationError, alter_pwl, loop_body
 
 SLEWS = (0.01, 0.03, 0.1, 0.3, 0.75, 1.5)            # ns
 LOADS = (0.0005, 0.0015, 0.005, 0.015, 0.05, 0.2)     # pF
@@ -50,10 +50,12 @@ SETTLE_FRAC = 0.01
 # (spice.FINE_OPTIONS, whose comment gives the accuracy measured against a 5 fs step; a 0.5 ns
 # largest step saved only 8 % of the time on tpdicelat_1's edge copies).
 TSTEP = 0.2
-# Copies per table deck. Every copy's edges force small steps on the whole matrix, so a deck's cost
-# grows as copies^2: tpdicelat_1's 48 edge copies took 189 CPU-s in one deck, 70 in six and 48-49
-# in decks of 1 or 4 (tt, KLU). Small decks need FINE_OPTIONS (spice.py) for the same accuracy.
-COPIES_PER_DECK = 3
+# One copy per transient: every copy's edges force small steps on the whole matrix, so a deck of
+# several copies costs as copies^2 (tpdicelat_1's 48 edge copies took 189 CPU-s in one deck, 70 in
+# six, 48-49 in decks of 1 or 4; tt, KLU). Each table point is therefore a transient of its own, the
+# points of one cell and bench run one after the other in one ngspice process (spice.loop_body), so
+# the models load once. Alone in its transient a copy takes the steps its own edges need, so the
+# table decks use FINE_OPTIONS (spice.py).
 STATIC_AVG = 2.0      # ns: the static supply current is the mean over the last STATIC_AVG of a window
 # A window has settled when its last STATIC_AVG and the STATIC_AVG before it draw the same mean
 # supply current to within CURRENT_SETTLE of the edge's energy spread over the window
@@ -140,7 +142,36 @@ def merge_worst(tabs: list[ArcTables]) -> list[ArcTables]:
 
 
 class Unsettled(SimulationError):
-    """A window ended before the output or the supply current settled."""
+    """A window ended before the output or the supply current settled. copies: the deck's copies
+    (k) whose windows did not settle (None: the deck as a whole)."""
+
+    def __init__(self, message: str, copies: set[int] | None = None):
+        super().__init__(message)
+        self.copies = copies
+
+
+def window_of(deck: Deck, k: int) -> float:
+    """The window (ns) copy k of a table deck ran with: the deck's, or its own once the copy was
+    run again longer (characterize.settle_windows)."""
+    return getattr(deck, "copy_windows", {}).get(k, deck.window)
+
+
+class UnsettledCopies:
+    """Collects the copies of one deck whose windows have not settled; `raise_any` raises one
+    Unsettled naming the first and carrying them all (so that only they run again)."""
+
+    def __init__(self):
+        self.first: Unsettled | None = None
+        self.copies: set[int] = set()
+
+    def add(self, k: int, e: Unsettled) -> None:
+        self.first = self.first or e
+        self.copies.add(k)
+
+    def raise_any(self) -> None:
+        if self.first is not None:
+            more = f" (and {len(self.copies) - 1} other point(s) of the deck)" if len(self.copies) > 1 else ""
+            raise Unsettled(f"{self.first}{more}", self.copies)
 
 
 def check_settled(i_prev: float, i_end: float, energy: float, window_ns: float, v: float, where: str) -> None:
@@ -176,56 +207,63 @@ def window_measures(vd: str, k: int, e: int, t_end: float) -> list[tuple[str, st
 
 
 def timing_decks(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner, name: str,
-                 slews=SLEWS, loads=LOADS, includes: tuple[Path, ...] = (), per_deck: int = COPIES_PER_DECK,
+                 slews=SLEWS, loads=LOADS, includes: tuple[Path, ...] = (),
                  window: float = WINDOW) -> list[tuple[Deck, list]]:
-    """timing_deck's copies cut into decks of at most `per_deck` copies (name_0, name_1, ...);
-    the first deck also carries `includes`. tables_from(..., out=) merges them."""
-    points = [(g, a_i, i, j) for g, (_, _, arcs) in enumerate(groups) for a_i in range(len(arcs))
-              for i in range(len(slews)) for j in range(len(loads))]
-    chunks = [points[k:k + per_deck] for k in range(0, len(points), per_deck)] or [[]]
-    return [timing_deck(groups, corner, f"{name}_{n}", slews, loads, includes if n == 0 else (),
-                        points=set(ch), window=window) for n, ch in enumerate(chunks)]
+    """timing_deck per group (cell): one deck, one ngspice process, per cell (name_<base>); the
+    first deck also carries `includes`. tables_from(..., out=) merges them."""
+    return [timing_deck([grp], corner, f"{name}_{grp[0].base}", slews, loads, includes if n == 0 else (),
+                        window=window) for n, grp in enumerate(groups)]
 
 
 def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner, name: str,
                 slews=SLEWS, loads=LOADS, includes: tuple[Path, ...] = (), points: set | None = None,
-                window: float = WINDOW) -> tuple[Deck, list]:
-    """One deck with a copy per (cell, arc, slew, load) of every (cell, extracted spice, arcs)
-    group (only the (group, arc, slew index, load index) in `points` if given), each edge followed
-    by a window of `window` ns; other netlists to include in `includes`. Returns the deck and the
-    copy index list."""
+                window: float = WINDOW, copy_windows: dict[int, float] | None = None) -> tuple[Deck, list]:
+    """One deck, one ngspice process: a transient per (cell, arc, slew, load) of every (cell,
+    extracted spice, arcs) group (only the (group, arc, slew index, load index) in `points` if
+    given), each on one instance of its cell whose input sources and load are altered per run
+    (spice.loop_body); each edge is followed by a window of `window` ns; other netlists to
+    include in `includes`. Returns the deck and the copy index list (k: the run). copy_windows:
+    {k: ns} runs only those copies, each with its own window (deck.remake, settle_windows)."""
     for s in slews:
         check_slew(s)
     for c in loads:
         check_load(c)
     v = corner.vdd
-    rmax = ramp(max(slews))
-    t2 = T1 + rmax + window
-    t3 = t2 + rmax + window
-    body = [f"Vhi hi 0 {v:g}"]
-    meas: list[tuple[str, str]] = []
-    index = []
-    for g, (cell, spice, arcs) in enumerate(groups):
-        if points is not None and not any(p[0] == g for p in points):
-            continue
+    circuit, runs, index, rest = [f"* {name}: NLDM bench, one transient per table point"], [], [], {}
+    used = [g for g in range(len(groups)) if points is None or any(p[0] == g for p in points)]
+    for g in used:
+        cell, spice, _ = groups[g]
         ports = subckt_ports(spice, cell.name)
+        nets = {"VGND": "0", "VNB": "0", "VPWR": f"vd{g}", "VPB": f"vd{g}"}
+        nets.update({i: f"in{g}_{i}" for i in cell.inputs})
+        nets.update({o: f"y{g}_{o}" for o in cell.outputs})
+        circuit += [f"Vd{g} vd{g} 0 {v:g}", instance(str(g), cell.name, ports, nets)]
+        circuit += [f"Vin{g}_{i} in{g}_{i} 0 PWL(0 0 1n 0)" for i in cell.inputs]
+        circuit += [f"Cl{g}_{o} y{g}_{o} 0 0" for o in cell.outputs]
+        rest[g] = [alter_pwl(f"Vin{g}_{i}", [(0.0, 0.0), (1.0, 0.0)]) for i in cell.inputs]
+    for g in used:
+        cell, spice, arcs = groups[g]
         for a_i, arc in enumerate(arcs):
+            held = {n: val for n, val in arc.side}
+            loose = [i for i in cell.inputs if i != arc.related and i not in held]
+            if loose:
+                raise ValueError(f"{cell.base} {arc.related}->{arc.pin}: input(s) {', '.join(loose)} have no side value")
             for i, s in enumerate(slews):
                 for j, c in enumerate(loads):
                     if points is not None and (g, a_i, i, j) not in points:
                         continue
                     k = len(index)
                     index.append((g, a_i, i, j))
+                    if copy_windows is not None and k not in copy_windows:
+                        continue
+                    _, t2, t3 = edge_times(slews, window if copy_windows is None else copy_windows[k])
                     r = ramp(s)
-                    a, y, vd = f"a{k}", f"y{k}", f"vd{k}"
-                    nets = {"VGND": "0", "VNB": "0", "VPWR": vd, "VPB": vd, arc.related: a}
-                    nets.update({n: ("hi" if val else "0") for n, val in arc.side})
-                    nets.update({o: (y if o == arc.pin else f"x{k}_{o}") for o in cell.outputs})
-                    body += [f"* copy {k}: {cell.base} {arc.related}->{arc.pin} slew {s:g} ns load {c:g} pF",
-                             f"Vd{k} {vd} 0 {v:g}",
-                             f"Va{k} {a} 0 PWL(0 0 {T1:g}n 0 {T1 + r:g}n {v:g} {t2:g}n {v:g} {t2 + r:g}n 0)",
-                             instance(str(k), cell.name, ports, nets),
-                             f"Cl{k} {y} 0 {c:g}p"]
+                    a, y, vd = f"in{g}_{arc.related}", f"y{g}_{arc.pin}", f"Vd{g}"
+                    alters = [x for h in rest if h != g for x in rest[h]]
+                    alters += [alter_pwl(f"Vin{g}_{arc.related}", [(0.0, 0.0), (T1, 0.0), (T1 + r, v), (t2, v), (t2 + r, 0.0)])]
+                    alters += [alter_pwl(f"Vin{g}_{n}", [(0.0, v * val), (1.0, v * val)]) for n, val in held.items()]
+                    alters += [f"alter Cl{g}_{o} {(c if o == arc.pin else 0.0) * 1e-12:g}" for o in cell.outputs]
+                    meas = []
                     for e, (t0, t1, in_dir) in enumerate(((T1, t2, "RISE"), (t2, t3, "FALL")), 1):
                         out_rise = (in_dir == "RISE") != arc.inverting
                         od = "RISE" if out_rise else "FALL"
@@ -234,21 +272,32 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
                         meas += [
                             (f"d{e}_{k}", f"TRIG v({a}) VAL={DELAY_TH * v:g} {td} {in_dir}=1 TARG v({y}) VAL={DELAY_TH * v:g} {td} {od}=1"),
                             (f"s{e}_{k}", f"TRIG v({y}) VAL={lo * v:g} {td} {od}=1 TARG v({y}) VAL={hi * v:g} {td} {od}=1"),
-                            (f"e{e}_{k}", f"INTEG i(Vd{k}) FROM={t0:g}n TO={t1:g}n"),
-                            (f"q{e}_{k}", f"INTEG i(Va{k}) FROM={t0:g}n TO={t1:g}n"),
+                            (f"e{e}_{k}", f"INTEG i({vd}) FROM={t0:g}n TO={t1:g}n"),
+                            (f"q{e}_{k}", f"INTEG i(Vin{g}_{arc.related}) FROM={t0:g}n TO={t1:g}n"),
                             (f"v{e}_{k}", f"FIND v({y}) AT={t1:g}n"),
-                        ] + window_measures(f"Vd{k}", k, e, t1)
-    body.append(f".tran {TSTEP:g}n {t3 + 0.1:g}n")      # a little past the last window
-    body += [f".meas tran {n} {m}" for n, m in meas]
-    used = {g for g, *_ in index}
-    includes = tuple(sorted({Path(sp) for g, (_, sp, _) in enumerate(groups) if g in used} | {Path(p) for p in includes}))
-    deck = Deck(name, body, [n for n, _ in meas], corner, includes, options=FINE_OPTIONS)
-    deck.windows = (T1, t2, t3)        # ns
+                        ] + window_measures(vd, k, e, t1)
+                    # a little past the last window
+                    runs.append(Run(f"copy {k}: {cell.base} {arc.related}->{arc.pin} slew {s:g} ns load {c:g} pF",
+                                    alters, f"tran {TSTEP:g}n {t3 + 0.1:g}n", meas))
+    includes = tuple(sorted({Path(groups[g][1]) for g in used} | {Path(p) for p in includes}))
+    deck = Deck(name, loop_body(circuit, runs), [n for r in runs for n, _ in r.measures], corner, includes,
+                options=FINE_OPTIONS, kind="NLDM", cell=groups[used[0]][0].base if len(used) == 1 else "")
     deck.window = window
+    deck.copy_windows = dict(copy_windows or {})
+    deck.copy_ids = list(range(len(index)))
     deck.groups = groups
-    # the same copies with windows of w ns (characterize.settle_windows)
-    deck.remake = lambda w: timing_deck(groups, corner, f"{name}_w{w:g}", slews, loads, includes, points, w)[0]
+    # some copies again with windows of their own (characterize.settle_windows)
+    deck.remake = lambda ws: timing_deck(groups, corner, f"{name}_w{max(ws.values()):g}", slews, loads, includes,
+                                         points, window, ws)[0]
     return deck, index
+
+
+def edge_times(slews, window: float) -> tuple[float, float, float]:
+    """ns: the input's rising edge (T1), its falling edge, and the end of the falling edge's
+    window, each edge followed by the largest ramp of the table and `window`."""
+    rmax = ramp(max(slews))
+    t2 = T1 + rmax + window
+    return T1, t2, t2 + rmax + window
 
 
 def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corner,
@@ -258,7 +307,7 @@ def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corne
     `out`: tables of an earlier call to fill further (the decks of one timing_decks call).
     settle=False skips the supply-current check (the old fixed-window bench)."""
     v = corner.vdd
-    t1, t2, t3 = deck.windows
+    bad = UnsettledCopies()
     if out is None:
         out = {}
     for cell, _, arcs in deck.groups:
@@ -266,25 +315,35 @@ def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corne
                                              {q: [[0.0] * len(loads) for _ in slews] for q in QUANTITIES})
                                    for a in arcs])
     for k, (g, a_i, i, j) in enumerate(index):
-        cell, _, arcs = deck.groups[g]
-        arc, tab = arcs[a_i], out[cell.base][a_i]
-        for e, win in ((1, t2 - t1), (2, t3 - t2)):
-            out_rise = (e == 1) != arc.inverting
-            settled = values[f"v{e}_{k}"]
-            rail = v if out_rise else 0.0
-            where = (f"{deck.name}: {cell.base} {arc.related}->{arc.pin} ({', '.join(f'{n}={x}' for n, x in arc.side) or 'no side inputs'}) "
-                     f"at slew {slews[i]} ns, load {loads[j]} pF, {'rising' if e == 1 else 'falling'} input")
-            if abs(settled - rail) > SETTLE_FRAC * v:
-                raise Unsettled(f"{where}: output {settled:.4f} V has not settled to {rail:g} V "
-                                      f"within the {win - ramp(max(slews)):g} ns window")
-            d, s = values[f"d{e}_{k}"] * 1e9, values[f"s{e}_{k}"] * 1e9
-            energy = window_energy(values, e, k, win, v, loads[j], out_rise, where, settle)
-            edge = "rise" if out_rise else "fall"
-            tab.tables[f"cell_{edge}"][i][j] = d
-            tab.tables[f"{edge}_transition"][i][j] = s
-            tab.tables[f"{edge}_power"][i][j] = energy * 1e12
-            if (slews[i], loads[j]) == CAP_POINT:
-                q = values[f"q{e}_{k}"]
-                cap = (-q if e == 1 else q) / v * 1e12
-                tab.in_cap = (cap, tab.in_cap[1]) if e == 1 else (tab.in_cap[0], cap)
+        try:
+            _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out, settle)
+        except Unsettled as e:
+            bad.add(k, e)
+    bad.raise_any()
     return out
+
+
+def _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out, settle) -> None:
+    """Copy k's two edges into its arc's tables (Unsettled if a window had not settled)."""
+    t1, t2, t3 = edge_times(slews, window_of(deck, k))
+    cell, _, arcs = deck.groups[g]
+    arc, tab = arcs[a_i], out[cell.base][a_i]
+    for e, win in ((1, t2 - t1), (2, t3 - t2)):
+        out_rise = (e == 1) != arc.inverting
+        settled = values[f"v{e}_{k}"]
+        rail = v if out_rise else 0.0
+        where = (f"{deck.name}: {cell.base} {arc.related}->{arc.pin} ({', '.join(f'{n}={x}' for n, x in arc.side) or 'no side inputs'}) "
+                 f"at slew {slews[i]} ns, load {loads[j]} pF, {'rising' if e == 1 else 'falling'} input")
+        if abs(settled - rail) > SETTLE_FRAC * v:
+            raise Unsettled(f"{where}: output {settled:.4f} V has not settled to {rail:g} V "
+                                  f"within the {win - ramp(max(slews)):g} ns window")
+        d, s = values[f"d{e}_{k}"] * 1e9, values[f"s{e}_{k}"] * 1e9
+        energy = window_energy(values, e, k, win, v, loads[j], out_rise, where, settle)
+        edge = "rise" if out_rise else "fall"
+        tab.tables[f"cell_{edge}"][i][j] = d
+        tab.tables[f"{edge}_transition"][i][j] = s
+        tab.tables[f"{edge}_power"][i][j] = energy * 1e12
+        if (slews[i], loads[j]) == CAP_POINT:
+            q = values[f"q{e}_{k}"]
+            cap = (-q if e == 1 else q) / v * 1e12
+            tab.in_cap = (cap, tab.in_cap[1]) if e == 1 else (tab.in_cap[0], cap)

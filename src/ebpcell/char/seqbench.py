@@ -185,7 +185,8 @@ def seq_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str, includes=
     end = max(st.end for s, _ in items for _, st in stimuli(s))
     body = body + [f".tran {TSTEP:g}n {end:g}n"] + [f".meas tran {n} {m}" for n, m in meas]
     inc = tuple(Path(p) for p in includes) + tuple(sorted({sp for _, sp in items} - {Path(p) for p in includes}))
-    return Deck(name, body, [n for n, _ in meas], corner, inc), index
+    return Deck(name, body, [n for n, _ in meas], corner, inc, kind="sequential function",
+                cell=items[0][0].base if len(items) == 1 else ""), index
 
 
 def judge(index: list, values: dict[str, float], corner: Corner) -> dict[str, SeqResult]:

@@ -19,11 +19,15 @@ pin toggling while Q does not change. Their copies also give the input capacitan
 the input source over the edge window / VDD at slew CAP_POINT[0]; rise and fall).
 
 Constraints (setup/hold against GATE falling or CLK rising; 3x3 related slew x data slew; D rise
-and D fall): bisection on the offset between the 50 % crossings of D and of the clock, run inside
-ONE ngspice process per (cell, corner, check) as a .control loop (the models load once; each
-step is one small transient). The offset is searched in [-SEARCH, +SEARCH] ns, the safe end must
-pass and the other must fail (else an error names the point), and the bisection stops at a
-bracket of at most BRACKET = RESOLUTION/2 ns; the table holds the passing end plus GUARD =
+and D fall): the passing end of a leaf of a fixed bisection of the offset between the 50 %
+crossings of D and of the clock, searched in ONE ngspice process per (cell, corner, check) in pipe
+mode (the models load once; each probe is one small transient; the driver decides the next). The
+bisection is over [-SEARCH, +SEARCH] ns (for a table point after the first row, over +-NARROW
+around the neighbours' guess when that bracket's ends pass and fail) down to a leaf of at most
+BRACKET = RESOLUTION/2 ns; the search (leafsearch.find_leaf) reaches the same leaf from a hint
+(the committed view's entry, else the neighbouring point's result) in about 3 transients where
+the bisection took 14: the safe end must pass (it sets the reference delay), the leaf's failing
+end fail and its passing end pass, each simulated. The table holds the passing end plus GUARD =
 RESOLUTION/4 (the smaller margin is never reported). So the entry passes with GUARD to spare and
 one RESOLUTION step past it, toward violation, fails with GUARD to spare: the Liberty bench's gate
 holds although its numerics put a boundary up to GUARD elsewhere (where Q's delay moves 0.1 ps per
@@ -54,10 +58,13 @@ from pathlib import Path
 from .corners import Corner, check_load, check_slew
 from .logic import ArcCond
 from .netlist import instance, subckt_ports
-from .nldm import (CAP_POINT, COPIES_PER_DECK, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SLEWS, TSTEP, WINDOW,
-                   ArcTables, Unsettled, merge_worst, ramp, tables_from, timing_deck, window_energy, window_measures)
+from .nldm import (CAP_POINT, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SLEWS, TSTEP, WINDOW,
+                   ArcTables, Unsettled, UnsettledCopies, merge_worst, ramp, tables_from, timing_deck, window_energy,
+                   window_measures, window_of)
+from .leafsearch import Grid, Outcome, find_leaf
 from .seqcells import Seq
-from .spice import CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, SimulationError, leakage_options
+from .spice import (CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, Run, SimulationError, alter_pwl,
+                    leakage_options, loop_body)
 
 PREP_SLEW = 0.1                   # ns, set-up edges before a measured edge
 SLOTS = (0.1, 2.0, 4.0)           # ns after the previous window: clock set-up edges A, B; data edge C
@@ -181,13 +188,7 @@ def _times(n_edges: int, rmax: float, window: float) -> list[tuple[float, float,
 
 
 def _pwl(start: int, events: list[tuple[float, int, float]], v: float) -> str:
-    lv, pts = start, [(0.0, start)]
-    for t, new, r in sorted(events):
-        if new == lv:
-            continue
-        pts += [(t, lv), (t + r, new)]
-        lv = new
-    return "PWL(" + " ".join(f"{t:.6g}n {x * v:g}" for t, x in pts) + ")"
+    return "PWL(" + " ".join(f"{t:.6g}n {x:g}" for t, x in _pwl_points(start, events, v)) + ")"
 
 
 def edge_window(copies: list[EdgeCopy]) -> float:
@@ -196,76 +197,105 @@ def edge_window(copies: list[EdgeCopy]) -> float:
 
 
 def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, name: str,
-              window: float | None = None) -> tuple[Deck, list[EdgeCopy]]:
-    """One deck holding every EdgeCopy of every item; measures per copy and edge e (1, 2):
-    d (delay, arcs only), s (transition, arcs only), e (VPWR charge), q (input charge),
-    v (output at the window end), i and j (VPWR current over the window's last STATIC_AVG and
-    the one before). window: ns (default edge_window; a shorter one only for planted defects)."""
+              window: float | None = None, copy_windows: dict[int, float] | None = None) -> tuple[Deck, list[EdgeCopy]]:
+    """One deck, one ngspice process, holding every EdgeCopy of every item, each copy a transient
+    of its own (spice.loop_body: one instance per item, its input sources and loads altered per
+    run); measures per copy k and edge e (1, 2): d (delay, arcs only), s (transition, arcs only),
+    e (VPWR charge), q (input charge), v (output at the window end), b (output at the edge), i and
+    j (VPWR current over the window's last STATIC_AVG and the one before). Each copy's edges
+    follow its own ramp (_times). window: ns (default edge_window; a shorter one only for planted
+    defects). copy_windows: {k: ns} runs only those copies, each with its own window (deck.remake,
+    characterize.settle_windows)."""
     v = corner.vdd
-    rmax = max(ramp(c.slew) for _, _, cs in items for c in cs)
     window = edge_window([c for _, _, cs in items for c in cs]) if window is None else window
     rp = ramp(PREP_SLEW)
-    body, meas, copies = [f"* {name}: sequential edge bench"], [], []
-    t_end = 0.0
-    for s, sp, cs in items:
+    circuit, runs, copies = [f"* {name}: sequential edge bench, one transient per copy"], [], []
+    rest = {}                                       # item -> alter lines that hold its inputs still
+    for g, (s, sp, cs) in enumerate(items):
         ports = subckt_ports(sp, s.name)
+        nets = {"VGND": "0", "VNB": "0", "VPWR": f"vd{g}", "VPB": f"vd{g}"}
+        nets.update({p: f"in{g}_{p}" for p in s.inputs})
+        nets.update({o: f"o{g}_{o}" for o in s.outputs})
+        circuit += [f"Vd{g} vd{g} 0 {v:g}", instance(str(g), s.name, ports, nets)]
+        circuit += [f"Vin{g}_{p} in{g}_{p} 0 PWL(0 0 1n 0)" for p in s.inputs]
+        circuit += [f"Cl{g}_{o} o{g}_{o} 0 {CONSTRAINT_LOAD:g}p" for o in s.outputs]
+        rest[g] = [alter_pwl(f"Vin{g}_{p}", [(0.0, 0.0), (1.0, 0.0)]) for p in s.inputs]
+    for g, (s, sp, cs) in enumerate(items):
         for c in cs:
             check_slew(c.slew)
             check_load(c.load)
             k = c.k = len(copies)
             copies.append(c)
+            if copy_windows is not None and k not in copy_windows:
+                continue
             r = ramp(c.slew)
-            times = _times(len(c.program.edges), rmax, window)
+            times = _times(len(c.program.edges), r, window if copy_windows is None else copy_windows[k])
             ev: dict[str, list] = {p: [] for p in s.inputs}
             for (prep, pin, lvl, _), (t0, te, _) in zip(c.program.edges, times):
                 for slot, p, x in prep:
                     at = t0 + SLOTS[slot] if isinstance(slot, int) else te + r / 2 + slot - rp / 2
                     ev[p].append((at, x, rp))
                 ev[pin].append((te, lvl, r))
-            vd = f"vd{k}"
             out = s.err if c.role == "err" else s.q
-            nets = {"VGND": "0", "VNB": "0", "VPWR": vd, "VPB": vd}
-            nets.update({p: f"in{k}_{p}" for p in s.inputs})
-            nets.update({o: f"o{k}_{o}" for o in s.outputs})
-            body += [f"* copy {k}: {s.base} {c.role} {c.related} slew {c.slew:g} ns load {c.load:g} pF",
-                     f"Vd{k} {vd} 0 {v:g}", instance(str(k), s.name, ports, nets)]
-            body += [f"Vin{k}_{p} in{k}_{p} 0 {_pwl(c.program.start[p], ev[p], v)}" for p in s.inputs]
-            body += [f"Cl{k}_{o} o{k}_{o} 0 {c.load if o == out else CONSTRAINT_LOAD:g}p" for o in s.outputs]
-            y = f"o{k}_{out}"
+            alters = [a for h in rest if h != g for a in rest[h]]
+            alters += [alter_pwl(f"Vin{g}_{p}", _pwl_points(c.program.start[p], ev[p], v)) for p in s.inputs]
+            alters += [f"alter Cl{g}_{o} {(c.load if o == out else CONSTRAINT_LOAD) * 1e-12:g}" for o in s.outputs]
+            y = f"o{g}_{out}"
+            meas = []
             for e, ((_, pin, lvl, oe), (_, te, tw)) in enumerate(zip(c.program.edges, times), 1):
-                a = f"in{k}_{pin}"            # the delay runs from the measured pin's edge
+                a = f"in{g}_{pin}"            # the delay runs from the measured pin's edge
                 td = f"TD={te:.6g}n"
                 in_dir = "RISE" if lvl else "FALL"
-                m = []
                 if oe:
                     od = "RISE" if oe > 0 else "FALL"
                     lo, hi = (SLEW_LO, SLEW_HI) if oe > 0 else (SLEW_HI, SLEW_LO)
-                    m += [(f"d{e}_{k}", f"TRIG v({a}) VAL={DELAY_TH * v:g} {td} {in_dir}=1 TARG v({y}) VAL={DELAY_TH * v:g} {td} {od}=1"),
-                          (f"s{e}_{k}", f"TRIG v({y}) VAL={lo * v:g} {td} {od}=1 TARG v({y}) VAL={hi * v:g} {td} {od}=1")]
-                m += [(f"e{e}_{k}", f"INTEG i(Vd{k}) FROM={te:.6g}n TO={tw:.6g}n"),
-                      (f"q{e}_{k}", f"INTEG i(Vin{k}_{pin}) FROM={te:.6g}n TO={tw:.6g}n"),
-                      (f"v{e}_{k}", f"FIND v({y}) AT={tw:.6g}n"),
-                      (f"b{e}_{k}", f"FIND v({y}) AT={te:.6g}n")] + window_measures(f"Vd{k}", k, e, tw)
-                meas += m
-            t_end = max(t_end, times[-1][2])
-    body.append(f".tran {TSTEP:g}n {t_end + 0.1:.6g}n")
-    body += [f".meas tran {n} {m}" for n, m in meas]
-    deck = Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp, _ in items})),
-                options=FINE_OPTIONS)
-    deck.rmax = rmax
+                    meas += [(f"d{e}_{k}", f"TRIG v({a}) VAL={DELAY_TH * v:g} {td} {in_dir}=1 TARG v({y}) VAL={DELAY_TH * v:g} {td} {od}=1"),
+                             (f"s{e}_{k}", f"TRIG v({y}) VAL={lo * v:g} {td} {od}=1 TARG v({y}) VAL={hi * v:g} {td} {od}=1")]
+                meas += [(f"e{e}_{k}", f"INTEG i(Vd{g}) FROM={te:.6g}n TO={tw:.6g}n"),
+                         (f"q{e}_{k}", f"INTEG i(Vin{g}_{pin}) FROM={te:.6g}n TO={tw:.6g}n"),
+                         (f"v{e}_{k}", f"FIND v({y}) AT={tw:.6g}n"),
+                         (f"b{e}_{k}", f"FIND v({y}) AT={te:.6g}n")] + window_measures(f"Vd{g}", k, e, tw)
+            runs.append(Run(f"copy {k}: {s.base} {c.role} {c.related} slew {c.slew:g} ns load {c.load:g} pF",
+                            alters, f"tran {TSTEP:g}n {times[-1][2] + 0.1:.6g}n", meas))
+    roles = sorted({c.role for c in copies})
+    deck = Deck(name, loop_body(circuit, runs), [n for r in runs for n, _ in r.measures], corner,
+                tuple(sorted({sp for _, sp, _ in items})), options=FINE_OPTIONS,
+                kind=EDGE_KINDS.get(tuple(roles), "edge " + "+".join(roles)),
+                cell=items[0][0].base if len(items) == 1 else "")
     deck.window = window
-    # the same copies with windows of w ns (characterize.settle_windows)
-    deck.remake = lambda w: edge_deck(items, corner, f"{name}_w{w:g}", w)[0]
+    deck.copy_windows = dict(copy_windows or {})
+    deck.copy_ids = [c.k for c in copies]
+    # some copies again with windows of their own (characterize.settle_windows)
+    deck.remake = lambda ws: edge_deck(items, corner, f"{name}_w{max(ws.values()):g}", window, ws)[0]
     return deck, copies
 
 
+# the cost table's name for an edge deck by the roles of its copies
+EDGE_KINDS = {("arc",): "edge arcs", ("clock", "data"): "pin energy", ("err",): "ERR arcs"}
+# a cell's edge copies by bench: its clocked arcs, its pin energies, its ERR arcs (each one deck)
+BENCHES = {"arc": "arcs", "clock": "energy", "data": "energy", "err": "err"}
+
+
 def edge_decks(s: Seq, spice: Path, corner: Corner, name: str, copies: list[EdgeCopy] | None = None,
-               per_deck: int = COPIES_PER_DECK, window: float | None = None) -> list[tuple[Deck, list[EdgeCopy]]]:
-    """A cell's edge copies (default: all of edge_copies) in decks of at most `per_deck` copies
-    (name_0, name_1, ...); edge_results takes the list."""
+               window: float | None = None) -> list[tuple[Deck, list[EdgeCopy]]]:
+    """A cell's edge copies (default: all of edge_copies) in one deck per bench (name_arcs,
+    name_energy, name_err: BENCHES); edge_results takes the list."""
     cs = edge_copies(s) if copies is None else copies
-    return [edge_deck([(s, spice, cs[k:k + per_deck])], corner, f"{name}_{n}", window)
-            for n, k in enumerate(range(0, len(cs), per_deck))]
+    benches: dict[str, list[EdgeCopy]] = {}
+    for c in cs:
+        benches.setdefault(BENCHES[c.role], []).append(c)
+    return [edge_deck([(s, spice, b)], corner, f"{name}_{n}", window) for n, b in benches.items()]
+
+
+def _pwl_points(start: int, events: list[tuple[float, int, float]], v: float) -> list[tuple[float, float]]:
+    """PWL points (ns, V): from level `start`, each event (ns, new level, ramp ns) a ramp."""
+    lv, pts = start, [(0.0, start * v)]
+    for t, new, r in sorted(events):
+        if new == lv:
+            continue
+        pts += [(t, lv * v), (t + r, new * v)]
+        lv = new
+    return pts
 
 
 @dataclass
@@ -285,68 +315,79 @@ def edge_results(parts: list[tuple[dict[str, float], Deck, list[EdgeCopy]]], cor
     v = corner.vdd
     arcs: dict[str, dict[tuple, ArcTables]] = {}
     power: dict[str, dict[str, PinPower]] = {}
+    bad = {}
     for values, deck, c in [(vals, d, c) for vals, d, cs in parts for c in cs]:
-        times = _times(2, deck.rmax, deck.window)
-        s, k = c.seq, c.k
-        out = s.err if c.role == "err" else s.q
-        for e, ((_, pin, lvl, oe), (_, te, tw)) in enumerate(zip(c.program.edges, times), 1):
-            start, settled = values[f"b{e}_{k}"], values[f"v{e}_{k}"]
-            want = {1: v, -1: 0.0, 0: None}[oe]
-            held = v if start > v / 2 else 0.0
-            rail = held if want is None else want
-            if abs(settled - rail) > SETTLE_FRAC * v or (want is None and abs(start - held) > SETTLE_FRAC * v):
-                raise Unsettled(f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, load "
-                                      f"{c.load} pF): {out} went {start:.3f} -> {settled:.3f} V, expected "
-                                      f"{'to stay at' if want is None else 'to end at'} {rail:g} V")
-            energy = window_energy(values, e, k, tw - te, v, c.load, oe > 0,
-                                   f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, "
-                                   f"load {c.load} pF)", settle)
-            if c.role == "err":
-                key = (pin, out, c.variant)
-                edge = "rise" if oe > 0 else "fall"
-                if key not in arcs.setdefault(s.base, {}):
-                    typ = "rising_edge" if pin == s.clock else "combinational"
-                    arcs[s.base][key] = ArcTables(pin, out, "non_unate", (), tuple(ERR_SLEWS), tuple(ERR_LOADS), {},
-                                                  timing_type=typ)
-                t = arcs[s.base][key]
-                n = (len(ERR_SLEWS), len(ERR_LOADS))
-                for q in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
-                    t.tables.setdefault(q, [[0.0] * n[1] for _ in range(n[0])])
-                i, j = ERR_SLEWS.index(c.slew), ERR_LOADS.index(c.load)
-                t.tables[f"cell_{edge}"][i][j] = values[f"d{e}_{k}"] * 1e9
-                t.tables[f"{edge}_transition"][i][j] = values[f"s{e}_{k}"] * 1e9
-                t.tables[f"{edge}_power"][i][j] = energy * 1e12
-            elif c.role == "arc":
-                key = c.related
-                if key not in arcs.setdefault(s.base, {}):
-                    typ = "rising_edge" if s.type in ("latch", "ff") else "combinational"
-                    sense = "non_unate" if s.type in ("latch", "ff") else ("negative_unate" if s.inverting else "positive_unate")
-                    arcs[s.base][key] = ArcTables(c.related, s.q, sense, (), tuple(slews), tuple(loads),
-                                                  {q: [[0.0] * len(loads) for _ in slews] for q in
-                                                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                                    "rise_power", "fall_power")}, timing_type=typ)
-                t = arcs[s.base][key]
-                i, j = slews.index(c.slew), loads.index(c.load)
-                edge = "rise" if oe > 0 else "fall"
-                t.tables[f"cell_{edge}"][i][j] = values[f"d{e}_{k}"] * 1e9
-                t.tables[f"{edge}_transition"][i][j] = values[f"s{e}_{k}"] * 1e9
-                t.tables[f"{edge}_power"][i][j] = energy * 1e12
-                if (c.slew, c.load) == CAP_POINT:
-                    q = values[f"q{e}_{k}"]
-                    cap = (-q if lvl else q) / v * 1e12
-                    t.in_cap = (cap, t.in_cap[1]) if lvl else (t.in_cap[0], cap)
-            else:
-                pp = power.setdefault(s.base, {}).setdefault(pin, PinPower(pin, tuple(slews), [0.0] * len(slews),
-                                                                           [0.0] * len(slews)))
-                i = slews.index(c.slew)
-                (pp.rise if lvl else pp.fall)[i] = energy * 1e12
-                if c.slew == CAP_POINT[0]:
-                    q = values[f"q{e}_{k}"]
-                    cap = (-q if lvl else q) / v * 1e12
-                    pp.cap = (cap, pp.cap[1]) if lvl else (pp.cap[0], cap)
+        try:
+            _edge_point(values, deck, c, v, slews, loads, settle, arcs, power)
+        except Unsettled as e:
+            bad.setdefault(deck.name, UnsettledCopies()).add(c.k, e)
+    for b in bad.values():
+        b.raise_any()
     return ({b: sorted(merge_worst([a[k] for k in sorted(a, key=str)]), key=lambda t: (t.related, t.pin))
              for b, a in arcs.items()},
             {b: [p[k] for k in sorted(p)] for b, p in power.items()})
+
+
+def _edge_point(values, deck, c: EdgeCopy, v: float, slews, loads, settle: bool, arcs: dict, power: dict) -> None:
+    """Copy c's edges into its cell's arc tables or pin power (Unsettled if a window had not settled)."""
+    times = _times(2, ramp(c.slew), window_of(deck, c.k))
+    s, k = c.seq, c.k
+    out = s.err if c.role == "err" else s.q
+    for e, ((_, pin, lvl, oe), (_, te, tw)) in enumerate(zip(c.program.edges, times), 1):
+        start, settled = values[f"b{e}_{k}"], values[f"v{e}_{k}"]
+        want = {1: v, -1: 0.0, 0: None}[oe]
+        held = v if start > v / 2 else 0.0
+        rail = held if want is None else want
+        if abs(settled - rail) > SETTLE_FRAC * v or (want is None and abs(start - held) > SETTLE_FRAC * v):
+            raise Unsettled(f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, load "
+                                  f"{c.load} pF): {out} went {start:.3f} -> {settled:.3f} V, expected "
+                                  f"{'to stay at' if want is None else 'to end at'} {rail:g} V")
+        energy = window_energy(values, e, k, tw - te, v, c.load, oe > 0,
+                               f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, "
+                               f"load {c.load} pF)", settle)
+        if c.role == "err":
+            key = (pin, out, c.variant)
+            edge = "rise" if oe > 0 else "fall"
+            if key not in arcs.setdefault(s.base, {}):
+                typ = "rising_edge" if pin == s.clock else "combinational"
+                arcs[s.base][key] = ArcTables(pin, out, "non_unate", (), tuple(ERR_SLEWS), tuple(ERR_LOADS), {},
+                                              timing_type=typ)
+            t = arcs[s.base][key]
+            n = (len(ERR_SLEWS), len(ERR_LOADS))
+            for q in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                t.tables.setdefault(q, [[0.0] * n[1] for _ in range(n[0])])
+            i, j = ERR_SLEWS.index(c.slew), ERR_LOADS.index(c.load)
+            t.tables[f"cell_{edge}"][i][j] = values[f"d{e}_{k}"] * 1e9
+            t.tables[f"{edge}_transition"][i][j] = values[f"s{e}_{k}"] * 1e9
+            t.tables[f"{edge}_power"][i][j] = energy * 1e12
+        elif c.role == "arc":
+            key = c.related
+            if key not in arcs.setdefault(s.base, {}):
+                typ = "rising_edge" if s.type in ("latch", "ff") else "combinational"
+                sense = "non_unate" if s.type in ("latch", "ff") else ("negative_unate" if s.inverting else "positive_unate")
+                arcs[s.base][key] = ArcTables(c.related, s.q, sense, (), tuple(slews), tuple(loads),
+                                              {q: [[0.0] * len(loads) for _ in slews] for q in
+                                               ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                "rise_power", "fall_power")}, timing_type=typ)
+            t = arcs[s.base][key]
+            i, j = slews.index(c.slew), loads.index(c.load)
+            edge = "rise" if oe > 0 else "fall"
+            t.tables[f"cell_{edge}"][i][j] = values[f"d{e}_{k}"] * 1e9
+            t.tables[f"{edge}_transition"][i][j] = values[f"s{e}_{k}"] * 1e9
+            t.tables[f"{edge}_power"][i][j] = energy * 1e12
+            if (c.slew, c.load) == CAP_POINT:
+                q = values[f"q{e}_{k}"]
+                cap = (-q if lvl else q) / v * 1e12
+                t.in_cap = (cap, t.in_cap[1]) if lvl else (t.in_cap[0], cap)
+        else:
+            pp = power.setdefault(s.base, {}).setdefault(pin, PinPower(pin, tuple(slews), [0.0] * len(slews),
+                                                                       [0.0] * len(slews)))
+            i = slews.index(c.slew)
+            (pp.rise if lvl else pp.fall)[i] = energy * 1e12
+            if c.slew == CAP_POINT[0]:
+                q = values[f"q{e}_{k}"]
+                cap = (-q if lvl else q) / v * 1e12
+                pp.cap = (cap, pp.cap[1]) if lvl else (pp.cap[0], cap)
 
 
 def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True, err_both_edges: bool = True,
@@ -395,29 +436,33 @@ def bisection_steps(search: float = SEARCH, resolution: float = BRACKET) -> int:
     return max(1, math.ceil(math.log2(2 * search / resolution)))
 
 
-def settled_tran(v: float, judge: list[str], node: str = "q", tstep: float = TSTEP) -> list[str]:
+def settled_tran(v: float, judge: list[str], node: str = "q", tstep: float = TSTEP, shift: float = 0.0) -> list[str]:
     """Control lines: a transient to TAIL ns after `tlast` (a vector, ns), run again with the tail
     doubled (TAIL_DOUBLINGS times at most) while v(node) at the end is not within SETTLE_FRAC*v of
     a rail and the point can still pass. After each run `judge` (control lines) reads the run and
     sets cand: 1 if the point passes should Q settle where it is, 0 if it fails whatever follows
     (the criteria only get worse with a longer run: a delay is to Q's last crossing, an excursion
     is a maximum). Leaves ve (v(node) 50 ps before the end), settled and cand in the last plot and
-    $tve (that time, s)."""
+    $tve (that time, s). shift (ns): the run starts from the state saved at that time (its .ic,
+    `tran ... uic`, every time shifted by -shift)."""
     lo, hi = SETTLE_FRAC * v, (1 - SETTLE_FRAC) * v
     return [f"set tail = {TAIL:g}", "set more = 1", f"repeat {TAIL_DOUBLINGS + 1}", "  if $more",
             # shell variables: a `let` after the first transient lands in that transient's plot
-            "    let tstop = (tlast + $tail)*1e-9", "    set tstop = \"$&tstop\"",
+            f"    let tstop = (tlast + $tail{f' - {shift:g}' if shift else ''})*1e-9", "    set tstop = \"$&tstop\"",
             "    let tve = tstop - 50e-12", "    set tve = \"$&tve\"",
-            f"    tran {tstep * 1e-9:.6g} $tstop",
+            f"    tran {tstep * 1e-9:.6g} $tstop{' uic' if shift else ''}",
             f"    meas tran ve find v({node}) at=$tve"] + ["    " + l for l in judge] + [
             f"    let settled = (ve le {lo:.6g}) or (ve ge {hi:.6g})",
             "    if settled or (cand eq 0)", "      set more = 0", "    else", "      let tnext = 2*$tail",
             "      set tail = \"$&tnext\"", "    end", "  end", "end"]
 
 
-def _run_block(s: Seq, srch: Search, corner: Corner, slews, tag: str) -> list[str]:
+def _run_block(s: Seq, srch: Search, corner: Corner, slews, tag: str, shift: float = 0.0) -> list[str]:
     """Control lines: one transient at offset $off (ns, a shell variable); sets $ok (1 pass) and
-    vector-valued results dl (delay, s) into shell variables dl_<tag>."""
+    vector-valued results dl (delay, s) into shell variables dl_<tag>. shift (ns, a flop's
+    PREFIX_END): the run starts from the state the circuit's .ic holds at that time (the capture
+    pulse and D's pre-change behind it), every time of the run less shift, from the same
+    six-digit times the full run uses (prefix_state)."""
     v = corner.vdd
     rc, rd = ramp(slews[srch.i]), ramp(slews[srch.j])
     tc = T_CLOSE
@@ -448,16 +493,30 @@ def _run_block(s: Seq, srch: Search, corner: Corner, slews, tag: str) -> list[st
     # tdn: 50 % time of the D edge, from $off: setup -> tc - off, hold -> tc + off
     sign = "-" if srch.check == "setup" else "+"
     lines = [f"let tdn = {tc:g} {sign} ($off)",
-             f"let ta = (tdn - {rd / 2:.6g})*1e-9", f"let tb = (tdn + {rd / 2:.6g})*1e-9",
-             "alter @vclk[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in clk) + " ]",
-             "alter @vdat[pwl] = [ 0 " + f"{d0 * v:g} " + " ".join(f"{t * 1e-9:.6g} {x * v:g}" for t, x in pre)
-             + f" $&ta {old * v:g} $&tb {new * v:g} ]",
-             # the later of the two edges' ends (ns): the tail is counted from there
-             f"let tlast = tdn + {rd / 2:.6g}", f"if tlast lt {tc + rc / 2:.6g}", f"  let tlast = {tc + rc / 2:.6g}", "end"]
+             f"let ta = (tdn - {rd / 2:.6g})*1e-9", f"let tb = (tdn + {rd / 2:.6g})*1e-9"]
+    if not shift:
+        lines += ["alter @vclk[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in clk) + " ]",
+                  "alter @vdat[pwl] = [ 0 " + f"{d0 * v:g} " + " ".join(f"{t * 1e-9:.6g} {x * v:g}" for t, x in pre)
+                  + f" $&ta {old * v:g} $&tb {new * v:g} ]"]
+        t_ref = f"{tc * 1e-9:.6g}"
+    else:
+        # from the prefix state: the clock low (capture pulse behind), D at `old` (its pre-change
+        # behind): only the searched edges remain, at their full run's six-digit times less shift
+        sh = f"{shift * 1e-9:.12g}"
+        late = [(float(f"{t * 1e-9:.6g}"), x) for t, x in clk if t > shift]
+        if s.type != "ff" or len(late) != 2 or max(t for t, _ in clk if t <= shift) >= shift or any(t >= shift for t, _ in pre):
+            raise ValueError(f"{s.base}: a run from the prefix state needs a flop whose capture and D pre-change end before {shift:g} ns")
+        lines += ['set tas = "$&ta"', 'set tbs = "$&tb"', f"let tas2 = $tas - {sh}", f"let tbs2 = $tbs - {sh}",
+                  "alter @vclk[pwl] = [ 0 0 " + " ".join(f"{t - shift * 1e-9:.12g} {x:g}" for t, x in late) + " ]",
+                  f"alter @vdat[pwl] = [ 0 {old * v:g} $&tas2 {old * v:g} $&tbs2 {new * v:g} ]"]
+        lines += [f"let tcs = {tc * 1e-9:.6g} - {sh}", 'set tcs = "$&tcs"']
+        t_ref = "$tcs"
+    # the later of the two edges' ends (ns): the tail is counted from there
+    lines += [f"let tlast = tdn + {rd / 2:.6g}", f"if tlast lt {tc + rc / 2:.6g}", f"  let tlast = {tc + rc / 2:.6g}", "end"]
     judge = ["let tq = -1",
              f"meas tran tq when v(q)={DELAY_TH * v:g} cross=last",
-             f"meas tran vmax max v(q) from={tc * 1e-9:.6g} to=$tve",
-             f"meas tran vmin min v(q) from={tc * 1e-9:.6g} to=$tve"]
+             f"meas tran vmax max v(q) from={t_ref} to=$tve",
+             f"meas tran vmin min v(q) from={t_ref} to=$tve"]
     # Q on the intended side at the end (settled: see settled_tran). A Q on the wrong side that
     # turns later crosses more than TAIL after the edges: a delay over its limit (constraint_results
     # checks that the limit is under TAIL), a latch's held Q past GLITCH.
@@ -467,20 +526,26 @@ def _run_block(s: Seq, srch: Search, corner: Corner, slews, tag: str) -> list[st
         judge += [f"let dl = {'vmax' if old == 0 else f'{v:g} - vmin'}",
                   f"let cand = {right} and (dl lt {GLITCH * v:g})"]
     else:
-        ref = "tdn*1e-9" if (latch and srch.check == "setup") else f"{tc * 1e-9:.6g}"
+        ref = "tdn*1e-9" if (latch and srch.check == "setup") else t_ref
         judge += [f"let dl = tq - {ref}",
                   f"let cand = {right} and (tq gt 0) and (dl le (1 + {DEGRADE:g})*$ref)"]
     # largest step TSTEP as in the tables (was TSTEP/5: tpdicelat_1's setup searches at tt
     # took 58 CPU-s, now 38, every result within one 0.73 ps bisection step)
-    lines += settled_tran(v, judge)
+    lines += settled_tran(v, judge, shift=shift)
     lines += ["let okv = settled and cand"]
-    lines += ["set ok = \"$&okv\"", f"set dl_{tag} = \"$&dl\"", "destroy all"]
+    # ve and tq too: the search steers by the criterion (leafsearch), never judges by it
+    lines += ["set ok = \"$&okv\"", f"set dl_{tag} = \"$&dl\"", f"set ve_{tag} = \"$&ve\"", f"set tq_{tag} = \"$&tq\"",
+              "destroy all"]
     return lines
 
 
 def constraint_deck(s: Seq, spice: Path, corner: Corner, check: str, name: str,
-                    slews=CONSTRAINT_SLEWS, includes=()) -> tuple[Deck, list[Search]]:
-    """One ngspice process: every search of `check` (setup|hold) of one cell at one corner."""
+                    slews=CONSTRAINT_SLEWS, includes=(), hints: dict | None = None) -> tuple[Deck, list[Search]]:
+    """One ngspice process: every search of `check` (setup|hold) of one cell at one corner, each
+    a leafsearch from a hint: hints[(d_rise, i, j)] (ns, a table entry as the Liberty holds it,
+    the committed view's) where given, else the neighbouring table point's result. The process
+    runs in pipe mode (spice.Session): the driver sends each run's control lines (_run_block)
+    and reads its outcome."""
     if s.type not in ("latch", "ff"):
         raise ValueError(f"cell {s.base}: constraints are for latch and ff cells, not {s.type}")
     for sl in slews:
@@ -489,66 +554,188 @@ def constraint_deck(s: Seq, spice: Path, corner: Corner, check: str, name: str,
     ports = subckt_ports(spice, s.name)
     nets = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", s.clock: "clk", s.data: "dat"}
     nets.update({o: ("q" if o == s.q else f"x_{o}") for o in s.outputs})
-    body = [f"* {name}: {check} searches of {s.base}, bisection in .control",
+    body = [f"* {name}: {check} searches of {s.base} (leafsearch, driven through ngspice's pipe mode)",
             f"Vdd vdd 0 {v:g}", "Vclk clk 0 PWL(0 0 1n 0)", "Vdat dat 0 PWL(0 0 1n 0)",
             instance("0", s.name, ports, nets)]
     body += [f"C_{o} {'q' if o == s.q else f'x_{o}'} 0 {CONSTRAINT_LOAD:g}p" for o in s.outputs]
-    ctl = [".control", "set noaskquit"]
     todo = [x for x in searches(slews) if x.check == check]
-    names = []
-    n, nn = bisection_steps(), bisection_steps(NARROW)
+    names = [f"c{k}_{f}" for k in range(len(todo)) for f in ("hi", "lo", "safe", "unsafe", "ref", "probes")]
+    deck = Deck(name, body, names, corner, tuple(includes) + (Path(spice),), options=CONSTRAINT_OPTIONS,
+                driver=lambda sess: _drive_searches(sess, s, corner, slews, todo, dict(hints or {}), name),
+                kind=f"{check} search", cell=s.base)
+    return deck, todo
 
-    def bisect(x, steps, pad):
-        out = [f"repeat {steps}", "  let m = ($lo + $hi)/2", "  set off = \"$&m\""]
-        out += ["  " + l for l in _run_block(s, x, corner, slews, "mid")]
-        out += ["  if $ok", "    set hi = \"$off\"", "  else", "    set lo = \"$off\"", "  end", "end"]
-        return [pad + l for l in out]
 
-    def full(x, pad=""):
-        # the wrong end must fail (the bench can fail), then bisection over the whole bracket
-        out = [f"set off = {-SEARCH:g}"] + _run_block(s, x, corner, slews, "bad")
-        out += ["set unsafe = \"$ok\"", f"set lo = {-SEARCH:g}", f"set hi = {SEARCH:g}"]
-        return [pad + l for l in out] + bisect(x, n, pad)
+FULL_GRID = Grid(f"{-SEARCH:g}", f"{SEARCH:g}", bisection_steps())
+# A flop's search run repeats, up to PREFIX_END ns, what every run of its deck with the same D edge
+# does: the operating point, the capture pulse (to CAPTURE_END + a ramp) and D's hold pre-change
+# (3.2 ns); the searched edges start after it but for a few far probes (the clock's at 7.5 ns less
+# half its ramp, 6.25 ns at the slowest; D's at the offset). So the prefix is run once per deck and
+# D edge, its node voltages taken as .ic of a copy of the circuit, and every run whose D edge starts
+# at or after PREFIX_END + PREFIX_MARGIN starts there (_run_block's shift; the others run in full).
+# Measured on the bisection decks of edff_1 tt setup and hold and dicedff_1 tt setup (issue 25, run
+# 2026-12-17): every pass/fail of the 732 runs and all 54 entries the same, reference delays within
+# 0.03 ps (the leaves are 366-488 ps), CPU 0.41-0.64 times the full runs'; the prefix to 4.4 ns is
+# ~40 % of a flop's search transient. Device-internal nodes ('#') take no .ic: they start at 0 V
+# under `uic` and settle through their body resistors within the first steps.
+PREFIX_END = 4.4                  # ns
+PREFIX_MARGIN = 0.01              # ns
+# A hint from a table entry: less GUARD (the entry is the passing end plus GUARD), less half a
+# step of the Liberty's last time decimal (1e-5 ns: the entry was rounded to it), so that it falls
+# inside the leaf whose passing end the entry was written from
+HINT_NUDGE = 1e-5
 
-    def _guess(x):
-        """ngspice expression of the expected result from the searches done before it (table
-        order: related slew i outer, constrained slew j inner): the neighbour above plus the
-        step the row before took from j-1 to j (measured on edff_1: within 5 ps); the first
-        column takes the neighbour above; the first row has none."""
-        r = lambda i, j: f"$r_{int(x.d_rise)}_{i}_{j}"
-        if x.i == 0:
-            return None
-        if x.j == 0:
-            return r(x.i - 1, 0)
-        return f"{r(x.i - 1, x.j)} + {r(x.i, x.j - 1)} - {r(x.i - 1, x.j - 1)}"
+
+def _drive_searches(sess, s: Seq, corner: Corner, slews, todo: list[Search], hints: dict, deck_name: str) -> dict[str, float]:
+    v = corner.vdd
+    values: dict[str, float] = {}
+    found: dict[tuple, str] = {}                       # (d_rise, i, j) -> passing end, as ngspice holds it
+    leaves: dict[tuple, tuple[str, str]] = {}
+
+    def leaf_of(g: Grid, x: float) -> tuple[str, str]:
+        key = (g, x)
+        if key not in leaves:
+            out = sess.send([f'set wl = "{g.lo}"', f'set wh = "{g.hi}"', f"let lfx = {x!r}", f"repeat {g.steps}",
+                             "  let m = ($wl + $wh)/2", '  set wm = "$&m"', "  let up = $wm ge lfx", "  if up",
+                             '    set wh = "$wm"', "  else", '    set wl = "$wm"', "  end", "end", "echo LEAF $wl $wh"])
+            leaves[key] = tuple(_answer(out, "LEAF", 2, sess.src))
+        return leaves[key]
+
+    # a flop's circuits: the deck's own (full runs) and one per D edge from the prefix state
+    circuits = _prefix_states(sess, s, corner, todo[0].check, deck_name) if s.type == "ff" and todo else {}
 
     for k, x in enumerate(todo):
-        # the safe end: judged on Q's final value only (ref = 1 s), it sets the reference delay
-        ctl += [f"* search {k}: {x}", f"set off = {SEARCH:g}", "set ref = 1"]
-        ctl += _run_block(s, x, corner, slews, "safe")
-        ctl += ["set ref = \"$dl_safe\"", "set safe = \"$ok\""]
-        guess = _guess(x)
-        if guess is None:
-            ctl += full(x)
-        else:
-            # the neighbouring points of the same table (same edge) give a guess: a bracket of
-            # +-NARROW around it, used when its ends pass and fail (the failing end also shows
-            # the bench can fail); else the whole bracket
-            ctl += [f"let g = {guess}", f"let glo = g - {NARROW:g}", f"let ghi = g + {NARROW:g}", "set off = \"$&ghi\""]
-            ctl += _run_block(s, x, corner, slews, "ghi")
-            ctl += ["set okhi = \"$ok\"", "set off = \"$&glo\""]
-            ctl += _run_block(s, x, corner, slews, "glo")
-            ctl += ["set unsafe = \"$ok\"", "let narrow = $okhi and ($unsafe eq 0)", "if narrow",
-                    "  set lo = \"$&glo\"", "  set hi = \"$&ghi\""]
-            ctl += bisect(x, nn, "  ")
-            ctl += ["else"] + full(x, "  ") + ["end"]
-        ctl += [f"set r_{int(x.d_rise)}_{x.i}_{x.j} = \"$hi\"",
-                f"echo c{k}_hi = $hi", f"echo c{k}_lo = $lo", f"echo c{k}_safe = $safe",
-                f"echo c{k}_unsafe = $unsafe", f"echo c{k}_ref = $ref"]
-        names += [f"c{k}_hi", f"c{k}_lo", f"c{k}_safe", f"c{k}_unsafe", f"c{k}_ref"]
-    ctl += ["quit", ".endc"]
-    deck = Deck(name, body + ctl, names, corner, tuple(includes) + (Path(spice),), options=CONSTRAINT_OPTIONS)
-    return deck, todo
+        where = (f"{deck_name}: {s.base} {x.check} D {'rise' if x.d_rise else 'fall'} at {s.clock} slew "
+                 f"{slews[x.i]} ns, D slew {slews[x.j]} ns")
+        latch_hold = s.type == "latch" and x.check == "hold"
+        want = _q_want(s, x)
+
+        def run(off: str, tag: str) -> tuple[bool, float, float, float]:
+            lines = [f'set off = "{off}"']
+            if circuits:
+                rd = ramp(slews[x.j])
+                t_a = T_CLOSE + (-float(off) if x.check == "setup" else float(off)) - rd / 2
+                shifted = t_a >= PREFIX_END + PREFIX_MARGIN
+                lines += [f"setcirc {circuits[x.d_rise if shifted else None]}"]
+                lines += _run_block(s, x, corner, slews, tag, PREFIX_END if shifted else 0.0)
+            else:
+                lines += _run_block(s, x, corner, slews, tag)
+            out = sess.send(lines + [f"echo RES $ok $dl_{tag} $ve_{tag} $tq_{tag}"])
+            ok, dl, ve, tq = (float(a) for a in _answer(out, "RES", 4, sess.src))
+            return ok == 1, dl, ve, tq
+
+        sess.send(["set ref = 1"])
+        safe = f"{SEARCH:g}"
+        ok, dl, ve, tq = run(safe, "safe")
+        if not ok:
+            raise SimulationError(f"{where}: fails even with D {SEARCH} ns on the safe side (reference delay {dl * 1e9:.4g} ns)")
+        ref = _answer(sess.send(['set ref = "$dl_safe"', "echo REF $ref"]), "REF", 1, sess.src)[0]
+        if float(ref) <= 0 and not latch_hold:
+            raise SimulationError(f"{where}: Q does not cross after the edge at the safe end (reference delay "
+                                  f"{float(ref) * 1e9:.4g} ns): the bench did not write the old state")
+
+        def criterion(dl: float, ve: float, tq: float) -> float | None:
+            if (ve > v / 2) != bool(want):
+                return None
+            if latch_hold:
+                return dl / (GLITCH * v) - 1
+            return dl / float(ref) - (1 + DEGRADE) if tq > 0 else None
+
+        def probe(off: str) -> Outcome:
+            ok, dl, ve, tq = run(off, "p")
+            return Outcome(ok, criterion(dl, ve, tq))
+
+        grids, hint = [FULL_GRID], None
+        r = lambda i, j: found[(x.d_rise, i, j)]
+        if x.i > 0:
+            # today's narrow bracket: +-NARROW around the neighbours' guess (the neighbour above
+            # plus the step the row before took from j-1 to j; the first column the one above)
+            guess = r(x.i - 1, 0) if x.j == 0 else f"{r(x.i - 1, x.j)} + {r(x.i, x.j - 1)} - {r(x.i - 1, x.j - 1)}"
+            lo, hi = _answer(sess.send([f"let g = {guess}", f"let glo = g - {NARROW:g}", f"let ghi = g + {NARROW:g}",
+                                        "echo GRID $&glo $&ghi"]), "GRID", 2, sess.src)
+            grids.insert(0, Grid(lo, hi, bisection_steps(NARROW)))
+            hint = float(lo) + NARROW
+        elif x.j > 0:
+            hint = float(r(0, x.j - 1))
+        elif (not x.d_rise, 0, 0) in found:
+            hint = float(found[(not x.d_rise, 0, 0)])
+        if (x.d_rise, x.i, x.j) in hints:
+            hint = hints[(x.d_rise, x.i, x.j)] - GUARD - HINT_NUDGE
+        leaf = find_leaf(probe, leaf_of, grids, {safe: Outcome(True, criterion(dl, ve, tq))}, hint, where)
+        found[(x.d_rise, x.i, x.j)] = leaf.hi
+        values.update({f"c{k}_hi": float(leaf.hi), f"c{k}_lo": float(leaf.lo), f"c{k}_safe": 1.0,
+                       f"c{k}_unsafe": 1.0 if leaf.observed[leaf.lo].ok else 0.0, f"c{k}_ref": float(ref),
+                       f"c{k}_probes": float(leaf.probes + 1)})
+    return values
+
+
+def _prefix_states(sess, s: Seq, corner: Corner, check: str, deck_name: str) -> dict:
+    """Run a flop's prefix (0..PREFIX_END ns) once per D edge in the deck's circuit, and load a
+    copy of the circuit per edge whose .ic holds every node voltage at PREFIX_END (16 digits).
+    Returns the circuits' numbers for setcirc: {True: D rise, False: D fall, None: the deck's own}."""
+    v = corner.vdd
+    rp = ramp(PREP_SLEW)
+    work = Path(sess.src).parent
+    circuit = Path(sess.src).read_text().splitlines()
+    end = f"{PREFIX_END * 1e-9:.12g}"
+    titles = {}
+    for d_rise in (True, False):
+        old = 0 if d_rise else 1
+        d0, pre = (old, []) if check == "setup" else (1 - old, [(CAPTURE_END + 0.5, 1 - old), (CAPTURE_END + 0.5 + rp, old)])
+        clk = [(0, 0), (0.5, 0), (0.5 + rp, v), (CAPTURE_END, v), (CAPTURE_END + rp, 0)]
+        data = work / f"{deck_name}_prefix{int(d_rise)}.txt"
+        # the run a search run starts with, stopped at PREFIX_END (a breakpoint of D's source
+        # there, so that a time step ends on it)
+        sess.send(["alter @vclk[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in clk) + " ]",
+                   "alter @vdat[pwl] = [ 0 " + f"{d0 * v:g} " + " ".join(f"{t * 1e-9:.6g} {x * v:g}" for t, x in pre)
+                   + f" {end} {old * v:g} ]",
+                   f"stop when time ge {end}", f"tran {TSTEP * 1e-9:.6g} {(T_CLOSE + TAIL) * 1e-9:.6g}", "delete all",
+                   "set wr_vecnames", "set wr_singlescale", "option numdgt=15", f"wrdata {data} all",
+                   "let tsave = time[length(time)-1]", "echo PREFIX $&tsave", "option numdgt=6", "destroy all"])
+        rows = [l.split() for l in data.read_text().splitlines() if l.strip()]
+        names, last = rows[0], rows[-1]
+        if len(names) != len(last) or abs(float(last[names.index("time")]) - PREFIX_END * 1e-9) > 1e-15:
+            raise SimulationError(f"{deck_name}: the prefix run did not stop at {PREFIX_END:g} ns ({data})")
+        ics = [f".ic v({n})={x}" for n, x in zip(names, last) if n != "time" and "#" not in n]
+        title = f"* {deck_name}_ic{int(d_rise)}: the circuit from its state at {PREFIX_END:g} ns, D {'rise' if d_rise else 'fall'}"
+        copy = work / f"{deck_name}_ic{int(d_rise)}.sp"
+        copy.write_text("\n".join([title] + circuit[1:-1] + ics + [".end", ""]))
+        titles[d_rise] = title
+    listing = sess.send([f"source {work / f'{deck_name}_ic1.sp'}", f"source {work / f'{deck_name}_ic0.sp'}", "setcirc"])
+    numbers = {}
+    for line in listing.splitlines():
+        words = line.replace("Current", "").split(None, 1)
+        if len(words) == 2 and words[0].isdigit():
+            numbers[words[1].strip().lower()] = words[0]          # ngspice lists titles in lower case
+    head = Path(sess.src).read_text().splitlines()[0].strip()
+    try:
+        return {True: numbers[titles[True].lower()], False: numbers[titles[False].lower()], None: numbers[head.lower()]}
+    except KeyError as e:
+        raise SimulationError(f"{deck_name}: circuit {e} not among ngspice's circuits:\n{listing[-1500:]}") from None
+
+
+def _answer(out: str, tag: str, n: int, src) -> list[str]:
+    """The n words after `tag` on the line ngspice echoed for it; a missing or short line (a
+    failed transient or measurement) is an error quoting what ngspice said."""
+    for line in out.splitlines():
+        words = line.split()
+        if words[:1] == [tag] and len(words) == n + 1 and all(_is_number(w) for w in words[1:]):
+            return words[1:]
+    raise SimulationError(f"{src}: no {tag} line with {n} numbers; ngspice said:\n" + out[-2000:])
+
+
+def _is_number(w: str) -> bool:
+    try:
+        float(w)
+        return True
+    except ValueError:
+        return False
+
+
+def _q_want(s: Seq, srch: Search) -> int:
+    """The value Q must end at in a passing run (as _run_block judges it)."""
+    old = 0 if srch.d_rise else 1
+    return 1 - old if srch.check == "setup" else old
 
 
 @dataclass
@@ -678,7 +865,7 @@ def leak_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str,
     body = body + [".option method=gear", f".tran {TSTEP:g}n {LEAK_T[1] * 1.02:g} 0 {LEAK_T[1] / 20:g}"]
     body += [f".meas tran {n} {m}" for n, m in meas]
     return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items})),
-                options=leakage_options(gmin)), index
+                options=leakage_options(gmin), kind="leakage", cell=items[0][0].base if len(items) == 1 else ""), index
 
 
 __all__ = ["edge_deck", "edge_decks", "edge_copies", "edge_results", "constraint_deck", "constraint_results", "leak_deck", "leak_decks",

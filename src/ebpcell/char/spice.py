@@ -1,9 +1,13 @@
 """Running ngspice: many measurements per process, processes in parallel, strict parsing.
 
 A Deck is one ngspice input with the names of the .meas results it must produce. run_decks runs
-them in a pool of ebpcell.signoff.tools.nproc() worker threads, each driving one `ngspice -b`
-process. A deck passes only if ngspice exits 0 and EVERY expected measurement is printed with a
-number; otherwise SimulationError names the deck, the missing measurements and ngspice's error lines.
+them in a pool of ebpcell.signoff.tools.nproc() worker threads, each driving one ngspice process
+(one thread): `ngspice -b` for a batch deck, whose transients may be one per table point in a
+.control section (loop_body: the models load once per process); `ngspice -p` for an interactive
+deck (Deck.driver, Session: the constraint searches, whose next transient depends on the last).
+A deck passes only if ngspice exits 0 and EVERY expected measurement is there with a number;
+otherwise SimulationError names the deck, the missing measurements and ngspice's error lines.
+Each deck's process CPU time (wait4) is recorded (COSTS) for the build's cost table.
 """
 from __future__ import annotations
 
@@ -23,8 +27,8 @@ from .models import deck_models
 
 # Integration accuracy. KLU: the same numbers as ngspice's SPARSE solver (0.003 % at most on an
 # edge deck) in 80 % of the time. OPTIONS serve the leakage and functional decks.
-# FINE_OPTIONS serve the table decks (nldm.COPIES_PER_DECK copies each): a deck of few copies takes
-# the steps its own edges need, so reltol must be tight, and Gear integration keeps the supply
+# FINE_OPTIONS serve the table decks (one transient per table point, spice.loop_body): a transient
+# of one copy takes the steps its own edges need, so reltol must be tight, and Gear integration keeps the supply
 # current free of trapezoidal ringing. Measured on tpdicelat_1's edge copies (tt, one per deck)
 # against a 5 fs-step reference: delays within 0.01 %, transitions 0.02 %, energies 0.09 %, input
 # charge 0.07 % (trapezoidal at reltol 1e-4: charge 15 % off; at 1e-5: 0.3 %, with the supply
@@ -73,6 +77,12 @@ class Deck:
     corner: Corner
     includes: tuple[Path, ...] = ()
     options: str = OPTIONS
+    # An interactive deck: the body holds the circuit only, and run_deck hands an open
+    # Session on it to this function, which drives the analyses and returns {measure: value}
+    # (the constraint searches, whose next run depends on the last). None: a batch deck.
+    driver: Callable[["Session"], dict[str, float]] | None = None
+    kind: str = ""            # what the deck measures, for the cost table (build/cost.md)
+    cell: str = ""            # the cell it characterises ("" for a deck of several)
 
     def text(self) -> str:
         c = self.corner
@@ -82,6 +92,31 @@ class Deck:
                 f".temp {c.temp:g}",
                 self.options]
         return "\n".join(head + self.body + [".end", ""])
+
+
+@dataclass
+class Run:
+    """One transient of a loop deck: the sources and loads it alters, its `tran` line, and its
+    measurements (name, ngspice .meas specification without `tran`)."""
+    label: str
+    alters: list[str]
+    tran: str
+    measures: list[tuple[str, str]]
+
+
+def loop_body(circuit: list[str], runs: list[Run]) -> list[str]:
+    """A deck body that runs `runs` one after the other in one ngspice process (a .control
+    section): the models and the netlist are read once, and each run is a transient of its own,
+    so one run's edges set no other run's time steps."""
+    out = list(circuit) + [".control", "set noaskquit"]
+    for r in runs:
+        out += [f"* {r.label}", *r.alters, r.tran, *[f"meas tran {n} {m}" for n, m in r.measures], "destroy all"]
+    return out + ["quit", ".endc"]
+
+
+def alter_pwl(source: str, points: list[tuple[float, float]]) -> str:
+    """An `alter` line giving voltage source `source` the PWL points (ns, V)."""
+    return f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in points) + " ]"
 
 
 def parse_measures(stdout: str, expected: list[str], where: str, stderr: str = "") -> dict[str, float]:
@@ -104,18 +139,123 @@ def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
     src = workdir / f"{deck.name}.sp"
     log = workdir / f"{deck.name}.log"
     src.write_text(deck.text())
+    if deck.driver is not None:
+        return _run_interactive(deck, src, log)
     out, err, rc, cpu = _ngspice(src, workdir)
     log.write_text(out + "\n--- stderr ---\n" + err)
-    with _LOCK:
-        CPU_SECONDS[deck.name] = cpu
+    _record(deck, cpu)
     if rc != 0:
         raise SimulationError(f"{src}: ngspice exit status {rc}:\n{(out + err)[-2000:]}")
     return parse_measures(out, deck.measures, str(src), err)
 
 
-# CPU seconds (user + system) of the ngspice process of each deck run, for the speed report
+@dataclass
+class Cost:
+    """One deck run: its ngspice process's CPU seconds (user + system, from wait4)."""
+    deck: str
+    kind: str
+    cell: str
+    corner: str
+    cpu: float
+
+
+# CPU seconds of the ngspice process of each deck run (deck name -> s), and the same with what
+# each deck measured (COSTS, in the order they finished), for the build's cost table
 CPU_SECONDS: dict[str, float] = {}
+COSTS: list[Cost] = []
 _LOCK = threading.Lock()
+
+
+def _record(deck: Deck, cpu: float) -> None:
+    with _LOCK:
+        CPU_SECONDS[deck.name] = cpu
+        COSTS.append(Cost(deck.name, deck.kind, deck.cell, deck.corner.name, cpu))
+
+
+class Session:
+    """An ngspice process in pipe mode (`ngspice -p deck`) on one deck's circuit: `send` writes
+    control lines and returns what ngspice printed for them (read up to a numbered echo, so
+    every answer belongs to its own lines). Everything sent and read goes to the deck's log."""
+
+    def __init__(self, src: Path, log):
+        self.src = src
+        self._log = log
+        self._n = 0
+        env = dict(os.environ, **tools.ngspice_env(src.parent))
+        self._p = subprocess.Popen(["ngspice", "-p", str(src)], cwd=src.parent, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        self.hung = threading.Event()
+
+        def kill():
+            self.hung.set()
+            self._p.kill()
+        self._watchdog = threading.Timer(tools.HANG_GUARD, kill)
+        self._watchdog.start()
+        self.send(["set noaskquit"])
+
+    def send(self, lines: list[str]) -> str:
+        self._n += 1
+        mark = f"@@ebpcell_done_{self._n}@@"
+        text = "\n".join(lines) + f"\necho {mark}\n"
+        self._log.write(text)
+        try:
+            self._p.stdin.write(text)
+            self._p.stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass                     # the process is gone: reading below says so
+        out = []
+        for line in self._p.stdout:
+            if line.strip() == mark:
+                break
+            out.append(line)
+        else:
+            self._log.write("".join(out))
+            if self.hung.is_set():
+                raise tools.ToolHang(f"hang: ngspice -p {self.src} still ran after the {tools.HANG_GUARD:g} s "
+                                     "hang guard and was killed")
+            raise SimulationError(f"{self.src}: ngspice ended while running:\n" + "".join(out)[-2000:])
+        self._log.write("".join(out))
+        return "".join(out)
+
+    def close(self) -> tuple[int, float]:
+        """Quit ngspice; its exit status and CPU seconds (from wait4)."""
+        try:
+            self._p.stdin.write("quit\n")
+            self._p.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        rest = self._p.stdout.read()
+        self._log.write(rest)
+        try:
+            _, status, ru = os.wait4(self._p.pid, 0)
+        finally:
+            self._watchdog.cancel()
+        self._p.returncode = os.waitstatus_to_exitcode(status)
+        return self._p.returncode, ru.ru_utime + ru.ru_stime
+
+    def kill(self) -> None:
+        self._watchdog.cancel()
+        if self._p.poll() is None:
+            self._p.kill()
+        self._p.wait()
+
+
+def _run_interactive(deck: Deck, src: Path, log_path: Path) -> dict[str, float]:
+    with open(log_path, "w") as log:
+        sess = Session(src, log)
+        try:
+            values = deck.driver(sess)
+        except BaseException:
+            sess.kill()
+            raise
+        rc, cpu = sess.close()
+    _record(deck, cpu)
+    if rc != 0:
+        raise SimulationError(f"{src}: ngspice exit status {rc} (see {log_path})")
+    missing = [n for n in deck.measures if n not in values]
+    if missing:
+        raise SimulationError(f"{src}: {len(missing)} measurement(s) missing: {', '.join(missing[:12])}")
+    return {n: values[n] for n in deck.measures}
 
 
 def _ngspice(src: Path, cwd: Path) -> tuple[str, str, int, float]:
@@ -152,8 +292,10 @@ def run_decks(decks: list[Deck], workdir: Path, jobs: int | None = None,
         raise ValueError("deck names must be unique")
     jobs = jobs or tools.nproc()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        # biggest decks first, so the last ones to finish are short
-        futs = {d.name: ex.submit(run_deck, d, workdir) for d in sorted(decks, key=lambda d: (-len(d.body), d.name))}
+        # biggest decks first, so the last ones to finish are short: the interactive searches
+        # (a circuit only, each probe sent later; among the longest), then by the deck's length
+        order = sorted(decks, key=lambda d: (d.driver is None, -len(d.body), d.name))
+        futs = {d.name: ex.submit(run_deck, d, workdir) for d in order}
         if done is not None:
             by_future = {f: d for d in decks for f in (futs[d.name],)}
             for f in as_completed(by_future):

@@ -315,19 +315,60 @@ def build_liberty(cells: dict, spice: dict[str, Path], corner: str, out: Path,
 
 def build_libraries(cells: dict, spice: dict[str, Path], corners: list[str], outdir: Path,
                     workdir: Path | None = None, jobs: int | None = None,
-                    areas: dict[str, float] | None = None, log=None) -> dict[str, Path]:
+                    areas: dict[str, float] | None = None, log=None, hints: dict | None = None) -> dict[str, Path]:
     """build_liberty for several corners with one shared pool of ngspice processes (faster than
     one call per corner). areas: base -> um^2, else from drawing each cell. log: progress lines
-    (characterize_corners)."""
+    (characterize_corners). hints: constraint_hints of the committed views (or none)."""
     from ..char.characterize import characterize_corners
     from ..files import atomic_write
     paths = {get_corner(c).name: library_path(outdir, c) for c in corners}
     wd = Path(workdir) if workdir else Path(outdir) / ".char"
-    chars = characterize_corners(cells, spice, list(paths), wd, areas=areas, jobs=jobs, log=log)
+    chars = characterize_corners(cells, spice, list(paths), wd, areas=areas, jobs=jobs, log=log, hints=hints)
     for name, path in paths.items():
         text = write_liberty(chars[name], name)
         atomic_write(path, lambda p, t=text: p.write_text(t))
     return paths
+
+
+def constraint_hints(folder: Path | None, corners: list[str]) -> dict[str, dict[str, dict[tuple, float]]]:
+    """Setup/hold entries of the Liberty files in `folder` (the committed views), as hints for the
+    constraint searches: corner -> cell name -> {(check, d_rise, i, j): ns}. A hint only decides
+    where a search looks first, never its result (leafsearch), so a corner or cell without a file
+    or table has none; a table over another index is not used. A file that cannot be read is an
+    error naming it."""
+    out: dict[str, dict[str, dict[tuple, float]]] = {}
+    if folder is None:
+        return out
+    for c in corners:
+        name = get_corner(c).name
+        path = library_path(Path(folder), name)
+        if not path.is_file():
+            continue
+        try:
+            lib = read_library(path)
+            cells = {}
+            for cell in lib.find("cell"):
+                got = {}
+                for pin in cell.find("pin"):
+                    for t in pin.find("timing"):
+                        check, _, _ = str(t.attrs.get("timing_type", "")).partition("_")
+                        if check not in ("setup", "hold"):
+                            continue
+                        for edge, d_rise in (("rise", True), ("fall", False)):
+                            g = t.find(f"{edge}_constraint")
+                            if not g:
+                                continue
+                            i1, i2, vals = table(g[0])
+                            if (tuple(i1), tuple(i2)) != (tuple(CONSTRAINT_SLEWS), tuple(CONSTRAINT_SLEWS)):
+                                continue
+                            got.update({(check, d_rise, i, j): vals[i][j]
+                                        for i in range(len(i1)) for j in range(len(i2))})
+                if got:
+                    cells[cell.args[0]] = got
+        except (ValueError, IndexError) as e:
+            raise ValueError(f"constraint hints: {path} cannot be read ({e})") from None
+        out[name] = cells
+    return out
 
 
 def sta_read(paths: list[Path], workdir: Path) -> tuple[bool, str]:

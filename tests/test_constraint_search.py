@@ -1,0 +1,57 @@
+"""The setup/hold searches from hints (seqchar.constraint_deck, char/leafsearch.py), on real
+ngspice runs of the build's extraction: a hint decides only where a search looks first, never the
+entry it writes.
+
+For each case the search runs from the committed view's entries (the build's hints), from none
+(a new cell or corner: every search from its neighbours) and from the committed entries moved by
+several leaves up and down; every run must write the committed view's table, digit for digit as
+the Liberty prints it. The searches' own logic (the same leaf as the plain bisection for every
+boundary and hint, the non-monotone case) is swept in tests/test_leafsearch.py.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ebpcell.cells.library import get
+from ebpcell.char import seqchar
+from ebpcell.char.corners import corner
+from ebpcell.char.seqcells import describe
+from ebpcell.char.spice import run_deck
+from ebpcell.views.liberty import constraint_hints, fmt
+from test_char_shared import extracted
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAF = seqchar.FULL_GRID.leaf          # ns, the whole bracket's leaf (the narrow one is 0.49 ps)
+
+# (cell, corner, check, hint moves in leaves: None = no hint at all, 0 = the committed entry)
+CASES = [("dlat_1", "tt_025C_1v80", "hold", None), ("dlat_1", "tt_025C_1v80", "hold", 0),
+         ("dlat_1", "tt_025C_1v80", "hold", 6), ("dlat_1", "tt_025C_1v80", "hold", -6),
+         ("edff_1", "tt_025C_1v80", "setup", -4)]
+
+
+def _committed(cell: str, c: str, check: str) -> dict[tuple, float]:
+    allh = constraint_hints(ROOT / "views", [c])[c][get(cell).name]
+    return {k[1:]: v for k, v in allh.items() if k[0] == check}
+
+
+@pytest.mark.parametrize("cell,c,check,move", CASES,
+                         ids=[f"{a}-{b}-{k}-{'no_hint' if m is None else f'hint{m:+d}leaves'}" for a, b, k, m in CASES])
+def test_the_entry_does_not_depend_on_the_hint(cell, c, check, move, scratch):
+    s = describe(cell)
+    committed = _committed(cell, c, check)
+    assert len(committed) == 18, f"views/ has {len(committed)} {check} entries of {cell} at {c}, expected 18"
+    hints = {} if move is None else {k: v + move * LEAF for k, v in committed.items()}
+    deck, todo = seqchar.constraint_deck(s, extracted()[cell], corner(c), check,
+                                         f"hinted_{cell}_{check}_{c}_{move}", hints=hints)
+    values = run_deck(deck, scratch / "constraint_search")
+    con = seqchar.constraint_results(s, values, todo, check, deck.name)
+    got = {(dr, i, j): fmt(v, "time") for dr, tab in ((True, con.rise), (False, con.fall))
+           for i, row in enumerate(tab) for j, v in enumerate(row)}
+    want = {k: fmt(v, "time") for k, v in committed.items()}
+    assert got == want, {k: (got[k], want[k]) for k in want if got[k] != want[k]}
+    probes = [values[f"c{k}_probes"] for k in range(len(todo))]
+    if move == 0:
+        # from the committed entry: the safe end and the leaf's two ends, nothing else
+        assert probes == [3.0] * len(todo)

@@ -9,7 +9,8 @@ make check    # the full sign-off from a clean build/ (what CI runs)
 
 `make` prints one line per cell and step as each finishes (`[3/21] draw dicelat_1`, one per
 characterisation deck `[12/240 decks] liberty seqhold_edff_1_tt_025C_1v80`, `[7/21] liberty
-tt_025C_1v80 dicelat_1` once a cell's last deck has run), then the seconds each step took. `bash .ci/run` (CI) first checks every
+tt_025C_1v80 dicelat_1` once a cell's last deck has run), then the seconds each step took and the
+characterisation's ngspice CPU seconds (the table by cell, corner and deck kind is `build/cost.md`). `bash .ci/run` (CI) first checks every
 program the project runs: it installs the Debian ones a fresh machine lacks (iverilog, make, which)
 and stops, naming it, when an EDA tool is missing.
 
@@ -69,6 +70,7 @@ while the list holds one.
 | `build/spice/<cell>.spice` | Magic extraction with parasitic capacitance |
 | `build/kit/<kit cell>.spice` | the compared sky130_fd_sc_hd cells, extracted from the kit's GDS the same way |
 | `build/lib/ebpcell__<corner>.lib` | Liberty per corner (tt_025C_1v80, ss_100C_1v60), from ngspice on build/spice |
+| `build/cost.md`, `build/cost.json` | every characterisation deck's ngspice CPU seconds (wait4), by cell, corner and deck kind |
 | `build/verilog/ebpcell.v` | behavioural Verilog with specify blocks |
 | `build/klayout/ebpcell.lyt` | KLayout technology (the kit's layer properties, by path) |
 
@@ -138,6 +140,15 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   from the file's timing_sense): every entry type at every corner built, sampled points; an entry
   scaled 1.11 or 0.89 fails, 1.09 or 0.91 passes; a swapped edge, a wrong sense, a factor of 2 and min
   taken for max are planted and caught (`tests/test_liberty_bench.py`).
+- Characterisation runs one ngspice process per cell, corner and bench (NLDM, clocked arcs, pin
+  energy, ERR arcs, setup search, hold search, leakage, function), one transient per table point.
+  A setup/hold entry is the passing end of a leaf of a fixed bisection; the search
+  (`src/ebpcell/char/leafsearch.py`) probes the leaf of a hint first (the committed view's entry,
+  `ebpcell build --hints DIR`, default `views/`; else the neighbouring table point's result), then
+  gallops and narrows, and ends with both ends of the leaf simulated: about 3 transients a point
+  where the bisection took 14. A hint decides only where a search looks: moved by several leaves
+  either way, or absent, the same entries come out (`tests/test_constraint_search.py`), and a
+  failing offset seen above a passing one stops the build as not monotone (`tests/test_leafsearch.py`).
 - Characterisation conventions the bench holds it to: a non_unate table holds the worse of both input
   edges per output edge; an energy window must end settled (output at its rail, supply current steady),
   else it is extended, else an error; leakage is simulated with gmin 1e-18 S (ngspice's default 1e-12 S
