@@ -53,5 +53,6 @@ def test_the_entry_does_not_depend_on_the_hint(cell, c, check, move, scratch):
     assert got == want, {k: (got[k], want[k]) for k in want if got[k] != want[k]}
     probes = [values[f"c{k}_probes"] for k in range(len(todo))]
     if move == 0:
-        # from the committed entry: the safe end and the leaf's two ends, nothing else
-        assert probes == [3.0] * len(todo)
+        # from the committed entry: the safe end and the leaf's two ends, and on a narrow bracket
+        # its two ends (as the bisection simulated them to choose it), nothing else
+        assert all(p <= (3 if x.i == 0 else 5) for p, x in zip(probes, todo)), probes

@@ -9,7 +9,7 @@ import random
 
 import pytest
 
-from ebpcell.char.leafsearch import Grid, NonMonotone, Outcome, Undecided, bisect_leaf, find_leaf
+from ebpcell.char.leafsearch import Grid, Outcome, Undecided, bisect_leaf, find_leaf
 
 FULL = Grid("-3", "3", 14)
 
@@ -84,11 +84,17 @@ def test_same_leaf_as_the_bisection_narrow_bracket(b, guess_off, committed):
 
 
 def test_an_exact_hint_costs_two_probes():
+    """The hint's leaf, its two ends: on the whole bracket that is all; on the narrow bracket its
+    two ends are simulated too, as the plain search did to choose it."""
     for b in BOUNDARIES:
         probe, calls = threshold(b)
         want = plain(b, None)
         got = find_leaf(probe, leaf_of, [FULL], {"3": probe("3")}, float(want[1]) - 1e-5)
-        assert got.probes == 2 and (got.lo, got.hi) == want
+        assert got.probes == 2 and (got.lo, got.hi) == want and got.islands == []
+        narrow = narrow_around(b + 0.01)
+        want = plain(b, narrow)
+        got = find_leaf(probe, leaf_of, [narrow, FULL], {"3": probe("3")}, float(want[1]) - 1e-5)
+        assert got.probes == 4 and (got.lo, got.hi) == want and got.grid == narrow
 
 
 def test_probe_counts_beat_the_bisection():
@@ -104,25 +110,35 @@ def test_probe_counts_beat_the_bisection():
     assert max(none) <= 16
 
 
-def test_non_monotone_is_reported():
-    """Planted: the narrow bracket's low end passes (the boundary lies just under it), so the
-    search leaves it for the whole bracket, whose leaf around that passing offset has its high
-    end failing: a failure above a pass. The search simulates that end and stops, naming both."""
-    glo = 0.4
-    narrow = Grid(fmt(glo), fmt(glo + 0.25), 9)
-    wl, wh = leaf_of(FULL, glo)
-    assert float(wl) < glo < float(wh)
-    b = (float(wl) + glo) / 2
+def test_non_monotone_is_reported_and_resolved_above_the_failure():
+    """Planted, as tpdicelat_1's setup with D falling measured (0.3/0.3 ns at tt: a pass at the
+    narrow bracket's low end 0.844 ns, failures up to 0.944 ns, passes above): the bench passes
+    above b, fails in a window below it, and passes again further down, where the narrow
+    bracket's low end lies. The search simulates that end (as the plain search did), leaves the
+    narrow bracket, and returns the whole bracket's leaf above the highest failure, naming the
+    passing offsets below it as islands."""
+    b = 0.94
+    narrow = narrow_around(b - 0.02)
+    window = (float(narrow.lo) + 0.05, b)               # fails in here, passes above and below it
 
     def probe(s):
         x = float(s)
-        return Outcome(x >= b and s != wh, None)
-    with pytest.raises(NonMonotone, match=rf"planted: not monotone: offset {wh} ns fails and {fmt(glo)} ns passes"):
-        find_leaf(probe, leaf_of, [narrow, FULL], {"3": probe("3")}, float(wh) - 1e-5, where="planted")
-    # the same bench without the failing island: the leaf (wl, wh], as the bisection finds it
-    ok = lambda s: float(s) >= b
-    got = find_leaf(lambda s: Outcome(ok(s)), leaf_of, [narrow, FULL], {"3": Outcome(True)}, float(wh) - 1e-5)
-    assert (got.lo, got.hi) == (wl, wh) == plain(b, narrow)
+        return Outcome(x >= b or window[0] - 0.3 <= x < window[0], None)
+    want = bisect_leaf(lambda s: float(s) >= b, FULL, fmt)          # the boundary above the failures
+    for hint in (float(want[1]) - 1e-5, float(want[1]) + 7 * FULL.leaf, float(want[1]) - 0.02):
+        got = find_leaf(probe, leaf_of, [narrow, FULL], {"3": probe("3")}, hint, where="planted")
+        assert (got.lo, got.hi) == want and got.grid == FULL
+        assert narrow.lo in got.islands and all(float(i) < window[0] for i in got.islands)
+    # the same bench without the passing island below: no island, the same leaf
+    probe_m, _ = threshold(b)
+    got = find_leaf(probe_m, leaf_of, [narrow, FULL], {"3": Outcome(True)}, float(want[1]) - 1e-5)
+    assert (got.lo, got.hi) == plain(b, narrow) and got.islands == []
+
+
+def test_a_bench_that_always_passes_is_an_error():
+    from ebpcell.char.spice import SimulationError
+    with pytest.raises(SimulationError, match="passes even at -3 ns, the far end of the bracket"):
+        find_leaf(lambda s: Outcome(True), leaf_of, [FULL], {"3": Outcome(True)}, None, where="planted")
 
 
 def test_the_probe_count_is_bounded():

@@ -268,7 +268,13 @@ def characterize_corners(cells: dict, spice: dict, corners: list[str], workdir: 
         return run_decks(decks, Path(workdir), jobs, done=each if log else None)
     values = settle_windows([w for p in plans.values() for w in p.windowed],
                             run([d for p in plans.values() for d in p.decks]), run)
-    return {n: p.finish(values) for n, p in plans.items()}
+    out = {n: p.finish(values) for n, p in plans.items()}
+    for n, chars in out.items():
+        for b in sorted(chars):
+            for con in chars[b].constraints:
+                for note in con.notes:
+                    (log or print)(f"liberty: {n} {b}: {note}")
+    return out
 
 
 def _progress(cells: dict, spice: dict, plans: dict[str, Plan], log: Callable[[str], None]) -> Callable[[Deck], None]:

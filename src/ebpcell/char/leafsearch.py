@@ -16,11 +16,17 @@ same leaf with fewer transients:
 
 If pass and fail are monotone in the offset (every offset past the boundary passes, every one
 before it fails), the leaf is the one the plain bisection ends on, whatever the hint: the hint
-only decides which offsets are simulated first, never the result. Observations that contradict
-monotony (a failing offset above a passing one) stop the search with NonMonotone naming both:
-a bisection would have picked one side silently. A Grid that is valid only while its ends pass
-and fail (the narrow bracket of the plain search) is left for the next one as soon as a
+only decides which offsets are simulated first, never the result. A Grid that is valid only
+while its ends pass and fail (the narrow bracket of the plain search) is used only once both
+ends are simulated and do (as the plain search did), and left for the next one as soon as a
 simulation shows its low end passing or its high end failing.
+
+Where pass and fail are not monotone (a cell that passes again in a window closer to the clock:
+seen in tpdicelat_1's setup with D falling), the plain bisection silently followed whichever
+side its midpoints fell on. This search never does: the boundary it finds lies above the highest
+failing offset it has simulated (the leaf's failing end is that offset or above it), and every
+passing offset seen below that is returned as an island (Leaf.islands), which the Liberty and
+the build's log report beside the entry.
 """
 from __future__ import annotations
 
@@ -35,10 +41,6 @@ MAX_PROBES = 60
 # The first gallop step, in leaves of the active grid (a hint from a neighbouring table point is
 # typically a few leaves off; from the committed view it is inside the right leaf)
 GALLOP_LEAVES = 2
-
-
-class NonMonotone(SimulationError):
-    """A failing offset lies above a passing one: the constraint has no single boundary there."""
 
 
 class Undecided(SimulationError):
@@ -69,15 +71,17 @@ class Leaf:
     grid: Grid
     probes: int                      # simulations this search made (the known ones not counted)
     observed: dict[str, Outcome]
+    islands: list[str]               # passing offsets seen below the highest failing one (not monotone)
 
 
 def find_leaf(probe: Callable[[str], Outcome], leaf_of: Callable[[Grid, float], tuple[str, str]],
               grids: list[Grid], known: dict[str, Outcome], hint: float | None = None,
               where: str = "", max_probes: int = MAX_PROBES) -> Leaf:
-    """The leaf holding the boundary. probe(offset) simulates one offset; leaf_of(grid, x) gives
-    the leaf (lo, hi) of grid with lo < x <= hi (the bisection's walk toward x); grids: the
-    grids to use, each valid while its ends pass and fail as required, the last always;
-    known: offsets already simulated, at least one passing (the safe end)."""
+    """The leaf holding the boundary above the highest failing offset. probe(offset) simulates
+    one offset; leaf_of(grid, x) gives the leaf (lo, hi) of grid with lo < x <= hi (the
+    bisection's walk toward x); grids: the grids to use, each valid while its ends pass and fail
+    as required, the last always; known: offsets already simulated, at least one passing (the
+    safe end, above every other)."""
     obs: dict[str, Outcome] = dict(known)
     if not any(o.ok for o in obs.values()):
         raise ValueError("find_leaf needs a passing offset to start from (the safe end)")
@@ -89,7 +93,12 @@ def find_leaf(probe: Callable[[str], Outcome], leaf_of: Callable[[Grid, float], 
         return max(fails, key=float) if fails else None
 
     def pass_min() -> str:
-        return min((s for s, o in obs.items() if o.ok), key=float)
+        """The lowest passing offset above every failing one (the safe end at the latest)."""
+        f = fail_max()
+        above = [s for s, o in obs.items() if o.ok and (f is None or float(s) > float(f))]
+        if not above:
+            raise Undecided(f"{where}: no passing offset above the failing {f} ns (observed: {_listing(obs)})")
+        return min(above, key=float)
 
     def run(s: str) -> None:
         nonlocal count
@@ -98,10 +107,6 @@ def find_leaf(probe: Callable[[str], Outcome], leaf_of: Callable[[Grid, float], 
             raise Undecided(f"{where}: no leaf after {max_probes} probes (observed: {_listing(obs)})")
         obs[s] = probe(s)
         sides.append(obs[s].ok)
-        f, p = fail_max(), pass_min()
-        if f is not None and float(f) >= float(p):
-            raise NonMonotone(f"{where}: not monotone: offset {f} ns fails and {p} ns passes "
-                              f"(observed: {_listing(obs)})")
 
     def active() -> Grid:
         for g in grids[:-1]:
@@ -125,12 +130,17 @@ def find_leaf(probe: Callable[[str], Outcome], leaf_of: Callable[[Grid, float], 
     while True:
         g = active()
         f, p = fail_max(), pass_min()
+        if f is None and g is grids[-1] and g.lo in obs:
+            raise SimulationError(f"{where}: passes even at {g.lo} ns, the far end of the bracket (the wrong side "
+                                  "of the edge): no boundary to find")
         wl, wh = leaf_of(g, float(p))
         if f is not None and float(f) >= float(wl) and float(p) <= float(wh):
-            # the boundary lies in (f, p], inside the leaf (wl, wh]: simulate its two ends
-            missing = [s for s in (wh, wl) if s not in obs]
+            # the boundary lies in (f, p], inside the leaf (wl, wh]: simulate its two ends, and
+            # a grid valid only while its ends pass and fail: those too (as the bisection did)
+            missing = [s for s in (wh, wl) + (() if g is grids[-1] else (g.hi, g.lo)) if s not in obs]
             if not missing:
-                return Leaf(wl, wh, g, count, obs)
+                islands = sorted((s for s, o in obs.items() if o.ok and float(s) < float(f)), key=float)
+                return Leaf(wl, wh, g, count, obs, islands)
             run(missing[0])
             continue
         x = _next_target(g, f, p, obs, sides, hint is not None)

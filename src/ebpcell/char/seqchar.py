@@ -559,7 +559,7 @@ def constraint_deck(s: Seq, spice: Path, corner: Corner, check: str, name: str,
             instance("0", s.name, ports, nets)]
     body += [f"C_{o} {'q' if o == s.q else f'x_{o}'} 0 {CONSTRAINT_LOAD:g}p" for o in s.outputs]
     todo = [x for x in searches(slews) if x.check == check]
-    names = [f"c{k}_{f}" for k in range(len(todo)) for f in ("hi", "lo", "safe", "unsafe", "ref", "probes")]
+    names = [f"c{k}_{f}" for k in range(len(todo)) for f in ("hi", "lo", "safe", "unsafe", "ref", "probes", "islands", "island")]
     deck = Deck(name, body, names, corner, tuple(includes) + (Path(spice),), options=CONSTRAINT_OPTIONS,
                 driver=lambda sess: _drive_searches(sess, s, corner, slews, todo, dict(hints or {}), name),
                 kind=f"{check} search", cell=s.base)
@@ -664,8 +664,9 @@ def _drive_searches(sess, s: Seq, corner: Corner, slews, todo: list[Search], hin
         leaf = find_leaf(probe, leaf_of, grids, {safe: Outcome(True, criterion(dl, ve, tq))}, hint, where)
         found[(x.d_rise, x.i, x.j)] = leaf.hi
         values.update({f"c{k}_hi": float(leaf.hi), f"c{k}_lo": float(leaf.lo), f"c{k}_safe": 1.0,
-                       f"c{k}_unsafe": 1.0 if leaf.observed[leaf.lo].ok else 0.0, f"c{k}_ref": float(ref),
-                       f"c{k}_probes": float(leaf.probes + 1)})
+                       f"c{k}_unsafe": 0.0 if any(not o.ok for o in leaf.observed.values()) else 1.0, f"c{k}_ref": float(ref),
+                       f"c{k}_probes": float(leaf.probes + 1), f"c{k}_islands": float(len(leaf.islands)),
+                       f"c{k}_island": float(leaf.islands[-1]) if leaf.islands else 0.0})
     return values
 
 
@@ -746,6 +747,7 @@ class Constraint:
     slews: tuple
     rise: list[list[float]] = field(default_factory=list)   # [related][constrained], ns
     fall: list[list[float]] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)           # searches that were not monotone
 
 
 def constraint_results(s: Seq, values: dict[str, float], todo: list[Search], check: str, deck_name: str,
@@ -772,6 +774,10 @@ def constraint_results(s: Seq, values: dict[str, float], todo: list[Search], che
         if hi - lo > BRACKET * (1 + 1e-6):
             raise SimulationError(f"{where}: bisection ended at a bracket of {(hi - lo) * 1e3:.3f} ps")
         (con.rise if x.d_rise else con.fall)[x.i][x.j] = hi + GUARD
+        if values.get(f"c{k}_islands", 0) > 0:
+            con.notes.append(f"{check} D {'rise' if x.d_rise else 'fall'} at {s.clock} slew {slews[x.i]:g} ns, "
+                             f"D slew {slews[x.j]:g} ns: not monotone: passes at {values[f'c{k}_island']:g} ns below "
+                             f"a failure at {lo:g} ns; the entry lies above the failure")
     return con
 
 

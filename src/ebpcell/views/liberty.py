@@ -256,6 +256,8 @@ def _cell(w: _W, ch, dt: str, pt: str):
         for con in (x for x in getattr(ch, "constraints", []) if x.pin == p):
             nc = len(con.slews)
             w.open("timing ()")
+            for note in con.notes:         # searches that were not monotone, resolved above the failure
+                w.line(f"/* {note} */")
             w.attr("related_pin", _q(con.related))
             w.attr("timing_type", con.timing_type)
             w.table("rise_constraint", CONSTRAINT_TEMPLATE.format(nc, nc), con.slews, con.slews, con.rise, "time", "time")
