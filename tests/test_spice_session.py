@@ -15,9 +15,9 @@ TT = corner("tt_025C_1v80")
 
 def _rc_runs():
     """Two transients of the same circuit: the second with C 2 pF and a ramp twice as late."""
-    return [S.Run("c 1p", [S.alter_pwl("Vin", [(0, 0), (1, 0), (1.1, 1.8)])], "tran 10p 10n",
+    return [S.Run("c 1p", {"Vin": [(0, 0), (1, 0), (1.1, 1.8)]}, [], 10.0, 0.01,
                   [("d_0", "TRIG v(a) VAL=0.9 RISE=1 TARG v(b) VAL=0.9 RISE=1")]),
-            S.Run("c 2p", [S.alter_pwl("Vin", [(0, 0), (2, 0), (2.1, 1.8)]), "alter C1 2e-12"], "tran 10p 20n",
+            S.Run("c 2p", {"Vin": [(0, 0), (2, 0), (2.1, 1.8)]}, ["alter C1 2e-12"], 20.0, 0.01,
                   [("d_1", "TRIG v(a) VAL=0.9 RISE=1 TARG v(b) VAL=0.9 RISE=1")])]
 
 
@@ -71,3 +71,26 @@ def test_interactive_deck_that_ends_early_is_an_error(case, scratch):
             "driver_fails": "planted: the driver gave up"}[case]
     with pytest.raises(S.SimulationError, match=want):
         S.run_deck(deck, scratch / "session")
+
+
+def test_runs_from_a_shared_state_agree_with_whole_runs(scratch):
+    """drive_runs: runs with the same set-up step (1 ns) and load start from one saved state at
+    4.9 ns and measure their own edges from 5 ns; one with another load (the 2 ns RC is still
+    charging at 4.9 ns) from a state of its own; one whose source ramps at 4.9 ns runs whole. The
+    measurements agree with the same runs simulated whole (loop_body)."""
+    circuit = ["Vin a 0 PWL(0 0 1n 0)", "R1 a b 1k", "C1 b 0 1p"]
+
+    def run(k, edge_at, c, slope=0.2):
+        pts = [(0, 0), (1, 0), (1.1, 0.9), (edge_at, 0.9), (edge_at + slope, 1.8)]
+        return S.Run(f"run {k}", {"Vin": pts}, [f"alter C1 {c}e-12"], 15.0, 0.05,
+                     [(f"d_{k}", f"TRIG v(a) VAL=1.35 TD={S.at(edge_at)} RISE=1 TARG v(b) VAL=1.35 TD={S.at(edge_at)} RISE=1"),
+                      (f"q_{k}", f"INTEG i(Vin) FROM={S.at(edge_at)} TO={S.at(14.0)}")])
+    runs = [run(0, 5.0, 1), run(1, 5.0, 2), run(2, 4.8, 1), run(3, 5.0, 1, 0.5)]
+    names = [n for r in runs for n, _ in r.measures]
+    whole = S.run_deck(S.Deck("whole_rc", S.loop_body(circuit, runs), names, TT), scratch / "session")
+    shared = S.run_deck(S.Deck("shared_rc", circuit, names, TT,
+                               driver=lambda sess: S.drive_runs(sess, runs, 4.9, "shared_rc", names)), scratch / "session")
+    for n in names:
+        assert shared[n] == pytest.approx(whole[n], rel=2e-3), n
+    assert sorted(p.name for p in (scratch / "session").glob("shared_rc_state*.sp")) == ["shared_rc_state0.sp", "shared_rc_state1.sp"]
+    assert not runs[2].still_at(4.9) and runs[0].before(4.9) == runs[3].before(4.9) != runs[1].before(4.9)

@@ -35,7 +35,7 @@ from pathlib import Path
 from .corners import Corner, check_load, check_slew
 from .logic import ArcCond, evaluate, states
 from .netlist import instance, subckt_ports
-from .spice import FINE_OPTIONS, Deck, Run, SimulationError, alter_pwl, loop_body
+from .spice import FINE_OPTIONS, Deck, Run, SimulationError, at, loop_body
 
 SLEWS = (0.01, 0.03, 0.1, 0.3, 0.75, 1.5)            # ns
 LOADS = (0.0005, 0.0015, 0.005, 0.015, 0.05, 0.2)     # pF
@@ -201,8 +201,8 @@ def window_energy(values: dict[str, float], e: int, k: int, window_ns: float, v:
 
 def window_measures(vd: str, k: int, e: int, t_end: float) -> list[tuple[str, str]]:
     """The supply current means over the last STATIC_AVG ns before t_end (i) and the STATIC_AVG
-    before that (j), for copy k's edge e."""
-    return [(f"{n}{e}_{k}", f"AVG i({vd}) FROM={t_end - (m + 1) * STATIC_AVG:.6g}n TO={t_end - m * STATIC_AVG:.6g}n")
+    before that (j), for copy k's edge e (times as spice.at writes them)."""
+    return [(f"{n}{e}_{k}", f"AVG i({vd}) FROM={at(t_end - (m + 1) * STATIC_AVG)} TO={at(t_end - m * STATIC_AVG)}")
             for m, n in enumerate("ij")]
 
 
@@ -240,7 +240,7 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
         circuit += [f"Vd{g} vd{g} 0 {v:g}", instance(str(g), cell.name, ports, nets)]
         circuit += [f"Vin{g}_{i} in{g}_{i} 0 PWL(0 0 1n 0)" for i in cell.inputs]
         circuit += [f"Cl{g}_{o} y{g}_{o} 0 0" for o in cell.outputs]
-        rest[g] = [alter_pwl(f"Vin{g}_{i}", [(0.0, 0.0), (1.0, 0.0)]) for i in cell.inputs]
+        rest[g] = {f"Vin{g}_{i}": [(0.0, 0.0), (1.0, 0.0)] for i in cell.inputs}
     for g in used:
         cell, spice, arcs = groups[g]
         for a_i, arc in enumerate(arcs):
@@ -259,26 +259,26 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
                     _, t2, t3 = edge_times(slews, window if copy_windows is None else copy_windows[k])
                     r = ramp(s)
                     a, y, vd = f"in{g}_{arc.related}", f"y{g}_{arc.pin}", f"Vd{g}"
-                    alters = [x for h in rest if h != g for x in rest[h]]
-                    alters += [alter_pwl(f"Vin{g}_{arc.related}", [(0.0, 0.0), (T1, 0.0), (T1 + r, v), (t2, v), (t2 + r, 0.0)])]
-                    alters += [alter_pwl(f"Vin{g}_{n}", [(0.0, v * val), (1.0, v * val)]) for n, val in held.items()]
-                    alters += [f"alter Cl{g}_{o} {(c if o == arc.pin else 0.0) * 1e-12:g}" for o in cell.outputs]
+                    pwl = {src: pts for h in rest if h != g for src, pts in rest[h].items()}
+                    pwl[f"Vin{g}_{arc.related}"] = [(0.0, 0.0), (T1, 0.0), (T1 + r, v), (t2, v), (t2 + r, 0.0)]
+                    pwl.update({f"Vin{g}_{n}": [(0.0, v * val), (1.0, v * val)] for n, val in held.items()})
+                    caps = [f"alter Cl{g}_{o} {(c if o == arc.pin else 0.0) * 1e-12:g}" for o in cell.outputs]
                     meas = []
                     for e, (t0, t1, in_dir) in enumerate(((T1, t2, "RISE"), (t2, t3, "FALL")), 1):
                         out_rise = (in_dir == "RISE") != arc.inverting
                         od = "RISE" if out_rise else "FALL"
                         lo, hi = (SLEW_LO, SLEW_HI) if out_rise else (SLEW_HI, SLEW_LO)
-                        td = f"TD={t0:g}n"
+                        td = f"TD={at(t0)}"
                         meas += [
                             (f"d{e}_{k}", f"TRIG v({a}) VAL={DELAY_TH * v:g} {td} {in_dir}=1 TARG v({y}) VAL={DELAY_TH * v:g} {td} {od}=1"),
                             (f"s{e}_{k}", f"TRIG v({y}) VAL={lo * v:g} {td} {od}=1 TARG v({y}) VAL={hi * v:g} {td} {od}=1"),
-                            (f"e{e}_{k}", f"INTEG i({vd}) FROM={t0:g}n TO={t1:g}n"),
-                            (f"q{e}_{k}", f"INTEG i(Vin{g}_{arc.related}) FROM={t0:g}n TO={t1:g}n"),
-                            (f"v{e}_{k}", f"FIND v({y}) AT={t1:g}n"),
+                            (f"e{e}_{k}", f"INTEG i({vd}) FROM={at(t0)} TO={at(t1)}"),
+                            (f"q{e}_{k}", f"INTEG i(Vin{g}_{arc.related}) FROM={at(t0)} TO={at(t1)}"),
+                            (f"v{e}_{k}", f"FIND v({y}) AT={at(t1)}"),
                         ] + window_measures(vd, k, e, t1)
                     # a little past the last window
                     runs.append(Run(f"copy {k}: {cell.base} {arc.related}->{arc.pin} slew {s:g} ns load {c:g} pF",
-                                    alters, f"tran {TSTEP:g}n {t3 + 0.1:g}n", meas))
+                                    pwl, caps, t3 + 0.1, TSTEP, meas))
     includes = tuple(sorted({Path(groups[g][1]) for g in used} | {Path(p) for p in includes}))
     deck = Deck(name, loop_body(circuit, runs), [n for r in runs for n, _ in r.measures], corner, includes,
                 options=FINE_OPTIONS, kind="NLDM", cell=groups[used[0]][0].base if len(used) == 1 else "")

@@ -63,8 +63,8 @@ from .nldm import (CAP_POINT, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SL
                    window_measures, window_of)
 from .leafsearch import Grid, Outcome, find_leaf
 from .seqcells import Seq
-from .spice import (CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, Run, SimulationError, alter_pwl,
-                    leakage_options, loop_body)
+from .spice import (CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, Run, SimulationError, at,
+                    drive_runs, leakage_options)
 
 PREP_SLEW = 0.1                   # ns, set-up edges before a measured edge
 SLOTS = (0.1, 2.0, 4.0)           # ns after the previous window: clock set-up edges A, B; data edge C
@@ -199,8 +199,9 @@ def edge_window(copies: list[EdgeCopy]) -> float:
 def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, name: str,
               window: float | None = None, copy_windows: dict[int, float] | None = None) -> tuple[Deck, list[EdgeCopy]]:
     """One deck, one ngspice process, holding every EdgeCopy of every item, each copy a transient
-    of its own (spice.loop_body: one instance per item, its input sources and loads altered per
-    run); measures per copy k and edge e (1, 2): d (delay, arcs only), s (transition, arcs only),
+    of its own (one instance per item, its input sources and loads altered per run), started from
+    the state its program's set-up edges leave EDGE_LEAD ns before its first measured edge
+    (spice.drive_runs); measures per copy k and edge e (1, 2): d (delay, arcs only), s (transition, arcs only),
     e (VPWR charge), q (input charge), v (output at the window end), b (output at the edge), i and
     j (VPWR current over the window's last STATIC_AVG and the one before). Each copy's edges
     follow its own ramp (_times). window: ns (default edge_window; a shorter one only for planted
@@ -219,7 +220,7 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
         circuit += [f"Vd{g} vd{g} 0 {v:g}", instance(str(g), s.name, ports, nets)]
         circuit += [f"Vin{g}_{p} in{g}_{p} 0 PWL(0 0 1n 0)" for p in s.inputs]
         circuit += [f"Cl{g}_{o} o{g}_{o} 0 {CONSTRAINT_LOAD:g}p" for o in s.outputs]
-        rest[g] = [alter_pwl(f"Vin{g}_{p}", [(0.0, 0.0), (1.0, 0.0)]) for p in s.inputs]
+        rest[g] = {f"Vin{g}_{p}": [(0.0, 0.0), (1.0, 0.0)] for p in s.inputs}
     for g, (s, sp, cs) in enumerate(items):
         for c in cs:
             check_slew(c.slew)
@@ -233,33 +234,35 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
             ev: dict[str, list] = {p: [] for p in s.inputs}
             for (prep, pin, lvl, _), (t0, te, _) in zip(c.program.edges, times):
                 for slot, p, x in prep:
-                    at = t0 + SLOTS[slot] if isinstance(slot, int) else te + r / 2 + slot - rp / 2
-                    ev[p].append((at, x, rp))
+                    when = t0 + SLOTS[slot] if isinstance(slot, int) else te + r / 2 + slot - rp / 2
+                    ev[p].append((when, x, rp))
                 ev[pin].append((te, lvl, r))
             out = s.err if c.role == "err" else s.q
-            alters = [a for h in rest if h != g for a in rest[h]]
-            alters += [alter_pwl(f"Vin{g}_{p}", _pwl_points(c.program.start[p], ev[p], v)) for p in s.inputs]
-            alters += [f"alter Cl{g}_{o} {(c.load if o == out else CONSTRAINT_LOAD) * 1e-12:g}" for o in s.outputs]
+            pwl = {src: pts for h in rest if h != g for src, pts in rest[h].items()}
+            pwl.update({f"Vin{g}_{p}": _pwl_points(c.program.start[p], ev[p], v) for p in s.inputs})
+            caps = [f"alter Cl{g}_{o} {(c.load if o == out else CONSTRAINT_LOAD) * 1e-12:g}" for o in s.outputs]
             y = f"o{g}_{out}"
             meas = []
             for e, ((_, pin, lvl, oe), (_, te, tw)) in enumerate(zip(c.program.edges, times), 1):
                 a = f"in{g}_{pin}"            # the delay runs from the measured pin's edge
-                td = f"TD={te:.6g}n"
+                td = f"TD={at(te)}"
                 in_dir = "RISE" if lvl else "FALL"
                 if oe:
                     od = "RISE" if oe > 0 else "FALL"
                     lo, hi = (SLEW_LO, SLEW_HI) if oe > 0 else (SLEW_HI, SLEW_LO)
                     meas += [(f"d{e}_{k}", f"TRIG v({a}) VAL={DELAY_TH * v:g} {td} {in_dir}=1 TARG v({y}) VAL={DELAY_TH * v:g} {td} {od}=1"),
                              (f"s{e}_{k}", f"TRIG v({y}) VAL={lo * v:g} {td} {od}=1 TARG v({y}) VAL={hi * v:g} {td} {od}=1")]
-                meas += [(f"e{e}_{k}", f"INTEG i(Vd{g}) FROM={te:.6g}n TO={tw:.6g}n"),
-                         (f"q{e}_{k}", f"INTEG i(Vin{g}_{pin}) FROM={te:.6g}n TO={tw:.6g}n"),
-                         (f"v{e}_{k}", f"FIND v({y}) AT={tw:.6g}n"),
-                         (f"b{e}_{k}", f"FIND v({y}) AT={te:.6g}n")] + window_measures(f"Vd{g}", k, e, tw)
+                meas += [(f"e{e}_{k}", f"INTEG i(Vd{g}) FROM={at(te)} TO={at(tw)}"),
+                         (f"q{e}_{k}", f"INTEG i(Vin{g}_{pin}) FROM={at(te)} TO={at(tw)}"),
+                         (f"v{e}_{k}", f"FIND v({y}) AT={at(tw)}"),
+                         (f"b{e}_{k}", f"FIND v({y}) AT={at(te)}")] + window_measures(f"Vd{g}", k, e, tw)
             runs.append(Run(f"copy {k}: {s.base} {c.role} {c.related} slew {c.slew:g} ns load {c.load:g} pF",
-                            alters, f"tran {TSTEP:g}n {times[-1][2] + 0.1:.6g}n", meas))
+                            pwl, caps, times[-1][2] + 0.1, TSTEP, meas))
     roles = sorted({c.role for c in copies})
-    deck = Deck(name, loop_body(circuit, runs), [n for r in runs for n, _ in r.measures], corner,
+    measures = [n for r in runs for n, _ in r.measures]
+    deck = Deck(name, circuit, measures, corner,
                 tuple(sorted({sp for _, sp, _ in items})), options=FINE_OPTIONS,
+                driver=lambda sess: drive_runs(sess, runs, PREP - EDGE_LEAD, name, measures),
                 kind=EDGE_KINDS.get(tuple(roles), "edge " + "+".join(roles)),
                 cell=items[0][0].base if len(items) == 1 else "")
     deck.window = window
@@ -269,6 +272,14 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
     deck.remake = lambda ws: edge_deck(items, corner, f"{name}_w{max(ws.values()):g}", window, ws)[0]
     return deck, copies
 
+
+# Every copy's first measured edge starts PREP ns into its run, after the same set-up edges as
+# every other copy of its program (slots, fixed ramps): its runs start from the state EDGE_LEAD ns
+# before that edge, simulated once per bench and program (spice.drive_runs). Measured on edff_1's
+# 36 clocked-arc copies at tt (2026-12-17): 40.1 CPU-s whole, 25.3 from the shared state; delays
+# within 3.3e-4, transitions 2.8e-4, supply charge 1.9e-5, input charge 1.1e-4 of the whole runs'
+# (the accuracy spec, char/accuracy.py, holds the entries to 0.5 % of a converged reference).
+EDGE_LEAD = 0.1                   # ns
 
 # the cost table's name for an edge deck by the roles of its copies
 EDGE_KINDS = {("arc",): "edge arcs", ("clock", "data"): "pin energy", ("err",): "ERR arcs"}
@@ -671,48 +682,24 @@ def _drive_searches(sess, s: Seq, corner: Corner, slews, todo: list[Search], hin
 
 
 def _prefix_states(sess, s: Seq, corner: Corner, check: str, deck_name: str) -> dict:
-    """Run a flop's prefix (0..PREFIX_END ns) once per D edge in the deck's circuit, and load a
-    copy of the circuit per edge whose .ic holds every node voltage at PREFIX_END (16 digits).
-    Returns the circuits' numbers for setcirc: {True: D rise, False: D fall, None: the deck's own}."""
+    """A flop's prefix (0..PREFIX_END ns) run once per D edge in the deck's circuit, a copy of the
+    circuit per edge from its state then (spice.Session.states). Returns the circuits' numbers for
+    setcirc: {True: D rise, False: D fall, None: the deck's own}."""
     v = corner.vdd
     rp = ramp(PREP_SLEW)
-    work = Path(sess.src).parent
-    circuit = Path(sess.src).read_text().splitlines()
     end = f"{PREFIX_END * 1e-9:.12g}"
-    titles = {}
+    prefixes = {}
     for d_rise in (True, False):
         old = 0 if d_rise else 1
         d0, pre = (old, []) if check == "setup" else (1 - old, [(CAPTURE_END + 0.5, 1 - old), (CAPTURE_END + 0.5 + rp, old)])
         clk = [(0, 0), (0.5, 0), (0.5 + rp, v), (CAPTURE_END, v), (CAPTURE_END + rp, 0)]
-        data = work / f"{deck_name}_prefix{int(d_rise)}.txt"
-        # the run a search run starts with, stopped at PREFIX_END (a breakpoint of D's source
-        # there, so that a time step ends on it)
-        sess.send(["alter @vclk[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in clk) + " ]",
-                   "alter @vdat[pwl] = [ 0 " + f"{d0 * v:g} " + " ".join(f"{t * 1e-9:.6g} {x * v:g}" for t, x in pre)
-                   + f" {end} {old * v:g} ]",
-                   f"stop when time ge {end}", f"tran {TSTEP * 1e-9:.6g} {(T_CLOSE + TAIL) * 1e-9:.6g}", "delete all",
-                   "set wr_vecnames", "set wr_singlescale", "option numdgt=15", f"wrdata {data} all",
-                   "let tsave = time[length(time)-1]", "echo PREFIX $&tsave", "option numdgt=6", "destroy all"])
-        rows = [l.split() for l in data.read_text().splitlines() if l.strip()]
-        names, last = rows[0], rows[-1]
-        if len(names) != len(last) or abs(float(last[names.index("time")]) - PREFIX_END * 1e-9) > 1e-15:
-            raise SimulationError(f"{deck_name}: the prefix run did not stop at {PREFIX_END:g} ns ({data})")
-        ics = [f".ic v({n})={x}" for n, x in zip(names, last) if n != "time" and "#" not in n]
-        title = f"* {deck_name}_ic{int(d_rise)}: the circuit from its state at {PREFIX_END:g} ns, D {'rise' if d_rise else 'fall'}"
-        copy = work / f"{deck_name}_ic{int(d_rise)}.sp"
-        copy.write_text("\n".join([title] + circuit[1:-1] + ics + [".end", ""]))
-        titles[d_rise] = title
-    listing = sess.send([f"source {work / f'{deck_name}_ic1.sp'}", f"source {work / f'{deck_name}_ic0.sp'}", "setcirc"])
-    numbers = {}
-    for line in listing.splitlines():
-        words = line.replace("Current", "").split(None, 1)
-        if len(words) == 2 and words[0].isdigit():
-            numbers[words[1].strip().lower()] = words[0]          # ngspice lists titles in lower case
-    head = Path(sess.src).read_text().splitlines()[0].strip()
-    try:
-        return {True: numbers[titles[True].lower()], False: numbers[titles[False].lower()], None: numbers[head.lower()]}
-    except KeyError as e:
-        raise SimulationError(f"{deck_name}: circuit {e} not among ngspice's circuits:\n{listing[-1500:]}") from None
+        # the run a search run starts with (a point of D's source at PREFIX_END: a breakpoint)
+        prefixes[d_rise] = (["alter @vclk[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in clk) + " ]",
+                             "alter @vdat[pwl] = [ 0 " + f"{d0 * v:g} "
+                             + " ".join(f"{t * 1e-9:.6g} {x * v:g}" for t, x in pre) + f" {end} {old * v:g} ]"],
+                            f"tran {TSTEP * 1e-9:.6g} {(T_CLOSE + TAIL) * 1e-9:.6g}", PREFIX_END)
+    numbers, own = sess.states(prefixes, Path(sess.src).parent, deck_name)
+    return {**numbers, None: own}
 
 
 def _answer(out: str, tag: str, n: int, src) -> list[str]:

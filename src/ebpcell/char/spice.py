@@ -96,12 +96,47 @@ class Deck:
 
 @dataclass
 class Run:
-    """One transient of a loop deck: the sources and loads it alters, its `tran` line, and its
-    measurements (name, ngspice .meas specification without `tran`)."""
+    """One transient of a loop deck: its sources' PWL points (ns, V), its other `alter` lines
+    (loads), its stop time (ns, largest step `step` ns) and its measurements (name, ngspice .meas
+    specification without `tran`, each time written as at(ns) so that lines(shift) can move it).
+    lines(shift): the control lines of the run started `shift` ns late, from the state a prefix
+    circuit holds at that time (Session.states: its .ic, `tran ... uic`)."""
     label: str
+    pwl: dict[str, list[tuple[float, float]]]
     alters: list[str]
-    tran: str
+    stop: float
+    step: float
     measures: list[tuple[str, str]]
+
+    def lines(self, shift: float = 0.0) -> list[str]:
+        tail = " uic" if shift else ""
+        return ([f"* {self.label}"] + [alter_pwl(src, pts, shift) for src, pts in self.pwl.items()] + self.alters
+                + [f"tran {self.step:g}n {self.stop - shift:.6g}n{tail}"]
+                + [f"meas tran {n} {_AT.sub(lambda m: f'{float(m.group(1)) - shift:.6g}n', spec)}"
+                   for n, spec in self.measures] + ["destroy all"])
+
+    def still_at(self, t: float) -> bool:
+        """No source is ramping at t ns (a run may start there from a saved state)."""
+        for pts in self.pwl.values():
+            before = [x for tp, x in pts if tp <= t]
+            after = [x for tp, x in pts if tp > t]
+            if before and after and before[-1] != after[0]:
+                return False
+        return True
+
+    def before(self, t: float) -> tuple:
+        """What the run does up to t ns (its prefix's key): every source's points up to then, and
+        its loads (a load still charging at t would carry its own charge)."""
+        return (tuple((src, tuple(pt for pt in pts if pt[0] <= t)) for src, pts in sorted(self.pwl.items()))
+                + tuple(self.alters))
+
+
+_AT = re.compile(r"\{T:([^}]+)\}")
+
+
+def at(t_ns: float) -> str:
+    """A time (ns) in a Run's measurement, written by Run.lines."""
+    return f"{{T:{t_ns!r}}}"
 
 
 def loop_body(circuit: list[str], runs: list[Run]) -> list[str]:
@@ -110,13 +145,19 @@ def loop_body(circuit: list[str], runs: list[Run]) -> list[str]:
     so one run's edges set no other run's time steps."""
     out = list(circuit) + [".control", "set noaskquit"]
     for r in runs:
-        out += [f"* {r.label}", *r.alters, r.tran, *[f"meas tran {n} {m}" for n, m in r.measures], "destroy all"]
+        out += r.lines()
     return out + ["quit", ".endc"]
 
 
-def alter_pwl(source: str, points: list[tuple[float, float]]) -> str:
-    """An `alter` line giving voltage source `source` the PWL points (ns, V)."""
-    return f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in points) + " ]"
+def alter_pwl(source: str, points: list[tuple[float, float]], shift: float = 0.0) -> str:
+    """An `alter` line giving voltage source `source` the PWL points (ns, V); shift (ns): the
+    source as seen from that time on (its level then at 0, each later point moved by -shift,
+    from the same six-digit times the unshifted line holds)."""
+    if not shift:
+        return f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{t * 1e-9:.6g} {x:g}" for t, x in points) + " ]"
+    level = [x for t, x in points if t <= shift][-1]
+    later = [(float(f"{t * 1e-9:.6g}") - shift * 1e-9, x) for t, x in points if t > shift]
+    return f"alter @{source.lower()}[pwl] = [ 0 {level:g} " + " ".join(f"{t:.12g} {x:g}" for t, x in later) + " ]"
 
 
 def parse_measures(stdout: str, expected: list[str], where: str, stderr: str = "") -> dict[str, float]:
@@ -217,6 +258,44 @@ class Session:
         self._log.write("".join(out))
         return "".join(out)
 
+    def states(self, prefixes: dict, work: Path, name: str) -> tuple[dict, str]:
+        """Circuits started from saved states: prefixes[key] = (control lines that set the
+        sources, the `tran` line, t ns). Each prefix runs in this session's circuit and stops at t
+        (a breakpoint at t must be among its sources' points, so that a time step ends there);
+        every node voltage then (16 digits) becomes an .ic of a copy of the circuit, loaded with
+        `source`. Device-internal nodes ('#') take no .ic: under `uic` they start at 0 V and
+        settle through their body resistors in the first steps. Returns {key: the copy's number
+        for setcirc} and this circuit's number."""
+        circuit = self.src.read_text().splitlines()
+        titles, copies = {}, []
+        for n, (key, (alters, tran, t)) in enumerate(prefixes.items()):
+            data = work / f"{name}_state{n}.txt"
+            self.send(alters + [f"stop when time ge {t * 1e-9:.12g}", tran, "delete all", "set wr_vecnames",
+                                "set wr_singlescale", "option numdgt=15", f"wrdata {data} all", "option numdgt=6",
+                                "destroy all"])
+            rows = [line.split() for line in data.read_text().splitlines() if line.strip()]
+            names = rows[0]
+            # the time step that ends on the breakpoint at t (the stop may come a step after it)
+            ti = names.index("time")
+            last = min(rows[1:], key=lambda r: abs(float(r[ti]) - t * 1e-9))
+            if len(names) != len(last) or abs(float(last[ti]) - t * 1e-9) > 1e-17:
+                raise SimulationError(f"{name}: the prefix run has no time step at {t:g} ns ({data})")
+            ics = [f".ic v({v})={x}" for v, x in zip(names, last) if v != "time" and "#" not in v]
+            titles[key] = f"* {name}_state{n}: the circuit from its state at {t:g} ns"
+            copy = work / f"{name}_state{n}.sp"
+            copy.write_text("\n".join([titles[key]] + circuit[1:-1] + ics + [".end", ""]))
+            copies.append(copy)
+        listing = self.send([f"source {c}" for c in copies] + ["setcirc"])
+        numbers = {}
+        for line in listing.splitlines():
+            words = line.replace("Current", "").split(None, 1)
+            if len(words) == 2 and words[0].isdigit():
+                numbers[words[1].strip().lower()] = words[0]          # ngspice lists titles in lower case
+        try:
+            return {k: numbers[t.lower()] for k, t in titles.items()}, numbers[circuit[0].strip().lower()]
+        except KeyError as e:
+            raise SimulationError(f"{name}: circuit {e} not among ngspice's circuits:\n{listing[-1500:]}") from None
+
     def close(self) -> tuple[int, float]:
         """Quit ngspice; its exit status and CPU seconds (from wait4)."""
         try:
@@ -238,6 +317,41 @@ class Session:
         if self._p.poll() is None:
             self._p.kill()
         self._p.wait()
+
+
+# Runs that share a state, at the least: a state costs a prefix run and a `source` of the circuit
+# (~0.7 CPU-s for a flop), a run from it saves its prefix (~0.26 CPU-s of edff_1's 0.86 per
+# clocked-arc run, measured 2026-12-17), so fewer runs than this run whole.
+MIN_SHARED = 4
+
+
+def drive_runs(sess: Session, runs: list[Run], start: float, name: str, measures: list[str]) -> dict[str, float]:
+    """A driver (Deck.driver) for runs that do the same up to `start` ns (Run.before: sources and
+    loads), in groups: each group's prefix is simulated once (Session.states) and its runs start
+    from that state, `start` ns late; a run whose sources ramp at `start` runs whole in the deck's
+    own circuit."""
+    groups: dict[tuple, list[Run]] = {}
+    for r in runs:
+        if r.still_at(start):
+            groups.setdefault(r.before(start), []).append(r)
+    groups = {k: rs for k, rs in groups.items() if len(rs) >= MIN_SHARED}
+    prefixes = {}
+    for key, rs in groups.items():
+        first = rs[0]
+        # its sources to `start` (a point there: a breakpoint), then held
+        pre = {src: [pt for pt in pts if pt[0] < start] + [(start, [x for t, x in pts if t <= start][-1])]
+               for src, pts in first.pwl.items()}
+        prefixes[key] = ([alter_pwl(src, pts) for src, pts in pre.items()] + first.alters,
+                         f"tran {first.step:g}n {first.stop:.6g}n", start)
+    numbers, own = sess.states(prefixes, sess.src.parent, name) if prefixes else ({}, "")
+    out = []
+    for r in runs:
+        key = r.before(start) if r.still_at(start) else None
+        if key not in groups:
+            out.append(sess.send(([f"setcirc {own}"] if own else []) + r.lines()))
+        else:
+            out.append(sess.send([f"setcirc {numbers[key]}"] + r.lines(start)))
+    return parse_measures("".join(out), measures, f"{sess.src}")
 
 
 def _run_interactive(deck: Deck, src: Path, log_path: Path) -> dict[str, float]:
