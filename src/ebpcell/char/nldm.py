@@ -233,14 +233,8 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
     used = [g for g in range(len(groups)) if points is None or any(p[0] == g for p in points)]
     for g in used:
         cell, spice, _ = groups[g]
-        ports = subckt_ports(spice, cell.name)
-        nets = {"VGND": "0", "VNB": "0", "VPWR": f"vd{g}", "VPB": f"vd{g}"}
-        nets.update({i: f"in{g}_{i}" for i in cell.inputs})
-        nets.update({o: f"y{g}_{o}" for o in cell.outputs})
-        circuit += [f"Vd{g} vd{g} 0 {v:g}", instance(str(g), cell.name, ports, nets)]
-        circuit += [f"Vin{g}_{i} in{g}_{i} 0 PWL(0 0 1n 0)" for i in cell.inputs]
-        circuit += [f"Cl{g}_{o} y{g}_{o} 0 0" for o in cell.outputs]
-        rest[g] = {f"Vin{g}_{i}": [(0.0, 0.0), (1.0, 0.0)] for i in cell.inputs}
+        lines, rest[g] = bench_instance(g, cell.name, spice, cell.inputs, cell.outputs, v, 0.0)
+        circuit += lines
     for g in used:
         cell, spice, arcs = groups[g]
         for a_i, arc in enumerate(arcs):
@@ -258,7 +252,7 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
                         continue
                     _, t2, t3 = edge_times(slews, window if copy_windows is None else copy_windows[k])
                     r = ramp(s)
-                    a, y, vd = f"in{g}_{arc.related}", f"y{g}_{arc.pin}", f"Vd{g}"
+                    a, y, vd = f"in{g}_{arc.related}", f"o{g}_{arc.pin}", f"Vd{g}"
                     pwl = {src: pts for h in rest if h != g for src, pts in rest[h].items()}
                     pwl[f"Vin{g}_{arc.related}"] = [(0.0, 0.0), (T1, 0.0), (T1 + r, v), (t2, v), (t2 + r, 0.0)]
                     pwl.update({f"Vin{g}_{n}": [(0.0, v * val), (1.0, v * val)] for n, val in held.items()})
@@ -290,6 +284,21 @@ def timing_deck(groups: list[tuple[object, Path, list[ArcCond]]], corner: Corner
     deck.remake = lambda ws: timing_deck(groups, corner, f"{name}_w{max(ws.values()):g}", slews, loads, includes,
                                          points, window, ws)[0]
     return deck, index
+
+
+def bench_instance(g: int, cell: str, spice: Path, inputs, outputs, vdd: float, load_pf: float) -> tuple[list[str], dict]:
+    """Instance g of `cell` for a loop deck: its own supply Vd<g>, a PWL source Vin<g>_<pin> on
+    every input (net in<g>_<pin>), a load Cl<g>_<pin> of load_pf on every output (net o<g>_<pin>),
+    each altered per run. Returns the lines and the PWL points that hold its inputs at 0 (for the
+    runs of other instances of the deck)."""
+    ports = subckt_ports(spice, cell)
+    nets = {"VGND": "0", "VNB": "0", "VPWR": f"vd{g}", "VPB": f"vd{g}"}
+    nets.update({i: f"in{g}_{i}" for i in inputs})
+    nets.update({o: f"o{g}_{o}" for o in outputs})
+    lines = [f"Vd{g} vd{g} 0 {vdd:g}", instance(str(g), cell, ports, nets)]
+    lines += [f"Vin{g}_{i} in{g}_{i} 0 PWL(0 0 1n 0)" for i in inputs]
+    lines += [f"Cl{g}_{o} o{g}_{o} 0 {f'{load_pf:g}p' if load_pf else '0'}" for o in outputs]
+    return lines, {f"Vin{g}_{i}": [(0.0, 0.0), (1.0, 0.0)] for i in inputs}
 
 
 def edge_times(slews, window: float) -> tuple[float, float, float]:

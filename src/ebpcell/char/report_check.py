@@ -13,8 +13,11 @@ A number written right after '=' (T=10, Q=0) is a label, compared as text.
 """
 from __future__ import annotations
 
+import datetime
 import re
+import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 NUMBER = re.compile(r"(?<![\w.#=])-?\d+(?:\.\d+)?(?![\w.#])")
 
@@ -196,3 +199,18 @@ def move_figure(text: str, table: Table, row: int, col: int, figure: int, value:
     end = "\n" if lines[n].endswith("\n") else ""
     lines[n] = "| " + " | ".join(cells) + " |" + end
     return "".join(lines)
+
+
+def run_stamp() -> str:
+    """The run a report comes from: the checkout's commit (with '+' when it has uncommitted
+    changes) and today's date (UTC), for the report's header; 'commit unknown' outside a checkout."""
+    root = Path(__file__).resolve().parents[3]
+    try:
+        sha = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                             text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        commit = f"commit {sha}{'+' if dirty else ''}"
+    except (OSError, subprocess.CalledProcessError):
+        commit = "commit unknown"
+    return f"Run: {commit}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}."

@@ -59,8 +59,8 @@ from .corners import Corner, check_load, check_slew
 from .logic import ArcCond
 from .netlist import instance, subckt_ports
 from .nldm import (CAP_POINT, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SLEWS, TSTEP, WINDOW,
-                   ArcTables, Unsettled, UnsettledCopies, merge_worst, ramp, tables_from, timing_deck, window_energy,
-                   window_measures, window_of)
+                   ArcTables, Unsettled, UnsettledCopies, bench_instance, merge_worst, ramp, tables_from, timing_deck,
+                   window_energy, window_measures, window_of)
 from .leafsearch import Grid, Outcome, find_leaf
 from .seqcells import Seq
 from .spice import (CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, Run, SimulationError, at,
@@ -211,16 +211,10 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
     window = edge_window([c for _, _, cs in items for c in cs]) if window is None else window
     rp = ramp(PREP_SLEW)
     circuit, runs, copies = [f"* {name}: sequential edge bench, one transient per copy"], [], []
-    rest = {}                                       # item -> alter lines that hold its inputs still
+    rest = {}                                       # item -> PWL points that hold its inputs still
     for g, (s, sp, cs) in enumerate(items):
-        ports = subckt_ports(sp, s.name)
-        nets = {"VGND": "0", "VNB": "0", "VPWR": f"vd{g}", "VPB": f"vd{g}"}
-        nets.update({p: f"in{g}_{p}" for p in s.inputs})
-        nets.update({o: f"o{g}_{o}" for o in s.outputs})
-        circuit += [f"Vd{g} vd{g} 0 {v:g}", instance(str(g), s.name, ports, nets)]
-        circuit += [f"Vin{g}_{p} in{g}_{p} 0 PWL(0 0 1n 0)" for p in s.inputs]
-        circuit += [f"Cl{g}_{o} o{g}_{o} 0 {CONSTRAINT_LOAD:g}p" for o in s.outputs]
-        rest[g] = {f"Vin{g}_{p}": [(0.0, 0.0), (1.0, 0.0)] for p in s.inputs}
+        lines, rest[g] = bench_instance(g, s.name, sp, s.inputs, s.outputs, v, CONSTRAINT_LOAD)
+        circuit += lines
     for g, (s, sp, cs) in enumerate(items):
         for c in cs:
             check_slew(c.slew)

@@ -32,7 +32,10 @@ from .models import deck_models
 # current free of trapezoidal ringing. Measured on tpdicelat_1's edge copies (tt, one per deck)
 # against a 5 fs-step reference: delays within 0.01 %, transitions 0.02 %, energies 0.09 %, input
 # charge 0.07 % (trapezoidal at reltol 1e-4: charge 15 % off; at 1e-5: 0.3 %, with the supply
-# current at a window's end ringing at 0.5 uA where it settles to 10 pA).
+# current at a window's end ringing at 0.5 uA where it settles to 10 pA). The accuracy spec
+# (char/accuracy.py, checked on a sample of every deck kind by tests/test_char_accuracy.py) holds
+# the entries to a reltol 1e-6 Gear reference: its worst, as built, transitions 0.16 % (inv_1's fall
+# at ss), of a 0.5 % limit; reltol 1e-4 Gear, a third cheaper on the edge decks, fails it.
 OPTIONS = ".option reltol=1e-4 trtol=3 chgtol=1e-16 klu"
 FINE_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu method=gear"
 # CONSTRAINT_OPTIONS serve the setup/hold searches (seqchar.constraint_deck): their gate is one
