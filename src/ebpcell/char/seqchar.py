@@ -592,6 +592,10 @@ HINT_NUDGE = 1e-5
 
 
 def _drive_searches(sess, s: Seq, corner: Corner, slews, todo: list[Search], hints: dict, deck_name: str) -> dict[str, float]:
+    """constraint_deck's driver: the searches in table order, each the safe end first (it sets the
+    reference delay), then find_leaf over the bisection's grids (the narrow bracket around the
+    neighbours' guess first, past the first row) from its hint; the values constraint_results
+    reads (c<k>_hi, _lo, _safe, _unsafe, _ref) and the probes made and islands seen."""
     v = corner.vdd
     values: dict[str, float] = {}
     found: dict[tuple, str] = {}                       # (d_rise, i, j) -> passing end, as ngspice holds it

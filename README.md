@@ -142,13 +142,25 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   taken for max are planted and caught (`tests/test_liberty_bench.py`).
 - Characterisation runs one ngspice process per cell, corner and bench (NLDM, clocked arcs, pin
   energy, ERR arcs, setup search, hold search, leakage, function), one transient per table point.
+  The clocked-arc, pin-energy and ERR runs that share their set-up edges start from one saved state
+  0.1 ns before their first measured edge, and a flop's setup/hold probes from its state after the
+  capture pulse (4.4 ns): the `.ic` of every node of a copy of the circuit (`Session.states`).
   A setup/hold entry is the passing end of a leaf of a fixed bisection; the search
   (`src/ebpcell/char/leafsearch.py`) probes the leaf of a hint first (the committed view's entry,
   `ebpcell build --hints DIR`, default `views/`; else the neighbouring table point's result), then
-  gallops and narrows, and ends with both ends of the leaf simulated: about 3 transients a point
-  where the bisection took 14. A hint decides only where a search looks: moved by several leaves
-  either way, or absent, the same entries come out (`tests/test_constraint_search.py`), and a
-  failing offset seen above a passing one stops the build as not monotone (`tests/test_leafsearch.py`).
+  gallops and narrows, and ends with both ends of the leaf simulated (and the narrow bracket's
+  ends, where it chose that bracket): 3 to 5 transients a point where the bisection took 14. A hint
+  decides only where a search looks: moved by several leaves either way, or absent, the same
+  entries come out (`tests/test_constraint_search.py`). Where pass and fail are not monotone in the
+  offset (tpdicelat_1's setup with D falling passes again closer to the edge), the entry lies
+  above the highest failing offset simulated, and the Liberty and the build's log say so beside it.
+- The accuracy spec (`src/ebpcell/char/accuracy.py`): on a fixed sample of every deck kind, the
+  Liberty's entries against the same benches at reltol 1e-6 with Gear integration: delays and
+  transitions within 0.5 %, energies within 0.2 % of the supply's energy plus 5 aJ, constraints
+  within one 0.5 ps leaf (`tests/test_char_accuracy.py`, on every `make check`).
+- What the characterisation costs: `build/cost.md` (every deck's ngspice CPU seconds, by cell,
+  corner and kind); two builds compared by kind: `python -m ebpcell.costs A/cost.json B/cost.json`.
+  The before/after table of issue 25 is in `reports/signoff.md`.
 - Characterisation conventions the bench holds it to: a non_unate table holds the worse of both input
   edges per output edge; an energy window must end settled (output at its rail, supply current steady),
   else it is extended, else an error; leakage is simulated with gmin 1e-18 S (ngspice's default 1e-12 S
