@@ -29,7 +29,7 @@ def scratch(tmp_path_factory, worker_id) -> Path:
 # take minutes; most other files seconds).
 LONGEST_FIRST = ("test_reports.py", "test_block.py", "test_library_views.py", "test_liberty_bench.py",
                  "test_seu_targets.py", "test_seqchar_function.py", "test_seq_schematics.py", "test_pcell_sweep.py",
-                 "test_seu.py", "test_library_drc.py")
+                 "test_seu.py", "test_library_drc.py", "test_constraint_search.py", "test_char_accuracy.py")
 
 
 def pytest_collection_modifyitems(session, config, items):

@@ -91,3 +91,16 @@ def test_two_builds_compared_by_kind(tmp_path):
     r = subprocess.run([sys.executable, "-m", "ebpcell.costs", str(tmp_path / "b.json"), str(tmp_path / "bad.json")],
                        capture_output=True, text=True)
     assert r.returncode == 2 and r.stdout == "" and len(r.stderr.strip().splitlines()) == 1 and "bad.json" in r.stderr
+
+
+def test_signoff_report_keeps_the_cost_section(tmp_path):
+    """`make check` rewrites reports/signoff.md from this run's results but keeps the section of
+    issue 25's before/after table as it is; the committed report carries it."""
+    from conftest import KEPT_HEADING, ROOT, _kept
+    committed = (ROOT / "reports" / "signoff.md").read_text()
+    assert KEPT_HEADING in committed and "| before | baa8ca2 |" in committed
+    p = tmp_path / "signoff.md"
+    p.write_text("# Sign-off summary\n\n| check |\n" + "\n" + KEPT_HEADING + " (issue 25)\n\nkept\n")
+    assert _kept(p) == "\n" + KEPT_HEADING + " (issue 25)\n\nkept\n"
+    p.write_text("# Sign-off summary\n")
+    assert _kept(p) == "" and _kept(tmp_path / "none.md") == ""
