@@ -56,3 +56,31 @@ def test_the_entry_does_not_depend_on_the_hint(cell, c, check, move, scratch):
         # from the committed entry: the safe end and the leaf's two ends, and on a narrow bracket
         # its two ends (as the bisection simulated them to choose it), nothing else
         assert all(p <= (3 if x.i == 0 else 5) for p, x in zip(probes, todo)), probes
+
+
+def test_hints_from_a_folder(tmp_path):
+    """constraint_hints: every setup/hold entry of a corner's file, keyed (check, D rise, i, j); a
+    corner without a file has none (a new corner); a table over another index is not used."""
+    c = "tt_025C_1v80"
+    got = constraint_hints(ROOT / "views", [c, "ss_100C_1v60"])
+    assert set(got) == {c, "ss_100C_1v60"} and len(got[c]["ebpcell__edff_1"]) == 36
+    (tmp_path / "ebpcell__ss_100C_1v60.lib").write_text((ROOT / "views" / "ebpcell__ss_100C_1v60.lib").read_text()
+                                                        .replace('index_1 ("0.01000, 0.30000, 1.50000");',
+                                                                 'index_1 ("0.01000, 0.30000, 1.40000");'))
+    other = constraint_hints(tmp_path, [c, "ss_100C_1v60"])
+    assert c not in other and other["ss_100C_1v60"] == {}
+
+
+@pytest.mark.parametrize("damage", ["cut_short", "not_liberty"])
+def test_unreadable_hints_stop_the_build_before_it_writes(damage, tmp_path):
+    """A hints file that cannot be read: one line naming it, exit 2, no build folder."""
+    import subprocess
+    import sys
+    text = (ROOT / "views" / "ebpcell__tt_025C_1v80.lib").read_text()
+    hints = tmp_path / "hints"
+    hints.mkdir()
+    (hints / "ebpcell__tt_025C_1v80.lib").write_text(text[:3000] if damage == "cut_short" else "library (x) { cell ( }")
+    r = subprocess.run([sys.executable, "-m", "ebpcell.cli", "build", "inv_1", "--hints", str(hints),
+                        "--out", str(tmp_path / "out")], capture_output=True, text=True)
+    assert r.returncode == 2 and r.stdout == "" and not (tmp_path / "out").exists()
+    assert len(r.stderr.strip().splitlines()) == 1 and "ebpcell__tt_025C_1v80.lib cannot be read" in r.stderr

@@ -74,18 +74,22 @@ def test_interactive_deck_that_ends_early_is_an_error(case, scratch):
 
 
 def test_runs_from_a_shared_state_agree_with_whole_runs(scratch):
-    """drive_runs: runs with the same set-up step (1 ns) and load start from one saved state at
-    4.9 ns and measure their own edges from 5 ns; one with another load (the 2 ns RC is still
-    charging at 4.9 ns) from a state of its own; one whose source ramps at 4.9 ns runs whole. The
-    measurements agree with the same runs simulated whole (loop_body)."""
-    circuit = ["Vin a 0 PWL(0 0 1n 0)", "R1 a b 1k", "C1 b 0 1p"]
+    """drive_runs: runs with the same set-up step (1 ns) and load (4 of them, MIN_SHARED) start
+    from one saved state at 4.9 ns and measure their own edges from 5 ns; 4 with another load
+    (the 2 ns RC still charging at 4.9 ns) from a state of their own; one whose source ramps at
+    4.9 ns, and one alone with its set-up (fewer than MIN_SHARED), run whole. The measurements
+    agree with the same runs simulated whole (loop_body)."""
+    assert S.MIN_SHARED == 4
+    # node b#: named as Magic names an unlabelled net, it must take its .ic like any node
+    circuit = ["Vin a 0 PWL(0 0 1n 0)", "R1 a b# 1k", "C1 b# 0 1p", "R2 b# b 1", "C2 b 0 1f"]
 
-    def run(k, edge_at, c, slope=0.2):
-        pts = [(0, 0), (1, 0), (1.1, 0.9), (edge_at, 0.9), (edge_at + slope, 1.8)]
+    def run(k, edge_at, c, step_at=1.0):
+        pts = [(0, 0), (step_at, 0), (step_at + 0.1, 0.9), (edge_at, 0.9), (edge_at + 0.2 + 0.1 * k, 1.8)]
         return S.Run(f"run {k}", {"Vin": pts}, [f"alter C1 {c}e-12"], 15.0, 0.05,
                      [(f"d_{k}", f"TRIG v(a) VAL=1.35 TD={S.at(edge_at)} RISE=1 TARG v(b) VAL=1.35 TD={S.at(edge_at)} RISE=1"),
                       (f"q_{k}", f"INTEG i(Vin) FROM={S.at(edge_at)} TO={S.at(14.0)}")])
-    runs = [run(0, 5.0, 1), run(1, 5.0, 2), run(2, 4.8, 1), run(3, 5.0, 1, 0.5)]
+    runs = ([run(k, 5.0, 1) for k in range(4)] + [run(k, 5.0, 2) for k in range(4, 8)]
+            + [run(8, 4.8, 1), run(9, 5.0, 1, step_at=1.5)])
     names = [n for r in runs for n, _ in r.measures]
     whole = S.run_deck(S.Deck("whole_rc", S.loop_body(circuit, runs), names, TT), scratch / "session")
     shared = S.run_deck(S.Deck("shared_rc", circuit, names, TT,
@@ -93,4 +97,7 @@ def test_runs_from_a_shared_state_agree_with_whole_runs(scratch):
     for n in names:
         assert shared[n] == pytest.approx(whole[n], rel=2e-3), n
     assert sorted(p.name for p in (scratch / "session").glob("shared_rc_state*.sp")) == ["shared_rc_state0.sp", "shared_rc_state1.sp"]
-    assert not runs[2].still_at(4.9) and runs[0].before(4.9) == runs[3].before(4.9) != runs[1].before(4.9)
+    ics = [l for l in (scratch / "session" / "shared_rc_state0.sp").read_text().splitlines() if l.startswith(".ic")]
+    assert sorted(l.split("=")[0] for l in ics) == [".ic v(a)", ".ic v(b#)", ".ic v(b)"]     # not vin#branch
+    assert not runs[8].still_at(4.9) and runs[0].before(4.9) == runs[3].before(4.9) != runs[4].before(4.9)
+    assert runs[9].before(4.9) != runs[0].before(4.9)

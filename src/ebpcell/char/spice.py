@@ -135,6 +135,8 @@ class Run:
 
 
 _AT = re.compile(r"\{T:([^}]+)\}")
+# wrdata's names of a device's internal nodes and of branch currents (m.x0.mnfet#body, vdd#branch)
+_INTERNAL = re.compile(r"#[a-z]+$")
 
 
 def at(t_ns: float) -> str:
@@ -266,8 +268,9 @@ class Session:
         sources, the `tran` line, t ns). Each prefix runs in this session's circuit and stops at t
         (a breakpoint at t must be among its sources' points, so that a time step ends there);
         every node voltage then (16 digits) becomes an .ic of a copy of the circuit, loaded with
-        `source`. Device-internal nodes ('#') take no .ic: under `uic` they start at 0 V and
-        settle through their body resistors in the first steps. Returns {key: the copy's number
+        `source`. Device-internal nodes and branch currents (name#body, name#branch: _INTERNAL) take
+        no .ic: under `uic` the nodes start at 0 V and settle through their body resistors in the
+        first steps. A circuit node may end in '#' (Magic's unnamed nets, a_560_47#): it takes one. Returns {key: the copy's number
         for setcirc} and this circuit's number."""
         circuit = self.src.read_text().splitlines()
         titles, copies = {}, []
@@ -283,7 +286,7 @@ class Session:
             last = min(rows[1:], key=lambda r: abs(float(r[ti]) - t * 1e-9))
             if len(names) != len(last) or abs(float(last[ti]) - t * 1e-9) > 1e-17:
                 raise SimulationError(f"{name}: the prefix run has no time step at {t:g} ns ({data})")
-            ics = [f".ic v({v})={x}" for v, x in zip(names, last) if v != "time" and "#" not in v]
+            ics = [f".ic v({v})={x}" for v, x in zip(names, last) if v != "time" and not _INTERNAL.search(v)]
             titles[key] = f"* {name}_state{n}: the circuit from its state at {t:g} ns"
             copy = work / f"{name}_state{n}.sp"
             copy.write_text("\n".join([titles[key]] + circuit[1:-1] + ics + [".end", ""]))
