@@ -100,3 +100,33 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | two cells overlapping | block | router violations | yes |
 | two inverter inputs swapped in the netlist | block | LVS | yes |
 | weak tie-high device (L 0.15 -> 15 um) | tiehi | function tt_025C_1v80 | yes |
+
+## Characterisation cost (issue 25)
+
+Two builds of all 21 cells at tt_025C_1v80 and ss_100C_1v60 from clean, one after the other on the
+same 2 cores (`taskset -c 6,7`) of one 8-core machine of this kind (AMD EPYC; the other cores busy
+with other runs), 2026-12-17: `build_library(out=DIR)` (what `ebpcell build --out DIR` runs), every
+deck's ngspice CPU seconds from wait4 as `ebpcell.char.spice` records them (build/cost.json; the
+first build's decks classed by kind with its own code). This section is kept as it is by `make check`.
+
+| build | commit | decks | ngspice CPU-s | Liberty step, wall |
+|---|---|---:|---:|---:|
+| before | baa8ca2 | 730 | 4906 | 2809 s |
+| after | 5a2381e | 148 | 1843 | 933 s |
+
+By deck kind (`python -m ebpcell.costs BEFORE/cost.json AFTER/cost.json`):
+
+| deck kind | decks before | CPU-s before | decks after | CPU-s after | after / before |
+|---|---:|---:|---:|---:|---:|
+| hold search | 18 | 1586 | 18 | 278 | 0.18 |
+| setup search | 18 | 1512 | 18 | 371 | 0.25 |
+| edge arcs | 286 | 948 | 23 | 608 | 0.64 |
+| NLDM | 246 | 300 | 21 | 153 | 0.51 |
+| ERR arcs | 48 | 190 | 8 | 155 | 0.81 |
+| pin energy | 72 | 185 | 18 | 89 | 0.48 |
+| sequential function | 20 | 93 | 20 | 93 | 1.00 |
+| leakage | 20 | 90 | 20 | 95 | 1.06 |
+| function and leakage (DC) | 2 | 1 | 2 | 1 | 1.03 |
+| **all** | 730 | 4906 | 148 | 1843 | 0.38 |
+
+The target, 1,500 CPU-s, is not met: the unmet-target list holds `cost.liberty_cpu` (1843).
