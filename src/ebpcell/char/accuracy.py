@@ -335,14 +335,14 @@ def plan(corner: str | Corner, spice: dict[str, Path], options: Callable[[str], 
     entries = [e for e in sample() if e.kind in kinds]
     decks, readers, windowed = [], [], []
 
-    def add(deck: Deck, read, settle: bool = True):
+    def add(deck: Deck, read, has_windows: bool = True):
         d = _reopt(deck, opt)
         if hasattr(deck, "remake"):
             # copies run again with longer windows (characterize.settle_windows) keep the options
             d.remake = lambda ws, remake=deck.remake: _reopt(remake(ws), opt)
         decks.append(d)
         readers.append((d, read))
-        if settle:
+        if has_windows:                    # energy windows that may need to run again longer
             windowed.append((d, lambda vals, d=d, read=read: read(vals, d)))
 
     # NLDM: one deck per cell, the sampled (slew, load) points only
@@ -416,7 +416,7 @@ def plan(corner: str | Corner, spice: dict[str, Path], options: Callable[[str], 
             def read(vals, d, s=s, todo=todo, check=check, sl=sl, mine=mine):
                 con = seqchar.constraint_results(s, vals, todo, check, d.name, slews=sl)
                 return {e: (con.rise if e.table == "rise_constraint" else con.fall)[0][0] for e in mine}
-            add(deck, read, settle=False)
+            add(deck, read, has_windows=False)
 
     def read_all(values: dict[str, dict[str, float]]) -> dict[Entry, float]:
         out = {}
