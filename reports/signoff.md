@@ -4,20 +4,42 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 
 | check | cells | failing | first failure |
 |---|---:|---:|---|
-| DRC klayout | 22 | 0 |  |
-| DRC magic | 22 | 0 |  |
+| DRC klayout | 23 | 0 |  |
+| DRC magic | 23 | 0 |  |
 | ERR arcs ss_100C_1v60 | 4 | 0 |  |
 | ERR arcs tt_025C_1v80 | 4 | 0 |  |
 | LEF vs layout | 21 | 0 |  |
 | LVS | 21 | 0 |  |
-| Liberty vs re-simulation | 5 | 0 |  |
-| Liberty vs re-simulation (sequential) | 27 | 0 |  |
+| Liberty bench cell_fall | 22 | 0 |  |
+| Liberty bench cell_rise | 22 | 0 |  |
+| Liberty bench clock_q_fall | 18 | 0 |  |
+| Liberty bench clock_q_rise | 18 | 0 |  |
+| Liberty bench err_cell_fall | 8 | 0 |  |
+| Liberty bench err_cell_rise | 8 | 0 |  |
+| Liberty bench err_fall_power | 8 | 0 |  |
+| Liberty bench err_fall_transition | 8 | 0 |  |
+| Liberty bench err_rise_power | 8 | 0 |  |
+| Liberty bench err_rise_transition | 8 | 0 |  |
+| Liberty bench fall_capacitance | 30 | 0 |  |
+| Liberty bench fall_power | 30 | 0 |  |
+| Liberty bench fall_transition | 30 | 0 |  |
+| Liberty bench hold_fall | 18 | 0 |  |
+| Liberty bench hold_rise | 18 | 0 |  |
+| Liberty bench leakage | 34 | 0 |  |
+| Liberty bench rise_capacitance | 30 | 0 |  |
+| Liberty bench rise_power | 30 | 0 |  |
+| Liberty bench rise_transition | 30 | 0 |  |
+| Liberty bench setup_fall | 18 | 0 |  |
+| Liberty bench setup_rise | 18 | 0 |  |
+| Liberty bench timing_sense | 30 | 0 |  |
 | Verilog model (iverilog, seq stimuli) | 10 | 0 |  |
 | block DRC klayout | 1 | 0 |  |
 | block DRC magic | 1 | 0 |  |
 | block LVS | 1 | 0 |  |
-| block STA ss | 1 | 0 |  |
-| block STA tt | 1 | 0 |  |
+| block SDC read back ss_100C_1v60 | 1 | 0 |  |
+| block SDC read back tt_025C_1v80 | 1 | 0 |  |
+| block STA ss_100C_1v60 | 1 | 0 |  |
+| block STA tt_025C_1v80 | 1 | 0 |  |
 | block: every row cell placed | 1 | 0 |  |
 | committed view = rebuilt | 3 | 0 |  |
 | function ss_100C_1v60 | 8 | 0 |  |
@@ -28,14 +50,13 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | sequential function tt_025C_1v80 | 10 | 0 |  |
 | sta read_liberty | 1 | 0 |  |
 | sta read_liberty (sequential) | 1 | 0 |  |
-| sta setup/hold checks | 10 | 0 |  |
+| sta setup/hold checks | 9 | 0 |  |
 | yosys dfflibmap $_DLATCH_P_ | 1 | 0 |  |
 
 ## Damaged copies (each must be caught)
 
 | damage | cell | check | caught |
 |---|---|---|---|
-| 0.1 ns clock | block | STA | yes |
 | C-element pull-up always on at A | celem2_1 | sequential function ss_100C_1v60 | yes |
 | C-element without hold | celem2_1 | Verilog model (iverilog) | yes |
 | CLK->ERR arc removed | canarydff_1 | ERR arcs | yes |
@@ -45,15 +66,68 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | ERR stuck low | razor_err_stuck | ERR window search | yes |
 | LEF pin D moved 0.5 um off its shape | cgclat_1 | LEF vs layout | yes |
 | LEF pin D moved 0.5 um off its shape | tpdicelat_1 | LEF vs layout | yes |
+| SDC clock period +0.001 | block | STA read back | yes |
+| SDC clock period -0.001 | block | STA read back | yes |
+| SDC early derate +0.001 | block | STA read back | yes |
+| SDC early derate -0.001 | block | STA read back | yes |
+| SDC hold uncertainty +0.001 | block | STA read back | yes |
+| SDC hold uncertainty -0.001 | block | STA read back | yes |
+| SDC input delay +0.001 | block | STA read back | yes |
+| SDC input delay -0.001 | block | STA read back | yes |
+| SDC late derate +0.001 | block | STA read back | yes |
+| SDC late derate -0.001 | block | STA read back | yes |
+| SDC load +0.0001 | block | STA read back | yes |
+| SDC load -0.0001 | block | STA read back | yes |
+| SDC max capacitance +0.0001 | block | STA read back | yes |
+| SDC max capacitance -0.0001 | block | STA read back | yes |
+| SDC max transition +0.001 | block | STA read back | yes |
+| SDC max transition -0.001 | block | STA read back | yes |
+| SDC output delay +0.001 | block | STA read back | yes |
+| SDC output delay -0.001 | block | STA read back | yes |
+| SDC setup uncertainty +0.001 | block | STA read back | yes |
+| SDC setup uncertainty -0.001 | block | STA read back | yes |
 | a kit cell in the netlist | block | census | yes |
 | all tap cells removed | block | DRC magic | yes |
-| cell_fall[3][4] halved | buf_4 | Liberty vs re-simulation | yes |
-| cell_rise[2][2] halved | buf_2 | Liberty vs re-simulation | yes |
-| cell_rise[5][5] halved | inv_4 | Liberty vs re-simulation | yes |
+| cell_fall x0.89 | inv_1 | Liberty bench | yes |
+| cell_fall x1.11 | inv_1 | Liberty bench | yes |
+| cell_rise x0.89 | inv_1 | Liberty bench | yes |
+| cell_rise x1.11 | inv_1 | Liberty bench | yes |
+| clock_q_fall x0.89 | dlat_1 | Liberty bench | yes |
+| clock_q_fall x0.89 | edff_1 | Liberty bench | yes |
+| clock_q_fall x1.11 | dlat_1 | Liberty bench | yes |
+| clock_q_fall x1.11 | edff_1 | Liberty bench | yes |
+| clock_q_rise x0.89 | dlat_1 | Liberty bench | yes |
+| clock_q_rise x0.89 | edff_1 | Liberty bench | yes |
+| clock_q_rise x1.11 | dlat_1 | Liberty bench | yes |
+| clock_q_rise x1.11 | edff_1 | Liberty bench | yes |
 | data inverter driven by GATE | dlat_1 | sequential function tt_025C_1v80 | yes |
 | ebpcell__inv_1 missing from the cell GDS | block | merge | yes |
+| energy_window_short | edff_1 ss_100C_1v60 | Liberty bench | yes |
+| err_cell_fall x0.89 | edff_1 | Liberty bench | yes |
+| err_cell_fall x1.11 | edff_1 | Liberty bench | yes |
+| err_cell_rise x0.89 | edff_1 | Liberty bench | yes |
+| err_cell_rise x1.11 | edff_1 | Liberty bench | yes |
+| err_fall_power x0.89 | edff_1 | Liberty bench | yes |
+| err_fall_power x1.11 | edff_1 | Liberty bench | yes |
+| err_fall_transition x0.89 | edff_1 | Liberty bench | yes |
+| err_fall_transition x1.11 | edff_1 | Liberty bench | yes |
+| err_rise_power x0.89 | edff_1 | Liberty bench | yes |
+| err_rise_power x1.11 | edff_1 | Liberty bench | yes |
+| err_rise_transition x0.89 | edff_1 | Liberty bench | yes |
+| err_rise_transition x1.11 | edff_1 | Liberty bench | yes |
 | every ebpcell__inv_4 removed | block | census | yes |
-| fall_transition[1][4] halved | inv_2 | Liberty vs re-simulation | yes |
+| factor 2: cell_fall table (edff_1 CLK->Q) | edff_1 | Liberty bench | yes |
+| factor 2: rise_power table (buf_4 A->X) | buf_4 | Liberty bench | yes |
+| fall_capacitance x0.89 | inv_1 | Liberty bench | yes |
+| fall_capacitance x1.11 | inv_1 | Liberty bench | yes |
+| fall_power x0.89 | inv_1 | Liberty bench | yes |
+| fall_power x1.11 | inv_1 | Liberty bench | yes |
+| fall_transition x0.89 | inv_1 | Liberty bench | yes |
+| fall_transition x1.11 | inv_1 | Liberty bench | yes |
+| hold_fall entry +1 ps | dlat_1 | Liberty bench | yes |
+| hold_fall entry -1 ps | dlat_1 | Liberty bench | yes |
+| hold_rise entry +1 ps | dlat_1 | Liberty bench | yes |
+| hold_rise entry -1 ps | dlat_1 | Liberty bench | yes |
 | implant island widened to the cell edge | dlat_1 | abutment array DRC klayout | yes |
 | internal node cut | cgclat_1 | LVS | yes |
 | internal node cut | edff_1 | LVS | yes |
@@ -63,6 +137,9 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | latch groups removed | all latches | yosys dfflibmap | yes |
 | latch made edge-triggered | dlat_1 | Verilog model (iverilog) | yes |
 | latch_as_ff | kit-built test flop | flop/ERR bench tt_025C_1v80 | yes |
+| leakage x0.89 | inv_1 | Liberty bench | yes |
+| leakage x1.11 | inv_1 | Liberty bench | yes |
+| leakage_default_gmin | inv_1 tt_025C_1v80 | Liberty bench | yes |
 | li1 spacing one grid step under li.3 | inv_1 | DRC klayout | yes |
 | li1 spacing one grid step under li.3 | inv_1 | DRC magic | yes |
 | li1 spacing one grid step under li.3 | inv_2 | DRC klayout | yes |
@@ -71,7 +148,10 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | met1 obstruction over pin D | tdlat_1 | pin access (OpenROAD) | yes |
 | met2 sliver under m2.1 | block | DRC klayout | yes |
 | met2 sliver under m2.1 | block | DRC magic | yes |
+| min for max: non_unate D->ERR cell_rise holds the better input edge (edff_1) | edff_1 | Liberty bench | yes |
+| min for max: setup entry holds the failing end of the bracket (edff_1) | edff_1 | Liberty bench | yes |
 | misspelt timing_sense | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
+| non_unate_one_edge | edff_1 tt_025C_1v80 | Liberty bench | yes |
 | only contact of an input removed | buf_4 | LVS | yes |
 | only contact of an input removed | dlat_1 | LVS | yes |
 | output stage n and p swapped | buf_4 | function ss_100C_1v60 | yes |
@@ -81,25 +161,31 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | poly spacing one grid step under poly.2 | dlat_1 | DRC magic | yes |
 | pull-up removed | inv_1 | function tt_025C_1v80 | yes |
 | razor_err_stuck | kit-built test flop | flop/ERR bench tt_025C_1v80 | yes |
-| rise_transition[4][3] halved | inv_1 | Liberty vs re-simulation | yes |
+| rise_capacitance x0.89 | inv_1 | Liberty bench | yes |
+| rise_capacitance x1.11 | inv_1 | Liberty bench | yes |
+| rise_power x0.89 | inv_1 | Liberty bench | yes |
+| rise_power x1.11 | inv_1 | Liberty bench | yes |
+| rise_transition x0.89 | inv_1 | Liberty bench | yes |
+| rise_transition x1.11 | inv_1 | Liberty bench | yes |
 | routed met2 wire cut | block | LVS | yes |
-| setup entry +50 ps | canarydff_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | cgclat_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | dicedff_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | dicelat_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | dlat_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | edff_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | edff_2 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | tdlat_1 | Liberty vs re-simulation | yes |
-| setup entry +50 ps | tpdicelat_1 | Liberty vs re-simulation | yes |
 | setup/hold groups removed | canarydff_1 | sta setup/hold checks | yes |
+| setup_fall entry +1 ps | dlat_1 | Liberty bench | yes |
+| setup_fall entry -1 ps | dlat_1 | Liberty bench | yes |
+| setup_rise entry +1 ps | dlat_1 | Liberty bench | yes |
+| setup_rise entry -1 ps | dlat_1 | Liberty bench | yes |
+| ss_100C_1v60 timed with the nom SPEF | block | STA RC corner | yes |
+| swapped edge: cell_rise<->cell_fall (inv_1 A->Y) | inv_1 | Liberty bench | yes |
+| swapped edge: rise<->fall_constraint (dlat_1 setup) | dlat_1 | Liberty bench | yes |
 | table row missing | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
 | taps of all rows but the first removed | block | tap coverage | yes |
 | tie-low pull-down removed | tielo | function ss_100C_1v60 | yes |
 | truncated file | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
+| tt_025C_1v80 timed with the max SPEF | block | STA RC corner | yes |
 | two cells overlapping | block | router violations | yes |
 | two inverter inputs swapped in the netlist | block | LVS | yes |
 | weak tie-high device (L 0.15 -> 15 um) | tiehi | function tt_025C_1v80 | yes |
+| wrong sense: negative->positive_unate (inv_1 A->Y) | inv_1 | Liberty bench | yes |
+| wrong sense: positive->negative_unate (buf_2 A->X) | buf_2 | Liberty bench | yes |
 
 ## Characterisation cost (issue 25)
 
