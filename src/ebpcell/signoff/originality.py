@@ -50,8 +50,8 @@ FIRST_METAL = ("li1",)
 
 # A judged layer coincides with the kit cell's when its XOR, at the best alignment found, is at most
 # this share of the union of the two cells' shapes on that layer: three quarters of the union (or
-# more) in common. An exact copy gives 0; the library's own cells are at 0.5 or more from every kit
-# cell (reports/signoff.md, "originality").
+# more) in common. An exact copy gives 0; the library's own cells score 0.54 or more against every
+# kit cell (README, "Sign-off facts": the run that measured it).
 LIMIT = 0.25
 
 # The eight orientations of a square, as klayout.db names them: R0, R180 and the mirrors M0 (about

@@ -129,6 +129,24 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   own mirror image and of every other cell, across the shared VPWR and the shared VGND rail), both
   engines. Cell met2 keeps half the met2 spacing (0.07 um) from the cell's top and bottom edges; a
   via pad 0.065 um from the edge, stacked on its mirror image, fails (`tests/test_mirror_stacks.py`).
+- Originality (`src/ebpcell/signoff/originality.py`): every cell is compared with every cell of the
+  kit's `sky130_fd_sc_hd` GDS (read by its `$PDK_ROOT` path) aligned on its devices, not on its frame
+  (no kit cell is 4.08 um tall, so whole cells at a common origin never coincide). The kit cell is
+  turned into each of the eight orientations and moved to the offset where its diffusion (diff and
+  tap) and poly best coincide with ours: offsets where many vertices coincide or the bounding boxes
+  line up, improved by descent on the 5 nm grid (a count of evaluations). A cell is a copy when the
+  XOR of its diffusion and of its poly are each at most 0.25 of the two cells' union on that layer; a
+  pair with no devices (fill, the kit's conb) is judged on li1. Planted and caught: the case
+  c-xor-reframed-kit (the kit inv_1's shapes in our inv_1 frame, moved up 0.68 um), six kit cells put
+  into our cells' frames in other orientations, kit cells copied whole, and one layer one grid step
+  inside the limit (caught) and one step past it (not), by area added and by area moved
+  (`tests/test_originality.py`). `python -m ebpcell.signoff.originality build/gds/ebpcell.gds` prints
+  each cell's nearest kit cell; run on the build of a771f04 with the check of d83bcf7 (2026-12-17),
+  the nearest of any library cell is buf_2 to `sky130_fd_sc_hd__clkbuf_2` (diffusion 0.540, poly
+  0.496 of the union); every other cell scores 0.57 or more, or no kit cell is within the area bound.
+  Not found by this check: a kit cell's devices that are only part of a larger cell of ours (the
+  share is of the union of both cells), and an alignment that no starting offset descends to (the
+  offsets tried are not every offset).
 - Every gate has cases one step past its limit on each side that must fail and cases just inside that
   must pass, with the limit and the case in the test id (e.g. the tap distance at 15.005 / 15.000 /
   14.995 um, a LEF pin 5 nm off its shape, netgen's W/L tolerance at 1.01x / 0.99x, a one-error layout
