@@ -131,9 +131,20 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | implant island widened to the cell edge | dlat_1 | abutment array DRC klayout | yes |
 | internal node cut | cgclat_1 | LVS | yes |
 | internal node cut | edff_1 | LVS | yes |
+| kit buf_2 (M90) in our buf_2 frame | buf_2 | originality XOR | yes |
 | kit cell copied as ours | sky130_fd_sc_hd__buf_2 | originality XOR | yes |
 | kit cell copied as ours | sky130_fd_sc_hd__conb_1 | originality XOR | yes |
 | kit cell copied as ours | sky130_fd_sc_hd__inv_1 | originality XOR | yes |
+| kit conb_1 (R0) in our tiehi frame | tiehi | originality XOR | yes |
+| kit dfxtp_1 (M0) in our edff_1 frame | edff_1 | originality XOR | yes |
+| kit dlxtp_1 (R0) in our dlat_1 frame | dlat_1 | originality XOR | yes |
+| kit inv_1 devices in our inv_1 frame (c-xor-reframed-kit) | inv_1 | originality XOR | yes |
+| kit inv_1 in our frame, diffusion added: share 0.2497 (LIMIT 0.25) | inv_1 | originality XOR | yes |
+| kit inv_1 in our frame, diffusion moved: share 0.2493 (LIMIT 0.25) | inv_1 | originality XOR | yes |
+| kit inv_1 in our frame, poly added: share 0.2496 (LIMIT 0.25) | inv_1 | originality XOR | yes |
+| kit inv_1 in our frame, poly moved: share 0.2492 (LIMIT 0.25) | inv_1 | originality XOR | yes |
+| kit nand2_1 (R180) in our inv_2 frame | inv_2 | originality XOR | yes |
+| kit nor2_1 (R90) in our dicelat_1 frame | dicelat_1 | originality XOR | yes |
 | latch groups removed | all latches | yosys dfflibmap | yes |
 | latch made edge-triggered | dlat_1 | Verilog model (iverilog) | yes |
 | latch_as_ff | kit-built test flop | flop/ERR bench tt_025C_1v80 | yes |
