@@ -283,7 +283,7 @@ def test_least_area_bound_is_reported(lib, kit_layout, order):
 def test_empty_cell_is_an_error():
     ly = kdb.Layout()
     cell = ly.create_cell("ebpcell__empty")
-    cell.shapes(ly.layer(*tech().layer("met2"))).insert(kdb.Box(0, 0, 1000, 1000))
+    cell.shapes(ly.layer(*tech().layer("met1"))).insert(kdb.Box(0, 0, 1000, 1000))     # rails only
     with pytest.raises(ValueError, match="ebpcell__empty: nothing on"):
         O.equal_kit_cells(ly, cell)
 

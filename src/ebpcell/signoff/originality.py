@@ -303,8 +303,9 @@ def kit_geometries(dbu: float, gds: Path | None = None) -> tuple[tuple[str, Geom
 def judge(ly: kdb.Layout, cell: kdb.Cell, kit: tuple[tuple[str, Geometry], ...] | None = None) -> Verdict:
     """`cell` against every kit cell (`kit`: name and geometry pairs, the kit's GDS by default)."""
     ours = geometry(ly, cell)
-    if not any(ours.area.values()):
-        raise ValueError(f"{cell.name}: nothing on {', '.join(sorted({k for v in LAYERS.values() for k in v}))} "
+    judged = DEVICE_LAYERS + FIRST_METAL
+    if not any(ours.area[n] for n in judged):
+        raise ValueError(f"{cell.name}: nothing on {', '.join(k for n in judged for k in LAYERS[n])} "
                          "to compare with the kit")
     kit = kit_geometries(ly.dbu) if kit is None else kit
     v = Verdict(cell.name)
