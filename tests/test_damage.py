@@ -77,6 +77,7 @@ def test_removed_only_contact_caught_by_lvs(contact_lvs, base, record_property):
     r = res[f"nocontact_{base}"]
     record_property("damage", ("only contact of an input removed", base, "LVS", not r.ok))
     assert not r.ok, f"{notes[base]}: LVS still matches"
+    assert r.order is None, f"{notes[base]}: failed on its port order, not on the damage: {r.order}"
 
 
 # cells whose schematic has an internal node (a net that is not a port)
@@ -100,6 +101,7 @@ def test_inner_node_cut_caught_by_lvs(cut_lvs, base, record_property):
     r = res[f"cut_{base}"]
     record_property("damage", ("internal node cut", base, "LVS", not r.ok))
     assert not r.ok, f"{notes[base]}: LVS still matches"
+    assert r.order is None, f"{notes[base]}: failed on its port order, not on the damage: {r.order}"
 
 
 LEFPIN = pick(WITH_INPUT + [b for b, c in ALL.items() if c.kind == "tie"], 4)

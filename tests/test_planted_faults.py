@@ -69,7 +69,7 @@ def test_removed_contact_fails_lvs(scratch):
     t = tech()
     ly = kdb.Layout()
     ly.dbu = t.dbu_um
-    c, g, p = fet(ly, "open_drain", device="nfet_01v8", w=0.42, nf=1, guard=1, contacts=1)
+    c, g, p = fet(ly, "open_drain", device="nfet_01v8", w=0.42, nf=1, guard=1, contacts=1, labels=1)
     licon = ly.layer(*t.layer("licon1"))
     for cut in g.contacts[1]:
         for s in list(c.shapes(licon).each_overlapping(cut)):
@@ -78,3 +78,4 @@ def test_removed_contact_fails_lvs(scratch):
     ref.write_text(fet_netlist("open_drain", p["device"], p["w"], p["l"], p["nf"]))
     res = run_lvs({"open_drain": (ly, c, ref, "open_drain")}, scratch / "planted_lvs")["open_drain"]
     assert not res.ok, res.reason
+    assert res.order is None, f"failed on its port order, not on the open drain: {res.order}"

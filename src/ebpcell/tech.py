@@ -61,6 +61,7 @@ class Tech:
         self.grid: float = proc["grid"]
         self.grid_dbu = round(self.grid / self.dbu_um)
         self.coord_max: int = proc["coord_max"]
+        self.port_attribute: int = proc["port_attribute"]
         self.rules: dict[str, tuple[float, str]] = {k: (float(v[0]), v[1]) for k, v in self.data["rules"].items()}
         self.devices: dict[str, Device] = {k: Device(name=k, **v) for k, v in self.data["devices"].items()}
         self.template = Template(**self.data["template"])

@@ -12,17 +12,23 @@ from typing import Callable
 
 import klayout.db as kdb
 
+from ..geom import declare_ports
 from ..tech import tech
 
 # The released families: built into every view, characterised, in the block, under `make check`.
 FAMILIES = ["inv", "buf", "tie", "tap", "fill", "latch", "flop"]
+
+# The supply ports, in the kit's order, after a cell's inputs and outputs. The tap joins its wells
+# to the rails, so its ports are the two rails only.
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+TAP_SUPPLIES = ("VGND", "VPWR")
 
 
 @dataclass
 class Cell:
     base: str
     kind: str                                   # comb | tie | tap | fill | latch | flop
-    draw: Callable[[kdb.Layout], "object"]      # draws the cell into a layout, returns its CellLayout
+    drawer: Callable[[kdb.Layout], "object"]    # draws the cell into a layout, returns its CellLayout
     inputs: list[str] = field(default_factory=list)
     outputs: list[str] = field(default_factory=list)
     functions: dict[str, str] = field(default_factory=dict)   # output -> Liberty boolean function
@@ -37,6 +43,19 @@ class Cell:
     def has_logic(self) -> bool:
         return self.kind in ("comb", "latch", "flop")
 
+    @property
+    def ports(self) -> list[str]:
+        """The cell's ports in the library's order (inputs, outputs, supplies): the order of its
+        LVS reference's .subckt line, which a positional SPICE instance connects by."""
+        return [*self.inputs, *self.outputs, *(TAP_SUPPLIES if self.kind == "tap" else SUPPLIES)]
+
+    def draw(self, layout: kdb.Layout):
+        """Draw the cell into `layout` with its port order declared on its pin texts (the GDS
+        carries it to LVS, which holds the reference's .subckt line to it)."""
+        drawn = self.drawer(layout)
+        declare_ports(layout, drawn.cell, self.ports)
+        return drawn
+
 
 _REGISTRY: dict[str, Cell] = {}
 
@@ -50,7 +69,7 @@ def register(cell: Cell) -> Cell:
 
 def family(cell: Cell) -> str:
     """The family module that drew the cell (inv, latch, ...)."""
-    return getattr(cell.draw, "__module__", "").rsplit(".", 1)[-1]
+    return getattr(cell.drawer, "__module__", "").rsplit(".", 1)[-1]
 
 
 def _of(families: list[str]) -> dict[str, Cell]:

@@ -17,9 +17,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tech import tech
+from .library import SUPPLIES, TAP_SUPPLIES
 
 SCHEMATICS = Path(__file__).resolve().parents[3] / "schematics"
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
 @dataclass(frozen=True)
@@ -88,7 +88,7 @@ def read_schematic(cell: str, path: Path | None = None, allow_empty: bool = Fals
     name, ports = toks[1], toks[2:]
     if name != cell:
         raise ValueError(f"{p.name}: subckt is named {name!r}, expected {cell!r}")
-    for s in (SUPPLIES if not allow_empty else ("VGND", "VPWR")):
+    for s in (SUPPLIES if not allow_empty else TAP_SUPPLIES):
         if s not in ports:
             raise ValueError(f"{p.name}: supply pin {s} missing from the port list")
     t = tech()

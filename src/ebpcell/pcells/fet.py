@@ -15,10 +15,13 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from ..geom import Canvas, box, centred_positions, fit_count, min_width
+from ..geom import Canvas, box, centred_positions, declare_ports, fit_count, min_width, text_names
 from ..tech import Tech, finite, tech
 
 GATE_SIDES = ("top", "bottom", "both", "none")
+# the terminals in the kit's order: the .subckt line of fet_netlist and the declared port order of
+# a labelled fet
+FET_PORTS = ("D", "G", "S", "B")
 
 
 @dataclass
@@ -306,7 +309,7 @@ def fet_netlist(name: str, device: str, w: float, l: float, nf: int) -> str:
     dev = t.device(device)
     wt = round(w * nf, 6)
     return (f"* ebpcell fet {device} w={w:g} l={l:g} nf={nf} (w below is the total width)\n"
-            f".subckt {name} D G S B\n"
+            f".subckt {name} {' '.join(FET_PORTS)}\n"
             f"XM1 D G S B {dev.model} w={wt:g} l={l:g} nf={nf} m=1\n"
             f".ends {name}\n")
 
@@ -318,6 +321,7 @@ def draw_fet_guarded(layout: kdb.Layout, cell: kdb.Cell, guard: bool = True, lab
     from .guard_ring import draw_guard_ring, ring_clearance
     g = draw_fet(layout, cell, labels=labels, **fet)
     if not guard:
+        _declare_labelled(layout, cell, labels)
         return g, None
     t = tech()
     dev = t.device(g.device)
@@ -332,4 +336,13 @@ def draw_fet_guarded(layout: kdb.Layout, cell: kdb.Cell, guard: bool = True, lab
     for c in g.gate_cuts:
         inner += c.enlarged(clr["licon_poly"], clr["licon_poly"])
     ring = draw_guard_ring(layout, cell, inner, kind=kind, label="B" if labels else None)
+    _declare_labelled(layout, cell, labels)
     return g, ring
+
+
+def _declare_labelled(layout: kdb.Layout, cell: kdb.Cell, labels: bool) -> None:
+    """A labelled lone fet declares its labelled terminals as its ports, in FET_PORTS order (no
+    B without the guard ring that contacts the body)."""
+    if labels:
+        named = text_names(layout, cell)
+        declare_ports(layout, cell, [p for p in FET_PORTS if p in named])

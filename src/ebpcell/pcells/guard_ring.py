@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..geom import Canvas, centred_positions, fit_count
+from ..geom import Canvas, centred_positions, declare_ports, fit_count
 from ..tech import Tech, tech
 from .tap import KINDS
 
@@ -84,6 +84,9 @@ def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, inner: kdb.Box, kind: st
         cv.rect("nwell", outer.enlarged(w, w))
     if label:
         cv.pin("li1", lis[0], label)
+        # its one pin is its one port; a caller drawing it into a larger cell declares that
+        # cell's ports after it (as draw_fet_guarded and the library's Cell.draw do)
+        declare_ports(layout, cell, [label])
     return RingGeom(outer=outer, inner=inner, li=lis)
 
 

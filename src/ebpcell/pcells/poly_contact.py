@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..geom import Canvas
+from ..geom import Canvas, declare_ports
 from ..tech import Tech, tech
 from .tap import _grow_to_area
 
@@ -54,4 +54,7 @@ def draw_poly_contact(layout: kdb.Layout, cell: kdb.Cell, rows: int = 1, cols: i
     li = cv.rect("li1", _grow_to_area(lb, t.rule("li.6") / t.dbu_um ** 2, along_x, t.grid_dbu))
     if label:
         cv.pin("li1", li, label)
+        # its one pin is its one port; a caller drawing it into a larger cell declares that
+        # cell's ports after it (as draw_fet_guarded and the library's Cell.draw do)
+        declare_ports(layout, cell, [label])
     return PolyContactGeom(poly=poly, li=li, npc=npc)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..geom import Canvas, centred_positions, fit_count, min_width
+from ..geom import Canvas, centred_positions, declare_ports, fit_count, min_width
 from ..tech import Tech, tech
 
 KINDS = ("p", "n")
@@ -74,6 +74,9 @@ def draw_tap(layout: kdb.Layout, cell: kdb.Cell, kind: str = "p", w: float | Non
         cv.rect("nwell", min_width(tap.enlarged(e, e), t.r("nwell.1"), t.grid_dbu))
     if label:
         cv.pin("li1", li, label)
+        # its one pin is its one port; a caller drawing it into a larger cell declares that
+        # cell's ports after it (as draw_fet_guarded and the library's Cell.draw do)
+        declare_ports(layout, cell, [label])
     return TapGeom(tap=tap, li=li, contacts=cuts)
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from ..geom import Canvas
+from ..geom import Canvas, declare_ports
 from ..tech import Tech, tech
 from .tap import _grow_to_area
 
@@ -86,4 +86,7 @@ def draw_via_stack(layout: kdb.Layout, cell: kdb.Cell, bottom: str = "li1", top:
         pads[layer] = cv.rect(layer, b)
     if label:
         cv.pin(top, pads[top], label)
+        # its one pin is its one port; a caller drawing it into a larger cell declares that
+        # cell's ports after it (as draw_fet_guarded and the library's Cell.draw do)
+        declare_ports(layout, cell, [label])
     return ViaStackGeom(pads=pads)

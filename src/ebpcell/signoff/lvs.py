@@ -11,7 +11,13 @@ Magic writes one device per finger and no nf; each extracted device line is ther
 nf=1 (a fact of the extraction: one gate region, one finger) before the comparison.
 
 A comparison passes only if netgen says the circuits match uniquely AND reports no property
-errors AND the pins matched (netgen prints "match uniquely" even with wrong device sizes).
+errors AND the pins matched (netgen prints "match uniquely" even with wrong device sizes) AND the
+reference's .subckt line lists the layout's declared ports in the declared order. netgen pairs pins
+by name and never looks at their order, but a positional instance of the reference (`X1 a x ...
+ebpcell__buf_2`) connects by it: a reference with two ports swapped no longer describes the cell.
+The layout declares its order on its pin texts (ebpcell.geom.declare_ports; the library's cells
+and the labelled PCells do); a layout that declares none, or a garbled declaration, fails, since
+the order cannot then be checked.
 """
 from __future__ import annotations
 
@@ -22,6 +28,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..geom import declared_ports
 from . import tools
 
 SETUP = Path(__file__).with_name("netgen_setup.tcl")
@@ -111,6 +118,7 @@ class LvsResult:
     ok: bool
     reason: str
     report: Path
+    order: str | None = None        # why the port order fails (None: the declared order holds)
 
     def __bool__(self) -> bool:
         return self.ok
@@ -148,9 +156,28 @@ def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: 
     return LvsResult(layout_cell, ok, reason, out)
 
 
-def _ref_info(ref: Path, cell: str) -> tuple[bool, list[set[str]]]:
-    """(has devices, expected port groups) of a reference subckt. A device-less reference (tap,
-    fill) states which of the layout's port labels are one net with '* equiv: A B' lines."""
+def port_order(declared: list[str], ref_ports: list[str]) -> str | None:
+    """Why the reference's ports are not the layout's declared ports in the declared order
+    (None when they are). Names the ports out of place, or missing on either side."""
+    if not declared:
+        return "the layout declares no port order (no pin text carries one), so the reference's cannot be checked"
+    if ref_ports == declared:
+        return None
+    only_ref = [p for p in ref_ports if p not in declared]
+    only_lay = [p for p in declared if p not in ref_ports]
+    if only_ref or only_lay:
+        parts = ([f"reference ports {' '.join(only_ref)} not declared by the layout"] if only_ref else []) + \
+                ([f"declared ports {' '.join(only_lay)} missing from the reference"] if only_lay else [])
+        return "; ".join(parts)
+    moved = [r for r, d in zip(ref_ports, declared) if r != d]
+    return (f"port order differs from the layout's declared order: {', '.join(moved)} out of place "
+            f"(reference {' '.join(ref_ports)}; layout {' '.join(declared)})")
+
+
+def _ref_info(ref: Path, cell: str) -> tuple[bool, list[set[str]], list[str]]:
+    """(has devices, expected port groups, ports in .subckt order) of a reference subckt. A
+    device-less reference (tap, fill) states which of the layout's port labels are one net with
+    '* equiv: A B' lines."""
     text = ref.read_text()
     body, ports, inside = [], [], False
     for line in re.sub(r"\n\+", " ", text).splitlines():
@@ -167,7 +194,7 @@ def _ref_info(ref: Path, cell: str) -> tuple[bool, list[set[str]]]:
         hit = [g for g in groups if g & names]
         merged = set(names).union(*hit) if hit else set(names)
         groups = [g for g in groups if not (g & names)] + [merged]
-    return bool(body), groups
+    return bool(body), groups, ports
 
 
 def ext_port_groups(ext: Path) -> list[set[str]]:
@@ -215,15 +242,23 @@ def run_lvs(targets: dict[str, tuple[kdb.Layout, kdb.Cell, Path, str]], workdir:
     gds = workdir / "lvs.gds"
     ly.write(str(gds))
     spices = extract(gds, names, workdir, "lvs")
-    out = {}
+    out, order = {}, {}
     with ThreadPoolExecutor(max_workers=tools.nproc()) as ex:
         futs = {}
         for n in names:
-            ref, refcell = Path(targets[n][2]), targets[n][3]
-            has_dev, groups = _ref_info(ref, refcell)
+            src, cell, ref, refcell = targets[n][0], targets[n][1], Path(targets[n][2]), targets[n][3]
+            has_dev, groups, ref_ports = _ref_info(ref, refcell)
+            try:
+                order[n] = port_order(declared_ports(src, cell), ref_ports)
+            except ValueError as e:          # a garbled declaration: no order to hold the reference to
+                order[n] = f"the layout's port declaration is garbled: {e}"
             if not has_dev:
                 out[n] = check_deviceless(workdir / "ext" / f"{n}.ext", n, groups, workdir / f"{n}.lvs.txt")
             else:
                 futs[n] = ex.submit(netgen_lvs, spices[n], n, ref, refcell, workdir / f"{n}.lvs.txt")
         out.update({n: f.result() for n, f in futs.items()})
+    for n, why in order.items():
+        if why is not None:
+            r = out[n]
+            out[n] = LvsResult(n, False, why if r.ok else f"{r.reason}; {why}", r.report, order=why)
     return {n: out[n] for n in names}
