@@ -177,21 +177,21 @@ def batch(lib, scratch):
 
 
 CONTROLS = ["control_buf_2", "control_tap", "control_fet"]
-# tag -> text the failing verdict must hold; True in the second place: netgen alone matches (so the
+# tag -> (the cell, text the failing verdict must hold, whether netgen alone matches: then the
 # order check alone catches it)
 ORDER_FAILS = {
-    "output_and_ground_inv_1": ("VGND, Y out of place", True),
-    "wells_dlat_1": ("VPB, VNB out of place", True),
-    "supplies_fill_1": ("VNB, VGND out of place", True),
-    "rails_tap": ("VPWR, VGND out of place", True),
-    "gate_drain_fet": ("G, D out of place", True),
-    "extra_port_buf_2": ("reference ports Z not declared by the layout", False),
-    "missing_port_buf_2": ("declared ports VPB missing from the reference", False),
-    "undeclared_buf_2": ("the layout declares no port order", True),
-    "one_undeclared_buf_2": ("reference ports VPWR not declared by the layout", True),
-    "clash_buf_2": ("garbled", True),
-    "gap_buf_2": ("garbled", True),
-    "not_a_number_buf_2": ("garbled", True),
+    "output_and_ground_inv_1": ("inv_1", "VGND, Y out of place", True),
+    "wells_dlat_1": ("dlat_1", "VPB, VNB out of place", True),
+    "supplies_fill_1": ("fill_1", "VNB, VGND out of place", True),
+    "rails_tap": ("tap", "VPWR, VGND out of place", True),
+    "gate_drain_fet": ("fet PCell", "G, D out of place", True),
+    "extra_port_buf_2": ("buf_2", "reference ports Z not declared by the layout", False),
+    "missing_port_buf_2": ("buf_2", "declared ports VPB missing from the reference", False),
+    "undeclared_buf_2": ("buf_2", "the layout declares no port order", True),
+    "one_undeclared_buf_2": ("buf_2", "reference ports VPWR not declared by the layout", True),
+    "clash_buf_2": ("buf_2", "garbled", True),
+    "gap_buf_2": ("buf_2", "garbled", True),
+    "not_a_number_buf_2": ("buf_2", "garbled", True),
 }
 
 
@@ -203,8 +203,8 @@ def test_declared_order_matches(batch, tag):
 @pytest.mark.parametrize("tag", list(ORDER_FAILS))
 def test_order_difference_fails_and_is_named(batch, tag, record_property):
     r = batch[tag]
-    text, alone = ORDER_FAILS[tag]
-    record_property("damage", (f"LVS reference port order: {tag}", tag.rsplit("_", 1)[0], "LVS", not r.ok))
+    base, text, alone = ORDER_FAILS[tag]
+    record_property("damage", (f"LVS reference port order: {tag}", base, "LVS", not r.ok))
     assert not r.ok and r.order is not None and text in r.order, r.reason
     if alone:
         assert r.reason == r.order, f"more than the order failed: {r.reason}"
