@@ -66,18 +66,18 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | ERR stuck low | razor_err_stuck | ERR window search | yes |
 | LEF pin D moved 0.5 um off its shape | cgclat_1 | LEF vs layout | yes |
 | LEF pin D moved 0.5 um off its shape | tpdicelat_1 | LEF vs layout | yes |
-| LVS reference port order: clash_buf_2 | clash_buf | LVS | yes |
-| LVS reference port order: extra_port_buf_2 | extra_port_buf | LVS | yes |
-| LVS reference port order: gap_buf_2 | gap_buf | LVS | yes |
-| LVS reference port order: gate_drain_fet | gate_drain | LVS | yes |
-| LVS reference port order: missing_port_buf_2 | missing_port_buf | LVS | yes |
-| LVS reference port order: not_a_number_buf_2 | not_a_number_buf | LVS | yes |
-| LVS reference port order: one_undeclared_buf_2 | one_undeclared_buf | LVS | yes |
-| LVS reference port order: output_and_ground_inv_1 | output_and_ground_inv | LVS | yes |
-| LVS reference port order: rails_tap | rails | LVS | yes |
-| LVS reference port order: supplies_fill_1 | supplies_fill | LVS | yes |
-| LVS reference port order: undeclared_buf_2 | undeclared_buf | LVS | yes |
-| LVS reference port order: wells_dlat_1 | wells_dlat | LVS | yes |
+| LVS reference port order: clash_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: extra_port_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: gap_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: gate_drain_fet | fet PCell | LVS | yes |
+| LVS reference port order: missing_port_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: not_a_number_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: one_undeclared_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: output_and_ground_inv_1 | inv_1 | LVS | yes |
+| LVS reference port order: rails_tap | tap | LVS | yes |
+| LVS reference port order: supplies_fill_1 | fill_1 | LVS | yes |
+| LVS reference port order: undeclared_buf_2 | buf_2 | LVS | yes |
+| LVS reference port order: wells_dlat_1 | dlat_1 | LVS | yes |
 | SDC clock period +0.001 | block | STA read back | yes |
 | SDC clock period -0.001 | block | STA read back | yes |
 | SDC early derate +0.001 | block | STA read back | yes |
