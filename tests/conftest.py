@@ -3,6 +3,8 @@ sign-off summary with the list of unmet targets printed at the end of the run.""
 from __future__ import annotations
 
 import os
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -66,7 +68,7 @@ def target(record_property) -> TargetCheck:
 # Tests attach ("signoff", (check, cell, errors, detail)), ("damage", (damage, cell, check, caught))
 # and ("stage", (name, seconds)) with record_property; the controller gathers them (also across
 # pytest-xdist workers) and prints the summary. With EBPCELL_SIGNOFF_REPORT set (make check), the
-# summary without times is written there (it changes only when results change).
+# summary without times is written there, headed by the run that made it (commit and date).
 import collections
 
 _RESULTS = {"signoff": [], "damage": [], "stage": [], "target": [], "files": collections.defaultdict(float),
@@ -82,8 +84,25 @@ def pytest_runtest_logreport(report):
         _RESULTS["failed"].append(report.nodeid)
 
 
+def _git(*args: str) -> str:
+    r = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True)
+    if r.returncode:
+        raise RuntimeError(f"the sign-off report names its run's commit, and `git {' '.join(args)}` failed: "
+                           f"{r.stderr.strip()}")
+    return r.stdout.strip()
+
+
+def _run_line() -> str:
+    """The run that wrote the report: its command, commit (and tracked files changed from it) and
+    date, so that every figure below names the run that made it."""
+    changed = [l for l in _git("status", "--porcelain", "--untracked-files=no").splitlines() if l.strip()]
+    dirty = f" with {len(changed)} tracked file(s) changed from it" if changed else ""
+    return (f"Run: `make check` at commit {_git('rev-parse', '--short=12', 'HEAD')}{dirty}, "
+            f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}.")
+
+
 def _summary_markdown() -> str:
-    lines = ["# Sign-off summary", "",
+    lines = ["# Sign-off summary", "", _run_line(), "",
              "Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; "
              "errors = failing cells (or rule hits); details name the first failure.", ""]
     by = collections.OrderedDict()
