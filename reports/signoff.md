@@ -1,5 +1,7 @@
 # Sign-off summary
 
+Run: `make check` at commit 86c8446ae038, 2026-12-18 03:20 UTC.
+
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
 | check | cells | failing | first failure |
