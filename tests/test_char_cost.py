@@ -17,7 +17,7 @@ from ebpcell.signoff.library import build_dir, require
 from test_char_shared import extracted
 
 LIBERTY_CPU_LIMIT = 1500.0        # CPU-s (issue 25)
-KINDS = {"NLDM", "edge arcs", "pin energy", "ERR arcs", "setup search", "hold search", "leakage",
+KINDS = {"NLDM", "edge arcs", "pin energy", "ERR arcs", "ERR window", "setup search", "hold search", "leakage",
          "sequential function", "function and leakage (DC)"}
 
 

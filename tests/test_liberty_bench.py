@@ -79,6 +79,8 @@ def _entry_span(text: str, ch: L.Check) -> tuple[int, int, int, int | None]:
         if p.when:
             return (*_block(text, c0, c1, r"leakage_power \(\)", f'when : "{p.when}";'), -1, None)
         return c0, c1, -1, None
+    if p.kind == "window":              # an attribute of the ERR pin
+        return (*_block(text, c0, c1, rf"pin \({L.describe(cell).err}\)"), -1, None)
     if p.kind == "constraint":
         s = L.describe(cell)
         p0, p1 = _block(text, c0, c1, rf"pin \({s.data}\)")
@@ -184,6 +186,31 @@ def test_gate_limit_constraint(bench, scratch, typ, case, record_property):
     assert got.ok == (shift == 0.0), got.detail
 
 
+WINDOW_TYPES = sorted({t for c in CELLS.values() for t in L.entry_types(c) if t.startswith("err_window_")})
+WINDOW_SHIFTS = {"at_entry_passes": 0.0, "margin_less_5ps_inward_passes": L.WINDOW_MARGIN - 0.005,
+                 "margin_less_5ps_outward_passes": -(L.WINDOW_MARGIN - 0.005),
+                 "margin_plus_5ps_inward_fails": L.WINDOW_MARGIN + 0.005,
+                 "margin_plus_5ps_outward_fails": -(L.WINDOW_MARGIN + 0.005)}
+WINDOW_PAIRS = [(t, c) for t in WINDOW_TYPES for c in WINDOW_SHIFTS]
+
+
+@pytest.mark.parametrize("typ,case", WINDOW_PAIRS, ids=[f"{t}_{c}" for t, c in WINDOW_PAIRS])
+def test_gate_limit_window(bench, scratch, typ, case, record_property):
+    """An ERR window entry the bench finds right (D WINDOW_MARGIN inside raises ERR, outside does
+    not), moved toward the window's inside or outside: within the margin less 5 ps it passes,
+    past the margin by 5 ps it fails."""
+    ch = next((c for b in CELLS for c in bench.by[(CORNERS[0], b, typ)] if c.ok), None)
+    assert ch is not None, f"no {typ} entry the bench finds right at {CORNERS[0]}"
+    inward = -1.0 if "_end_" in typ else 1.0
+    shift = WINDOW_SHIFTS[case] * inward
+    text = set_entry(bench.libs[ch.corner].read_text(), ch, ch.liberty + shift)
+    got = _judge_copy(bench, ch, text, scratch / "libcheck_pairs" / f"{typ}_{case}")
+    fails = case.endswith("fails")
+    if fails:
+        record_property("damage", (f"{typ} entry {shift * 1e3:+g} ps", ch.base, "Liberty bench", not got.ok))
+    assert got.ok != fails, got.detail
+
+
 # ---------------------------------------------------------------------------- planted faults
 
 def _cell_span(text: str, base: str) -> tuple[int, int]:
@@ -218,7 +245,10 @@ PLANTED = ["swapped edge: cell_rise<->cell_fall (inv_1 A->Y)", "swapped edge: ri
            "wrong sense: negative->positive_unate (inv_1 A->Y)", "wrong sense: positive->negative_unate (buf_2 A->X)",
            "factor 2: rise_power table (buf_4 A->X)", "factor 2: cell_fall table (edff_1 CLK->Q)",
            "min for max: non_unate D->ERR cell_rise holds the better input edge (edff_1)",
-           "min for max: setup entry holds the failing end of the bracket (edff_1)"]
+           "min for max: setup entry holds the failing end of the bracket (edff_1)",
+           "swapped edge: err_window_start_rise<->err_window_start_fall (tdlat_1)",
+           "factor 2: err_window_end_fall (tdlat_1)",
+           "wrong history: err_window_start_fall holds the start after a flagged cycle (canarydff_1)"]
 
 
 @pytest.mark.parametrize("damage", PLANTED, ids=[re.sub(r"\W+", "_", d).strip("_") for d in PLANTED])
@@ -230,6 +260,28 @@ def test_planted_fault_is_caught(bench, scratch, damage, record_property):
         base = "inv_1"
         bad = _swap_tables(text, base, "Y", r"timing \(\)", 'related_pin : "A";', "cell_rise", "cell_fall")
         types = ("cell_rise", "cell_fall")
+    elif damage.startswith("swapped edge: err_window"):
+        base = "tdlat_1"
+        c0, c1 = _cell_span(text, base)
+        blk = text[c0:c1]
+        a = re.search(r"err_window_start_rise : (-?[0-9.]+);", blk)
+        b = re.search(r"err_window_start_fall : (-?[0-9.]+);", blk)
+        blk = blk[:a.start(1)] + b.group(1) + blk[a.end(1):b.start(1)] + a.group(1) + blk[b.end(1):]
+        bad = text[:c0] + blk + text[c1:]
+        types = ("err_window_start_rise", "err_window_start_fall")
+    elif damage.startswith("factor 2: err_window"):
+        base = "tdlat_1"
+        c0, c1 = _cell_span(text, base)
+        bad = text[:c0] + re.sub(r"(err_window_end_fall : )(-?[0-9.]+);", lambda m: f"{m.group(1)}{2 * float(m.group(2)):.5f};",
+                                 text[c0:c1], count=1) + text[c1:]
+        types = ("err_window_end_fall",)
+    elif damage.startswith("wrong history"):
+        base = "canarydff_1"
+        c0, c1 = _cell_span(text, base)
+        blk = text[c0:c1]
+        v = re.search(r"err_window_start_after_err_fall : (-?[0-9.]+);", blk).group(1)
+        bad = text[:c0] + re.sub(r"(err_window_start_fall : )(-?[0-9.]+);", rf"\g<1>{v};", blk, count=1) + text[c1:]
+        types = ("err_window_start_fall",)
     elif damage.startswith("swapped edge: rise"):
         base = "dlat_1"
         bad = _swap_tables(text, base, "D", r"timing \(\)", "timing_type : setup_falling;", "rise_constraint", "fall_constraint")

@@ -179,3 +179,30 @@ def test_err_window_is_measured(scratch, record_property):
     with pytest.raises(SimulationError, match=r"does not raise ERR"):
         window_results(ERR_CASES["razor_err_stuck"][0], values[d.name], idx, c, d.name)
     record_property("damage", ("ERR stuck low", "razor_err_stuck", "ERR window search", True))
+
+
+def test_err_window_hint_decides_only_where_it_looks(scratch, record_property):
+    """The window searches probe the hint's leaf first (errwindow.window_deck): with no hint, with
+    each end's own result as hint, and with hints 3 leaves off either way (a miss: the bisection
+    runs), the same window comes out."""
+    from ebpcell.char.corners import corner
+    from ebpcell.char.errwindow import OUTER, steps, window_deck, window_results
+    from ebpcell.char.spice import run_decks
+    c = corner(CORNERS[0])
+    s = ERR_CASES["razor_dff"][0]
+    sp = CASES / "razor_dff.spice"
+
+    def measure(tag, hints):
+        d, idx = window_deck(s, sp, c, f"hint_{tag}", includes=[kit_netlist()], hints=hints)
+        return window_results(s, run_decks([d], scratch / "seqchar_window_hints")[d.name], idx, c, d.name)
+    plain = measure("none", None)
+    exact = {(w.d_rise, side): getattr(w, side) for w in plain for side in ("start", "end")}
+    leaf = {(w.d_rise, side): (OUTER[s.err_window][1 if side == "end" else 0] - s.err_late)
+            / 2 ** steps(*sorted((s.err_late, OUTER[s.err_window][1 if side == "end" else 0])))
+            for w in plain for side in ("start", "end")}
+    runs = {"exact": exact, "3 leaves out": {k: v + 3 * leaf[k] for k, v in exact.items()},
+            "3 leaves in": {k: v - 3 * leaf[k] for k, v in exact.items()}}
+    got = {tag: measure(tag.replace(" ", "_"), h) for tag, h in runs.items()}
+    record_property("signoff", ("ERR window search: the hint moves no result", "razor_dff (test flop)",
+                                sum(g != plain for g in got.values()), ""))
+    assert all(g == plain for g in got.values()), {**got, "none": plain}

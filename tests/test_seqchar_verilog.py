@@ -1,7 +1,9 @@
 """The sequential cells' Verilog models (ebpcell.char.seqmodels through views/verilog.py): they
 compile in iverilog with their specify blocks and behave on the SAME stimuli and check windows as
-the transistor benches (seqbench.stimuli), including ERR inside / outside the detection window;
-damaged models must fail."""
+the transistor benches (seqbench.stimuli), including ERR inside / outside the detection window, at
+every corner built: each run annotates an SDF written from that corner's Liberty (views/sdf.py),
+which gives the paths their delays and the error models their windows; damaged models must fail.
+(tests/test_verilog_err.py compares the models with the extracted cells event by event.)"""
 from __future__ import annotations
 
 import re
@@ -11,9 +13,17 @@ import pytest
 from ebpcell.cells.library import Cell
 from ebpcell.char import seqmodels
 from ebpcell.char.seqcells import DEFAULTS, describe
+from ebpcell.views.sdf import write_sdf
 from ebpcell.views.verilog import library_verilog, module
+from test_char_shared import CORNERS, libraries
 
 MODELLED = sorted(seqmodels.MODELS)
+
+
+def _sdf(c: Cell, corner: str, folder) -> object:
+    """An SDF for one instance of the cell from the build's Liberty of the corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    return write_sdf(libraries()[corner], [("", c.name)], folder / f"{c.base}_{corner}.sdf")
 
 
 def _cell(base: str, body: str | None = None) -> Cell:
@@ -30,11 +40,14 @@ def _cell(base: str, body: str | None = None) -> Cell:
                 None, ins, outs, {}, seq={**d, **f})
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("base", MODELLED)
-def test_model_behaves_like_the_cell_bench(base, scratch, record_property):
+def test_model_behaves_like_the_cell_bench(base, corner, scratch, record_property):
     c = _cell(base)
-    ok, bad = seqmodels.run_model(describe(c), library_verilog([c]), scratch / "seqchar_verilog" / base)
-    record_property("signoff", ("Verilog model (iverilog, seq stimuli)", base, 0 if ok else 1, "; ".join(bad[:3])))
+    wd = scratch / "seqchar_verilog" / f"{base}_{corner}"
+    ok, bad = seqmodels.run_model(describe(c), library_verilog([c]), wd, sdf=_sdf(c, corner, wd))
+    record_property("signoff", ("Verilog model (iverilog, seq stimuli, SDF from the Liberty)", f"{base} {corner}",
+                                0 if ok else 1, "; ".join(bad[:3])))
     assert ok, "\n".join(bad)
 
 
@@ -72,8 +85,8 @@ def test_damaged_model_is_caught(name, base, edit, why, scratch, record_property
     bad_body = edit(body)
     assert bad_body != body
     c = _cell(base, bad_body)
-    ok, bad = seqmodels.run_model(describe(c), library_verilog([c]),
-                                  scratch / "seqchar_verilog_damage" / re.sub(r"\W+", "_", name))
+    wd = scratch / "seqchar_verilog_damage" / re.sub(r"\W+", "_", name)
+    ok, bad = seqmodels.run_model(describe(c), library_verilog([c]), wd, sdf=_sdf(c, CORNERS[0], wd))
     record_property("damage", (name, base, "Verilog model (iverilog)", not ok))
     assert not ok, f"{name} was not caught"
     assert any(re.search(why, l) for l in bad), bad

@@ -155,6 +155,20 @@ def cmd_lvs(a) -> int:
     return 0 if res.ok else 1
 
 
+def cmd_sdf(a) -> int:
+    from .views.sdf import write_sdf
+    out = check_output(a.output, "-o")
+    instances = []
+    for item in a.instances:
+        path, _, name = item.rpartition("=")
+        if not name or (path and not re.fullmatch(r"[A-Za-z_][\w$]*(\.[A-Za-z_][\w$]*)*", path)):
+            raise UsageError(f"instance {item!r} must be CELL or PATH=CELL (PATH: dot-separated Verilog names)")
+        instances.append((path, name))
+    write_sdf(Path(a.liberty), instances, out, a.slew, a.load)
+    print(f"sdf: {out} ({len(instances)} instance(s), slew {a.slew:g} ns, load {a.load:g} pF, from {a.liberty})")
+    return 0
+
+
 def cmd_build(a) -> int:
     from .build import STEPS, build_library
     steps = tuple(a.steps.split(",")) if a.steps else STEPS
@@ -299,6 +313,22 @@ def main(argv: list[str] | None = None) -> int:
                         "they decide only where a search starts, never its result (default: the committed "
                         "views/; '' for none)")
     p.set_defaults(func=cmd_build)
+
+    from .char.seqbench import FUNC_LOAD, FUNC_SLEW
+    p = sub.add_parser("sdf", help="an SDF from a corner's Liberty for the Verilog models of given cells",
+                       description="Write an SDF that gives the library's Verilog models (build/verilog/ebpcell.v) "
+                                   "one corner: every specify path its Liberty delay at one input slew and output "
+                                   "load, and each error cell its ERR window from the Liberty. Annotate it in "
+                                   "the bench: $sdf_annotate(\"cell.sdf\", tb.dut) for `ebpcell sdf LIB CELL -o "
+                                   "cell.sdf`; PATH=CELL names an instance below the annotated scope. Example: "
+                                   "ebpcell sdf build/lib/ebpcell__ss_100C_1v60.lib ebpcell__canarydff_1 -o dut.sdf")
+    p.add_argument("liberty", help="the corner's Liberty file (build/lib/ebpcell__<corner>.lib)")
+    p.add_argument("instances", nargs="+", metavar="CELL|PATH=CELL",
+                   help="a cell name (the annotated scope is its instance) or PATH=CELL for an instance below it")
+    p.add_argument("-o", "--output", required=True, help="SDF file to write")
+    p.add_argument("--slew", type=float, default=FUNC_SLEW, help=f"input slew, ns, 20-80 %% (default {FUNC_SLEW:g})")
+    p.add_argument("--load", type=float, default=FUNC_LOAD, help=f"output load, pF (default {FUNC_LOAD:g})")
+    p.set_defaults(func=cmd_sdf)
 
     p = sub.add_parser("release", help="a versioned tarball of the views (refused while targets are unmet)",
                        description="Write dist/ebpcell-<version>.tar.gz with the committed LEF and Liberty views "

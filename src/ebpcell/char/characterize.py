@@ -11,8 +11,8 @@ cell that does not work).
 Kinds: comb (timing arcs from the function), tie (constant function, DC test), tap/fill (area
 only). A cell whose Cell.seq has a "type" (latch, ff, celem; see seqcells.py) is sequential,
 whatever its kind: its transient functional check (seqbench.py), edge arcs, pin power, leakage per
-stored state and setup/hold searches (seqchar.py) join the same pool; a latch's D->Q arc runs on
-the combinational bench with the enable held at 1.
+stored state and setup/hold searches (seqchar.py), and an error cell's ERR window (errwindow.py)
+join the same pool; a latch's D->Q arc runs on the combinational bench with the enable held at 1.
 """
 from __future__ import annotations
 
@@ -27,7 +27,7 @@ from .logic import comb_arcs
 from .nldm import (WINDOW_DOUBLINGS, ArcTables, Unsettled, bench_arcs, merge_worst, tables_from, timing_decks,
                    window_of)
 from .spice import Deck, run_decks
-from . import seqbench, seqchar
+from . import errwindow, seqbench, seqchar
 from .seqcells import Seq, describe
 
 LOGIC_KINDS = ("comb", "tie")
@@ -57,6 +57,7 @@ class CellChar:
     seq: Seq | None = None                                               # sequential cells
     constraints: list = field(default_factory=list)                      # [seqchar.Constraint]
     pin_power: list = field(default_factory=list)                        # [seqchar.PinPower]
+    err_windows: list = field(default_factory=list)                      # [errwindow.Window]: D rise, D fall
 
     @property
     def cell_leakage(self) -> float:
@@ -161,15 +162,19 @@ class _SeqPlan:
 
 def _seq_plan(items: list[tuple[Seq, Path]], c: Corner, hints: dict) -> _SeqPlan:
     """Decks of the sequential cells at one corner: per cell a functional deck, a leakage deck,
-    its edge decks, and one constraint deck per check (latch/ff), its searches hinted by
-    hints[cell name][(check, d_rise, i, j)] (views.liberty.constraint_hints) where given."""
+    its edge decks, one constraint deck per check (latch/ff), its searches hinted by
+    hints[cell name][(check, d_rise, i, j)] (views.liberty.constraint_hints) where given, and an
+    error cell's ERR window deck, hinted by hints[cell name][("window", d_rise, side)]."""
     if not items:
         return _SeqPlan([], lambda values, out: None)
     fdecks = seqbench.seq_decks(items, c, f"seqfunc_{c.name}")
     ldecks = seqchar.leak_decks(items, c, f"seqleak_{c.name}")
-    edges, cons = [], []
+    edges, cons, wins = [], [], []
     for s, sp in items:
         edges += seqchar.edge_decks(s, sp, c, f"seqedge_{s.base}_{c.name}")
+        if s.err_window in errwindow.OUTER:
+            mine = {k[1:]: v for k, v in hints.get(s.name, {}).items() if k[0] == "window"}
+            wins.append((s, *errwindow.window_deck(s, sp, c, f"seqwin_{s.base}_{c.name}", hints=mine)))
         if s.type in ("latch", "ff"):
             for chk in ("setup", "hold"):
                 mine = {k[1:]: v for k, v in hints.get(s.name, {}).items() if k[0] == chk}
@@ -197,13 +202,16 @@ def _seq_plan(items: list[tuple[Seq, Path]], c: Corner, hints: dict) -> _SeqPlan
                     out[b].pin_caps[pp.pin] = pp.cap
         for s, chk, d, todo in cons:
             out[s.base].constraints.append(seqchar.constraint_results(s, values[d.name], todo, chk, d.name))
+        for s, d, index in wins:
+            out[s.base].err_windows = errwindow.window_results(s, values[d.name], index, c, d.name)
         for s, _ in items:
             out[s.base].constraints.sort(key=lambda k: k.timing_type)
             if s.type == "celem":
                 for a in out[s.base].arcs:
                     out[s.base].pin_caps.setdefault(a.related, a.in_cap)
 
-    return _SeqPlan([d for d, _ in fdecks + ldecks] + [d for d, _ in edges] + [d for *_, d, _ in cons], finish,
+    return _SeqPlan([d for d, _ in fdecks + ldecks] + [d for d, _ in edges] + [d for *_, d, _ in cons]
+                    + [d for _, d, _ in wins], finish,
                     [(d, lambda vals, d=d, cs=cs: seqchar.edge_results([(vals, d, cs)], c)) for d, cs in edges])
 
 

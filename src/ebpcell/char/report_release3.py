@@ -7,7 +7,8 @@ Reads the library build (Magic extractions with parasitic C and the Liberty
 characterised from them at tt and ss), has OpenSTA read the Liberty, runs the comparison bench
 (ebpcell.char.seqcompare) on them and on the kit's dfxtp_1 extracted the same way from the kit's
 GDS (ebpcell.kit: the build's build/kit/),
-measures the ERR windows of the error cells (ebpcell.char.errwindow) and the DICE flop's
+reads the error cells' ERR windows from the build's Liberty (the build measures them:
+ebpcell.char.errwindow; the Liberty bench re-measures them) and measures the DICE flop's
 critical charge with the SEU tooling (ebpcell.char.seu.qcrit on the extracted netlist). The
 canary delay margin is the width of the canary's ERR window: from the earliest late data it
 flags to the latest, beyond which the main flop misses the data too.
@@ -34,11 +35,9 @@ def build(build_dir: Path, jobs: int | None, work: Path | None = None) -> dict:
     <build>/work/release3)."""
     from ..cells.library import get
     from ..signoff.library import require
-    from ..views.liberty import read_library, sta_read
+    from ..views.liberty import err_window, read_library, sta_read
     from . import seu, seu_cells
-    from . import spice as S
-    from .corners import corner as get_corner
-    from .errwindow import window_deck, window_results
+    from .errwindow import CLOSING, Window
     from .seqcells import describe
     from .seqcompare import compare, transistors
     build_dir = Path(build_dir).resolve()
@@ -54,15 +53,14 @@ def build(build_dir: Path, jobs: int | None, work: Path | None = None) -> dict:
     pts = compare([(seqs[b], spice[b]) for b in RELEASE3] + [(K.seq(KIT_FLOP), kit_net)], list(CORNERS), work / "compare",
                   jobs=jobs)
     wins = {}
-    decks = []
     for k in CORNERS:
         for b in RELEASE3:
             if seqs[b].err_window in ("after", "before"):
-                d, idx = window_deck(seqs[b], spice[b], get_corner(k), f"window_{b}_{k}")
-                decks.append((b, k, d, idx))
-    values = S.run_decks([d for *_, d, _ in decks], work / "windows", jobs)
-    for b, k, d, idx in decks:
-        wins[(b, k)] = window_results(seqs[b], values[d.name], idx, get_corner(k), d.name)
+                name = cells[b].name
+                kind, w = err_window(read_library(libs[k], [name]).one("cell", name), seqs[b].err, f"{name} at {k}")
+                shift = CLOSING if kind == "after" else 0.0      # the report states the end from the active edge
+                wins[(b, k)] = [Window(b, k, dr, w[f"start_{e}"], w[f"end_{e}"] + shift)
+                                for dr, e in ((True, "rise"), (False, "fall"))]
     before = os.environ.get("EBPCELL_BUILD")
     os.environ["EBPCELL_BUILD"] = str(build_dir)          # seu_cells.extract_c: the build's extraction
     try:
@@ -117,8 +115,10 @@ def render(r: dict) -> str:
                      f"{p.cycle[ACTIVITIES[0]] * 1e3:.1f} | {p.cycle[ACTIVITIES[1]] * 1e3:.1f} | {p.leakage * 1e3:.1f} |")
         L.append("")
     L += ["## Error windows", "",
-          "D changes once at offset x from the active edge (50 % to 50 %); ERR is read 0.5 ns before the next "
-          f"edge; window = the x range that raises ERR, both ends by bisection to {RESOLUTION * 1e3:g} ps.", "",
+          "From the build's Liberty (pin ERR, measured by ebpcell.char.errwindow): D changes once at offset x "
+          "from the active edge (50 % to 50 %); ERR is read 0.5 ns before the next "
+          f"edge; window = the x range that raises ERR, both ends by bisection to {RESOLUTION * 1e3:g} ps "
+          "(the end of an after-edge window stated here from the active edge, the clock high for 5 ns).", "",
           "| cell | corner | D rise: window ps | D fall: window ps | width ps (min) |", "|---|---|---|---|---|"]
     for (b, k), ws in sorted(r["windows"].items()):
         wr, wf = ws

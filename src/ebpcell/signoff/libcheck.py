@@ -23,6 +23,12 @@ integral and settle check done here in Python. It measures what the Liberty says
                 reference; 1e-5 gear put knife-edge boundaries up to 0.53 ps off it, where the delay
                 moves 0.1-0.2 ps of its limit per ps of offset: cgclat_1 ss setup_rise, tdlat_1 ss
                 setup_rise, edff_1 tt hold_fall; 1e-4 trapezoidal moved dlat_1's hold 0.35 ps).
+  ERR window    (error cells, pin ERR: err_window_start/end_rise/fall) entry v is right if D changing
+                WINDOW_MARGIN inside v raises ERR and WINDOW_MARGIN outside it does not, ERR read
+                ERR_SAMPLE before the next active edge at a rail (HIGH / LOW of VDD), on a clock of
+                period WINDOW_PERIOD with WINDOW_HIGH high: not the characteriser's 10 ns / 5 ns, so
+                that an "after" window's end, which the Liberty states from the closing edge, is
+                re-measured at another closing time. Inputs at the functional slew, outputs at its load.
 Numeric entries must agree within TOLERANCE (relative) of the measurement.
 
 The input edge of an arc comes from the cell's FUNCTION (Cell.functions through char.logic;
@@ -55,9 +61,11 @@ from ..char.models import deck_models
 from ..char.netlist import instance, subckt_ports
 from ..char.nldm import CAP_POINT
 from ..char.seqcells import describe
+from ..char.nldm import ramp
+from ..char.seqbench import ERR_SAMPLE, FUNC_LOAD, FUNC_SLEW
 from ..char.seqchar import DEGRADE, GLITCH, RESOLUTION, SEARCH
 from ..char.spice import SimulationError
-from ..views.liberty import ROUNDING, Group, floats, read_library, table
+from ..views.liberty import ERR_WINDOW_KIND, ROUNDING, Group, floats, read_library, table
 from . import tools
 
 TOLERANCE = 0.10            # relative agreement of every numeric entry with its measurement, or
@@ -85,9 +93,15 @@ CONSTRAINT_TAIL = 10.0      # ns simulated after the later of the clock and D ed
                             # and a Q still between the rails fails. (3 ns, the characteriser's 3.45:
                             # cgclat_1's Q, written near its setup limit, flips back 3-10 ns later)
 SAMPLES = {"arc": 2, "pin": 1, "leak": 2, "constraint": 1}   # points per table (leak: per cell)
+WINDOW_MARGIN = 0.010       # ns: an ERR window end must hold within this of the bench's boundary
+WINDOW_PERIOD = 8.0         # ns, the ERR-window runs' clock (the characteriser's: 10 ns)
+WINDOW_HIGH = 3.0           # ns high in it (the characteriser's: 5 ns)
+WINDOW_EDGE = 1.0 + WINDOW_PERIOD   # ns: the measured active edge (a first one at 1 ns sets the state)
+HIGH, LOW = 0.9, 0.1        # fractions of VDD: ERR read at a rail
 
 ARC_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 CONSTRAINT_TYPES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+WINDOW_SIDES = {"after": ("start", "end"), "before": ("start", "end", "start_after_err")}   # by err_window
 
 
 # ------------------------------------------------------------------------------ conventions
@@ -677,7 +691,15 @@ def entry_types(cell) -> list[str]:
         out += ["rise_power", "fall_power"] + list(CONSTRAINT_TYPES)
     if arcs_of(cell):
         out.append("timing_sense")
+    if _windowed(cell):
+        out += [f"err_window_{side}_{e}" for side in WINDOW_SIDES[describe(cell).err_window] for e in ("rise", "fall")]
     return sorted(set(out), key=out.index)
+
+
+def _windowed(cell) -> bool:
+    """An error cell whose ERR has a timing window (not dicedff's upset flag)."""
+    seq = cell.seq or {}
+    return seq.get("type") in ("latch", "ff") and describe(cell).err_window in ("before", "after")
 
 
 def pick(key: str, n: int, k: int) -> list[int]:
@@ -805,6 +827,10 @@ def plan(cell, spice: str, corner: str, cg: Group) -> list[Probe]:
                 key = f"{b}/{c}/{tt}/{d_rise}"
                 for i, j in zip(pick(key + "/clock", 3, k), pick(key + "/data", 3, k)):
                     probes.append(Probe("constraint", b, c, spice, timing_type=f"{tt}_{edge}", d_rise=d_rise, i=i, j=j))
+    if _windowed(cell):
+        for side in WINDOW_SIDES[describe(cell).err_window]:
+            for d_rise in (True, False):
+                probes.append(Probe("window", b, c, spice, timing_type=side, d_rise=d_rise))
     leaks = cg.find("leakage_power")
     if leaks:
         whens = [x.attrs.get("when", "") for x in leaks]
@@ -820,7 +846,7 @@ def evaluate_probe(probe: Probe, cg: Group, th: Thresholds, workdir: Path) -> li
     from ..cells.library import get
     cell = get(probe.base)
     fn = {"sense": _sense_checks, "arc": _arc_checks, "pin": _pin_checks, "leak": _leak_checks,
-          "constraint": _constraint_checks}[probe.kind]
+          "constraint": _constraint_checks, "window": _window_checks}[probe.kind]
     out = fn(probe, cell, cg, th, Path(workdir))
     for ch in out:
         ch.probe = probe
@@ -955,6 +981,60 @@ def _constraint_checks(probe, cell, cg, th, workdir) -> list[Check]:
                   {"delay_at": runs["at"].get("delay"), "delay_past": runs["past"].get("delay")}, tname)]
 
 
+# ------------------------------------------------------------------------------ ERR windows
+
+def window_outcome(base: str, spice: str, corner: str, kind: str, d_rise: bool, side: str, offset: float,
+                   workdir: Path) -> float:
+    """ERR (V) read ERR_SAMPLE before the next active edge after D changed once, its 50 % point
+    `offset` ns from the active edge (WINDOW_EDGE) or, for the end of an "after" window, from the
+    closing edge WINDOW_HIGH later. side "start_after_err": D starts at the new value and goes to the
+    old one err_late before the first edge, so that the cycle before the measured edge flags."""
+    from ..cells.library import get
+    cell = get(base)
+    s = describe(cell)
+    c = get_corner(corner)
+    r = ramp(FUNC_SLEW)
+    clk = []
+    for e in (1.0, WINDOW_EDGE, WINDOW_EDGE + WINDOW_PERIOD):
+        clk += [(e - r / 2, 1, r), (e + WINDOW_HIGH - r / 2, 0, r)]
+    ref = WINDOW_EDGE + (WINDOW_HIGH if (kind == "after" and side == "end") else 0.0)
+    old, new = (0, 1) if d_rise else (1, 0)
+    t_read = WINDOW_EDGE + WINDOW_PERIOD - ERR_SAMPLE
+    d_ev = [(ref + offset - r / 2, new, r)]
+    if side == "start_after_err":
+        d_ev.insert(0, (1.0 + s.err_late - r / 2, old, r))
+    w = simulate(base, spice, c, {s.clock: (0, clk[:-1]), s.data: (new if side == "start_after_err" else old, d_ev)},
+                 {o: FUNC_LOAD for o in cell.outputs}, f".tran {TSTEP:g}n {t_read + 0.2:.6g}n", OPTIONS, workdir,
+                 f"lc_window_{base}_{c.name}")
+    return float(np.interp(t_read * 1e-9, w["t"], w[s.err]))
+
+
+def _window_checks(probe, cell, cg, th, workdir) -> list[Check]:
+    s = describe(cell)
+    edge = "rise" if probe.d_rise else "fall"
+    typ = f"err_window_{probe.timing_type}_{edge}"
+    pins = cg.find("pin", s.err)
+    attrs = pins[0].attrs if pins else {}
+    kind = str(attrs.get(ERR_WINDOW_KIND, "")).strip('"')
+    if typ not in attrs or kind != s.err_window:
+        return [Check(probe.corner, probe.base, typ, typ, None, None, False,
+                      f"{probe.base} at {probe.corner}: pin {s.err} has " + (f"no {typ}" if typ not in attrs else
+                      f"{ERR_WINDOW_KIND} {kind!r}, the cell's window is {s.err_window!r}"), table=typ)]
+    value = float(str(attrs[typ]).strip('"'))
+    inward = -1.0 if probe.timing_type == "end" else 1.0
+    v = get_corner(probe.corner).vdd
+    ins = window_outcome(probe.base, probe.spice, probe.corner, s.err_window, probe.d_rise, probe.timing_type,
+                         value + inward * WINDOW_MARGIN, workdir)
+    out = window_outcome(probe.base, probe.spice, probe.corner, s.err_window, probe.d_rise, probe.timing_type,
+                         value - inward * WINDOW_MARGIN, workdir)
+    ok = ins >= HIGH * v and out <= LOW * v
+    ref = "the closing edge" if (s.err_window == "after" and probe.timing_type == "end") else "the active edge"
+    detail = (f"{probe.base} {typ} at {probe.corner}: entry {value * 1e3:.1f} ps from {ref}; D {WINDOW_MARGIN * 1e3:g} ps "
+              f"inside it: {s.err} {ins:.3f} V, {WINDOW_MARGIN * 1e3:g} ps outside: {out:.3f} V (VDD {v:g} V, "
+              f"clock {WINDOW_HIGH:g} ns high of {WINDOW_PERIOD:g}) -> {'right' if ok else 'WRONG'}")
+    return [Check(probe.corner, probe.base, typ, typ, value, None, ok, detail, {"inside": ins, "outside": out}, typ)]
+
+
 # ------------------------------------------------------------------------------ whole libraries
 
 def cell_group(library: Path, base: str) -> Group:
@@ -973,7 +1053,7 @@ def check_cells(items: list[tuple[str, str]], libraries: dict[str, Path], spice:
     ths = {c: thresholds(library_head(p)) for c, p in libraries.items()}
     if probes is None:
         probes = [p for (b, c), g in groups.items() for p in plan(get(b), str(spice[b]), c, g)]
-    cost = {"constraint": 0, "arc": 1, "pin": 2, "leak": 3, "sense": 4}
+    cost = {"constraint": 0, "window": 1, "arc": 1, "pin": 2, "leak": 3, "sense": 4}
     probes = sorted(probes, key=lambda p: (cost[p.kind], p.base, p.corner))
     with ThreadPoolExecutor(max_workers=jobs or tools.nproc()) as ex:
         futs = [ex.submit(_evaluate_or_fail, p, groups[(p.base, p.corner)], ths[p.corner], Path(workdir) / p.corner)
@@ -989,6 +1069,8 @@ def probe_types(probe: Probe) -> list[str]:
         return ["leakage"]
     if probe.kind == "constraint":
         return [f"{probe.timing_type.split('_')[0]}_{'rise' if probe.d_rise else 'fall'}"]
+    if probe.kind == "window":
+        return [f"err_window_{probe.timing_type}_{'rise' if probe.d_rise else 'fall'}"]
     if probe.cap:
         return ["rise_capacitance", "fall_capacitance"]
     if probe.kind == "pin":

@@ -15,6 +15,8 @@ TOOLS = {
     "sta": "OpenSTA (reading Liberty, timing reports)",
     "yosys": "synthesis of the block",
     "openroad": "place and route of the block",
+    "iverilog": "compiling the Verilog models (Icarus Verilog)",
+    "vvp": "simulating the Verilog models (Icarus Verilog)",
 }
 
 

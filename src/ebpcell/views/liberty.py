@@ -16,6 +16,8 @@ from ..char.corners import corner as get_corner
 from ..char.nldm import (CAP_POINT, CURRENT_SETTLE, DELAY_TH, LOADS, SLEW_HI, SLEW_LO, SLEWS, STATIC_AVG,
                          WINDOW_DOUBLINGS)
 from ..char.spice import LEAKAGE_ABSTOL, LEAKAGE_GMIN
+from ..char.errwindow import CLOSING as WINDOW_CLOSING, RESOLUTION as WINDOW_RESOLUTION
+from ..char.seqbench import ERR_SAMPLE, FUNC_LOAD, FUNC_SLEW
 from ..char.seqchar import BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, DEGRADE, GLITCH, GUARD, RESOLUTION, TAIL
 
 # decimals per quantity (units: ns, pF, pJ, nW, um^2)
@@ -24,6 +26,12 @@ DELAY_TEMPLATE = "delay_template_{}x{}"
 POWER_TEMPLATE = "energy_template_{}x{}"
 PIN_POWER_TEMPLATE = "energy_template_{}"              # 1-D: input pin energy over its slew
 CONSTRAINT_TEMPLATE = "constraint_template_{}x{}"
+# the ERR detection window of an error cell, in its ERR pin: user attributes declared by `define`
+# (the Liberty's own way to add one; OpenSTA and Yosys read them and pass over them)
+ERR_WINDOW_KIND = "err_window"
+ERR_WINDOW_ENDS = tuple(f"err_window_{side}_{edge}" for edge in ("rise", "fall") for side in ("start", "end"))
+# a "before" (canary) window's start after a cycle that ended with ERR high (char/errwindow.py)
+ERR_WINDOW_AFTER_ERR = tuple(f"err_window_start_after_err_{edge}" for edge in ("rise", "fall"))
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
            ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
 MAX_TRANSITION = max(SLEWS)
@@ -107,6 +115,15 @@ def header_comment(corner_name: str, sequential: bool = False) -> list[str]:
         f" * doubled while Q is between the rails), or its delay pushed out more than {DEGRADE * 100:g} % (latch hold: held Q",
         f" * moves more than {GLITCH * 100:g} % of VDD); the table holds the passing end + {GUARD * 1e3:g} ps, so that it",
         f" * passes and {RESOLUTION * 1e3:g} ps past it fails, each with {GUARD * 1e3:g} ps to spare.",
+        " * Error cells' ERR window (ebpcell.char.errwindow), pin ERR: err_window \"before\" (canary: D",
+        " * changing shortly before CLK rises raises ERR) or \"after\" (D changing after the opening edge);",
+        " * err_window_start_<D edge> = the earliest D 50 % time that raises ERR, from the active edge's 50 %",
+        " * point; err_window_end_<D edge> = the latest, from the active edge (before) or from the closing",
+        " * edge, CLK/GATE falling (after); a before window also has err_window_start_after_err_<D edge>,",
+        " * its start when the cycle before ended with ERR high (the canary holding the new D value).",
+        " * D changes once (after_err: once more, err_late before the edge before); ERR read "
+        f"{ERR_SAMPLE:g} ns before the next active edge; slews {FUNC_SLEW:g} ns,",
+        f" * {FUNC_LOAD:g} pF on each output; both ends by bisection to {WINDOW_RESOLUTION * 1e3:g} ps (the last offset that raises ERR).",
     ] if sequential else []) + [
         f" * Outputs not measured carry {CONSTRAINT_LOAD:g} pF on the sequential benches, none on the combinational (and latch D->Q).",
         " */"]
@@ -123,6 +140,10 @@ def write_liberty(chars: dict, corner_name: str) -> str:
     w.lines += header_comment(corner_name, seq)
     w.open(f"library ({lib})")
     w.line("technology (cmos);")
+    if any(getattr(ch, "err_windows", None) for ch in chars.values()):
+        w.line(f"define ({ERR_WINDOW_KIND}, pin, string);")
+        for a in ERR_WINDOW_ENDS + ERR_WINDOW_AFTER_ERR:
+            w.line(f"define ({a}, pin, float);")
     w.attr("delay_model", "table_lookup")
     w.attr("time_unit", _q("1ns"))
     w.attr("voltage_unit", _q("1V"))
@@ -273,6 +294,14 @@ def _cell(w: _W, ch, dt: str, pt: str):
             w.attr("function", _q(ch.functions[p]))
         w.attr("related_power_pin", "VPWR")
         w.attr("related_ground_pin", "VGND")
+        if sq and p == sq.err and getattr(ch, "err_windows", None):
+            w.attr(ERR_WINDOW_KIND, _q(sq.err_window))
+            for win in ch.err_windows:
+                edge = "rise" if win.d_rise else "fall"
+                w.attr(f"err_window_start_{edge}", fmt(win.start, "time"))
+                w.attr(f"err_window_end_{edge}", fmt(win.liberty_end(sq.err_window), "time"))
+                if win.start_after_err is not None:
+                    w.attr(f"err_window_start_after_err_{edge}", fmt(win.start_after_err, "time"))
         arcs = sorted((a for a in ch.arcs if a.pin == p), key=lambda a: a.related)
         if arcs:
             w.attr("max_capacitance", fmt(max(LOADS), "cap"))
@@ -334,10 +363,11 @@ def build_libraries(cells: dict, spice: dict[str, Path], corners: list[str], out
 
 def constraint_hints(folder: Path | None, corners: list[str]) -> dict[str, dict[str, dict[tuple, float]]]:
     """Setup/hold entries of the Liberty files in `folder` (the committed views), as hints for the
-    constraint searches: corner -> cell name -> {(check, d_rise, i, j): ns}. A hint only decides
-    where a search looks first, never its result (leafsearch), so a corner or cell without a file
-    or table has none; a table over another index is not used. A file that cannot be read is an
-    error naming it."""
+    constraint searches: corner -> cell name -> {(check, d_rise, i, j): ns}, and the ERR window
+    ends, as hints for the window searches: {("window", d_rise, side): ns from the active edge}
+    (char/errwindow.py). A hint only decides where a search looks first, never its result
+    (leafsearch, errwindow.window_deck), so a corner or cell without a file or table has none; a
+    table over another index is not used. A file that cannot be read is an error naming it."""
     out: dict[str, dict[str, dict[tuple, float]]] = {}
     if folder is None:
         return out
@@ -365,6 +395,13 @@ def constraint_hints(folder: Path | None, corners: list[str]) -> dict[str, dict[
                                 continue
                             got.update({(check, d_rise, i, j): vals[i][j]
                                         for i in range(len(i1)) for j in range(len(i2))})
+                for pin in cell.find("pin"):
+                    if ERR_WINDOW_KIND in pin.attrs:
+                        kind, w = err_window(cell, pin.args[0], f"{path}: {cell.args[0]}")
+                        for key, ns in w.items():
+                            side, _, edge = key.rpartition("_")
+                            shift = WINDOW_CLOSING if (kind == "after" and side == "end") else 0.0
+                            got[("window", edge == "rise", side)] = ns + shift
                 if got:
                     cells[cell.args[0]] = got
         except (ValueError, IndexError) as e:
@@ -522,3 +559,25 @@ def timing_group(cell: Group, pin: str, related: str) -> Group:
         if t.attrs.get("related_pin") == related:
             return t
     raise ValueError(f"cell {cell.args[0]}: no timing arc {related} -> {pin}")
+
+
+def err_window(cg: Group, pin: str, where: str) -> tuple[str, dict[str, float]]:
+    """(err_window kind, {"start_rise", "end_rise", "start_fall", "end_fall"} ns, and for a "before"
+    window "start_after_err_rise/fall") of an error cell's ERR pin in the Liberty; a missing or
+    unreadable attribute is an error naming it."""
+    pins = cg.find("pin", pin)
+    if not pins:
+        raise ValueError(f"{where}: the Liberty has no pin {pin}")
+    a = pins[0].attrs
+    kind = str(a.get(ERR_WINDOW_KIND, "")).strip('"')
+    names = ERR_WINDOW_ENDS + (ERR_WINDOW_AFTER_ERR if kind == "before" else ())
+    missing = [k for k in (ERR_WINDOW_KIND,) + names if k not in a]
+    if missing:
+        raise ValueError(f"{where}: pin {pin} of the Liberty has no {', '.join(missing)} (an error cell's ERR window)")
+    w = {}
+    for k in names:
+        try:
+            w[k[len("err_window_"):]] = float(a[k])
+        except (TypeError, ValueError):
+            raise ValueError(f"{where}: pin {pin} {k} = {a[k]!r} is not a number") from None
+    return kind, w
