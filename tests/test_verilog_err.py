@@ -184,41 +184,46 @@ def _windows(corner: str, lib: Path | None = None) -> dict[str, tuple[str, dict]
 
 
 def sweep_points(corner: str, lib: Path | None = None) -> list[tuple]:
-    """(cell, d_rise, side, inside, high ns, D offset from the active edge ns) of the sweep; side
-    start_after_err (a canary's start after a cycle that flagged) runs with that cycle before."""
+    """(cell, d_rise, side, inside, high ns, D offset from the active edge ns, first edge ns) of
+    the sweep; side start_after_err (a canary's start after a cycle that flagged) runs with that
+    cycle before, and for D falling also in the case's own pattern (D rising 0.5 ns before a first
+    edge at 1 ns: the model's window ends are then still being timed)."""
     out = []
     for b, (kind, w) in _windows(corner, lib).items():
         for d_rise in (True, False):
             for side in ("start", "end") + (("start_after_err",) if kind == "before" else ()):
                 v = w[f"{side}_{'rise' if d_rise else 'fall'}"]
                 closing = kind == "after" and side == "end"
+                firsts = (FIRST, 1.0) if (side == "start_after_err" and not d_rise) else (FIRST,)
                 for high in ((5.0, 3.0) if closing else (5.0,)):
-                    for inside in (True, False):
-                        step = SWEEP_MARGIN * (1 if inside else -1) * (-1 if side == "end" else 1)
-                        out.append((b, d_rise, side, inside, high, (high if closing else 0.0) + v + step))
+                    for first in firsts:
+                        for inside in (True, False):
+                            step = SWEEP_MARGIN * (1 if inside else -1) * (-1 if side == "end" else 1)
+                            out.append((b, d_rise, side, inside, high, (high if closing else 0.0) + v + step, first))
     return out
 
 
-def point_events(base: str, d_rise: bool, high: float, offset: float, flagged: bool = False) -> list[M.Event]:
-    """A first cycle at FIRST, the active edge at EDGE, D once at EDGE + offset;
+def point_events(base: str, d_rise: bool, high: float, offset: float, flagged: bool = False,
+                 first: float = FIRST) -> list[M.Event]:
+    """A first cycle at `first`, the active edge at EDGE, D once at EDGE + offset;
     D set to its old value well before the first edge, or (flagged) inside the window before it
     (err_late), from the new value, so that the first cycle flags."""
     s = ALL[base].seq
     clk = s.get("clock") or s.get("enable")
     old, new = (0, 1) if d_rise else (1, 0)
     if flagged:
-        ev = ([M.Event(0.2, s["data"], 1)] if new else []) + [M.Event(FIRST + describe(ALL[base]).err_late, s["data"], old)]
+        ev = ([M.Event(0.2, s["data"], 1)] if new else []) + [M.Event(first + describe(ALL[base]).err_late, s["data"], old)]
     else:
         ev = [M.Event(0.2, s["data"], 1)] if old else []       # every input starts at 0
-    ev += [M.Event(FIRST, clk, 1), M.Event(FIRST + high, clk, 0), M.Event(EDGE, clk, 1),
+    ev += [M.Event(first, clk, 1), M.Event(first + high, clk, 0), M.Event(EDGE, clk, 1),
            M.Event(EDGE + offset, s["data"], new), M.Event(EDGE + high, clk, 0)]
     return sorted(ev, key=lambda e: e.t)
 
 
 def _run_points(points, corner, lib, folder):
     def one(k_p):
-        k, (b, d_rise, side, inside, high, off) = k_p
-        ev = point_events(b, d_rise, high, off, side == "start_after_err")
+        k, (b, d_rise, side, inside, high, off, first) = k_p
+        ev = point_events(b, d_rise, high, off, side == "start_after_err", first)
         cmp, _, _ = M.compare(b, corner, ev, LATE_READ, extracted()[b], verilog(), lib, folder, f"p{k}_{b}")
         return cmp
     with ThreadPoolExecutor(max_workers=tools.nproc()) as ex:
@@ -243,7 +248,8 @@ def test_sweep_agrees(sweep, corner, base, record_property):
     mine = [(p, c) for p, c in sweep[corner] if p[0] == base]
     assert len(mine) >= 8, mine
     bad = [f"D {'rise' if p[1] else 'fall'} {p[2]} {'inside' if p[3] else 'outside'} (high {p[4]:g} ns, "
-           f"offset {p[5]:+.3f} ns): " + "; ".join(c.disagree(["ERR"])) for p, c in mine if c.disagree(["ERR"])]
+           f"offset {p[5]:+.3f} ns, first edge {p[6]:g} ns): " + "; ".join(c.disagree(["ERR"]))
+           for p, c in mine if c.disagree(["ERR"])]
     # the sweep's points straddle each end: the extraction raises ERR inside and not outside
     wrong = [f"{p}: extraction ERR {c.spice['ERR']}" for p, c in mine if c.spice["ERR"] != ["1" if p[3] else "0"]]
     record_property("signoff", ("Verilog model ERR = extracted, window ends +-30 ps", f"{base} {corner}",
@@ -328,7 +334,7 @@ def test_sdf_refuses_a_window_the_model_cannot_hold(scratch):
         m = re.compile(r"(err_window_end_rise : )(-?[0-9.]+);").search(t, c0)
         return t[:m.start(2)] + "0.20000" + t[m.end(2):]
     lib = _lib_copy(scratch, "positive_end", edit)
-    with pytest.raises(ValueError, match=r"needs delays >= 0"):
+    with pytest.raises(ValueError, match=r"model needs it <= 0"):
         write_sdf(lib, [("", ALL["canarydff_1"].name)], scratch / "verilog_err_lib" / "positive.sdf")
 
 
@@ -341,7 +347,7 @@ def test_cli_writes_an_sdf(scratch):
     r = _cli(str(libraries()[CORNERS[0]]), ALL["canarydff_1"].name, "u1=" + ALL["inv_1"].name, "-o", str(out))
     assert r.returncode == 0, r.stderr
     text = out.read_text()
-    assert "(INSTANCE canary_sample)" in text and "(INSTANCE u1)" in text and "(IOPATH (posedge CLK) Q" in text, text
+    assert "(INSTANCE w_canary_rise)" in text and "(INSTANCE u1)" in text and "(IOPATH (posedge CLK) Q" in text, text
 
 
 @pytest.mark.parametrize("args,why", [

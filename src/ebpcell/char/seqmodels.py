@@ -9,12 +9,14 @@ violation, moves only in a simulator that applies checks from another SDF.
 
 Error outputs model the detection mechanism, with the cell's ERR window (the Liberty of a corner
 holds it: pin ERR, err_window_start_<D edge> / err_window_end_<D edge>, measured by
-char/errwindow.py). The window reaches a model as the delays of small sub-instances of
-WINDOW_DELAY ("D as the main flop sees it", ...), which an SDF written from that Liberty sets
-(views/sdf.py, `ebpcell sdf`; WINDOW_DELAYS says which end sets which delay): ONE model serves every
-corner, the corner's SDF giving its windows and its path delays. Without an SDF the windows are
-zero (an ideal cell: canarydff's ERR never rises). A D pulse shorter than such a delay does not get
-through it (Verilog's inertial path delay).
+char/errwindow.py). Each end reaches the model as the delay of one WINDOW_DELAY sub-instance
+(w_<end>), which an SDF written from that Liberty sets (views/sdf.py, `ebpcell sdf`; WINDOW_ENDS
+says which entry sets which end): the model times each once, from a step at CAL ns, and then
+judges D's last change by its time: ONE model serves every corner, the corner's SDF giving its
+windows and its path delays. Annotate at time 0. Without an SDF every end is 0 (an ideal cell:
+canarydff's ERR never rises). An end not timed yet counts as longer than the time so far. The
+models judge D's LAST change (one change per cycle, as the window bench; a second one sees the
+value before the last).
   edff (Razor-type): the main flop takes D as it was -start before the edge (start < 0: D later
       than that misses the main flop); a shadow latch, transparent while CLK = 1, takes every D
       change up to end after CLK falls (a change later than that, end < 0, is undone when CLK
@@ -23,8 +25,7 @@ through it (Verilog's inertial path delay).
   canarydff: the main flop takes D as it was -end before the edge, the canary flop D as it was
       -start before it (start < end < 0: the canary, fed through the cell's delay element, needs D
       earlier), or -start_after_err when it already holds D's new value (the cycle before flagged:
-      char/errwindow.py); ERR = main xor canary, valid after the edge for the whole cycle. The main
-      flop is taken to hold the old value (one D change per cycle);
+      char/errwindow.py); ERR = main xor canary, valid after the edge for the whole cycle;
   tdlat: ERR rises when D changes while GATE = 1 at least start after GATE rose (the cell masks
       its own transition at the edge) and no later than end after GATE falls (end < 0: a change
       closer to the closing edge is undone when GATE falls); it holds through the low phase and
@@ -36,7 +37,8 @@ from __future__ import annotations
 
 from ..tech import tech
 
-# the delay sub-module of the error models (not a cell: no layout, Liberty or LEF of its own)
+# the delay sub-module of the error models (not a cell: no layout, Liberty or LEF of its own):
+# its delay, set by the SDF, is one window end, timed by the model
 WINDOW_DELAY = tech().template.prefix + "err_window_delay"
 WINDOW_DELAY_MODULE = f"""`celldefine
 // not a library cell: a delay inside the error cells' models, set to an ERR window end by an SDF
@@ -71,40 +73,98 @@ CELEM_INV = """    reg y_r;
         if (A === B) y_r <= ~A;
     assign Y = y_r;"""
 
+CAL = 0.001     # ns: the models time their window ends from a step at this time (after $sdf_annotate at 0)
+
+# the window ends each error model holds, as magnitudes (ns >= 0): the quantity -> (its Liberty
+# entry, sign): the model holds sign * entry, so it must be >= 0 ("late": max(0, end), "early":
+# max(0, -end), both held for an end that may lie on either side of its edge)
+WINDOW_ENDS = {
+    "edff": {"main_rise": ("start_rise", -1), "main_fall": ("start_fall", -1),
+             "late_rise": ("end_rise", "late"), "late_fall": ("end_fall", "late"),
+             "early_rise": ("end_rise", "early"), "early_fall": ("end_fall", "early")},
+    "canarydff": {"main_rise": ("end_rise", -1), "main_fall": ("end_fall", -1),
+                  "canary_rise": ("start_rise", -1), "canary_fall": ("start_fall", -1),
+                  "flagged_rise": ("start_after_err_rise", -1), "flagged_fall": ("start_after_err_fall", -1)},
+    "tdlat": {"mask_rise": ("start_rise", 1), "mask_fall": ("start_fall", 1),
+              "late_rise": ("end_rise", "late"), "late_fall": ("end_fall", "late"),
+              "early_rise": ("end_rise", "early"), "early_fall": ("end_fall", "early")},
+}
+WINDOW_KIND = {"edff": "after", "canarydff": "before", "tdlat": "after"}
+
+
+def _timed_ends(model: str) -> str:
+    """The Verilog that times each window end of a model: a WINDOW_DELAY instance per end, stepped
+    at CAL; `<end>` (realtime) holds its delay once `ok_<end>` is 1. Until then the end is longer
+    than the time so far, which the rules below read as "later than any D change"."""
+    lines = ["    // the ERR window's ends: each the delay of one WINDOW_DELAY instance (set by the SDF:",
+             "    // views/sdf.py), timed once from a step at CAL ns",
+             "    reg cal;",
+             f"    initial #({CAL}) cal = 1'b1;"]
+    for name in WINDOW_ENDS[model]:
+        lines += [f"    wire y_{name};", f"    realtime {name};",
+                  f"    {WINDOW_DELAY} w_{name} (.A(cal), .Y(y_{name}));",
+                  f"    always @(posedge y_{name}) {name} = $realtime - {CAL};"]
+    return "\n".join(lines)
+
+
+# D's last change: its time t_d (-1e9 for D's first value) and the value before it, d_old; and
+# the rule every model applies: a change at t_d is later than the end m before t_ref, an end not
+# timed yet (ok = 0) being later than any change
+_D_TRACK = """    realtime t_d;
+    reg d_now, d_old;
+    function late;
+        input real t_chg, t_ref, m;
+        input ok;
+        late = t_chg > -1.0e8 && (ok !== 1'b1 || t_chg > t_ref - m);
+    endfunction"""
+_D_EVENT = """        d_old = d_now;
+        t_d = (d_now === 1'b0 || d_now === 1'b1) ? $realtime : -1.0e9;
+        d_now = D;"""
+
 EDFF = f"""    reg q_r, s_r;
     reg notifier;
-    wire d_main, shadow_open_rise, shadow_open_fall, d_early;
-    // D as the main flop sees it at the edge; how long the shadow latch stays open after CLK
-    // falls, per D edge; D as it was the window's end before CLK falls (SDF: WINDOW_DELAYS)
-    {WINDOW_DELAY} main_sample (.A(D), .Y(d_main));
-    {WINDOW_DELAY} shadow_close_rise (.A(CLK), .Y(shadow_open_rise));
-    {WINDOW_DELAY} shadow_close_fall (.A(CLK), .Y(shadow_open_fall));
-    {WINDOW_DELAY} shadow_early (.A(D), .Y(d_early));
+    realtime t_close;
+{_timed_ends("edff")}
+{_D_TRACK}
+    initial t_close = -1.0e9;
+    // main flop: D as it was main_<edge> before the edge; the shadow latch opens with CLK
     always @(posedge CLK) begin
-        q_r <= d_main;
-        s_r <= D;
+        q_r <= late(t_d, $realtime, d_now ? main_rise : main_fall, d_now ? y_main_rise : y_main_fall) ? d_old : d_now;
+        s_r <= d_now;
     end
-    // the shadow latch, transparent while CLK = 1 (and the window's end past CLK falling)
-    always @(D)
-        if ((D === 1'b1 ? shadow_open_rise : shadow_open_fall) === 1'b1) s_r <= D;
-    // a change too close to CLK falling (end < 0) did not get into the shadow latch
-    always @(negedge CLK)
-        if (d_early !== D) s_r <= d_early;
+    // the shadow latch follows D while CLK = 1, and late_<edge> after CLK falls
+    always @(D) begin
+{_D_EVENT}
+        if (CLK === 1'b1 || (CLK === 1'b0 && !late($realtime, t_close, -(d_now ? late_rise : late_fall),
+                                                   d_now ? y_late_rise : y_late_fall)))
+            s_r = d_now;
+    end
+    // a change less than early_<edge> before CLK falls did not get into the shadow latch
+    always @(negedge CLK) begin
+        t_close = $realtime;
+        if (late(t_d, $realtime, d_now ? early_rise : early_fall, d_now ? y_early_rise : y_early_fall))
+            s_r <= d_old;
+    end
     always @(notifier) q_r <= 1'bx;
     assign Q = q_r;
     assign ERR = q_r !== s_r;"""
 
 CANARY = f"""    reg q_r, c_r;
     reg notifier;
-    wire d_main, d_canary, d_canary_after_err;
-    // D as the main flop and as the canary flop see it at the edge, the canary holding the old
-    // value or (the cycle before flagged) the new one (SDF: WINDOW_DELAYS)
-    {WINDOW_DELAY} main_sample (.A(D), .Y(d_main));
-    {WINDOW_DELAY} canary_sample (.A(D), .Y(d_canary));
-    {WINDOW_DELAY} canary_sample_after_err (.A(D), .Y(d_canary_after_err));
+{_timed_ends("canarydff")}
+{_D_TRACK}
+    always @(D) begin
+{_D_EVENT}
+    end
+    // at the edge the main flop takes D as it was main_<edge> before it, the canary as it was
+    // canary_<edge> before it, or flagged_<edge> when it already holds D's new value (the
+    // cycle before flagged)
     always @(posedge CLK) begin
-        q_r <= d_main;
-        c_r <= (c_r === D) ? d_canary_after_err : d_canary;
+        q_r <= late(t_d, $realtime, d_now ? main_rise : main_fall, d_now ? y_main_rise : y_main_fall) ? d_old : d_now;
+        if (c_r === d_now)
+            c_r <= late(t_d, $realtime, d_now ? flagged_rise : flagged_fall, d_now ? y_flagged_rise : y_flagged_fall) ? d_old : d_now;
+        else
+            c_r <= late(t_d, $realtime, d_now ? canary_rise : canary_fall, d_now ? y_canary_rise : y_canary_fall) ? d_old : d_now;
     end
     always @(notifier) q_r <= 1'bx;
     assign Q = q_r;
@@ -112,43 +172,36 @@ CANARY = f"""    reg q_r, c_r;
 
 TDLAT = f"""    reg q_r, e_r, e_before;
     reg notifier;
-    wire open_rise, open_fall, d_early;
+    realtime t_open, t_close;
+{_timed_ends("tdlat")}
+{_D_TRACK}
+    initial begin t_open = -1.0e9; t_close = -1.0e9; end
     always @(GATE or D)
         if (GATE) q_r <= D;
-    // detection opens the window's start after GATE rises and closes its end after GATE falls,
-    // per D edge; D as it was the window's end before GATE falls (SDF: WINDOW_DELAYS)
-    {WINDOW_DELAY} mask_rise (.A(GATE), .Y(open_rise));
-    {WINDOW_DELAY} mask_fall (.A(GATE), .Y(open_fall));
-    {WINDOW_DELAY} close_early (.A(D), .Y(d_early));
-    always @(posedge GATE) e_r <= 1'b0;
-    always @(D) begin
-        e_before <= e_r;
-        if ((D === 1'b1 ? open_rise : open_fall) === 1'b1) e_r <= 1'b1;
+    always @(posedge GATE) begin
+        t_open = $realtime;
+        e_r <= 1'b0;
     end
-    // a change too close to GATE falling (end < 0) was not detected
-    always @(negedge GATE)
-        if (d_early !== D) e_r <= e_before;
+    // a D change mask_<edge> or more after GATE rose, while GATE = 1 or up to late_<edge> after
+    // it fell, raises ERR
+    always @(D) begin
+{_D_EVENT}
+        e_before = e_r;
+        if ((GATE === 1'b1 && t_d > -1.0e8 && (d_now ? y_mask_rise : y_mask_fall) === 1'b1
+             && $realtime - t_open >= (d_now ? mask_rise : mask_fall))
+            || (GATE === 1'b0 && !late($realtime, t_close, -(d_now ? late_rise : late_fall),
+                                       d_now ? y_late_rise : y_late_fall)))
+            e_r = 1'b1;
+    end
+    // a change less than early_<edge> before GATE falls was not detected
+    always @(negedge GATE) begin
+        t_close = $realtime;
+        if (late(t_d, $realtime, d_now ? early_rise : early_fall, d_now ? y_early_rise : y_early_fall))
+            e_r <= e_before;
+    end
     always @(notifier) q_r <= 1'bx;
     assign Q = q_r;
     assign ERR = e_r;"""
-
-
-# per model: its WINDOW_DELAY instance -> (rise, fall) delay (ns) from the Liberty's window
-# w = {"start_rise", "end_rise", "start_fall", "end_fall"} (ns, as views/liberty.py states them;
-# a "before" window also "start_after_err_rise", "start_after_err_fall")
-WINDOW_DELAYS = {
-    "edff": {"main_sample": lambda w: (-w["start_rise"], -w["start_fall"]),
-             "shadow_close_rise": lambda w: (0.0, max(0.0, w["end_rise"])),
-             "shadow_close_fall": lambda w: (0.0, max(0.0, w["end_fall"])),
-             "shadow_early": lambda w: (max(0.0, -w["end_rise"]), max(0.0, -w["end_fall"]))},
-    "canarydff": {"main_sample": lambda w: (-w["end_rise"], -w["end_fall"]),
-                  "canary_sample": lambda w: (-w["start_rise"], -w["start_fall"]),
-                  "canary_sample_after_err": lambda w: (-w["start_after_err_rise"], -w["start_after_err_fall"])},
-    "tdlat": {"mask_rise": lambda w: (w["start_rise"], max(0.0, w["end_rise"])),
-              "mask_fall": lambda w: (w["start_fall"], max(0.0, w["end_fall"])),
-              "close_early": lambda w: (max(0.0, -w["end_rise"]), max(0.0, -w["end_fall"]))},
-}
-WINDOW_KIND = {"edff": "after", "canarydff": "before", "tdlat": "after"}
 
 
 # an edge-sensitive path names its data source: (posedge CLK => (Q +: D)) (iverilog needs it)
@@ -175,7 +228,7 @@ MODELS: dict[str, dict] = {
 
 def fields(base: str) -> dict:
     """{"verilog", "arcs", "checks"} of a sequential cell, to merge into its Cell.seq, and
-    "window_model" (a key of WINDOW_DELAYS) for an error cell whose model holds an ERR window."""
+    "window_model" (a key of WINDOW_ENDS) for an error cell whose model holds an ERR window."""
     if base not in MODELS:
         raise ValueError(f"no sequential Verilog model for {base!r}; known: {', '.join(sorted(MODELS))}")
     m = MODELS[base]
@@ -186,20 +239,22 @@ def fields(base: str) -> dict:
 
 
 def window_delays(model: str, kind: str, window: dict[str, float], where: str) -> dict[str, tuple[float, float]]:
-    """The (rise, fall) delay of every WINDOW_DELAY instance of an error model from the window its
-    Liberty states (kind "before" / "after", ends as WINDOW_DELAYS reads them). A window the model
-    cannot hold (another kind, or one that needs a negative delay) is an error naming `where`."""
-    if model not in WINDOW_DELAYS:
-        raise ValueError(f"{where}: no error model {model!r}; known: {', '.join(sorted(WINDOW_DELAYS))}")
+    """The (rise, fall) delay of every WINDOW_DELAY instance (w_<end>) of an error model from the
+    window its Liberty states (kind "before" / "after"; ends as WINDOW_ENDS reads them): the end's
+    magnitude in both. A window the model cannot hold (another kind, an end on the other side of
+    its edge) is an error naming `where`."""
+    if model not in WINDOW_ENDS:
+        raise ValueError(f"{where}: no error model {model!r}; known: {', '.join(sorted(WINDOW_ENDS))}")
     if kind != WINDOW_KIND[model]:
         raise ValueError(f"{where}: err_window {kind!r}, but the {model} model holds an {WINDOW_KIND[model]!r} window")
     out = {}
-    for inst, f in WINDOW_DELAYS[model].items():
-        rise, fall = f(window)
-        if rise < 0 or fall < 0:
-            raise ValueError(f"{where}: the window {window} sets {inst} to ({rise:g}, {fall:g}) ns; the {model} model "
-                             "needs delays >= 0 (a window end on the other side of its edge)")
-        out[inst] = (rise, fall)
+    for name, (entry, sign) in WINDOW_ENDS[model].items():
+        v = window[entry]
+        m = max(0.0, v) if sign == "late" else max(0.0, -v) if sign == "early" else sign * v
+        if m < 0:
+            raise ValueError(f"{where}: err_window_{entry} = {v:g} ns; the {model} model needs it "
+                             f"{'>=' if sign > 0 else '<='} 0 (an end on the other side of its edge)")
+        out[f"w_{name}"] = (m, m)
     return out
 
 

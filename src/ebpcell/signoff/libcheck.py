@@ -59,10 +59,9 @@ from ..char.corners import Corner, corner as get_corner
 from ..char.logic import evaluate, states, variables
 from ..char.models import deck_models
 from ..char.netlist import instance, subckt_ports
-from ..char.nldm import CAP_POINT
-from ..char.seqcells import describe
-from ..char.nldm import ramp
+from ..char.nldm import CAP_POINT, ramp
 from ..char.seqbench import ERR_SAMPLE, FUNC_LOAD, FUNC_SLEW
+from ..char.seqcells import describe
 from ..char.seqchar import DEGRADE, GLITCH, RESOLUTION, SEARCH
 from ..char.spice import SimulationError
 from ..views.liberty import ERR_WINDOW_KIND, ROUNDING, Group, floats, read_library, table

@@ -97,10 +97,14 @@ through an SDF written from that corner's Liberty: `ebpcell sdf LIB CELL -o cell
 instance below the annotated scope). It gives every specify path the Liberty's cell_rise/cell_fall at
 one input slew and output load (`--slew`, `--load`; default 0.1 ns and 0.005 pF, where the windows
 are measured) and each error cell's model its ERR window (`src/ebpcell/char/seqmodels.py`). Without
-the SDF the windows are zero: canarydff_1's ERR never rises. Not modelled: a second D change in one
-cycle, and the history a window depends on beyond the one the Liberty holds (a canary after a
-flagged cycle). For a placed design, OpenSTA's `write_sdf` gives per-instance IOPATHs, but not the
-windows (no simulator here reads TIMINGCHECK: Icarus ignores it).
+the SDF the windows are zero: canarydff_1's ERR never rises. Annotate at time 0: the models time
+each window end once, from a step 1 ps in. Not modelled: a second D change in one cycle (the models
+judge the last), any history of a window but the one the Liberty holds (a canary after a flagged
+cycle), Q when D changes inside a setup or hold limit (a violation: the timing checks' notifier sets
+Q to X only in a simulator that applies them; Icarus does not), and an output read while it is still
+moving (a non_unate arc's Liberty delay is the worse of both input edges, so the model's output
+can move later than the cell's). For a placed design, OpenSTA's `write_sdf` gives per-instance
+IOPATHs, but not the windows.
 
 `ebpcell COMMAND --help` says what each command does. Bad input (a parameter below its rule, above
 its limit or off the 5 nm grid, nan or inf, an unknown device, layer or cell, an output path that is a
