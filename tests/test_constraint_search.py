@@ -59,16 +59,28 @@ def test_the_entry_does_not_depend_on_the_hint(cell, c, check, move, scratch):
 
 
 def test_hints_from_a_folder(tmp_path):
-    """constraint_hints: every setup/hold entry of a corner's file, keyed (check, D rise, i, j); a
-    corner without a file has none (a new corner); a table over another index is not used."""
+    """constraint_hints: every setup/hold entry of a corner's file, keyed (check, D rise, i, j), and
+    every ERR window end, keyed ("window", D rise, side) from the active edge (an "after" end from
+    the closing edge in the file: + errwindow.CLOSING here); a corner without a file has none (a new
+    corner); a table over another index is not used."""
+    from ebpcell.char.errwindow import CLOSING
+    from ebpcell.views.liberty import err_window, read_library
     c = "tt_025C_1v80"
     got = constraint_hints(ROOT / "views", [c, "ss_100C_1v60"])
-    assert set(got) == {c, "ss_100C_1v60"} and len(got[c]["ebpcell__edff_1"]) == 36
+    assert set(got) == {c, "ss_100C_1v60"}
+    edff = got[c]["ebpcell__edff_1"]
+    assert len([k for k in edff if k[0] in ("setup", "hold")]) == 36
+    kind, w = err_window(read_library(ROOT / "views" / f"ebpcell__{c}.lib", ["ebpcell__edff_1"]).one("cell", "ebpcell__edff_1"),
+                         "ERR", "edff_1")
+    assert kind == "after" and {k: v for k, v in edff.items() if k[0] == "window"} == {
+        ("window", True, "start"): w["start_rise"], ("window", False, "start"): w["start_fall"],
+        ("window", True, "end"): w["end_rise"] + CLOSING, ("window", False, "end"): w["end_fall"] + CLOSING}
+    assert len([k for k in got[c]["ebpcell__canarydff_1"] if k[0] == "window"]) == 6      # + start_after_err
     (tmp_path / "ebpcell__ss_100C_1v60.lib").write_text((ROOT / "views" / "ebpcell__ss_100C_1v60.lib").read_text()
                                                         .replace('index_1 ("0.01000, 0.30000, 1.50000");',
                                                                  'index_1 ("0.01000, 0.30000, 1.40000");'))
     other = constraint_hints(tmp_path, [c, "ss_100C_1v60"])
-    assert c not in other and other["ss_100C_1v60"] == {}
+    assert c not in other and not any(k[0] in ("setup", "hold") for cell in other["ss_100C_1v60"].values() for k in cell)
 
 
 @pytest.mark.parametrize("damage", ["cut_short", "not_liberty"])

@@ -9,9 +9,10 @@ For every instance of a cell:
             does not hold (e.g. tdlat's GATE->ERR only clears ERR: no cell_rise) is written `()`: no
             annotation for that edge. Real designs get their per-instance slews and loads from
             STA (OpenSTA's write_sdf gives these IOPATHs); this writer serves a cell in a bench.
-  windows   an error cell's model (char.seqmodels) holds its ERR window as delays of WINDOW_DELAY
-            sub-instances; they get the window the Liberty's pin ERR states (err_window, err_window_
-            start/end_rise/fall), through seqmodels.window_delays.
+  windows   an error cell's model (char.seqmodels) holds each end of its ERR window as the delay of
+            one WINDOW_DELAY sub-instance (w_<end>), which the model times once at the start; they
+            get the window the Liberty's pin ERR states (err_window, err_window_start/end_rise/fall),
+            through seqmodels.window_delays.
 The windows are measured at the slew and load the defaults here name (char.seqbench FUNC_SLEW,
 FUNC_LOAD): the same for the IOPATHs, so that one SDF describes one bench. No TIMINGCHECK is
 written: Icarus Verilog, the simulator of this project, does not apply one (it warns "TIMINGCHECK not
