@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Run: `make check` at commit 86c8446ae038, 2026-12-18 03:20 UTC.
+Run: `make check` at commit acac29bc93e5, 2026-12-18 07:04 UTC.
 
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
@@ -10,6 +10,7 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | DRC magic | 23 | 0 |  |
 | ERR arcs ss_100C_1v60 | 4 | 0 |  |
 | ERR arcs tt_025C_1v80 | 4 | 0 |  |
+| ERR window search: the hint moves no result | 1 | 0 |  |
 | LEF vs layout | 21 | 0 |  |
 | LVS | 21 | 0 |  |
 | Liberty bench cell_fall | 22 | 0 |  |
@@ -22,6 +23,12 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | Liberty bench err_fall_transition | 8 | 0 |  |
 | Liberty bench err_rise_power | 8 | 0 |  |
 | Liberty bench err_rise_transition | 8 | 0 |  |
+| Liberty bench err_window_end_fall | 8 | 0 |  |
+| Liberty bench err_window_end_rise | 8 | 0 |  |
+| Liberty bench err_window_start_after_err_fall | 2 | 0 |  |
+| Liberty bench err_window_start_after_err_rise | 2 | 0 |  |
+| Liberty bench err_window_start_fall | 8 | 0 |  |
+| Liberty bench err_window_start_rise | 8 | 0 |  |
 | Liberty bench fall_capacitance | 30 | 0 |  |
 | Liberty bench fall_power | 30 | 0 |  |
 | Liberty bench fall_transition | 30 | 0 |  |
@@ -34,7 +41,10 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | Liberty bench setup_fall | 18 | 0 |  |
 | Liberty bench setup_rise | 18 | 0 |  |
 | Liberty bench timing_sense | 30 | 0 |  |
-| Verilog model (iverilog, seq stimuli) | 10 | 0 |  |
+| Verilog model (iverilog, seq stimuli, SDF from the Liberty) | 20 | 0 |  |
+| Verilog model = extracted cell (c-verilog-err) | 12 | 0 |  |
+| Verilog model ERR = extracted, window ends +-30 ps | 8 | 0 |  |
+| Verilog model delays = Liberty (SDF) | 6 | 0 |  |
 | block DRC klayout | 1 | 0 |  |
 | block DRC magic | 1 | 0 |  |
 | block LVS | 1 | 0 |  |
@@ -129,8 +139,49 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | err_rise_power x1.11 | edff_1 | Liberty bench | yes |
 | err_rise_transition x0.89 | edff_1 | Liberty bench | yes |
 | err_rise_transition x1.11 | edff_1 | Liberty bench | yes |
+| err_window_end_fall +60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_fall +60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_fall +60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_fall -60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_fall -60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_fall -60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_fall entry +15 ps | edff_1 | Liberty bench | yes |
+| err_window_end_fall entry -15 ps | edff_1 | Liberty bench | yes |
+| err_window_end_rise +60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_rise +60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_rise +60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_rise -60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_rise -60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_rise -60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_end_rise entry +15 ps | edff_1 | Liberty bench | yes |
+| err_window_end_rise entry -15 ps | edff_1 | Liberty bench | yes |
+| err_window_start_after_err_fall +60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_after_err_fall -60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_after_err_fall entry +15 ps | canarydff_1 | Liberty bench | yes |
+| err_window_start_after_err_fall entry -15 ps | canarydff_1 | Liberty bench | yes |
+| err_window_start_after_err_rise +60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_after_err_rise -60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_after_err_rise entry +15 ps | canarydff_1 | Liberty bench | yes |
+| err_window_start_after_err_rise entry -15 ps | canarydff_1 | Liberty bench | yes |
+| err_window_start_fall +60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_fall +60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_fall +60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_fall -60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_fall -60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_fall -60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_fall entry +15 ps | edff_1 | Liberty bench | yes |
+| err_window_start_fall entry -15 ps | edff_1 | Liberty bench | yes |
+| err_window_start_rise +60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_rise +60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_rise +60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_rise -60 ps in the Liberty | canarydff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_rise -60 ps in the Liberty | edff_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_rise -60 ps in the Liberty | tdlat_1 tt_025C_1v80 | Verilog vs extraction (window sweep) | yes |
+| err_window_start_rise entry +15 ps | edff_1 | Liberty bench | yes |
+| err_window_start_rise entry -15 ps | edff_1 | Liberty bench | yes |
 | every ebpcell__inv_4 removed | block | census | yes |
 | factor 2: cell_fall table (edff_1 CLK->Q) | edff_1 | Liberty bench | yes |
+| factor 2: err_window_end_fall (tdlat_1) | tdlat_1 | Liberty bench | yes |
 | factor 2: rise_power table (buf_4 A->X) | buf_4 | Liberty bench | yes |
 | fall_capacitance x0.89 | inv_1 | Liberty bench | yes |
 | fall_capacitance x1.11 | inv_1 | Liberty bench | yes |
@@ -176,6 +227,8 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | min for max: non_unate D->ERR cell_rise holds the better input edge (edff_1) | edff_1 | Liberty bench | yes |
 | min for max: setup entry holds the failing end of the bracket (edff_1) | edff_1 | Liberty bench | yes |
 | misspelt timing_sense | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
+| model without its SDF | canarydff_1 canary_x1.0_d1 ss | Verilog vs extraction | yes |
+| model without its SDF: zero delay | inv_1 | Verilog delays | yes |
 | non_unate_one_edge | edff_1 tt_025C_1v80 | Liberty bench | yes |
 | only contact of an input removed | buf_4 | LVS | yes |
 | only contact of an input removed | dlat_1 | LVS | yes |
@@ -198,17 +251,21 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | setup_fall entry -1 ps | dlat_1 | Liberty bench | yes |
 | setup_rise entry +1 ps | dlat_1 | Liberty bench | yes |
 | setup_rise entry -1 ps | dlat_1 | Liberty bench | yes |
+| ss SDF on the tt extraction | canarydff_1 canary_x1.0_d1 | Verilog vs extraction | yes |
 | ss_100C_1v60 timed with the nom SPEF | block | STA RC corner | yes |
 | swapped edge: cell_rise<->cell_fall (inv_1 A->Y) | inv_1 | Liberty bench | yes |
+| swapped edge: err_window_start_rise<->err_window_start_fall (tdlat_1) | tdlat_1 | Liberty bench | yes |
 | swapped edge: rise<->fall_constraint (dlat_1 setup) | dlat_1 | Liberty bench | yes |
 | table row missing | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
 | taps of all rows but the first removed | block | tap coverage | yes |
 | tie-low pull-down removed | tielo | function ss_100C_1v60 | yes |
 | truncated file | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
+| tt SDF on the ss extraction | canarydff_1 canary_x1.0_d1 | Verilog vs extraction | yes |
 | tt_025C_1v80 timed with the max SPEF | block | STA RC corner | yes |
 | two cells overlapping | block | router violations | yes |
 | two inverter inputs swapped in the netlist | block | LVS | yes |
 | weak tie-high device (L 0.15 -> 15 um) | tiehi | function tt_025C_1v80 | yes |
+| wrong history: err_window_start_fall holds the start after a flagged cycle (canarydff_1) | canarydff_1 | Liberty bench | yes |
 | wrong sense: negative->positive_unate (inv_1 A->Y) | inv_1 | Liberty bench | yes |
 | wrong sense: positive->negative_unate (buf_2 A->X) | buf_2 | Liberty bench | yes |
 
