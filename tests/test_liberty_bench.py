@@ -2,9 +2,12 @@
 
 Every entry type of every cell at every corner of the build: sampled table points re-measured on
 single-copy decks and judged (10 % on numeric entries, setup/hold exact to one STEP, timing_sense
-against the function). The gate's limits are shown by just-past-limit pairs (the bench's cached
-measurement, a copy of the Liberty holding it scaled), and planted faults in edited copies of the
-Liberty must each be caught.
+against the function, max_transition / max_capacitance exact to the tables' range), every numeric
+entry of every cell judged by some check (the inventory), and the headers. The gate's limits are
+shown by just-past-limit pairs (the bench's cached measurement, a copy of the Liberty holding it
+scaled), and planted faults in edited copies of the Liberty must each be caught. Case
+c-liberty-capacitance (tests/fixtures/c-liberty-capacitance, copied from the shared cases): every
+input pin's `capacitance` halved must fail at that pin and attribute, at both corners.
 """
 from __future__ import annotations
 
@@ -17,14 +20,15 @@ import pytest
 
 from ebpcell.cells.library import cells
 from ebpcell.signoff import libcheck as L
-from ebpcell.views.liberty import ROUNDING
+from ebpcell.views.liberty import ROUNDING, Group
 from test_char_shared import CORNERS, extracted, libraries
 
 CELLS = cells()
 CASES = [(k, b, t) for k in CORNERS for b, c in CELLS.items() for t in L.entry_types(c)]
 SCALES = (1.11, 0.89, 1.09, 0.91)
-NUMERIC = L.ARC_QUANTITIES + ("rise_capacitance", "fall_capacitance", "leakage", "clock_q_rise", "clock_q_fall") \
-    + tuple(f"err_{q}" for q in L.ARC_QUANTITIES)
+NUMERIC = L.ARC_QUANTITIES + ("rise_capacitance", "fall_capacitance", "capacitance", "leakage", "cell_leakage_power",
+                               "clock_q_rise", "clock_q_fall") + tuple(f"err_{q}" for q in L.ARC_QUANTITIES)
+CASE = Path(__file__).parent / "fixtures" / "c-liberty-capacitance"
 UNIT_KIND = {"capacitance": "cap", "power": "energy", "leakage": "leakage"}
 
 
@@ -47,6 +51,30 @@ def test_entry_agrees_with_the_bench(bench, corner, base, typ, record_property):
     record_property("signoff", (f"Liberty bench {typ}", f"{base} {corner}", len(bad) if got else 1,
                                 bad[0].detail if bad else "" if got else "no entry probed"))
     assert got, f"{base} at {corner}: no {typ} entry was probed"
+    assert not bad, "\n".join(c.detail for c in bad)
+
+
+@pytest.mark.parametrize("corner,base", [(k, b) for k in CORNERS for b in CELLS], ids=[f"{k}-{b}" for k in CORNERS for b in CELLS])
+def test_every_numeric_entry_is_judged(bench, corner, base, record_property):
+    """The inventory: each number the cell's group holds (attribute or table) was judged by a check."""
+    got = bench.by[(corner, base, "inventory")]
+    assert len(got) == 1, f"{base} at {corner}: {len(got)} inventory checks"
+    record_property("signoff", ("Liberty bench: every numeric entry judged", f"{base} {corner}", 0 if got[0].ok else 1,
+                                "" if got[0].ok else got[0].detail))
+    assert got[0].ok, got[0].detail
+
+
+HEADER_TYPES = ("units", "operating_conditions", "max_transition", "defaults", "inventory")
+
+
+@pytest.mark.parametrize("corner,typ", [(k, t) for k in CORNERS for t in HEADER_TYPES],
+                         ids=[f"{k}-{t}" for k in CORNERS for t in HEADER_TYPES])
+def test_library_header_agrees(bench, corner, typ, record_property):
+    got = bench.by[(corner, "library", typ)]
+    bad = [c for c in got if not c.ok]
+    record_property("signoff", (f"Liberty bench header {typ}", corner, len(bad) if got else 1,
+                                bad[0].detail if bad else "" if got else "not checked"))
+    assert got, f"{corner}: no header {typ} check"
     assert not bad, "\n".join(c.detail for c in bad)
 
 
@@ -79,6 +107,8 @@ def _entry_span(text: str, ch: L.Check) -> tuple[int, int, int, int | None]:
         if p.when:
             return (*_block(text, c0, c1, r"leakage_power \(\)", f'when : "{p.when}";'), -1, None)
         return c0, c1, -1, None
+    if p.kind == "range":               # an attribute of the pin the check names
+        return (*_block(text, c0, c1, rf"pin \({ch.entry[0]}\)"), -1, None)
     if p.kind == "window":              # an attribute of the ERR pin
         return (*_block(text, c0, c1, rf"pin \({L.describe(cell).err}\)"), -1, None)
     if p.kind == "constraint":
@@ -211,6 +241,117 @@ def test_gate_limit_window(bench, scratch, typ, case, record_property):
     assert got.ok != fails, got.detail
 
 
+RANGE_CASES = {"at_index_passes": 0, "one_digit_over_fails": 1, "one_digit_under_fails": -1}
+RANGE_PAIRS = [(q, c) for q in ("max_transition", "max_capacitance") for c in RANGE_CASES]
+
+
+@pytest.mark.parametrize("typ,case", RANGE_PAIRS, ids=[f"{t}_{c}" for t, c in RANGE_PAIRS])
+def test_gate_limit_range(bench, scratch, typ, case, record_property):
+    """A pin limit equal to its tables' greatest index passes; one printed digit above or below fails."""
+    ch = next((c for b in CELLS for c in bench.by[(CORNERS[0], b, typ)] if c.ok), None)
+    assert ch is not None, f"no {typ} the bench finds right at {CORNERS[0]}"
+    digit = 10.0 ** -ROUNDING["time" if typ == "max_transition" else "cap"]
+    shift = RANGE_CASES[case] * digit
+    text = set_entry(bench.libs[ch.corner].read_text(), ch, ch.measured + shift)
+    got = _judge_copy(bench, ch, text, scratch / "libcheck_pairs" / f"{typ}_{case}")
+    if shift:
+        record_property("damage", (f"{typ} {shift:+g}", ch.base, "Liberty bench", not got.ok))
+    assert got.ok == (shift == 0), got.detail
+
+
+def _index_group(kind: str, template: str, idx1: list[float], idx2: list[float]):
+    row = lambda xs: ", ".join(f"{x:g}" for x in xs)
+    return Group(kind, [template], {}, [Group("index_1", [row(idx1)]), Group("index_2", [row(idx2)]),
+                                        Group("values", [row([0.0] * len(idx2))] * len(idx1))])
+
+
+@pytest.mark.parametrize("order", ["lesser_table_first", "greater_table_first"])
+def test_table_ranges_take_the_greatest_index(order):
+    """table_ranges on two arcs of unequal range, in both orders: the greater index wins (min for max
+    would give 0.3 ns / 0.05 pF)."""
+    small = _index_group("cell_rise", "delay_template_6x6", [0.01, 0.3], [0.001, 0.05])
+    large = _index_group("cell_rise", "delay_template_6x6", [0.01, 1.5], [0.001, 0.2])
+    arcs = [Group("timing", [], {"related_pin": "A"}, [t]) for t in ((small, large) if order.startswith("lesser") else (large, small))]
+    cg = Group("cell", ["x"], {}, [Group("pin", ["A"], {"direction": "input"}),
+                                   Group("pin", ["Y"], {"direction": "output"}, arcs)])
+    th = L.Thresholds({}, {}, {}, {}, 1.0, {"delay_template_6x6": (("input_net_transition", None),
+                                                                   ("total_output_net_capacitance", None))})
+    slew, load, unknown = L.table_ranges(cg, th)
+    assert (slew, load, unknown) == ({"A": 1.5}, {"Y": 0.2}, [])
+
+
+# ---------------------------------------------------------------------------- case c-liberty-capacitance
+
+def _halve_capacitance(text: str, lo: int = 0, hi: int | None = None) -> tuple[str, int]:
+    """A copy with every `capacitance : v;` in text[lo:hi] halved (rise_/fall_/max_capacitance are
+    other attributes: no word boundary before their `capacitance`), and how many were."""
+    hi = len(text) if hi is None else hi
+    sub, n = re.subn(r"(\bcapacitance : )(-?[0-9.]+);", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.{ROUNDING['cap']}f};",
+                     text[lo:hi])
+    return text[:lo] + sub + text[hi:], n
+
+
+CAP_TYPES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def _cap_failures(bench, corner: str, text: str, folder: Path) -> list[L.Check]:
+    """Every capacitance check of every cell judged on a copy of the Liberty (simulations cached)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / bench.libs[corner].name
+    path.write_text(text)
+    th = L.thresholds(L.library_head(path))
+    out = []
+    for base in CELLS:
+        probes = {id(c.probe): c.probe for c in bench.checks if c.base == base and c.corner == corner and c.type in CAP_TYPES}
+        if probes:
+            g = L.cell_group(path, base)
+            out += [c for p in probes.values() for c in L.evaluate_probe(p, g, th, bench.wd / corner) if c.type in CAP_TYPES]
+    return out
+
+
+def test_case_is_the_fixture():
+    text = (CASE / "README.md").read_text()
+    assert "capacitance : 0.001245;" in text and "ebpcell__inv_1 pin A at" in text
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_case_every_capacitance_halved_fails_at_each_pin(bench, scratch, corner, record_property):
+    """The case: every input pin's `capacitance` halved, every other byte unchanged: each input pin
+    of each cell fails on `capacitance` (its detail names the pin and the attribute); rise_ and
+    fall_capacitance still pass."""
+    text = bench.libs[corner].read_text()
+    bad, n = _halve_capacitance(text)
+    pins = {(b, p) for b, c in CELLS.items() for p in c.inputs}
+    assert n == len(pins), f"{n} `capacitance` attributes halved, the library has {len(pins)} input pins"
+    got = _cap_failures(bench, corner, bad, scratch / "libcheck_case" / corner)
+    failed = {(c.base, c.entry[0]) for c in got if not c.ok and c.type == "capacitance"
+              and f"{c.entry[0]} capacitance" in c.detail}
+    record_property("damage", ("c-liberty-capacitance: every input pin's capacitance x0.5", corner, "Liberty bench",
+                               failed == pins))
+    assert failed == pins, f"not caught at: {sorted(pins - failed)}"
+    wrong = [c.detail for c in got if not c.ok and c.type != "capacitance"]
+    assert not wrong, wrong
+
+
+ONE_PIN = [("tt_025C_1v80", "inv_1", "A"), ("ss_100C_1v60", "edff_1", "CLK"), ("tt_025C_1v80", "celem2_1", "B"),
+           ("ss_100C_1v60", "tdlat_1", "D")]
+
+
+@pytest.mark.parametrize("corner,base,pin", ONE_PIN, ids=[f"{k}-{b}-{p}" for k, b, p in ONE_PIN])
+def test_case_one_pin_halved_fails_there_alone(bench, scratch, corner, base, pin, record_property):
+    """One pin's `capacitance` halved (the case limited to one pin, as its README allows): that pin
+    fails and every other capacitance check of the library passes."""
+    text = bench.libs[corner].read_text()
+    c0, c1 = _cell_span(text, base)
+    p0, p1 = _block(text, c0, c1, rf"pin \({pin}\)")
+    bad, n = _halve_capacitance(text, p0, p1)
+    assert n == 1
+    got = _cap_failures(bench, corner, bad, scratch / "libcheck_case" / f"{corner}_{base}_{pin}")
+    failed = [(c.base, c.entry[0], c.type) for c in got if not c.ok]
+    record_property("damage", (f"capacitance x0.5 at {base} {pin}", corner, "Liberty bench", failed == [(base, pin, "capacitance")]))
+    assert failed == [(base, pin, "capacitance")], failed
+
+
 # ---------------------------------------------------------------------------- planted faults
 
 def _cell_span(text: str, base: str) -> tuple[int, int]:
@@ -224,7 +365,7 @@ def _caught(bench, base: str, corner: str, text: str, folder: Path, types=None) 
     path.write_text(text)
     th = L.thresholds(L.library_head(path))
     g = L.cell_group(path, base)
-    probes = {id(c.probe): c.probe for c in bench.checks if c.base == base and c.corner == corner
+    probes = {id(c.probe): c.probe for c in bench.checks if c.base == base and c.corner == corner and c.probe
               and (types is None or c.type in types)}
     return [c for p in probes.values() for c in L.evaluate_probe(p, g, th, bench.wd / corner)
             if not c.ok and (types is None or c.type in types)]
@@ -319,6 +460,85 @@ def test_planted_fault_is_caught(bench, scratch, damage, record_property):
     assert bad != text
     caught = _caught(bench, base, k, bad, folder, types)
     record_property("damage", (damage, base, "Liberty bench", bool(caught)))
+    assert caught, f"{damage}: not caught"
+
+
+def _edit_attr(text: str, base: str | None, pin: str | None, name: str, new) -> str:
+    """A copy with attribute `name` of a cell's pin (pin None: the cell; base None: the header)
+    replaced by new(old value) (None: the attribute removed)."""
+    if base is None:
+        lo, hi = 0, re.search(r"^\s*cell\s*\(", text, re.M).start()
+    else:
+        lo, hi = _cell_span(text, base)
+        if pin:
+            lo, hi = _block(text, lo, hi, rf"pin \({pin}\)")
+    m = re.search(rf"^(\s*)\b{name} : ([^;]+);\n", text[lo:hi], re.M)
+    assert m, (base, pin, name)
+    line = "" if new(m.group(2)) is None else f"{m.group(1)}{name} : {new(m.group(2))};\n"
+    return text[:lo + m.start()] + line + text[lo + m.end():]
+
+
+twice = lambda v: f"{2 * float(v.strip(chr(34))):.6f}"
+ENTRY_FAULTS = {   # damage -> (cell, edit of the Liberty text, what must fail: the check types)
+    "factor 2: max_transition (inv_1 A)": ("inv_1", lambda t: _edit_attr(t, "inv_1", "A", "max_transition", twice),
+                                           ("max_transition",)),
+    "min for max: max_transition holds the least slew index (edff_1 CLK)":
+        ("edff_1", lambda t: _edit_attr(t, "edff_1", "CLK", "max_transition", lambda v: "0.01000"), ("max_transition",)),
+    "factor 2: max_capacitance (buf_2 X)": ("buf_2", lambda t: _edit_attr(t, "buf_2", "X", "max_capacitance", twice),
+                                            ("max_capacitance",)),
+    "factor 2: cell_leakage_power (dlat_1)": ("dlat_1", lambda t: _edit_attr(t, "dlat_1", None, "cell_leakage_power", twice),
+                                              ("cell_leakage_power",)),
+    "sum for mean: cell_leakage_power holds the states' sum (celem2_1)":
+        ("celem2_1", None, ("cell_leakage_power",)),
+    "removed: capacitance (celem2_1 A)": ("celem2_1", lambda t: _edit_attr(t, "celem2_1", "A", "capacitance", lambda v: None),
+                                          ("capacitance",)),
+    "unjudged: fanout_load added to one pin (inv_1 A)":
+        ("inv_1", lambda t: _edit_attr(t, "inv_1", "A", "max_transition", lambda v: f"{v};\n      fanout_load : 2.0"),
+         ("inventory",)),
+    "factor 2: nom_voltage (header)": (None, lambda t: _edit_attr(t, None, None, "nom_voltage", twice), ("operating_conditions",)),
+    "garbled: time_unit 1ps (header)": (None, lambda t: _edit_attr(t, None, None, "time_unit", lambda v: '"1ps"'), ("units",)),
+    "factor 2: default_max_transition (header)":
+        (None, lambda t: _edit_attr(t, None, None, "default_max_transition", twice), ("max_transition",)),
+    "nonzero: default_output_pin_cap 0.002 pF (header)":
+        (None, lambda t: _edit_attr(t, None, None, "default_output_pin_cap", lambda v: "0.002000"), ("defaults",)),
+    "unjudged: a numeric header attribute added (default_max_capacitance)":
+        (None, lambda t: _edit_attr(t, None, None, "default_fanout_load", lambda v: f"{v};\n  default_max_capacitance : 0.1"),
+         ("inventory",)),
+}
+
+
+@pytest.mark.parametrize("damage", list(ENTRY_FAULTS), ids=[re.sub(r"\W+", "_", d).strip("_") for d in ENTRY_FAULTS])
+def test_planted_entry_fault_is_caught(bench, scratch, damage, record_property):
+    """Faults in the entries no table sample holds (limits, cell_leakage_power, capacitance, the
+    header) and an entry the bench has no check for: each caught by the check named."""
+    k = CORNERS[0]
+    text = bench.libs[k].read_text()
+    base, edit, types = ENTRY_FAULTS[damage]
+    if edit is None:          # celem2_1's cell_leakage_power replaced by the sum of its states' values
+        c0, c1 = _cell_span(text, base)
+        vals = [float(v) for v in re.findall(r"\bvalue : ([0-9.]+);", text[c0:c1])]
+        assert len(vals) > 1
+        edit = lambda t: _edit_attr(t, base, None, "cell_leakage_power", lambda v: f"{sum(vals):.6f}")
+    bad = edit(text)
+    assert bad != text
+    folder = scratch / "libcheck_entry_faults" / re.sub(r"\W+", "_", damage)
+    if base is None:
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / bench.libs[k].name
+        path.write_text(bad)
+        caught = [c for c in L.header_checks(path, k) if not c.ok and c.type in types]
+    elif types == ("inventory",):
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / bench.libs[k].name
+        path.write_text(bad)
+        th = L.thresholds(L.library_head(path))
+        g = L.cell_group(path, base)
+        probes = {id(c.probe): c.probe for c in bench.checks if c.base == base and c.corner == k and c.probe}
+        checks = [c for p in probes.values() for c in L.evaluate_probe(p, g, th, bench.wd / k)]
+        caught = [c for c in [L.inventory_check(k, base, g, checks)] if not c.ok and "fanout_load" in c.detail]
+    else:
+        caught = _caught(bench, base, k, bad, folder, types)
+    record_property("damage", (damage, base or "header", "Liberty bench", bool(caught)))
     assert caught, f"{damage}: not caught"
 
 

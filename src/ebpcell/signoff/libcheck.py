@@ -10,9 +10,15 @@ integral and settle check done here in Python. It measures what the Liberty says
   energy        VPWR energy over a window from the measured edge's start to a point where the output
                 sits at its rail and the supply current has settled (checked, see _settled), less the
                 static current times the window, less C_load*VDD^2 when the output rises;
-  capacitance   input-source charge over the edge window / VDD at the stated point CAP_POINT;
-  leakage       VDD x VPWR current in each `when` state, with gmin GMIN (far below the pA a cell
-                leaks; ngspice's default 1e-12 S puts ~1.8 pA through every reverse junction);
+  capacitance   rise_/fall_capacitance: input-source charge over the edge window / VDD at the stated
+                point CAP_POINT; `capacitance`: the mean of the two measurements (the header's definition);
+  leakage       VDD x VPWR current in each `when` state (every state is simulated), with gmin GMIN
+                (far below the pA a cell leaks; ngspice's default 1e-12 S puts ~1.8 pA through every
+                reverse junction); cell_leakage_power: the mean over the states (a tie: its one state);
+  limits        max_transition of an input pin / max_capacitance of an output pin: the greatest
+                transition / load its tables are indexed by (table_ranges), to the printed digit;
+  header        units, the corner's voltage and temperature, default_max_transition, defaults at 0
+                (header_checks);
   setup/hold    entry v is right if D placed at v passes the criterion and D placed one STEP past it
                 (toward violation: v - STEP) fails, i.e. the boundary the bench finds lies in
                 (v - STEP, v]: an entry one STEP too small or too large fails. Criterion (seqchar's,
@@ -40,8 +46,11 @@ moving; an ERR arc's own scenarios (each ERR edge after D rose and after D fell,
 an output not measured carries CAP_POINT's load on the sequential benches and none on the
 combinational bench (comb cells and a latch's D->Q, as the characteriser's two benches do).
 
-Not every table point is simulated: `sample` picks points spread over each table, the same ones on
-every run (crc32 of the cell, corner and table), and reports them.
+Not every table point is simulated: `pick` chooses points spread over each table, the same ones on
+every run (crc32 of the cell, corner and table), and reports them. Every numeric entry of every cell
+group (liberty_entries: attributes and tables) must be judged by a check, or be `area` (ELSEWHERE):
+inventory_check fails naming each entry no check judged, so an entry the writer adds is never left
+unjudged because the bench's own list of types lacks it.
 """
 from __future__ import annotations
 
@@ -91,7 +100,7 @@ CONSTRAINT_TAIL = 10.0      # ns simulated after the later of the clock and D ed
                             # within SETTLE_FRAC of a rail, else the tail doubles (DOUBLINGS times),
                             # and a Q still between the rails fails. (3 ns, the characteriser's 3.45:
                             # cgclat_1's Q, written near its setup limit, flips back 3-10 ns later)
-SAMPLES = {"arc": 2, "pin": 1, "leak": 2, "constraint": 1}   # points per table (leak: per cell)
+SAMPLES = {"arc": 2, "pin": 1, "constraint": 1}   # points per table (every leakage state is simulated)
 WINDOW_MARGIN = 0.010       # ns: an ERR window end must hold within this of the bench's boundary
 WINDOW_PERIOD = 8.0         # ns, the ERR-window runs' clock (the characteriser's: 10 ns)
 WINDOW_HIGH = 3.0           # ns high in it (the characteriser's: 5 ns)
@@ -113,6 +122,8 @@ class Thresholds:
     lower: dict
     upper: dict
     derate: float
+    axes: dict = field(default_factory=dict)   # table template -> its variables and index lists
+
 
     def ramp(self, slew: float, rise: bool) -> float:
         """Full length (ns) of a linear ramp whose lower-upper time is `slew` (the index value)."""
@@ -128,8 +139,11 @@ def thresholds(lib: Group) -> Thresholds:
         derate = float(a.get("slew_derate_from_library", 1.0))
     except KeyError as e:
         raise ValueError(f"library {lib.args}: no {e.args[0]} attribute") from None
+    axes = {g.args[0]: tuple((g.attrs[f"variable_{k}"], floats(g.one(f"index_{k}").args) if g.find(f"index_{k}") else None)
+                             for k in (1, 2) if f"variable_{k}" in g.attrs)
+            for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template") and g.args}
     return Thresholds(pct["input_threshold"], pct["output_threshold"], pct["slew_lower_threshold"],
-                      pct["slew_upper_threshold"], derate)
+                      pct["slew_upper_threshold"], derate, axes)
 
 
 # ------------------------------------------------------------------------------ arcs from the function
@@ -683,13 +697,13 @@ def entry_types(cell) -> list[str]:
             if any(e in q for e in edges_of(arc)):
                 out.append(entry_type(arc, q))
     if cell.inputs:
-        out += ["rise_capacitance", "fall_capacitance"]
+        out += ["rise_capacitance", "fall_capacitance", "capacitance", "max_transition"]
     if cell.kind in ("comb", "tie", "latch", "flop"):
-        out.append("leakage")
+        out += (["leakage"] if cell.inputs else []) + ["cell_leakage_power"]
     if (cell.seq or {}).get("type") in ("latch", "ff"):
         out += ["rise_power", "fall_power"] + list(CONSTRAINT_TYPES)
     if arcs_of(cell):
-        out.append("timing_sense")
+        out += ["max_capacitance", "timing_sense"]
     if _windowed(cell):
         out += [f"err_window_{side}_{e}" for side in WINDOW_SIDES[describe(cell).err_window] for e in ("rise", "fall")]
     return sorted(set(out), key=out.index)
@@ -731,6 +745,48 @@ class Check:
     scenarios: dict = field(default_factory=dict)   # non_unate: scenario -> measurement
     table: str = ""            # the Liberty table or attribute the entry is in
     probe: "Probe | None" = None
+    entry: tuple = ()          # entry_key of the entry judged ((): none of the cell's numbers)
+
+
+GROUP_KEYS = ("related_pin", "timing_type", "when")   # what tells a cell's timing / power groups apart
+EXPRESSIONS = ("function", "next_state", "clocked_on", "data_in", "enable", "clear", "preset", "table")  # logic, not figures
+
+
+def entry_key(pin: str, group: Group | None, name: str) -> tuple[str, str, str]:
+    """(pin, group, attribute or table) naming one numeric entry of a cell group: pin "" for the
+    cell's own attributes, group "" for an attribute of the pin (or cell) itself."""
+    if group is None:
+        return pin, "", name
+    return pin, " ".join([group.kind] + [f"{k}={group.attrs[k]}" for k in GROUP_KEYS if k in group.attrs]), name
+
+
+def _is_number(v) -> bool:
+    try:
+        float(str(v).strip('"'))
+    except ValueError:
+        return False
+    return True
+
+
+def liberty_entries(cg: Group) -> list[tuple[str, str, str]]:
+    """Every numeric entry of a Liberty cell group, as entry_key: the cell's and each pin's simple
+    attributes that hold a number, and every table (a group with values) of the cell, its pins
+    and their timing / internal_power / leakage_power groups."""
+    out = []
+
+    def walk(pin: str, owner: Group | None, g: Group):
+        for k, v in g.attrs.items():
+            if isinstance(v, str) and _is_number(v) and k not in GROUP_KEYS + EXPRESSIONS:
+                out.append(entry_key(pin, owner, k))
+        for sub in g.groups:
+            if sub.find("values"):
+                out.append(entry_key(pin, owner, sub.kind))
+            elif sub.kind == "pin":
+                walk(sub.args[0], None, sub)
+            elif sub.kind not in ("pg_pin",) and owner is None:
+                walk(pin, sub, sub)
+    walk("", None, cg)
+    return out
 
 
 @dataclass(frozen=True)
@@ -757,11 +813,11 @@ def _printed(unit: str) -> float:
 
 
 def _compare(probe: Probe, typ: str, where: str, lib: float | None, meas: float, unit: str,
-             scen: dict | None = None, table: str = "") -> Check:
+             scen: dict | None = None, table: str = "", entry: tuple = ()) -> Check:
     if lib is None:
         return Check(probe.corner, probe.base, typ, where, None, meas, False,
                      f"{probe.base} {where} at {probe.corner}: no entry in the Liberty (measured {meas:.6g} {unit})",
-                     table=table)
+                     table=table, entry=entry)
     err = abs(lib - meas) / abs(meas) if meas else float("inf")
     ok = err <= TOLERANCE or abs(lib - meas) <= _printed(unit)
     verdict = ("within" if err <= TOLERANCE else f"exceeds {TOLERANCE * 100:g} % but within the printed rounding "
@@ -769,7 +825,7 @@ def _compare(probe: Probe, typ: str, where: str, lib: float | None, meas: float,
     extra = "" if not scen or len(scen) < 2 else " (the worse of " + ", ".join(f"{k} {x:.6g}" for k, x in scen.items()) + ")"
     return Check(probe.corner, probe.base, typ, where, lib, meas, ok,
                  f"{probe.base} {where} at {probe.corner}: Liberty {lib:.6g} {unit}, measured {meas:.6g} {unit}{extra}, "
-                 f"{err * 100:.1f} % ({verdict} {TOLERANCE * 100:g} %)", dict(scen or {}), table)
+                 f"{err * 100:.1f} % ({verdict} {TOLERANCE * 100:g} %)", dict(scen or {}), table, entry=entry)
 
 
 def _value(g: Group | None, name: str, i: int, j: int | None = None) -> float | None:
@@ -794,6 +850,8 @@ def plan(cell, spice: str, corner: str, cg: Group) -> list[Probe]:
     c = get_corner(corner).name
     b = cell.base
     probes = [Probe("sense", b, c, spice)] if arcs_of(cell) else []
+    if cell.inputs or arcs_of(cell):
+        probes.append(Probe("range", b, c, spice))
     seq = (cell.seq or {}).get("type")
     cap_pins = set()
     for arc in arcs_of(cell):
@@ -831,11 +889,9 @@ def plan(cell, spice: str, corner: str, cg: Group) -> list[Probe]:
             for d_rise in (True, False):
                 probes.append(Probe("window", b, c, spice, timing_type=side, d_rise=d_rise))
     leaks = cg.find("leakage_power")
-    if leaks:
-        whens = [x.attrs.get("when", "") for x in leaks]
-        k = len(whens) if not seq else SAMPLES["leak"]
-        probes += [Probe("leak", b, c, spice, when=whens[n]) for n in pick(f"{b}/{c}/leakage", len(whens), k)]
-    elif cell.kind in ("comb", "tie", "latch", "flop"):
+    if leaks or cell.kind in ("comb", "tie", "latch", "flop"):
+        # every state (a deck of ~0.5 CPU-s each), and cell_leakage_power: their mean
+        probes += [Probe("leak", b, c, spice, when=x.attrs.get("when", "")) for x in leaks]
         probes.append(Probe("leak", b, c, spice, when=""))
     return probes
 
@@ -845,7 +901,7 @@ def evaluate_probe(probe: Probe, cg: Group, th: Thresholds, workdir: Path) -> li
     from ..cells.library import get
     cell = get(probe.base)
     fn = {"sense": _sense_checks, "arc": _arc_checks, "pin": _pin_checks, "leak": _leak_checks,
-          "constraint": _constraint_checks, "window": _window_checks}[probe.kind]
+          "constraint": _constraint_checks, "window": _window_checks, "range": _range_checks}[probe.kind]
     out = fn(probe, cell, cg, th, Path(workdir))
     for ch in out:
         ch.probe = probe
@@ -905,21 +961,43 @@ def _arc_checks(probe, cell, cg, th, workdir) -> list[Check]:
                                        (f"{edge}_transition", "ns", tg, lambda r: r.transition),
                                        (f"{edge}_power", "pJ", pg, lambda r: r.energy)):
                 lib = _value(grp, q, probe.i, probe.j)
+                key = entry_key(arc.pin, grp, q) if grp is not None else ()
                 if edge not in edges_of(arc):
                     if lib is not None:
                         out.append(Check(probe.corner, probe.base, entry_type(arc, q), f"{where} {q}", lib, None, False,
-                                         f"{probe.base} {where}: the Liberty has {q}, but this arc makes no output {edge}"))
+                                         f"{probe.base} {where}: the Liberty has {q}, but this arc makes no output {edge}",
+                                         entry=key))
                     continue
                 scen = {r.phase.tag: get_(r) for r in rs}
-                out.append(_compare(probe, entry_type(arc, q), f"{where} {q}", lib, max(scen.values()), unit, scen, q))
+                out.append(_compare(probe, entry_type(arc, q), f"{where} {q}", lib, max(scen.values()), unit, scen, q, key))
     else:
-        pin = cg.one("pin", arc.related)
-        for r in mine[:2]:        # the first scenario's rising and falling input edge
-            q = "rise_capacitance" if r.phase.level else "fall_capacitance"
-            lib = float(pin.attrs[q]) if q in pin.attrs else None
-            out.append(_compare(probe, q, f"{arc.related} {q} (slew {slew:g} ns, load {load:g} pF, {r.phase.tag})",
-                                lib, r.cap, "pF", table=q))
+        # the first scenario's rising and falling input edge
+        out += _capacitance_checks(probe, cg.one("pin", arc.related), mine[:2],
+                                   f"(slew {slew:g} ns, load {load:g} pF, {mine[0].phase.tag if mine else 'no run'})")
     return out
+
+
+def _capacitance_checks(probe, pin: Group, runs: list, how: str) -> list[Check]:
+    """rise_ and fall_capacitance of an input pin against the charge its source gives on a rising
+    and a falling edge, and `capacitance` against their mean (the Liberty's header: capacitance is
+    the mean of the two)."""
+    name = pin.args[0]
+    meas, out = {}, []
+    for r in runs:
+        q = "rise_capacitance" if r.phase.level else "fall_capacitance"
+        meas[q] = r.cap
+        lib = float(pin.attrs[q]) if q in pin.attrs else None
+        out.append(_compare(probe, q, f"{name} {q} {how}", lib, r.cap, "pF", table=q, entry=entry_key(name, None, q)))
+    q = "capacitance"
+    lib = float(pin.attrs[q]) if q in pin.attrs else None
+    if set(meas) != {"rise_capacitance", "fall_capacitance"}:
+        return out + [Check(probe.corner, probe.base, q, f"{name} {q}", lib, None, False,
+                            f"{probe.base} {name} {q} at {probe.corner}: the bench measured "
+                            f"{', '.join(sorted(meas)) or 'no input edge'}, not a rising and a falling one", table=q,
+                            entry=entry_key(name, None, q))]
+    mean = (meas["rise_capacitance"] + meas["fall_capacitance"]) / 2
+    return out + [_compare(probe, q, f"{name} {q} (the mean of rise and fall) {how}", lib, mean, "pF", table=q,
+                           entry=entry_key(name, None, q))]
 
 
 def _pin_checks(probe, cell, cg, th, workdir) -> list[Check]:
@@ -933,28 +1011,41 @@ def _pin_checks(probe, cell, cg, th, workdir) -> list[Check]:
     s = describe(cell)
     run = Run(probe.base, probe.corner, probe.spice, pin_program(cell, probe.pin), slew, _loads(cell, s.q, CAP_POINT[1]))
     res = [r for r in run_program(run, workdir, th) if r.phase.pin == probe.pin]
+    if probe.cap:
+        return _capacitance_checks(probe, pin, res, f"(slew {slew:g} ns, {s.q} = 0 held)")
     out = []
     for r in res:
         e = "rise" if r.phase.level else "fall"
-        if probe.cap:
-            q = f"{e}_capacitance"
-            lib = float(pin.attrs[q]) if q in pin.attrs else None
-            out.append(_compare(probe, q, f"{probe.pin} {q} (slew {slew:g} ns, {s.q} = 0 held)", lib, r.cap, "pF", table=q))
-        else:
-            out.append(_compare(probe, f"{e}_power", f"{probe.pin} pin {e}_power [{probe.i}] (slew {slew:g} ns, {s.q} = 0 held)",
-                                _value(pg, f"{e}_power", probe.i), r.energy, "pJ", table=f"{e}_power"))
+        out.append(_compare(probe, f"{e}_power", f"{probe.pin} pin {e}_power [{probe.i}] (slew {slew:g} ns, {s.q} = 0 held)",
+                            _value(pg, f"{e}_power", probe.i), r.energy, "pJ", table=f"{e}_power",
+                            entry=entry_key(probe.pin, pg, f"{e}_power")))
     return out
 
 
 def _leak_checks(probe, cell, cg, th, workdir) -> list[Check]:
-    got = leakage(probe.base, probe.spice, probe.corner, probe.when, workdir)
+    """One state's `value` (when given), or cell_leakage_power: the one state of a cell without
+    inputs, else the mean over every state the Liberty lists (its header's definition), each
+    state simulated."""
     if probe.when:
         g = [x for x in cg.find("leakage_power") if x.attrs.get("when") == probe.when]
         lib = float(g[0].attrs["value"]) if g else None
-    else:
-        lib = float(cg.attrs["cell_leakage_power"]) if "cell_leakage_power" in cg.attrs else None
-    return [_compare(probe, "leakage", f"leakage when {probe.when or '(the one state)'} (gmin {GMIN:g} S)", lib, got, "nW",
-                     table="value" if probe.when else "cell_leakage_power")]
+        got = leakage(probe.base, probe.spice, probe.corner, probe.when, workdir)
+        return [_compare(probe, "leakage", f"leakage when {probe.when} (gmin {GMIN:g} S)", lib, got, "nW", table="value",
+                         entry=entry_key("", g[0], "value") if g else ())]
+    q = "cell_leakage_power"
+    lib = float(cg.attrs[q]) if q in cg.attrs else None
+    key = entry_key("", None, q)
+    if not cell.inputs:
+        got = leakage(probe.base, probe.spice, probe.corner, "", workdir)
+        return [_compare(probe, q, f"{q} (the one state, gmin {GMIN:g} S)", lib, got, "nW", table=q, entry=key)]
+    whens = [x.attrs.get("when", "") for x in cg.find("leakage_power")]
+    if not whens:
+        return [Check(probe.corner, probe.base, q, q, lib, None, False, f"{probe.base} at {probe.corner}: {q} "
+                      f"{lib} but no leakage_power states to take its mean over (inputs {', '.join(cell.inputs)})",
+                      table=q, entry=key)]
+    got = float(np.mean([leakage(probe.base, probe.spice, probe.corner, w, workdir) for w in whens]))
+    return [_compare(probe, q, f"{q} (the mean of the {len(whens)} states' leakage, gmin {GMIN:g} S)", lib, got, "nW",
+                     table=q, entry=key)]
 
 
 def constraint_group(cg: Group, cell, timing_type: str) -> Group | None:
@@ -977,7 +1068,75 @@ def _constraint_checks(probe, cell, cg, th, workdir) -> list[Check]:
     ok, detail, runs = constraint_judge(cr, value, workdir, th)
     where += f" (clock slew {i1[probe.i]:g} ns, D slew {i2[probe.j]:g} ns)"
     return [Check(probe.corner, probe.base, typ, where, value, None, ok, f"{probe.base} {where} at {probe.corner}: {detail}",
-                  {"delay_at": runs["at"].get("delay"), "delay_past": runs["past"].get("delay")}, tname)]
+                  {"delay_at": runs["at"].get("delay"), "delay_past": runs["past"].get("delay")}, tname,
+                  entry=entry_key(describe(cell).data, g, tname))]
+
+
+# ------------------------------------------------------------------------------ limits: the tables' range
+
+TRANSITION_AXES = {"input_net_transition": "related", "input_transition_time": "related",
+                   "related_pin_transition": "related", "constrained_pin_transition": "own"}
+LOAD_AXES = ("total_output_net_capacitance",)
+
+
+def table_ranges(cg: Group, th: Thresholds) -> tuple[dict[str, float], dict[str, float], list[str]]:
+    """(pin -> the greatest transition of that pin any table of the cell is indexed by, output pin ->
+    the greatest load its tables are indexed by, the axes not understood). A table's own index_1/2
+    counts, else its template's; which pin an axis is the transition of follows its template's
+    variable: the group's related_pin (the pin itself for a pin's own internal_power) or, for a
+    constraint's constrained_pin_transition, the pin the group is in."""
+    slew: dict[str, float] = {}
+    load: dict[str, float] = {}
+    unknown = []
+    for pin in cg.find("pin"):
+        own = pin.args[0]
+        for grp in (g for g in pin.groups if g.kind in ("timing", "internal_power")):
+            related = grp.attrs.get("related_pin", own)
+            for t in (x for x in grp.groups if x.find("values")):
+                axes = th.axes.get(t.args[0] if t.args else "")
+                if axes is None:
+                    unknown.append(f"pin {own} {t.kind}: template {t.args[0] if t.args else '(none)'} is not in the library")
+                    continue
+                for k, (var, idx) in enumerate(axes, 1):
+                    if t.find(f"index_{k}"):
+                        idx = floats(t.one(f"index_{k}").args)
+                    if not idx:
+                        unknown.append(f"pin {own} {t.kind}: no index_{k} for {var}")
+                    elif var in TRANSITION_AXES:
+                        p = related if TRANSITION_AXES[var] == "related" else own
+                        slew[p] = max(slew.get(p, max(idx)), max(idx))
+                    elif var in LOAD_AXES:
+                        load[own] = max(load.get(own, max(idx)), max(idx))
+                    else:
+                        unknown.append(f"pin {own} {t.kind}: axis {var} is neither a transition nor a load")
+    return slew, load, unknown
+
+
+def _range_checks(probe, cell, cg, th, workdir) -> list[Check]:
+    """Each input pin's max_transition and each output pin's max_capacitance are the greatest
+    transition / load its tables hold (the range the bench re-simulates; past it STA extrapolates).
+    A limit and its index must agree to the printed digit."""
+    slew, load, unknown = table_ranges(cg, th)
+    out = [Check(probe.corner, probe.base, "max_transition", u, None, None, False, f"{probe.base} at {probe.corner}: {u}")
+           for u in unknown]
+    for pin in cg.find("pin"):
+        name = pin.args[0]
+        for q, lim, unit, wanted in (("max_transition", slew, "ns", pin.attrs.get("direction") == "input"),
+                                     ("max_capacitance", load, "pF", name in load)):
+            if q not in pin.attrs and not wanted:
+                continue
+            lib = float(pin.attrs[q]) if q in pin.attrs else None
+            want = lim.get(name)
+            ok = lib is not None and want is not None and abs(lib - want) <= _printed(unit)
+            what = "transition" if q == "max_transition" else "load"
+            detail = (f"{probe.base} pin {name} at {probe.corner}: " +
+                      (f"no {q}; its tables reach {what} {want:g} {unit}" if lib is None else
+                       f"{q} {lib:g} {unit}, but no table is indexed by its {what}" if want is None else
+                       f"{q} {lib:g} {unit}, the greatest {what} its tables are indexed by {want:g} {unit} -> "
+                       f"{'right' if ok else 'WRONG'}"))
+            out.append(Check(probe.corner, probe.base, q, f"{name} {q}", lib, want, ok, detail, table=q,
+                             entry=entry_key(name, None, q)))
+    return out
 
 
 # ------------------------------------------------------------------------------ ERR windows
@@ -1031,7 +1190,8 @@ def _window_checks(probe, cell, cg, th, workdir) -> list[Check]:
     detail = (f"{probe.base} {typ} at {probe.corner}: entry {value * 1e3:.1f} ps from {ref}; D {WINDOW_MARGIN * 1e3:g} ps "
               f"inside it: {s.err} {ins:.3f} V, {WINDOW_MARGIN * 1e3:g} ps outside: {out:.3f} V (VDD {v:g} V, "
               f"clock {WINDOW_HIGH:g} ns high of {WINDOW_PERIOD:g}) -> {'right' if ok else 'WRONG'}")
-    return [Check(probe.corner, probe.base, typ, typ, value, None, ok, detail, {"inside": ins, "outside": out}, typ)]
+    return [Check(probe.corner, probe.base, typ, typ, value, None, ok, detail, {"inside": ins, "outside": out}, typ,
+                  entry=entry_key(s.err, None, typ))]
 
 
 # ------------------------------------------------------------------------------ whole libraries
@@ -1050,28 +1210,119 @@ def check_cells(items: list[tuple[str, str]], libraries: dict[str, Path], spice:
     from ..cells.library import get
     groups = {(b, get_corner(c).name): cell_group(libraries[get_corner(c).name], b) for b, c in items}
     ths = {c: thresholds(library_head(p)) for c, p in libraries.items()}
+    full = probes is None
     if probes is None:
         probes = [p for (b, c), g in groups.items() for p in plan(get(b), str(spice[b]), c, g)]
-    cost = {"constraint": 0, "window": 1, "arc": 1, "pin": 2, "leak": 3, "sense": 4}
+    cost = {"constraint": 0, "window": 1, "arc": 1, "pin": 2, "leak": 3, "sense": 4, "range": 4}
     probes = sorted(probes, key=lambda p: (cost[p.kind], p.base, p.corner))
     with ThreadPoolExecutor(max_workers=jobs or tools.nproc()) as ex:
         futs = [ex.submit(_evaluate_or_fail, p, groups[(p.base, p.corner)], ths[p.corner], Path(workdir) / p.corner)
                 for p in probes]
-        return [ch for f in futs for ch in f.result()]
+        checks = [ch for f in futs for ch in f.result()]
+    if full:            # the whole plan: every number of every cell must have been judged, and the headers
+        checks += [inventory_check(c, b, g, checks) for (b, c), g in groups.items()]
+        checks += [ch for c in sorted({c for _, c in groups}) for ch in header_checks(libraries[c], c)]
+    return checks
+
+
+# ------------------------------------------------------------------------------ the library's header
+
+HEADER_UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}   # the bench's UNITS
+LOAD_UNIT = ["1", "pf"]
+# numbers of the header no figure rests on, and why
+HEADER_NO_FIGURE = {"default_fanout_load": "the library sets no max_fanout", "nom_process": "one operating point: "
+                    "no process derating (table_lookup)", "process": "as nom_process"}
+# numbers of the header that are the bench's own measurement definition (a wrong one moves every
+# measurement off the tables)
+HEADER_READ = tuple(f"{k}_pct_{e}" for k in ("input_threshold", "output_threshold", "slew_lower_threshold",
+                                             "slew_upper_threshold") for e in ("rise", "fall")) + ("slew_derate_from_library",)
+# defaults that must add nothing: every figure is stated per pin or cell (an output's own capacitance
+# is inside its tables: the bench loads the output net with the index value alone)
+HEADER_ZERO = ("default_input_pin_cap", "default_output_pin_cap", "default_inout_pin_cap", "default_cell_leakage_power",
+               "default_leakage_power_density")
+
+
+def header_checks(path: Path, corner: str) -> list[Check]:
+    """The library group's own numbers: units (those the bench measures in), the corner's voltage
+    (nom_voltage, operating_conditions, voltage_map: VPWR/VPB at VDD, VGND/VNB at 0) and temperature,
+    default_max_transition (the greatest transition any template is indexed by), the defaults
+    HEADER_ZERO at 0; every other number of the header is HEADER_READ or HEADER_NO_FIGURE, else a
+    failure naming it."""
+    c = get_corner(corner)
+    head = library_head(path)
+    a = head.attrs
+    out = []
+
+    def check(typ: str, name: str, got, want, ok: bool):
+        out.append(Check(c.name, "library", typ, name, None, None, ok,
+                         f"library {Path(path).name} ({c.name}): {name} {got!r}, wanted {want!r} -> {'right' if ok else 'WRONG'}",
+                         table=name))
+
+    def number(v) -> float | None:
+        return float(str(v).strip('"')) if v is not None and _is_number(v) else None
+
+    for k, want in HEADER_UNITS.items():
+        check("units", k, a.get(k), want, str(a.get(k, "")).strip('"') == want)
+    lu = head.find("capacitive_load_unit")
+    got = [x.strip().lower() for x in lu[0].args] if len(lu) == 1 else None
+    check("units", "capacitive_load_unit", got, LOAD_UNIT, got is not None and number(got[0]) == 1.0 and got[1:] == ["pf"])
+    opc = [g for g in head.find("operating_conditions") if g.args and g.args[0] == a.get("default_operating_conditions")]
+    oa = opc[0].attrs if len(opc) == 1 else {}
+    near = lambda v, w: v is not None and abs(v - w) <= _printed("ns")
+    for name, v in (("nom_voltage", a.get("nom_voltage")), ("operating_conditions voltage", oa.get("voltage"))):
+        check("operating_conditions", name, v, c.vdd, near(number(v), c.vdd))
+    for name, v in (("nom_temperature", a.get("nom_temperature")), ("operating_conditions temperature", oa.get("temperature"))):
+        check("operating_conditions", name, v, c.temp, near(number(v), c.temp))
+    vmap = {g.args[0]: g.args[1] for g in head.find("voltage_map") if len(g.args) == 2}
+    for rail, want in (("VPWR", c.vdd), ("VPB", c.vdd), ("VGND", 0.0), ("VNB", 0.0)):
+        check("operating_conditions", f"voltage_map {rail}", vmap.get(rail), want, near(number(vmap.get(rail)), want))
+    slews = [max(idx) for axes in thresholds(head).axes.values() for var, idx in axes if var in TRANSITION_AXES and idx]
+    want = max(slews) if slews else None
+    check("max_transition", "default_max_transition", a.get("default_max_transition"), want,
+          want is not None and near(number(a.get("default_max_transition")), want))
+    for k in HEADER_ZERO:
+        check("defaults", k, a.get(k), 0.0, number(a.get(k)) == 0.0)
+    judged = set(HEADER_UNITS) | {"nom_voltage", "nom_temperature", "default_max_transition"} | set(HEADER_ZERO) \
+        | set(HEADER_READ) | set(HEADER_NO_FIGURE)
+    loose = sorted(k for k, v in a.items() if isinstance(v, str) and _is_number(v) and k not in judged)
+    loose += sorted(f"operating_conditions {k}" for k, v in oa.items()
+                    if _is_number(v) and k not in ("voltage", "temperature") and k not in HEADER_NO_FIGURE)
+    check("inventory", "every numeric header attribute", loose, [], not loose)
+    return out
+
+
+# entries the bench does not simulate, and the test that judges each in full
+ELSEWHERE = {"area": "tests/test_liberty_views.py::test_library_holds_every_cell_with_its_area (the layout's "
+                     "boundary area, every cell at every corner)"}
+
+
+def inventory_check(corner: str, base: str, cg: Group, checks: list[Check]) -> Check:
+    """Every numeric entry of the cell group (liberty_entries) is judged by one of `checks` or by
+    the test ELSEWHERE names: the bench's coverage comes from the file, not from its own list."""
+    judged = {c.entry for c in checks if c.base == base and c.corner == corner}
+    entries = liberty_entries(cg)
+    missing = [e for e in entries if e not in judged and not (e[0] == "" and e[1] == "" and e[2] in ELSEWHERE)]
+    name = lambda e: " ".join(x for x in (f"pin {e[0]}" if e[0] else "", e[1], e[2]) if x)
+    return Check(corner, base, "inventory", "every numeric entry", None, None, not missing,
+                 f"{base} at {corner}: " + (f"{len(missing)} of {len(entries)} numeric entries judged by no check: "
+                                            + "; ".join(name(e) for e in missing) if missing else
+                                            f"all {len(entries)} numeric entries judged"))
 
 
 def probe_types(probe: Probe) -> list[str]:
     """The entry types a probe judges."""
     if probe.kind == "sense":
         return ["timing_sense"]
+    if probe.kind == "range":
+        return ["max_transition", "max_capacitance"]
     if probe.kind == "leak":
-        return ["leakage"]
+        return ["leakage"] if probe.when else ["cell_leakage_power"]
     if probe.kind == "constraint":
         return [f"{probe.timing_type.split('_')[0]}_{'rise' if probe.d_rise else 'fall'}"]
     if probe.kind == "window":
         return [f"err_window_{probe.timing_type}_{'rise' if probe.d_rise else 'fall'}"]
     if probe.cap:
-        return ["rise_capacitance", "fall_capacitance"]
+        return ["rise_capacitance", "fall_capacitance", "capacitance"]
     if probe.kind == "pin":
         return ["rise_power", "fall_power"]
     return [entry_type(probe.arc, q) for q in ARC_QUANTITIES if any(e in q for e in edges_of(probe.arc))]

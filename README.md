@@ -183,7 +183,15 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   waveforms read back, crossings and integrals in Python, the input edge from the cell's function, never
   from the file's timing_sense): every entry type at every corner built, sampled points; an entry
   scaled 1.11 or 0.89 fails, 1.09 or 0.91 passes; a swapped edge, a wrong sense, a factor of 2 and min
-  taken for max are planted and caught (`tests/test_liberty_bench.py`).
+  taken for max are planted and caught (`tests/test_liberty_bench.py`). Besides the tables: each input
+  pin's `capacitance` against the mean of its measured rise and fall charge, `cell_leakage_power`
+  against the mean of every state simulated, each pin's `max_transition` / `max_capacitance` against
+  the greatest index of its tables (to the printed digit), and the header (units, the corner's voltage
+  and temperature, `default_max_transition`, defaults at 0). Every number of every cell group must be
+  judged by some check (`area` by the layout's boundary in `tests/test_liberty_views.py`): a number the
+  bench has no check for fails, named (case c-liberty-capacitance: every pin's `capacitance` halved
+  fails at each pin, at both corners). The header's `default_fanout_load` and `nom_process` are
+  compared with nothing: the library sets no max_fanout and has one operating point.
 - The ERR windows (`src/ebpcell/char/errwindow.py`, in the Liberty build): D changes once at an
   offset from the active edge; both ends of the range that raises ERR by bisection to 1 ps on a
   fixed grid, per D edge; an "after" window's end is stated from the closing edge. Like the
