@@ -191,7 +191,9 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   judged by some check (`area` by the layout's boundary in `tests/test_liberty_views.py`): a number the
   bench has no check for fails, named (case c-liberty-capacitance: every pin's `capacitance` halved
   fails at each pin, at both corners). The header's `default_fanout_load` and `nom_process` are
-  compared with nothing: the library sets no max_fanout and has one operating point.
+  compared with nothing: the library sets no max_fanout and has one operating point. Table points are
+  sampled (2 per delay/transition/energy table, 1 per pin-energy and constraint table, the same on
+  every run): a fault confined to a point not sampled is not caught by the bench.
 - The ERR windows (`src/ebpcell/char/errwindow.py`, in the Liberty build): D changes once at an
   offset from the active edge; both ends of the range that raises ERR by bisection to 1 ps on a
   fixed grid, per D edge; an "after" window's end is stated from the closing edge. Like the
