@@ -280,6 +280,38 @@ def test_table_ranges_take_the_greatest_index(order):
     assert (slew, load, unknown) == ({"A": 1.5}, {"Y": 0.2}, [])
 
 
+@pytest.mark.parametrize("order", ["lesser_template_first", "greater_template_first"])
+def test_default_max_transition_takes_the_greatest_template(order):
+    """Two templates of unequal range, in both orders: the greater wins (min for max gives 0.3 ns)."""
+    axes = [{"t_short": (("input_net_transition", [0.01, 0.3]), ("total_output_net_capacitance", [0.001, 0.2]))},
+            {"t_long": (("input_net_transition", [0.01, 1.5]), ("total_output_net_capacitance", [0.001, 0.05]))}]
+    if order.startswith("greater"):
+        axes.reverse()
+    th = L.Thresholds({}, {}, {}, {}, 1.0, {**axes[0], **axes[1]})
+    assert L.greatest_template_transition(th) == 1.5
+
+
+HEADER_LIMITS = [(name, k) for name in ("nom_voltage", "default_max_transition") for k in (0, 1, -1)]
+
+
+@pytest.mark.parametrize("name,digits", HEADER_LIMITS,
+                         ids=[f"{n}_{'at_value_passes' if k == 0 else f'{k:+d}_digit_fails'}" for n, k in HEADER_LIMITS])
+def test_gate_limit_header(bench, scratch, name, digits, record_property):
+    """A header number as the library writes it passes; one printed digit (1e-5) off either way fails."""
+    k = CORNERS[0]
+    text = bench.libs[k].read_text()
+    bad = _edit_attr(text, None, None, name, lambda v: f"{float(v) + digits * 1e-5:.5f}")
+    folder = scratch / "libcheck_header" / f"{name}_{digits}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / bench.libs[k].name
+    path.write_text(bad)
+    got = [c for c in L.header_checks(path, k) if c.where == name]
+    assert len(got) == 1
+    if digits:
+        record_property("damage", (f"{name} {digits:+d}e-5", "header", "Liberty bench", not got[0].ok))
+    assert got[0].ok == (digits == 0), got[0].detail
+
+
 # ---------------------------------------------------------------------------- case c-liberty-capacitance
 
 def _halve_capacitance(text: str, lo: int = 0, hi: int | None = None) -> tuple[str, int]:

@@ -1242,6 +1242,12 @@ HEADER_ZERO = ("default_input_pin_cap", "default_output_pin_cap", "default_inout
                "default_leakage_power_density")
 
 
+def greatest_template_transition(th: Thresholds) -> float | None:
+    """The greatest transition any of the library's table templates is indexed by (None: none is)."""
+    slews = [max(idx) for axes in th.axes.values() for var, idx in axes if var in TRANSITION_AXES and idx]
+    return max(slews) if slews else None
+
+
 def header_checks(path: Path, corner: str) -> list[Check]:
     """The library group's own numbers: units (those the bench measures in), the corner's voltage
     (nom_voltage, operating_conditions, voltage_map: VPWR/VPB at VDD, VGND/VNB at 0) and temperature,
@@ -1276,8 +1282,7 @@ def header_checks(path: Path, corner: str) -> list[Check]:
     vmap = {g.args[0]: g.args[1] for g in head.find("voltage_map") if len(g.args) == 2}
     for rail, want in (("VPWR", c.vdd), ("VPB", c.vdd), ("VGND", 0.0), ("VNB", 0.0)):
         check("operating_conditions", f"voltage_map {rail}", vmap.get(rail), want, near(number(vmap.get(rail)), want))
-    slews = [max(idx) for axes in thresholds(head).axes.values() for var, idx in axes if var in TRANSITION_AXES and idx]
-    want = max(slews) if slews else None
+    want = greatest_template_transition(thresholds(head))
     check("max_transition", "default_max_transition", a.get("default_max_transition"), want,
           want is not None and near(number(a.get("default_max_transition")), want))
     for k in HEADER_ZERO:
