@@ -527,6 +527,9 @@ ENTRY_FAULTS = {   # damage -> (cell, edit of the Liberty text, what must fail: 
     "unjudged: fanout_load added to one pin (inv_1 A)":
         ("inv_1", lambda t: _edit_attr(t, "inv_1", "A", "max_transition", lambda v: f"{v};\n      fanout_load : 2.0"),
          ("inventory",)),
+    "unjudged: capacitance_range added to one pin (edff_1 D)":
+        ("edff_1", lambda t: _edit_attr(t, "edff_1", "D", "max_transition", lambda v: f"{v};\n      capacitance_range (0.001, 0.004)"),
+         ("inventory",)),
     "factor 2: nom_voltage (header)": (None, lambda t: _edit_attr(t, None, None, "nom_voltage", twice), ("operating_conditions",)),
     "garbled: time_unit 1ps (header)": (None, lambda t: _edit_attr(t, None, None, "time_unit", lambda v: '"1ps"'), ("units",)),
     "factor 2: default_max_transition (header)":
@@ -567,7 +570,8 @@ def test_planted_entry_fault_is_caught(bench, scratch, damage, record_property):
         g = L.cell_group(path, base)
         probes = {id(c.probe): c.probe for c in bench.checks if c.base == base and c.corner == k and c.probe}
         checks = [c for p in probes.values() for c in L.evaluate_probe(p, g, th, bench.wd / k)]
-        caught = [c for c in [L.inventory_check(k, base, g, checks)] if not c.ok and "fanout_load" in c.detail]
+        added = re.search(r"unjudged: (\w+) added", damage).group(1)
+        caught = [c for c in [L.inventory_check(k, base, g, checks)] if not c.ok and added in c.detail]
     else:
         caught = _caught(bench, base, k, bad, folder, types)
     record_property("damage", (damage, base or "header", "Liberty bench", bool(caught)))

@@ -124,7 +124,6 @@ class Thresholds:
     derate: float
     axes: dict = field(default_factory=dict)   # table template -> its variables and index lists
 
-
     def ramp(self, slew: float, rise: bool) -> float:
         """Full length (ns) of a linear ramp whose lower-upper time is `slew` (the index value)."""
         e = "rise" if rise else "fall"
@@ -770,8 +769,9 @@ def _is_number(v) -> bool:
 
 def liberty_entries(cg: Group) -> list[tuple[str, str, str]]:
     """Every numeric entry of a Liberty cell group, as entry_key: the cell's and each pin's simple
-    attributes that hold a number, and every table (a group with values) of the cell, its pins
-    and their timing / internal_power / leakage_power groups."""
+    attributes that hold a number, their complex attributes whose arguments are numbers (e.g. a
+    capacitance_range), and every table (a group with values) of the cell, its pins and their
+    timing / internal_power / leakage_power groups."""
     out = []
 
     def walk(pin: str, owner: Group | None, g: Group):
@@ -779,7 +779,8 @@ def liberty_entries(cg: Group) -> list[tuple[str, str, str]]:
             if isinstance(v, str) and _is_number(v) and k not in GROUP_KEYS + EXPRESSIONS:
                 out.append(entry_key(pin, owner, k))
         for sub in g.groups:
-            if sub.find("values"):
+            if sub.find("values") or (not sub.groups and not sub.attrs and sub.args
+                                      and all(_is_number(x) for a in sub.args for x in str(a).split(",") if x.strip())):
                 out.append(entry_key(pin, owner, sub.kind))
             elif sub.kind == "pin":
                 walk(sub.args[0], None, sub)
