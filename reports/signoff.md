@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Run: `make check` at commit acac29bc93e5, 2026-12-18 07:04 UTC.
+Run: `make check` at commit eb09737c9f4c, 2026-12-18 08:35 UTC.
 
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
@@ -13,7 +13,9 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | ERR window search: the hint moves no result | 1 | 0 |  |
 | LEF vs layout | 21 | 0 |  |
 | LVS | 21 | 0 |  |
+| Liberty bench capacitance | 30 | 0 |  |
 | Liberty bench cell_fall | 22 | 0 |  |
+| Liberty bench cell_leakage_power | 34 | 0 |  |
 | Liberty bench cell_rise | 22 | 0 |  |
 | Liberty bench clock_q_fall | 18 | 0 |  |
 | Liberty bench clock_q_rise | 18 | 0 |  |
@@ -32,15 +34,23 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | Liberty bench fall_capacitance | 30 | 0 |  |
 | Liberty bench fall_power | 30 | 0 |  |
 | Liberty bench fall_transition | 30 | 0 |  |
+| Liberty bench header defaults | 2 | 0 |  |
+| Liberty bench header inventory | 2 | 0 |  |
+| Liberty bench header max_transition | 2 | 0 |  |
+| Liberty bench header operating_conditions | 2 | 0 |  |
+| Liberty bench header units | 2 | 0 |  |
 | Liberty bench hold_fall | 18 | 0 |  |
 | Liberty bench hold_rise | 18 | 0 |  |
-| Liberty bench leakage | 34 | 0 |  |
+| Liberty bench leakage | 30 | 0 |  |
+| Liberty bench max_capacitance | 30 | 0 |  |
+| Liberty bench max_transition | 30 | 0 |  |
 | Liberty bench rise_capacitance | 30 | 0 |  |
 | Liberty bench rise_power | 30 | 0 |  |
 | Liberty bench rise_transition | 30 | 0 |  |
 | Liberty bench setup_fall | 18 | 0 |  |
 | Liberty bench setup_rise | 18 | 0 |  |
 | Liberty bench timing_sense | 30 | 0 |  |
+| Liberty bench: every numeric entry judged | 42 | 0 |  |
 | Verilog model (iverilog, seq stimuli, SDF from the Liberty) | 20 | 0 |  |
 | Verilog model = extracted cell (c-verilog-err) | 12 | 0 |  |
 | Verilog model ERR = extracted, window ends +-30 ps | 8 | 0 |  |
@@ -112,8 +122,18 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | SDC setup uncertainty -0.001 | block | STA read back | yes |
 | a kit cell in the netlist | block | census | yes |
 | all tap cells removed | block | DRC magic | yes |
+| c-liberty-capacitance: every input pin's capacitance x0.5 | ss_100C_1v60 | Liberty bench | yes |
+| c-liberty-capacitance: every input pin's capacitance x0.5 | tt_025C_1v80 | Liberty bench | yes |
+| capacitance x0.5 at celem2_1 B | tt_025C_1v80 | Liberty bench | yes |
+| capacitance x0.5 at edff_1 CLK | ss_100C_1v60 | Liberty bench | yes |
+| capacitance x0.5 at inv_1 A | tt_025C_1v80 | Liberty bench | yes |
+| capacitance x0.5 at tdlat_1 D | ss_100C_1v60 | Liberty bench | yes |
+| capacitance x0.89 | inv_1 | Liberty bench | yes |
+| capacitance x1.11 | inv_1 | Liberty bench | yes |
 | cell_fall x0.89 | inv_1 | Liberty bench | yes |
 | cell_fall x1.11 | inv_1 | Liberty bench | yes |
+| cell_leakage_power x0.89 | inv_1 | Liberty bench | yes |
+| cell_leakage_power x1.11 | inv_1 | Liberty bench | yes |
 | cell_rise x0.89 | inv_1 | Liberty bench | yes |
 | cell_rise x1.11 | inv_1 | Liberty bench | yes |
 | clock_q_fall x0.89 | dlat_1 | Liberty bench | yes |
@@ -125,6 +145,8 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | clock_q_rise x1.11 | dlat_1 | Liberty bench | yes |
 | clock_q_rise x1.11 | edff_1 | Liberty bench | yes |
 | data inverter driven by GATE | dlat_1 | sequential function tt_025C_1v80 | yes |
+| default_max_transition +1e-5 | header | Liberty bench | yes |
+| default_max_transition -1e-5 | header | Liberty bench | yes |
 | ebpcell__inv_1 missing from the cell GDS | block | merge | yes |
 | energy_window_short | edff_1 ss_100C_1v60 | Liberty bench | yes |
 | err_cell_fall x0.89 | edff_1 | Liberty bench | yes |
@@ -181,7 +203,12 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | err_window_start_rise entry -15 ps | edff_1 | Liberty bench | yes |
 | every ebpcell__inv_4 removed | block | census | yes |
 | factor 2: cell_fall table (edff_1 CLK->Q) | edff_1 | Liberty bench | yes |
+| factor 2: cell_leakage_power (dlat_1) | dlat_1 | Liberty bench | yes |
+| factor 2: default_max_transition (header) | header | Liberty bench | yes |
 | factor 2: err_window_end_fall (tdlat_1) | tdlat_1 | Liberty bench | yes |
+| factor 2: max_capacitance (buf_2 X) | buf_2 | Liberty bench | yes |
+| factor 2: max_transition (inv_1 A) | inv_1 | Liberty bench | yes |
+| factor 2: nom_voltage (header) | header | Liberty bench | yes |
 | factor 2: rise_power table (buf_4 A->X) | buf_4 | Liberty bench | yes |
 | fall_capacitance x0.89 | inv_1 | Liberty bench | yes |
 | fall_capacitance x1.11 | inv_1 | Liberty bench | yes |
@@ -189,6 +216,7 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | fall_power x1.11 | inv_1 | Liberty bench | yes |
 | fall_transition x0.89 | inv_1 | Liberty bench | yes |
 | fall_transition x1.11 | inv_1 | Liberty bench | yes |
+| garbled: time_unit 1ps (header) | header | Liberty bench | yes |
 | hold_fall entry +1 ps | dlat_1 | Liberty bench | yes |
 | hold_fall entry -1 ps | dlat_1 | Liberty bench | yes |
 | hold_rise entry +1 ps | dlat_1 | Liberty bench | yes |
@@ -220,16 +248,24 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | li1 spacing one grid step under li.3 | inv_1 | DRC magic | yes |
 | li1 spacing one grid step under li.3 | inv_2 | DRC klayout | yes |
 | li1 spacing one grid step under li.3 | inv_2 | DRC magic | yes |
+| max_capacitance +1e-06 | inv_1 | Liberty bench | yes |
+| max_capacitance -1e-06 | inv_1 | Liberty bench | yes |
+| max_transition +1e-05 | inv_1 | Liberty bench | yes |
+| max_transition -1e-05 | inv_1 | Liberty bench | yes |
 | met1 obstruction over pin A | inv_1 | pin access (OpenROAD) | yes |
 | met1 obstruction over pin D | tdlat_1 | pin access (OpenROAD) | yes |
 | met2 sliver under m2.1 | block | DRC klayout | yes |
 | met2 sliver under m2.1 | block | DRC magic | yes |
+| min for max: max_transition holds the least slew index (edff_1 CLK) | edff_1 | Liberty bench | yes |
 | min for max: non_unate D->ERR cell_rise holds the better input edge (edff_1) | edff_1 | Liberty bench | yes |
 | min for max: setup entry holds the failing end of the bracket (edff_1) | edff_1 | Liberty bench | yes |
 | misspelt timing_sense | ebpcell__tt_025C_1v80.lib | sta read_liberty | yes |
 | model without its SDF | canarydff_1 canary_x1.0_d1 ss | Verilog vs extraction | yes |
 | model without its SDF: zero delay | inv_1 | Verilog delays | yes |
+| nom_voltage +1e-5 | header | Liberty bench | yes |
+| nom_voltage -1e-5 | header | Liberty bench | yes |
 | non_unate_one_edge | edff_1 tt_025C_1v80 | Liberty bench | yes |
+| nonzero: default_output_pin_cap 0.002 pF (header) | header | Liberty bench | yes |
 | only contact of an input removed | buf_4 | LVS | yes |
 | only contact of an input removed | dlat_1 | LVS | yes |
 | output stage n and p swapped | buf_4 | function ss_100C_1v60 | yes |
@@ -239,6 +275,7 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | poly spacing one grid step under poly.2 | dlat_1 | DRC magic | yes |
 | pull-up removed | inv_1 | function tt_025C_1v80 | yes |
 | razor_err_stuck | kit-built test flop | flop/ERR bench tt_025C_1v80 | yes |
+| removed: capacitance (celem2_1 A) | celem2_1 | Liberty bench | yes |
 | rise_capacitance x0.89 | inv_1 | Liberty bench | yes |
 | rise_capacitance x1.11 | inv_1 | Liberty bench | yes |
 | rise_power x0.89 | inv_1 | Liberty bench | yes |
@@ -253,6 +290,7 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | setup_rise entry -1 ps | dlat_1 | Liberty bench | yes |
 | ss SDF on the tt extraction | canarydff_1 canary_x1.0_d1 | Verilog vs extraction | yes |
 | ss_100C_1v60 timed with the nom SPEF | block | STA RC corner | yes |
+| sum for mean: cell_leakage_power holds the states' sum (celem2_1) | celem2_1 | Liberty bench | yes |
 | swapped edge: cell_rise<->cell_fall (inv_1 A->Y) | inv_1 | Liberty bench | yes |
 | swapped edge: err_window_start_rise<->err_window_start_fall (tdlat_1) | tdlat_1 | Liberty bench | yes |
 | swapped edge: rise<->fall_constraint (dlat_1 setup) | dlat_1 | Liberty bench | yes |
@@ -264,6 +302,9 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | tt_025C_1v80 timed with the max SPEF | block | STA RC corner | yes |
 | two cells overlapping | block | router violations | yes |
 | two inverter inputs swapped in the netlist | block | LVS | yes |
+| unjudged: a numeric header attribute added (default_max_capacitance) | header | Liberty bench | yes |
+| unjudged: capacitance_range added to one pin (edff_1 D) | edff_1 | Liberty bench | yes |
+| unjudged: fanout_load added to one pin (inv_1 A) | inv_1 | Liberty bench | yes |
 | weak tie-high device (L 0.15 -> 15 um) | tiehi | function tt_025C_1v80 | yes |
 | wrong history: err_window_start_fall holds the start after a flagged cycle (canarydff_1) | canarydff_1 | Liberty bench | yes |
 | wrong sense: negative->positive_unate (inv_1 A->Y) | inv_1 | Liberty bench | yes |
