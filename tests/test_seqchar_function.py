@@ -160,18 +160,28 @@ def test_bad_input_names_what_is_known(spice, scratch):
         foreign("x", {**FF, "data": "DD"}, ["CLK", "D"], ["Q"])
 
 
-def test_err_window_is_measured(scratch, record_property):
-    """The ERR window of the Razor-type test flop, by bisection at tt: it opens about at the main
-    flop's setup (just before the edge) and closes just before CLK falls (the shadow latch closes);
-    the same search on the flop whose ERR is stuck low must stop with an error, not a number."""
+@pytest.fixture(scope="module")
+def razor_windows(scratch):
+    """The ERR window searches of the Razor-type test flop and of its copy whose ERR is stuck low,
+    at tt with no hint: (corner, {name: (deck, index)}, deck values). Run once for the two tests
+    below (the search with no hint is the longest of them)."""
     from ebpcell.char.corners import corner
-    from ebpcell.char.errwindow import window_deck, window_results
-    from ebpcell.char.spice import SimulationError, run_decks
-    from ebpcell.char.seqbench import PERIOD
+    from ebpcell.char.errwindow import window_deck
+    from ebpcell.char.spice import run_decks
     c = corner(CORNERS[0])
     decks = {n: window_deck(ERR_CASES[n][0], CASES / f"{n}.spice", c, f"window_{n}", includes=[kit_netlist()])
              for n in ("razor_dff", "razor_err_stuck")}
-    values = run_decks([d for d, _ in decks.values()], scratch / "seqchar_window")
+    return c, decks, run_decks([d for d, _ in decks.values()], scratch / "seqchar_window")
+
+
+def test_err_window_is_measured(razor_windows, record_property):
+    """The ERR window of the Razor-type test flop, by bisection at tt: it opens about at the main
+    flop's setup (just before the edge) and closes just before CLK falls (the shadow latch closes);
+    the same search on the flop whose ERR is stuck low must stop with an error, not a number."""
+    from ebpcell.char.errwindow import window_results
+    from ebpcell.char.spice import SimulationError
+    from ebpcell.char.seqbench import PERIOD
+    c, decks, values = razor_windows
     d, idx = decks["razor_dff"]
     for w in window_results(ERR_CASES["razor_dff"][0], values[d.name], idx, c, d.name):
         assert -0.3 < w.start < 0.0 and PERIOD / 2 - 0.5 < w.end < PERIOD / 2, w
@@ -181,28 +191,27 @@ def test_err_window_is_measured(scratch, record_property):
     record_property("damage", ("ERR stuck low", "razor_err_stuck", "ERR window search", True))
 
 
-def test_err_window_hint_decides_only_where_it_looks(scratch, record_property):
-    """The window searches probe the hint's leaf first (errwindow.window_deck): with no hint, with
-    each end's own result as hint, and with hints 3 leaves off either way (a miss: the bisection
-    runs), the same window comes out."""
-    from ebpcell.char.corners import corner
+def test_err_window_hint_decides_only_where_it_looks(razor_windows, scratch, record_property):
+    """The window searches probe the hint's leaf first (errwindow.window_deck): with no hint
+    (razor_windows), with each end's own result as hint, and with hints 3 leaves off either way (a
+    miss: the bisection runs), the same window comes out."""
     from ebpcell.char.errwindow import OUTER, steps, window_deck, window_results
     from ebpcell.char.spice import run_decks
-    c = corner(CORNERS[0])
+    c, decks, values = razor_windows
     s = ERR_CASES["razor_dff"][0]
     sp = CASES / "razor_dff.spice"
-
-    def measure(tag, hints):
-        d, idx = window_deck(s, sp, c, f"hint_{tag}", includes=[kit_netlist()], hints=hints)
-        return window_results(s, run_decks([d], scratch / "seqchar_window_hints")[d.name], idx, c, d.name)
-    plain = measure("none", None)
+    d, idx = decks["razor_dff"]
+    plain = window_results(s, values[d.name], idx, c, d.name)
     exact = {(w.d_rise, side): getattr(w, side) for w in plain for side in ("start", "end")}
     leaf = {(w.d_rise, side): (OUTER[s.err_window][1 if side == "end" else 0] - s.err_late)
             / 2 ** steps(*sorted((s.err_late, OUTER[s.err_window][1 if side == "end" else 0])))
             for w in plain for side in ("start", "end")}
     runs = {"exact": exact, "3 leaves out": {k: v + 3 * leaf[k] for k, v in exact.items()},
             "3 leaves in": {k: v - 3 * leaf[k] for k, v in exact.items()}}
-    got = {tag: measure(tag.replace(" ", "_"), h) for tag, h in runs.items()}
+    hinted = {tag: window_deck(s, sp, c, f"hint_{tag.replace(' ', '_')}", includes=[kit_netlist()], hints=h)
+              for tag, h in runs.items()}
+    vals = run_decks([hd for hd, _ in hinted.values()], scratch / "seqchar_window_hints")
+    got = {tag: window_results(s, vals[hd.name], hidx, c, hd.name) for tag, (hd, hidx) in hinted.items()}
     record_property("signoff", ("ERR window search: the hint moves no result", "razor_dff (test flop)",
                                 sum(g != plain for g in got.values()), ""))
     assert all(g == plain for g in got.values()), {**got, "none": plain}

@@ -44,11 +44,18 @@ def rect_dist(a: kdb.Box, b: kdb.Box) -> float:
     return math.hypot(dx, dy)
 
 
-def _faces(a: kdb.Box, b: kdb.Box, min_run: int) -> bool:
-    """Do two boxes face each other along a run of at least min_run (so that the gap between
-    them can be filled without leaving a neck)?"""
-    return (min(a.top, b.top) - max(a.bottom, b.bottom) >= min_run or
-            min(a.right, b.right) - max(a.left, b.left) >= min_run)
+def _dist(a: tuple, b: tuple) -> float:
+    """rect_dist of two boxes given as (left, bottom, right, top): the search's inner loops
+    measure on plain tuples (a klayout Box costs a call per coordinate)."""
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return math.hypot(dx, dy)
+
+
+def _facing(a: tuple, b: tuple, min_run: int) -> bool:
+    """Do two boxes, (left, bottom, right, top), face each other along a run of at least min_run
+    (so that the gap between them can be filled without leaving a neck)?"""
+    return min(a[3], b[3]) - max(a[1], b[1]) >= min_run or min(a[2], b[2]) - max(a[0], b[0]) >= min_run
 
 
 class Store:
@@ -65,6 +72,7 @@ class Store:
                  pitch: tuple[int, int] = (1, 1)):
         self.spacing = spacing
         self.items: list[tuple[kdb.Box, str, bool]] = []
+        self.coords: list[tuple[int, int, int, int]] = []     # items' boxes as (left, bottom, right, top)
         self.dead: set[int] = set()
         self.buckets: dict[tuple[int, int], list[int]] = defaultdict(list)
         self.probes = probes or {}        # name -> (x0, y0, x1, y1) around the node centre
@@ -74,20 +82,11 @@ class Store:
     def add(self, box: kdb.Box, owner: str, fixed: bool = False) -> None:
         k = len(self.items)
         self.items.append((box, owner, fixed))
+        self.coords.append((box.left, box.bottom, box.right, box.top))
         for bx in range(box.left // self.B, box.right // self.B + 1):
             for by in range(box.bottom // self.B, box.top // self.B + 1):
                 self.buckets[(bx, by)].append(k)
-        cx, cy = self.pitch
-        s = self.spacing
-        for name, (x0, y0, x1, y1) in self.probes.items():
-            idx = self.index[name]
-            for i in range((box.left - s - x1) // cx, (box.right + s - x0) // cx + 2):
-                for j in range((box.bottom - s - y1) // cy, (box.top + s - y0) // cy + 2):
-                    px, py = i * cx, j * cy
-                    if rect_dist(box, kdb.Box(px + x0, py + y0, px + x1, py + y1)) < s:
-                        e = idx[(i, j)].setdefault(owner, [0, False])
-                        e[0] += 1
-                        e[1] = e[1] or fixed
+        self._reindex(box, owner, fixed)
 
     def remove_owner(self, owner: str) -> None:
         gone = [k for k, (_, o, fixed) in enumerate(self.items) if o == owner and not fixed and k not in self.dead]
@@ -104,14 +103,22 @@ class Store:
                 self._reindex(b, o, f)
 
     def _reindex(self, box, owner, fixed):
+        """Enter `box` in the probe index: every grid node whose probe object would come closer
+        than the spacing to it (rect_dist of the box and the probe object, written out on the
+        coordinates: this loop runs for every shape placed)."""
         cx, cy = self.pitch
         s = self.spacing
+        left, bottom, right, top = box.left, box.bottom, box.right, box.top
+        hypot = math.hypot
         for name, (x0, y0, x1, y1) in self.probes.items():
             idx = self.index[name]
-            for i in range((box.left - s - x1) // cx, (box.right + s - x0) // cx + 2):
-                for j in range((box.bottom - s - y1) // cy, (box.top + s - y0) // cy + 2):
-                    px, py = i * cx, j * cy
-                    if rect_dist(box, kdb.Box(px + x0, py + y0, px + x1, py + y1)) < s:
+            js = [(j, max(0, bottom - (j * cy + y1), j * cy + y0 - top))
+                  for j in range((bottom - s - y1) // cy, (top + s - y0) // cy + 2)]
+            for i in range((left - s - x1) // cx, (right + s - x0) // cx + 2):
+                px = i * cx
+                dx = max(0, left - (px + x1), px + x0 - right)
+                for j, dy in js:
+                    if hypot(dx, dy) < s:
                         e = idx[(i, j)].setdefault(owner, [0, False])
                         e[0] += 1
                         e[1] = e[1] or fixed
@@ -133,13 +140,22 @@ class Store:
         return (it for k, it in enumerate(self.items) if k not in self.dead)
 
     def near(self, box: kdb.Box, reach: int):
-        seen = set()
-        for bx in range((box.left - reach) // self.B, (box.right + reach) // self.B + 1):
-            for by in range((box.bottom - reach) // self.B, (box.top + reach) // self.B + 1):
-                for k in self.buckets.get((bx, by), ()):
-                    if k not in seen and k not in self.dead:
+        for k in self.near_keys((box.left, box.bottom, box.right, box.top), reach):
+            yield self.items[k]
+
+    def near_keys(self, a: tuple[int, int, int, int], reach: int) -> list[int]:
+        """The live items whose buckets lie within `reach` of the box a = (left, bottom, right,
+        top), each once, in bucket order."""
+        seen: set[int] = set()
+        out = []
+        dead, buckets, B = self.dead, self.buckets, self.B
+        for bx in range((a[0] - reach) // B, (a[2] + reach) // B + 1):
+            for by in range((a[1] - reach) // B, (a[3] + reach) // B + 1):
+                for k in buckets.get((bx, by), ()):
+                    if k not in seen and k not in dead:
                         seen.add(k)
-                        yield self.items[k]
+                        out.append(k)
+        return out
 
     def check(self, box: kdb.Box, owner: str, spacing: int | None = None, same_ok: bool = True,
               same_touch: bool = False, soft: bool = False, kin: frozenset = frozenset()) -> tuple[bool, set[str]]:
@@ -150,8 +166,10 @@ class Store:
         net)."""
         s = self.spacing if spacing is None else spacing
         blockers: set[str] = set()
-        for b, o, fixed in self.near(box, s):
-            d = rect_dist(box, b)
+        a = (box.left, box.bottom, box.right, box.top)
+        for k in self.near_keys(a, s):
+            _, o, fixed = self.items[k]
+            d = _dist(a, self.coords[k])
             if o == owner or o in kin:
                 if same_touch and 0 < d < s:
                     return False, set()
@@ -291,6 +309,12 @@ class Router:
         h = size // 2
         return kdb.Box(x - h, y - h, x + size - h, y + size - h)
 
+    def sq_t(self, i: int, j: int, size: int) -> tuple[int, int, int, int]:
+        """sq as (left, bottom, right, top)."""
+        x, y = i * self.f.col_pitch, j * self.f.row_pitch
+        h = size // 2
+        return x - h, y - h, x + size - h, y + size - h
+
     def seg(self, L: str, a: tuple[int, int], b: tuple[int, int]) -> kdb.Box:
         return self.sq(*a, self.w[L]) + self.sq(*b, self.w[L])
 
@@ -327,18 +351,21 @@ class Router:
         lo, hi = LAYERS[k], LAYERS[k + 1]
         blk: set[str] = set()
         for L in (lo, hi):
-            if not self.clear_of_row_edges(L, self.sq(i, j, self.pad[(cut, L)])):
+            if L == "met2" and not self.clear_of_row_edges(L, self.sq(i, j, self.pad[(cut, L)])):
                 return False, set()
             ok, b = self.stores[L].probe(cut, i, j, net, soft)
             if not ok:
                 return False, set()
             blk |= b
         size, space = self.cut[cut]
-        c = self.sq(i, j, size)
-        for bb, o, fixed in self.stores[cut].near(c, space):
+        c = self.sq_t(i, j, size)
+        st = self.stores[cut]
+        for k in st.near_keys(c, space):
+            bb = st.coords[k]
+            _, o, fixed = st.items[k]
             if bb == c and o == net:
                 continue                      # the same cut of the same net
-            if rect_dist(c, bb) < space:
+            if _dist(c, bb) < space:
                 if soft and not fixed and o != net:
                     blk.add(o)
                 else:
@@ -407,9 +434,10 @@ class Router:
         self.result.wires[net].append((L, box))
         own = self.own.setdefault((net, L), defaultdict(list))
         B = Store.B
+        tup = (box.left, box.bottom, box.right, box.top)
         for bx in range(box.left // B, box.right // B + 1):
             for by in range(box.bottom // B, box.top // B + 1):
-                own[(bx, by)].append(box)
+                own[(bx, by)].append(tup)
 
     def commit_contact(self, gc: GateContact) -> None:
         for p in gc.poly:
@@ -457,6 +485,12 @@ class Router:
             dist[n] = c
             heapq.heappush(heap, (c, n))
         pitch = {0: self.f.col_pitch / 1000, 1: self.f.row_pitch / 1000}
+        # in_range, in_band and the step costs, read once (this loop runs millions of times)
+        c0, c1 = self.cols
+        rows = [(1, self.nj - 1) if L == "met2" else (0, self.nj) for L in LAYERS]
+        g0, g1 = self.f.gate_rows
+        wire = [(self.cost[L][0] * pitch[0], self.cost[L][1] * pitch[1]) for L in LAYERS]
+        band_li_cols, band_cost, history = self.band_li_cols, self.band_cost, self.history
         while heap:
             c, n = heapq.heappop(heap)
             if c > dist.get(n, math.inf):
@@ -476,48 +510,56 @@ class Router:
                 return path[::-1], blockers
             k, i, j = n
             L = LAYERS[k]
+            jlo, jhi = rows[k]
             moves = []
             for di, dj, ax in ((1, 0, 0), (-1, 0, 0), (0, 1, 1), (0, -1, 1)):
-                m = (k, i + di, j + dj)
-                if not (self.in_range(L, m[1], m[2]) or m in targets or m in sources):
+                mi, mj = i + di, j + dj
+                m = (k, mi, mj)
+                if not ((c0 <= mi <= c1 and jlo <= mj <= jhi) or m in targets or m in sources):
                     continue
-                if (k == 0 and self.band_li_cols is not None and self.in_band(m[2])
-                        and m[1] not in self.band_li_cols and m not in targets and m not in sources):
+                in_band = g0 <= mj <= g1
+                if (k == 0 and band_li_cols is not None and in_band
+                        and mi not in band_li_cols and m not in targets and m not in sources):
                     continue
-                step = self.cost[L][ax] * pitch[ax]
-                if k == 0 and self.in_band(m[2]):
-                    step *= self.band_cost[ax]
-                moves.append((m, step, lambda m=m: self.ok_seg(L, (i, j), (m[1], m[2]), net, soft)))
-            # cuts on this path so far (the settled chain to n), to keep a new cut clear of them
-            recent = []
-            q, steps = n, 0
-            while q in prev and steps < 8:
-                p_ = prev[q]
-                if p_[0] != q[0]:
-                    recent.append((min(p_[0], q[0]), q[1], q[2]))
-                q, steps = p_, steps + 1
+                step = wire[k][ax]
+                if k == 0 and in_band:
+                    step *= band_cost[ax]
+                moves.append((m, step, None))
             for dk in (1, -1):
                 kk = k + dk
                 if not 0 <= kk < len(LAYERS) or (0, i, j) in novia:
                     continue
-                lo_ = min(k, kk)
-                size, space = self.cut[CUTS[lo_]]
-                c_new = self.sq(i, j, size)
-                if any(rk == lo_ and (ri, rj) != (i, j) and rect_dist(c_new, self.sq(ri, rj, size)) < space
-                       for rk, ri, rj in recent):
-                    continue
-                if self._near_miss(net, lo_, i, j, recent):
-                    continue
-                m = (kk, i, j)
-                if not (self.in_range(LAYERS[kk], i, j) or m in targets or m in sources):
-                    continue
                 lo = min(k, kk)
-                moves.append((m, self.cost[CUTS[lo]], lambda lo=lo: self.ok_via(lo, i, j, net, soft)))
-            for m, step, test in moves:
-                nc = c + step + self.history.get(m, 0.0)
+                moves.append(((kk, i, j), self.cost[CUTS[lo]], lo))
+            recent = None
+            for m, step, lo in moves:
+                nc = c + step + history.get(m, 0.0)
                 if nc >= dist.get(m, math.inf):
                     continue
-                ok, blk = test()
+                # a move's legality is asked only when it would improve m (it has no side effects)
+                if lo is None:
+                    ok, blk = self.ok_seg(L, (i, j), (m[1], m[2]), net, soft)
+                else:
+                    if recent is None:
+                        # cuts on this path so far (the settled chain to n), to keep a new cut
+                        # clear of them
+                        recent = []
+                        q, steps = n, 0
+                        while q in prev and steps < 8:
+                            p_ = prev[q]
+                            if p_[0] != q[0]:
+                                recent.append((min(p_[0], q[0]), q[1], q[2]))
+                            q, steps = p_, steps + 1
+                    size, space = self.cut[CUTS[lo]]
+                    c_new = self.sq_t(i, j, size)
+                    if any(rk == lo and (ri, rj) != (i, j) and _dist(c_new, self.sq_t(ri, rj, size)) < space
+                           for rk, ri, rj in recent):
+                        continue
+                    if self._near_miss(net, lo, i, j, recent):
+                        continue
+                    if not ((c0 <= i <= c1 and rows[m[0]][0] <= j <= rows[m[0]][1]) or m in targets or m in sources):
+                        continue
+                    ok, blk = self.ok_via(lo, i, j, net, soft)
                 if not ok:
                     continue
                 if blk:
@@ -536,21 +578,22 @@ class Router:
         Such a gap is a spacing error, and filling it can leave a neck below the width rule."""
         cut = CUTS[k]
         for L in (LAYERS[k], LAYERS[k + 1]):
-            pad = self.sq(i, j, self.pad[(cut, L)])
+            pad = self.sq_t(i, j, self.pad[(cut, L)])
             s = self.s[L]
+            w = self.w[L]
             own = self.own.get((net, L))
             if own:
                 B = Store.B
-                for bx in range((pad.left - s) // B, (pad.right + s) // B + 1):
-                    for by in range((pad.bottom - s) // B, (pad.top + s) // B + 1):
+                for bx in range((pad[0] - s) // B, (pad[2] + s) // B + 1):
+                    for by in range((pad[1] - s) // B, (pad[3] + s) // B + 1):
                         for b in own.get((bx, by), ()):
-                            if 0 < rect_dist(pad, b) < s and not _faces(pad, b, self.w[L]):
+                            if 0 < _dist(pad, b) < s and not _facing(pad, b, w):
                                 return True
             for rk, ri, rj in recent:
                 for L2 in (LAYERS[rk], LAYERS[rk + 1]):
                     if L2 == L and (ri, rj) != (i, j):
-                        b = self.sq(ri, rj, self.pad[(CUTS[rk], L2)])
-                        if 0 < rect_dist(pad, b) < s and not _faces(pad, b, self.w[L]):
+                        b = self.sq_t(ri, rj, self.pad[(CUTS[rk], L2)])
+                        if 0 < _dist(pad, b) < s and not _facing(pad, b, w):
                             return True
         return False
 
@@ -672,8 +715,9 @@ class Router:
         """Evaluate fn() as if gc were committed (then take it back)."""
         saved = {k: len(self.stores[k].items) for k in ("poly", "li1", "licon")}
         bk = {k: {b: list(v) for b, v in self.stores[k].buckets.items()} for k in saved}
-        import copy
-        idx = copy.deepcopy(self.stores["li1"].index)
+        # the li1 probe index, copied to the depth commit_contact changes (its [count, fixed] lists)
+        idx = {name: defaultdict(dict, {node: {o: list(e) for o, e in owners.items()} for node, owners in nodes.items()})
+               for name, nodes in self.stores["li1"].index.items()}
         self.commit_contact(gc)
         self.result.contacts.pop()
         try:
@@ -681,6 +725,7 @@ class Router:
         finally:
             for k, n in saved.items():
                 self.stores[k].items = self.stores[k].items[:n]
+                self.stores[k].coords = self.stores[k].coords[:n]
                 self.stores[k].buckets = defaultdict(list, bk[k])
             self.stores["li1"].index = idx
 

@@ -74,9 +74,9 @@ def point_decks(items: list[tuple[Seq, Path]], corner: str, includes=(), tag: st
         readers.append(("leak", d, li))
     clocked = [(s, sp) for s, sp in items if s.type in ("latch", "ff")]
     if clocked and "activity" in kinds:
-        d, ai = seqpower.activity_deck(clocked, c, f"{tag}_activity_{c.name}", ACTIVITIES, slew, load, includes)
-        decks.append(d)
-        readers.append(("activity", d, ai))
+        for d, ai in seqpower.activity_decks(clocked, c, f"{tag}_activity_{c.name}", ACTIVITIES, slew, load, includes):
+            decks.append(d)
+            readers.append(("activity", d, ai))
     return decks, readers
 
 
@@ -117,7 +117,7 @@ def read_points(values: dict, readers: list, corner: str) -> dict[str, Point]:
                 pt(b).leakage = sum(x for _, x in lk) / len(lk)
         elif kind == "activity":
             for b, e in seqpower.activity_results(v, idx, c).items():
-                pt(b).cycle = e
+                pt(b).cycle.update(e)
     return out
 
 

@@ -8,7 +8,10 @@ every cell, so cells are compared on the same pattern). Energy per cycle = VDD x
 from the cell's VPWR over the measured cycles / CYCLES (after WARMUP cycles; each measured cycle
 runs from a quarter period after its clock rise, so it holds its D change and the Q change after it), including the
 energy that charges the load on Q (the cell's VPWR supplies it) but not the input drivers'.
-All (cell, activity) copies of one corner share one ngspice process.
+Each (cell, activity) is a deck, an ngspice process, of its own: in one transient shared by all
+copies, every copy's data edges force small steps on every other copy's matrix (measured at tt on
+release3's five flops and the kit's dfxtp_1, two activities each, 2026-12-18: 153 CPU-s in one
+deck, 55 CPU-s in twelve; the energies agree within 1.7e-3).
 """
 from __future__ import annotations
 
@@ -38,8 +41,16 @@ def toggles(activity: float, cycles: int = CYCLES, seed: int = SEED) -> list[int
     return sorted(order[:n])
 
 
+def activity_decks(items: list[tuple[Seq, Path]], corner: Corner, prefix: str, activities=(0.1, 0.5),
+                   slew: float = 0.1, load: float = 0.005, includes=()) -> list[tuple[Deck, list]]:
+    """One deck per (cell, activity), named prefix_<base>_a<activity>; activity_results reads each."""
+    return [activity_deck([(s, sp)], corner, f"{prefix}_{s.base}_a{a:g}", (a,), slew, load, includes)
+            for s, sp in items for a in activities]
+
+
 def activity_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str, activities=(0.1, 0.5),
                   slew: float = 0.1, load: float = 0.005, includes=()) -> tuple[Deck, list]:
+    """Every (cell, activity) of `items` as a copy in one transient (activity_decks: a deck each)."""
     check_slew(slew)
     check_load(load)
     v = corner.vdd

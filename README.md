@@ -14,6 +14,16 @@ characterisation's ngspice CPU seconds (the table by cell, corner and deck kind 
 program the project runs: it installs the Debian ones a fresh machine lacks (iverilog, make, which)
 and stops, naming it, when an EDA tool is missing.
 
+CI must end within 60 minutes on 2 cores (the smallest CI machine). `.ci/run` times its own
+phases and ends with `python -m ebpcell.citime`, which prints `CI took N s on C cores`, writes
+`reports/ci_time.md` and fails a run over 3600 s unless `unmet_targets.toml` lists the miss
+(`ci.time_2_cores`). The committed `reports/ci_time.md` is that of a run of a clean clone on 2 cores
+(`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, the shared folder beside it);
+`tests/test_ci_time.py` judges its figure on every `make check`. The time is that of a machine
+whose other cores are idle: with other work on them the same run took 4900 s at a771f04 (the
+figure of the issue that set the limit), so a loaded CI machine can miss the limit that a quiet one
+meets.
+
 ebpcell draws SKY130 device primitives as klayout.db PCells of its own and builds from them a 12-track
 standard-cell library for reliability users: hardened latches and flops beside a plain reference, with
 error-detecting and timing-monitor flops, signed off in Magic DRC (full style), the kit's KLayout deck,
