@@ -19,10 +19,13 @@ phases and ends with `python -m ebpcell.citime`, which prints `CI took N s on C 
 `reports/ci_time.md` and fails a run over 3600 s unless `unmet_targets.toml` lists the miss
 (`ci.time_2_cores`). The committed `reports/ci_time.md` is that of a run of a clean clone on 2 cores
 (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, the shared folder beside it);
-`tests/test_ci_time.py` judges its figure on every `make check`. The time is that of a machine
-whose other cores are idle: with other work on them the same run took 4900 s at a771f04 (the
-figure of the issue that set the limit), so a loaded CI machine can miss the limit that a quiet one
-meets.
+`tests/test_ci_time.py` judges its figure on every `make check`. Measured so, on cores 0-1 of this
+8-core machine with the rest idle: 3426 s at fcd429b (2026-12-18: make setup 17 s, make check
+3409 s, of which the build 1073 s), within the limit by 5 %; 2975 s at eb09737 the same day. Runs
+of the same code differ by 15-30 % with the load on the host (the Liberty step, which fcd429b does
+not change, took 1696 ngspice CPU-s at eb09737 and 1955 at fcd429b), and with other work on the
+machine's other cores a run took 4900 s at a771f04 (the issue that set the limit): a loaded 2-core
+CI machine misses the limit that a quiet one meets.
 
 ebpcell draws SKY130 device primitives as klayout.db PCells of its own and builds from them a 12-track
 standard-cell library for reliability users: hardened latches and flops beside a plain reference, with
