@@ -4,8 +4,8 @@ test_ci_time_on_two_cores is the test of the unmet-target row ci.time_2_cores: i
 of the committed reports/ci_time.md, which `.ci/run` wrote at the end of a run of a clean clone on 2
 cores, and judges it by the unmet list (over the limit: the row must be there; within: it must not).
 The judge at its limit: one second over fails, at it passes, on 2 cores and on more; a listed row
-turns an over into a listed miss and a within (on 2 cores) into a failure; the report and the
-command line garbled or cut fail.
+turns an over into a listed miss (the row's removal is the committed report's test's to decide);
+the report and the command line garbled or cut fail.
 """
 from __future__ import annotations
 
@@ -28,15 +28,40 @@ def committed() -> citime.Run:
     return citime.parse(citime.REPORT.read_text())
 
 
+def judge_committed(run: citime.Run, target) -> None:
+    """A committed run against the limit, by the unmet list (target: conftest's TargetCheck)."""
+    assert run.cores == citime.CORES, f"reports/ci_time.md is of a run on {run.cores} cores, not {citime.CORES}"
+    target.check(citime.TARGET_ID, f"{run.total_s} s", run.total_s <= citime.LIMIT_S,
+                 f"bash .ci/run at {run.commit[:7]} took {run.total_s} s on {run.cores} cores")
+
+
 def test_ci_time_on_two_cores(target, record_property):
     run = committed()
-    assert run.cores == citime.CORES, f"reports/ci_time.md is of a run on {run.cores} cores, not {citime.CORES}"
     r = subprocess.run(["git", "merge-base", "--is-ancestor", run.commit, "HEAD"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, f"reports/ci_time.md names commit {run.commit}, not an ancestor of HEAD: {r.stderr}"
     record_property("signoff", ("CI time on 2 cores (reports/ci_time.md)", "ci", int(run.total_s > citime.LIMIT_S),
                                 f"{run.total_s} s at {run.commit[:7]}, limit {citime.LIMIT_S} s"))
-    target.check(citime.TARGET_ID, f"{run.total_s} s", run.total_s <= citime.LIMIT_S,
-                 f"bash .ci/run at {run.commit[:7]} took {run.total_s} s on {run.cores} cores")
+    judge_committed(run, target)
+
+
+@pytest.mark.parametrize("over, cores, listed, passes", [
+    (0, citime.CORES, False, True), (1, citime.CORES, False, False), (1, citime.CORES, True, True),
+    (0, citime.CORES, True, False), (0, 8, False, False)],
+    ids=["within_unlisted_passes", "over_unlisted_fails", "over_listed_passes", "within_listed_fails_row_must_go",
+         "run_on_8_cores_fails"])
+def test_committed_figure_at_the_limit(tmp_path, monkeypatch, over, cores, listed, passes):
+    from conftest import TargetCheck
+    rows = tmp_path / "targets.toml"
+    rows.write_text(f'[[target]]\nid = "{citime.TARGET_ID}"\nissue = 39\ntarget = "t"\nlimit = {citime.LIMIT_S}\n'
+                    f'unit = "s"\nmeasured = 1\ntest = "x"\n' if listed else "")
+    monkeypatch.setenv("EBPCELL_TARGETS", str(rows))
+    run = replace(RUN, check_s=RUN.check_s + over, cores=cores)
+    chk = TargetCheck(lambda k, v: None)
+    if passes:
+        judge_committed(run, chk)
+    else:
+        with pytest.raises(AssertionError):
+            judge_committed(run, chk)
 
 
 def test_ci_run_calls_the_judge():
@@ -53,7 +78,7 @@ def test_ci_run_calls_the_judge():
 # ---- the judge at its limit -----------------------------------------------------------------------
 @pytest.mark.parametrize("over, cores, listed, ok", [
     (0, citime.CORES, False, True), (1, citime.CORES, False, False),
-    (0, citime.CORES, True, False), (1, citime.CORES, True, True),
+    (0, citime.CORES, True, True), (1, citime.CORES, True, True),
     (0, 8, False, True), (1, 8, False, False), (1, 8, True, True), (0, 8, True, True),
 ], ids=lambda v: str(v))
 def test_judge_at_the_limit(over, cores, listed, ok):

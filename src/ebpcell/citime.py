@@ -9,10 +9,9 @@ only 2).
 It writes the short report (`report`; the committed reports/ci_time.md is that of a run of a clean
 clone on CORES cores), prints the verdict and judges the run (`judge`):
 - over the limit: fails, unless unmet_targets.toml lists TARGET_ID (then it is a listed miss);
-- within it on CORES cores: met, so a listed TARGET_ID fails (the row must go);
-- within it on more cores: the limit held on this machine; what it takes on CORES cores is the
-  committed report's figure, which tests/test_ci_time.py judges on every `make check` (the test
-  of TARGET_ID's row);
+- within it: passes. Whether TARGET_ID's row may go is decided on the committed report's figure
+  by tests/test_ci_time.py (the row's test), not by this run: the same code's 2-core runs differ
+  by 15-30 % with the load on the host, so one run within the limit does not remove the row;
 - fewer than CORES cores: the limit is not set for such a machine; exit 2.
 Bad input (a figure that is not a whole number of seconds, a negative one, an unknown option) is
 one line naming the value, exit 2, nothing written.
@@ -67,13 +66,11 @@ def judge(run: Run, listed: bool) -> Verdict:
                                  f"listed as unmet ({TARGET_ID})")
         return Verdict(False, f"over the {LIMIT_S} s limit by {t - LIMIT_S} s on {run.cores} cores, and "
                               f"unmet_targets.toml has no row {TARGET_ID}")
-    if run.cores == CORES:
-        if listed:
-            return Verdict(False, f"within the {LIMIT_S} s limit on {CORES} cores, yet unmet_targets.toml lists "
-                                  f"{TARGET_ID}: remove the row")
-        return Verdict(True, f"within the {LIMIT_S} s limit on {CORES} cores")
-    return Verdict(True, f"within the {LIMIT_S} s limit on {run.cores} cores (the {CORES}-core figure is "
-                         f"reports/ci_time.md's, judged by tests/test_ci_time.py)")
+    words = f"within the {LIMIT_S} s limit on {run.cores} cores"
+    if listed:
+        words += (f" (unmet_targets.toml lists {TARGET_ID}: the row goes when the committed {CORES}-core figure, "
+                  "reports/ci_time.md's, is within; tests/test_ci_time.py)")
+    return Verdict(True, words)
 
 
 def report(run: Run, verdict: Verdict) -> str:

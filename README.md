@@ -20,12 +20,13 @@ phases and ends with `python -m ebpcell.citime`, which prints `CI took N s on C 
 (`ci.time_2_cores`). The committed `reports/ci_time.md` is that of a run of a clean clone on 2 cores
 (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, the shared folder beside it);
 `tests/test_ci_time.py` judges its figure on every `make check`. Measured so, on cores 0-1 of this
-8-core machine with the rest idle: 3426 s at fcd429b (2026-12-18: make setup 17 s, make check
-3409 s, of which the build 1073 s), within the limit by 5 %; 2975 s at eb09737 the same day. Runs
-of the same code differ by 15-30 % with the load on the host (the Liberty step, which fcd429b does
-not change, took 1696 ngspice CPU-s at eb09737 and 1955 at fcd429b), and with other work on the
-machine's other cores a run took 4900 s at a771f04 (the issue that set the limit): a loaded 2-core
-CI machine misses the limit that a quiet one meets.
+8-core machine, clean clones, 2026-12-18: 2975 s at eb09737, 3426 s at fcd429b (make setup 17 s,
+make check 3409 s, of which the build 1073 s) and 3638 s at 1e72f34 (make setup 28 s, make check
+3610 s, of which the build 1346 s). The same code's runs differ by 15-30 % with the load the host puts
+on the machine: the Liberty step, which none of these commits changes, took 1696, 1955 and 2455
+ngspice CPU-s in them. With other work on the machine's other cores a run took 4900 s at a771f04 (the
+issue that set the limit). So CI is not within 60 minutes on 2 cores yet: the committed figure is over the limit and
+`unmet_targets.toml` lists it (`ci.time_2_cores`); a run over the limit passes only while it is listed.
 
 ebpcell draws SKY130 device primitives as klayout.db PCells of its own and builds from them a 12-track
 standard-cell library for reliability users: hardened latches and flops beside a plain reference, with

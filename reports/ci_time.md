@@ -7,11 +7,11 @@ shared folder beside it, on 2 cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 b
 
 | run | value |
 |---|---|
-| commit | fcd429bbc28e51b114a9183bd634e1e64da531ac |
-| date (UTC) | 2026-12-18 12:17 |
+| commit | 1e72f344123e1b1c0f1733c8a0338d755a028560 |
+| date (UTC) | 2026-12-18 13:18 |
 | cores | 2 |
-| make setup | 17 s |
-| make check | 3409 s |
-| total | 3426 s |
+| make setup | 28 s |
+| make check | 3610 s |
+| total | 3638 s |
 | limit | 3600 s on 2 cores |
-| verdict | within the 3600 s limit on 2 cores |
+| verdict | over the 3600 s limit by 38 s on 2 cores, and unmet_targets.toml has no row ci.time_2_cores |
