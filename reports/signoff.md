@@ -1,11 +1,12 @@
 # Sign-off summary
 
-Run: `make check` at commit eb09737c9f4c, 2026-12-18 08:35 UTC.
+Run: `make check` at commit 0b1e81bea47d, 2026-12-18 13:45 UTC.
 
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
 | check | cells | failing | first failure |
 |---|---:|---:|---|
+| CI time on 2 cores (reports/ci_time.md) | 1 | 1 | ci: 3638 s at 1e72f34, limit 3600 s |
 | DRC klayout | 23 | 0 |  |
 | DRC magic | 23 | 0 |  |
 | ERR arcs ss_100C_1v60 | 4 | 0 |  |
