@@ -79,6 +79,7 @@ def report(run: Run, verdict: Verdict) -> str:
             ("limit", f"{LIMIT_S} s on {CORES} cores"), ("verdict", verdict.words)]
     return "\n".join([
         TITLE, "",
+        f"Run: `bash .ci/run` on commit {run.commit[:7]}, {run.date} UTC, {run.cores} cores: {run.total_s} s.", "",
         "Written by `bash .ci/run` (ebpcell.citime) at the end of its run: the seconds of its phases, timed by",
         "`.ci/run` itself. The committed copy is that of a run of a clean clone of the commit below, with the",
         f"shared folder beside it, on {CORES} cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`);",

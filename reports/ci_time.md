@@ -1,5 +1,7 @@
 # CI time
 
+Run: `bash .ci/run` on commit 1e72f34, 2026-12-18 13:18 UTC, 2 cores: 3638 s.
+
 Written by `bash .ci/run` (ebpcell.citime) at the end of its run: the seconds of its phases, timed by
 `.ci/run` itself. The committed copy is that of a run of a clean clone of the commit below, with the
 shared folder beside it, on 2 cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`);
