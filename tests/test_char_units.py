@@ -12,6 +12,7 @@ from ebpcell.char.logic import comb_arcs, evaluate, parse, states, variables
 from ebpcell.char.netlist import instance, subckt_ports
 from ebpcell.char.nldm import CURRENT_SETTLE, ENERGY_FLOOR
 from ebpcell.char.spice import SimulationError, parse_measures
+from planted_liberty import _cell_span, _children, _Edits, _replace_arcs, planted_cell_library
 
 CASES = Path(__file__).parent / "cases"
 
@@ -194,7 +195,6 @@ def test_a_non_unate_arc_is_benched_under_both_senses():
     both = bench_arcs(["A", "B"], fx, arcs)
     assert [(a.related, dict(a.side), a.inverting) for a in both] == [
         ("A", {"B": 0}, False), ("A", {"B": 1}, True), ("B", {"A": 0}, False), ("B", {"A": 1}, True)]
-    assert bench_arcs(["A", "B"], fx, arcs, both_edges=False) == arcs          # the old one-edge bench
     inv = comb_arcs(["A"], {"Y": "!A"})
     assert bench_arcs(["A"], {"Y": "!A"}, inv) == inv and opposite_arc(inv[0], ["A"], {"Y": "!A"}) is None
 
@@ -253,20 +253,19 @@ def _timing_values(deck, v, tail_a=0.0):
     return vals
 
 
-@pytest.mark.parametrize("tail_ua,settle,ok", [(0.0, True, True), (0.25, True, False), (0.25, False, True)],
-                         ids=["settled_passes", "tail_0.25uA_fails", "tail_0.25uA_old_bench_unchecked"])
-def test_timing_window_that_has_not_settled_is_an_error(tmp_path, tail_ua, settle, ok):
+@pytest.mark.parametrize("tail_ua,ok", [(0.0, True), (0.25, False)], ids=["settled_passes", "tail_0.25uA_fails"])
+def test_timing_window_that_has_not_settled_is_an_error(tmp_path, tail_ua, ok):
     from ebpcell.char.nldm import tables_from, timing_deck
     sp, cell = _inv_netlist(tmp_path)
     c = K.corner("ss_100C_1v60")
     deck, index = timing_deck([(cell, sp, comb_arcs(cell.inputs, cell.functions))], c, "t", slews=(0.1,), loads=(0.2,))
     vals = _timing_values(deck, c.vdd, tail_ua * 1e-6)
     if ok:
-        tabs = tables_from(vals, deck, index, c, slews=(0.1,), loads=(0.2,), settle=settle)["inv_9"][0]
+        tabs = tables_from(vals, deck, index, c, slews=(0.1,), loads=(0.2,))["inv_9"][0]
         assert tabs.tables["cell_rise"][0][0] == pytest.approx(0.05)
     else:
         with pytest.raises(SimulationError, match=r"inv_9 A->Y .* slew 0.1 ns, load 0.2 pF, falling input: supply current not settled"):
-            tables_from(vals, deck, index, c, slews=(0.1,), loads=(0.2,), settle=settle)
+            tables_from(vals, deck, index, c, slews=(0.1,), loads=(0.2,))
 
 
 # -- leakage gmin ------------------------------------------------------------------------------
@@ -282,14 +281,13 @@ def test_leakage_decks_carry_the_stated_gmin_and_only_they(tmp_path):
     text = dc_deck([(cell, sp)], c, "dc")[0].text()
     assert f".option reltol=1e-4 trtol=3 chgtol=1e-16 klu gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}\n" in text
     assert LEAKAGE_ABSTOL <= 1e-15                     # a current tolerance far below pA leakage
-    assert "gmin" not in dc_deck([(cell, sp)], c, "dc", gmin=None)[0].text()       # the old bench
     p = plan({"inv_9": cell}, {"inv_9": sp}, c, {"inv_9": 1.0})
     assert [("gmin" in d.text(), d.name) for d in p.decks[:2]] == [(True, "char_tt_025C_1v80_dc"), (False, "char_tt_025C_1v80_inv_9")]
     assert sum("gmin" in d.text() for d in p.decks) == 1 and OPTIONS in p.decks[0].text()
     assert f"gmin {LEAKAGE_GMIN:g} S" in "\n".join(header_comment(c.name))
 
 
-# -- planted defects: the inputs are checked before anything is written -------------------------
+# -- planted defects (tests/planted_liberty.py): the inputs are checked before anything is written ---
 
 @pytest.mark.parametrize("defect,base,word", [
     ("leakage_at_gmin", "inv_1", "unknown defect 'leakage_at_gmin'; known defects: non_unate_one_edge, energy_window_short, leakage_default_gmin"),
@@ -298,7 +296,6 @@ def test_leakage_decks_carry_the_stated_gmin_and_only_they(tmp_path):
     ("leakage_default_gmin", "tap", "cell 'tap' cannot carry defect leakage_default_gmin; known cells: buf_2"),
 ])
 def test_planted_defect_refuses_unknown_names(tmp_path, defect, base, word):
-    from ebpcell.char.planted import planted_cell_library
     lib = tmp_path / "ebpcell__tt_025C_1v80.lib"
     lib.write_text("library (ebpcell__tt_025C_1v80) {\n}\n")
     with pytest.raises(ValueError, match=re.escape(word)):
@@ -311,7 +308,6 @@ def test_planted_defect_refuses_unknown_names(tmp_path, defect, base, word):
 def test_planted_liberty_replaces_only_the_named_tables(tmp_path):
     """The text edit behind planted_cell_library: one arc's tables and the leakage replaced in the
     writer's layout, every other line as written."""
-    from ebpcell.char.planted import _cell_span, _children, _Edits, _replace_arcs
     from ebpcell.views.liberty import parse_liberty, table, timing_group, write_liberty
     text = write_liberty({"inv_9": _char()}, "tt_025C_1v80")
     new = _char().arcs[0]

@@ -19,8 +19,10 @@ from types import SimpleNamespace
 import pytest
 
 from ebpcell.cells.library import cells
+from ebpcell.char.corners import corner as get_corner
 from ebpcell.signoff import libcheck as L
 from ebpcell.views.liberty import ROUNDING, Group
+from patched import run_patched
 from test_char_shared import CORNERS, extracted, libraries
 
 CELLS = cells()
@@ -578,8 +580,10 @@ def test_planted_entry_fault_is_caught(bench, scratch, damage, record_property):
     assert caught, f"{damage}: not caught"
 
 
-# the characteriser's three known defect kinds, planted in one cell by char/planted.py (the old
-# behaviour re-run on that cell only): (defect, cell, corner models, the entry types that must catch it)
+# the characteriser's three known defect kinds, each a deliberate test bug: the patch
+# tests/patches/<defect>.patch applied to a copy of src/ (tests/patched.py), whose own benches then
+# characterise that cell's entries the defect touches (tests/planted_liberty.py, in a process of its
+# own): (defect, cell, corner models, the entry types that must catch it)
 DEFECTS = [("non_unate_one_edge", "edff_1", "tt", ("err_cell_rise",)),
            ("energy_window_short", "edff_1", "ss", ("err_rise_power",)),
            ("leakage_default_gmin", "inv_1", "tt", ("leakage",))]
@@ -587,11 +591,14 @@ DEFECTS = [("non_unate_one_edge", "edff_1", "tt", ("err_cell_rise",)),
 
 @pytest.mark.parametrize("defect,base,models,types", DEFECTS, ids=[d[0] for d in DEFECTS])
 def test_planted_defect_is_caught(bench, scratch, defect, base, models, types, record_property):
-    from ebpcell.char.corners import corner as get_corner
-    from ebpcell.char.planted import planted_cell_library
     k = next(c for c in CORNERS if get_corner(c).models == models)
     folder = scratch / "libcheck_defects" / defect
-    path = planted_cell_library(defect, base, k, bench.spice[base], bench.libs[k], folder)
-    caught = _caught(bench, base, k, path.read_text(), folder / "judged", types)
+    r = run_patched(defect, folder, "import sys, planted_liberty; sys.exit(planted_liberty.main(sys.argv[1:]))",
+                    defect, base, k, str(bench.spice[base]), str(bench.libs[k]), str(folder / "lib"))
+    assert r.returncode == 0, f"{defect}: the patched copy failed (exit {r.returncode}):\n{r.stdout}{r.stderr}"
+    path = Path(r.stdout.strip().splitlines()[-1])
+    text = path.read_text()
+    assert text != bench.libs[k].read_text(), f"{defect}: the patched copy wrote the build's Liberty unchanged"
+    caught = _caught(bench, base, k, text, folder / "judged", types)
     record_property("damage", (defect, f"{base} {k}", "Liberty bench", bool(caught)))
     assert caught, f"{defect} planted in {base} at {k}: not caught"

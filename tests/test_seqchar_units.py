@@ -115,10 +115,9 @@ def test_err_arcs_are_benched_with_d_rising_and_falling(seq):
                          for x in [lvl if pin == "D" else None] + [e[2] for e in prep if e[1] == "D"] if x is not None]
     assert d_moves(rise) == [(0, 1)] and d_moves(fall) == [(1, 0)]
     assert [e[3] for e in rise.edges] == [e[3] for e in fall.edges] == [+1, -1]    # ERR rises, then clears
-    assert err_programs(s, both_edges=False) == [rise]                          # the old one-edge bench
     n = len(ERR_SLEWS) * len(ERR_LOADS)
-    errs = lambda **kw: [c.variant for c in edge_copies(s, **kw) if c.role == "err"]
-    assert errs() == [0] * n + [1] * n and errs(err_both_edges=False) == [0] * n
+    errs = lambda: [c.variant for c in edge_copies(s) if c.role == "err"]
+    assert errs() == [0] * n + [1] * n
 
 
 def _edge_values(deck, copies, v, delay_ns, tail_a=0.0):
@@ -153,9 +152,8 @@ def test_err_tables_hold_the_worse_d_edge(tmp_path, d_fall_ps):
     assert clk_err.tables["cell_fall"][0][0] == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("tail_na,settle,ok", [(0.0, True, True), (100.0, True, False), (100.0, False, True)],
-                         ids=["settled_passes", "tail_100nA_fails", "tail_100nA_old_bench_unchecked"])
-def test_err_window_that_has_not_settled_is_an_error(tmp_path, tail_na, settle, ok):
+@pytest.mark.parametrize("tail_na,ok", [(0.0, True), (100.0, False)], ids=["settled_passes", "tail_100nA_fails"])
+def test_err_window_that_has_not_settled_is_an_error(tmp_path, tail_na, ok):
     from ebpcell.char.corners import corner
     from ebpcell.char.nldm import WINDOW
     from ebpcell.char.seqchar import ERR_WINDOW, edge_copies, edge_deck, edge_results
@@ -165,14 +163,13 @@ def test_err_window_that_has_not_settled_is_an_error(tmp_path, tail_na, settle, 
     cs = [x for x in edge_copies(s) if x.role == "err" and x.slew == 0.01 and x.load == 0.2]
     deck, copies = edge_deck([(s, sp, cs)], c, "e")
     assert deck.window == ERR_WINDOW > WINDOW
-    assert edge_deck([(s, sp, cs)], c, "e", window=WINDOW)[0].window == WINDOW      # the old window, on request
     assert edge_deck([(s, sp, [x for x in edge_copies(s) if x.role == "clock"])], c, "k")[0].window == WINDOW
     vals = _edge_values(deck, copies, c.vdd, lambda var: 4.7, tail_na * 1e-9)
     if ok:
-        edge_results([(vals, deck, copies)], c, settle=settle)
+        edge_results([(vals, deck, copies)], c)
     else:
         with pytest.raises(SimulationError, match=r"x_edff err CLK edge 1 \(slew 0.01 ns, load 0.2 pF\): supply current not settled"):
-            edge_results([(vals, deck, copies)], c, settle=settle)
+            edge_results([(vals, deck, copies)], c)
 
 
 def test_leakage_deck_carries_the_stated_gmin(tmp_path):
@@ -183,7 +180,6 @@ def test_leakage_deck_carries_the_stated_gmin(tmp_path):
     c = corner("ss_100C_1v60")
     (deck, _), = leak_decks([(s, sp)], c, "lk")
     assert f" gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}\n" in deck.text() and LEAKAGE_GMIN <= 1e-15
-    assert "gmin" not in leak_decks([(s, sp)], c, "lk", gmin=None)[0][0].text()     # the old bench
 
 
 # -- constraint searches: Q must end settled at a rail (seqchar.settled_tran) ------------------------

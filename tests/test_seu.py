@@ -4,6 +4,7 @@ port name. Each check has a planted fault it must catch."""
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 from dataclasses import replace
 
@@ -13,6 +14,7 @@ import pytest
 from ebpcell.char import models, seu, seu_cells, seu_report
 from ebpcell.char import seu_spice as sp
 from ebpcell.char.seu_netlist import load
+from patched import SRC, run_against, run_patched
 
 
 # ------------------------------------------------------------ no tools
@@ -56,27 +58,50 @@ def test_bad_inputs_are_named(tmp_path):
 
 # ------------------------------------------------------------ ngspice
 
-CONVENTION = seu.CHARGE_FACTOR
+# one call run in a process of its own against a patched copy of the code (tests/patched.py), or
+# against src/ as it is (patch None): prints "caught: <message>" when it raises RuntimeError, else
+# "returned: <its value>"
+CALL = """
+import sys
+from pathlib import Path
+from ebpcell.char import seu, seu_cells
+try:
+    got = {call}
+except RuntimeError as e:
+    print("caught:", " ".join(str(e).split()))
+else:
+    print("returned:", got)
+"""
+
+
+def _call(patch: str | None, where: Path, call: str, *args: str) -> str:
+    script = CALL.format(call=call)
+    r = run_patched(patch, where, script, *args) if patch else run_against(SRC, script, *args)
+    assert r.returncode == 0, f"{patch or 'src/'}: the run failed (exit {r.returncode}):\n{r.stdout}{r.stderr}"
+    return r.stdout.strip().splitlines()[-1]
 
 
 @pytest.mark.parametrize("tau", seu.TAUS_PS)
-@pytest.mark.parametrize("factor", [CONVENTION, 1.0], ids=["convention", "planted_eq41_as_printed"])
-def test_injected_charge_equals_q(tau, factor, scratch, monkeypatch):
-    """The integrated injected current of real runs equals Q within 1 %; the printed eq. 4.1
-    (factor 1, delivers Q/2) must be caught by the same check. Polarity: out of a node at 1."""
-    monkeypatch.setattr(seu, "CHARGE_FACTOR", factor)
+def test_injected_charge_equals_q(tau, scratch):
+    """The integrated injected current of real runs equals Q within 1 %. Polarity: out of a node at 1."""
     d = seu_cells.dev_dice()
-    work = scratch / f"charge_{factor:g}"
-    if factor != CONVENTION:
-        with pytest.raises(RuntimeError, match="50.0. % away from the charge"):
-            seu.strikes(d, [("X1",), ("X2",)], 20.0, work, states=(1,), taus=(tau,))
-        return
+    work = scratch / "charge_2"
     res = seu.strikes(d, [("X1",), ("X2",)], 20.0, work, states=(1,), taus=(tau,))
     assert {r.node_v[0] > sp.VDD / 2 for r in res} == {True, False}       # one node at 1, one at 0
     for r in res:
         assert (r.node_v[0] > sp.VDD / 2) == (r.delivered[0] > 0)      # pushed toward the other rail
         assert r.delivered_err < seu.CHARGE_TOL
         assert abs(r.delivered[0]) == pytest.approx(20.0, rel=seu.CHARGE_TOL)
+
+
+@pytest.mark.parametrize("tau", seu.TAUS_PS)
+def test_charge_as_printed_is_caught(tau, scratch):
+    """The printed eq. 4.1 (factor 1: delivers Q/2), planted by tests/patches/seu_charge_as_printed.patch
+    in a copy of the code, must be caught by the same check as test_injected_charge_equals_q's."""
+    got = _call("seu_charge_as_printed", scratch / f"charge_printed_{tau:g}",
+                "seu.strikes(seu_cells.dev_dice(), [('X1',), ('X2',)], 20.0, Path(sys.argv[2]), "
+                "states=(1,), taus=(float(sys.argv[1]),))", repr(tau), str(scratch / "charge_1"))
+    assert re.match(r"caught: .*50\.0. % away from the charge", got), got
 
 
 def test_qcrit_bracket_is_measured(scratch):
@@ -124,19 +149,19 @@ def test_pass_mark_and_damage(scratch):
 
 
 @pytest.mark.parametrize("zeroed", [True, False], ids=["charges_zeroed_per_state", "planted_stale_charge_fails"])
-def test_held_states_share_a_deck(zeroed, scratch, monkeypatch):
+def test_held_states_share_a_deck(zeroed, scratch):
     """Both held states run in one ngspice process: the first state's last strike (100 fC on the
     DICE latch's CK, which upsets it) must not reach the second state's strike-free baseline.
-    Planted: charges not zeroed, the second state 'does not hold'."""
-    if not zeroed:
-        monkeypatch.setattr(seu, "_zero_charges", lambda n: [])
-    d = seu_cells.resolve("dicelat_1")
-    job = seu.StrikeJob(d, (0, 1), 10.0, (("CK",),), (100.0,))
+    Planted (tests/patches/seu_stale_charge.patch, in a copy of the code): charges not zeroed, the
+    second state 'does not hold'."""
+    call = ("[(x.state, x.upset) for x in seu.strike_job(seu.StrikeJob(seu_cells.resolve('dicelat_1'), (0, 1), "
+            "10.0, (('CK',),), (100.0,)), Path(sys.argv[1]))]")
+    got = _call(None if zeroed else "seu_stale_charge", scratch / f"stale_charge_{zeroed}", call,
+                str(scratch / f"stale_charge_{zeroed}" / "run"))
     if zeroed:
-        assert [(x.state, x.upset) for x in seu.strike_job(job, scratch / "stale_charge")] == [(0, True), (1, True)]
+        assert got == "returned: [(0, True), (1, True)]", got
     else:
-        with pytest.raises(RuntimeError, match="does not hold Q=1"):
-            seu.strike_job(job, scratch / "stale_charge")
+        assert re.match(r"caught: .*does not hold Q=1", got), got
 
 
 def test_weakest_needs_a_bracket():

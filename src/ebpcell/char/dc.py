@@ -21,7 +21,7 @@ from pathlib import Path
 from .corners import Corner, corner as get_corner
 from .logic import evaluate, states, when
 from .netlist import instance, subckt_ports
-from .spice import LEAKAGE_GMIN, Deck, leakage_options, run_decks
+from .spice import LEAKAGE_OPTIONS, Deck, run_decks
 
 HIGH_FRAC, LOW_FRAC = 0.9, 0.1
 TIE_CURRENT = 10e-6          # A
@@ -98,14 +98,13 @@ def dc_parts(items: list[tuple[object, Path]], corner: Corner, p: str = "dc") ->
     return body, meas, copies
 
 
-def dc_deck(items: list[tuple[object, Path]], corner: Corner, name: str,
-            gmin: float | None = LEAKAGE_GMIN) -> tuple[Deck, list[DcCopy]]:
+def dc_deck(items: list[tuple[object, Path]], corner: Corner, name: str) -> tuple[Deck, list[DcCopy]]:
     """A deck of its own holding every DC copy of every (cell, extracted spice) in `items`, run
-    with `gmin` (None: ngspice's default, the old leakage bench kept for planted-defect tests)."""
+    with the leakage options (spice.LEAKAGE_OPTIONS: gmin and abstol far below the leakage read)."""
     body, meas, copies = dc_parts(items, corner)
     body = body + [f".tran {T_READ / 10:g} {T_READ:g}"] + [f".meas tran {n} {m}" for n, m in meas]
     return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items})),
-                options=leakage_options(gmin), kind="function and leakage (DC)",
+                options=LEAKAGE_OPTIONS, kind="function and leakage (DC)",
                 cell=items[0][0].base if len(items) == 1 else ""), copies
 
 

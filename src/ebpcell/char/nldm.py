@@ -106,13 +106,12 @@ def opposite_arc(arc: ArcCond, inputs: list[str], functions: dict[str, str]) -> 
     raise ValueError(f"arc {arc.related}->{arc.pin} is non_unate but has no side condition of the other sense")
 
 
-def bench_arcs(inputs: list[str], functions: dict[str, str], arcs: list[ArcCond], both_edges: bool = True) -> list[ArcCond]:
-    """The arc conditions to bench: each arc, and for a non_unate one its opposite_arc too
-    (both_edges=False: the first condition alone, the old one-edge table)."""
+def bench_arcs(inputs: list[str], functions: dict[str, str], arcs: list[ArcCond]) -> list[ArcCond]:
+    """The arc conditions to bench: each arc, and for a non_unate one its opposite_arc too."""
     out = []
     for a in arcs:
         out.append(a)
-        opp = opposite_arc(a, inputs, functions) if both_edges else None
+        opp = opposite_arc(a, inputs, functions)
         if opp:
             out.append(opp)
     return out
@@ -186,16 +185,15 @@ def check_settled(i_prev: float, i_end: float, energy: float, window_ns: float, 
 
 
 def window_energy(values: dict[str, float], e: int, k: int, window_ns: float, v: float, load_pf: float,
-                  out_rise: bool, where: str, settle: bool = True) -> float:
+                  out_rise: bool, where: str) -> float:
     """Internal energy (J) of edge e of copy k: VPWR energy over the window less the static part
     (end current x window) less C_load*VDD^2 on an output rise; the window must have settled
-    (settle=False: not checked, the old fixed-window bench kept for planted-defect tests)."""
+    (check_settled: Unsettled if not)."""
     i_end = values[f"i{e}_{k}"]
     energy = -values[f"e{e}_{k}"] * v + i_end * v * window_ns * 1e-9
     if out_rise:
         energy -= load_pf * 1e-12 * v * v
-    if settle:
-        check_settled(values[f"j{e}_{k}"], i_end, energy, window_ns, v, where)
+    check_settled(values[f"j{e}_{k}"], i_end, energy, window_ns, v, where)
     return energy
 
 
@@ -310,11 +308,10 @@ def edge_times(slews, window: float) -> tuple[float, float, float]:
 
 
 def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corner,
-                slews=SLEWS, loads=LOADS, out: dict | None = None, settle: bool = True) -> dict[str, list[ArcTables]]:
+                slews=SLEWS, loads=LOADS, out: dict | None = None) -> dict[str, list[ArcTables]]:
     """Turn the measurements of `timing_deck` into per-arc tables (ns, pF, pJ): base -> arcs, one
     per arc condition (merge_worst joins the conditions of a non_unate arc).
-    `out`: tables of an earlier call to fill further (the decks of one timing_decks call).
-    settle=False skips the supply-current check (the old fixed-window bench)."""
+    `out`: tables of an earlier call to fill further (the decks of one timing_decks call)."""
     v = corner.vdd
     bad = UnsettledCopies()
     if out is None:
@@ -325,14 +322,14 @@ def tables_from(values: dict[str, float], deck: Deck, index: list, corner: Corne
                                    for a in arcs])
     for k, (g, a_i, i, j) in enumerate(index):
         try:
-            _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out, settle)
+            _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out)
         except Unsettled as e:
             bad.add(k, e)
     bad.raise_any()
     return out
 
 
-def _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out, settle) -> None:
+def _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out) -> None:
     """Copy k's two edges into its arc's tables (Unsettled if a window had not settled)."""
     t1, t2, t3 = edge_times(slews, window_of(deck, k))
     cell, _, arcs = deck.groups[g]
@@ -347,7 +344,7 @@ def _table_point(values, deck, k, g, a_i, i, j, v, slews, loads, out, settle) ->
             raise Unsettled(f"{where}: output {settled:.4f} V has not settled to {rail:g} V "
                                   f"within the {win - ramp(max(slews)):g} ns window")
         d, s = values[f"d{e}_{k}"] * 1e9, values[f"s{e}_{k}"] * 1e9
-        energy = window_energy(values, e, k, win, v, loads[j], out_rise, where, settle)
+        energy = window_energy(values, e, k, win, v, loads[j], out_rise, where)
         edge = "rise" if out_rise else "fall"
         tab.tables[f"cell_{edge}"][i][j] = d
         tab.tables[f"{edge}_transition"][i][j] = s

@@ -63,8 +63,8 @@ from .nldm import (CAP_POINT, DELAY_TH, LOADS, SETTLE_FRAC, SLEW_HI, SLEW_LO, SL
                    window_energy, window_measures, window_of)
 from .leafsearch import Grid, Outcome, find_leaf
 from .seqcells import Seq
-from .spice import (CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_GMIN, Deck, Run, SimulationError, at,
-                    drive_runs, leakage_options)
+from .spice import (CONSTRAINT_OPTIONS, FINE_OPTIONS, LEAKAGE_OPTIONS, Deck, Run, SimulationError, at,
+                    drive_runs)
 
 PREP_SLEW = 0.1                   # ns, set-up edges before a measured edge
 SLOTS = (0.1, 2.0, 4.0)           # ns after the previous window: clock set-up edges A, B; data edge C
@@ -158,10 +158,9 @@ def err_program(s: Seq, d_rise: bool = True) -> Program:
     raise ValueError(f"cell {s.base}: ERR arcs need err_window after or before, not {s.err_window!r}")
 
 
-def err_programs(s: Seq, both_edges: bool = True) -> list[Program]:
-    """The ERR programs to bench: D rising and D falling (both_edges=False: D rising alone, the
-    old one-edge non_unate tables)."""
-    return [err_program(s, True)] + ([err_program(s, False)] if both_edges else [])
+def err_programs(s: Seq) -> list[Program]:
+    """The ERR programs to bench: D rising and D falling (the non_unate tables hold the worse)."""
+    return [err_program(s, True), err_program(s, False)]
 
 
 @dataclass
@@ -197,18 +196,17 @@ def edge_window(copies: list[EdgeCopy]) -> float:
 
 
 def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, name: str,
-              window: float | None = None, copy_windows: dict[int, float] | None = None) -> tuple[Deck, list[EdgeCopy]]:
+              copy_windows: dict[int, float] | None = None) -> tuple[Deck, list[EdgeCopy]]:
     """One deck, one ngspice process, holding every EdgeCopy of every item, each copy a transient
     of its own (one instance per item, its input sources and loads altered per run), started from
     the state its program's set-up edges leave EDGE_LEAD ns before its first measured edge
     (spice.drive_runs); measures per copy k and edge e (1, 2): d (delay, arcs only), s (transition, arcs only),
     e (VPWR charge), q (input charge), v (output at the window end), b (output at the edge), i and
     j (VPWR current over the window's last STATIC_AVG and the one before). Each copy's edges
-    follow its own ramp (_times). window: ns (default edge_window; a shorter one only for planted
-    defects). copy_windows: {k: ns} runs only those copies, each with its own window (deck.remake,
-    characterize.settle_windows)."""
+    follow its own ramp (_times), each edge a window of edge_window ns. copy_windows: {k: ns}
+    runs only those copies, each with its own window (deck.remake, characterize.settle_windows)."""
     v = corner.vdd
-    window = edge_window([c for _, _, cs in items for c in cs]) if window is None else window
+    window = edge_window([c for _, _, cs in items for c in cs])
     rp = ramp(PREP_SLEW)
     circuit, runs, copies = [f"* {name}: sequential edge bench, one transient per copy"], [], []
     rest = {}                                       # item -> PWL points that hold its inputs still
@@ -263,7 +261,7 @@ def edge_deck(items: list[tuple[Seq, Path, list[EdgeCopy]]], corner: Corner, nam
     deck.copy_windows = dict(copy_windows or {})
     deck.copy_ids = [c.k for c in copies]
     # some copies again with windows of their own (characterize.settle_windows)
-    deck.remake = lambda ws: edge_deck(items, corner, f"{name}_w{max(ws.values()):g}", window, ws)[0]
+    deck.remake = lambda ws: edge_deck(items, corner, f"{name}_w{max(ws.values()):g}", ws)[0]
     return deck, copies
 
 
@@ -281,15 +279,15 @@ EDGE_KINDS = {("arc",): "edge arcs", ("clock", "data"): "pin energy", ("err",): 
 BENCHES = {"arc": "arcs", "clock": "energy", "data": "energy", "err": "err"}
 
 
-def edge_decks(s: Seq, spice: Path, corner: Corner, name: str, copies: list[EdgeCopy] | None = None,
-               window: float | None = None) -> list[tuple[Deck, list[EdgeCopy]]]:
+def edge_decks(s: Seq, spice: Path, corner: Corner, name: str,
+               copies: list[EdgeCopy] | None = None) -> list[tuple[Deck, list[EdgeCopy]]]:
     """A cell's edge copies (default: all of edge_copies) in one deck per bench (name_arcs,
     name_energy, name_err: BENCHES); edge_results takes the list."""
     cs = edge_copies(s) if copies is None else copies
     benches: dict[str, list[EdgeCopy]] = {}
     for c in cs:
         benches.setdefault(BENCHES[c.role], []).append(c)
-    return [edge_deck([(s, spice, b)], corner, f"{name}_{n}", window) for n, b in benches.items()]
+    return [edge_deck([(s, spice, b)], corner, f"{name}_{n}") for n, b in benches.items()]
 
 
 def _pwl_points(start: int, events: list[tuple[float, int, float]], v: float) -> list[tuple[float, float]]:
@@ -313,17 +311,17 @@ class PinPower:
 
 
 def edge_results(parts: list[tuple[dict[str, float], Deck, list[EdgeCopy]]], corner: Corner,
-                 slews=SLEWS, loads=LOADS, settle: bool = True) -> tuple[dict[str, list[ArcTables]], dict[str, list[PinPower]]]:
+                 slews=SLEWS, loads=LOADS) -> tuple[dict[str, list[ArcTables]], dict[str, list[PinPower]]]:
     """Arc tables (base -> [ArcTables]) and pin power (base -> [PinPower]) from the values of
-    edge decks: [(values, deck, its copies)]. settle=False skips the supply-current check (the
-    old fixed-window bench, for planted-defect tests)."""
+    edge decks: [(values, deck, its copies)]; Unsettled names the copies whose windows had not
+    settled."""
     v = corner.vdd
     arcs: dict[str, dict[tuple, ArcTables]] = {}
     power: dict[str, dict[str, PinPower]] = {}
     bad = {}
     for values, deck, c in [(vals, d, c) for vals, d, cs in parts for c in cs]:
         try:
-            _edge_point(values, deck, c, v, slews, loads, settle, arcs, power)
+            _edge_point(values, deck, c, v, slews, loads, arcs, power)
         except Unsettled as e:
             bad.setdefault(deck.name, UnsettledCopies()).add(c.k, e)
     for b in bad.values():
@@ -333,7 +331,7 @@ def edge_results(parts: list[tuple[dict[str, float], Deck, list[EdgeCopy]]], cor
             {b: [p[k] for k in sorted(p)] for b, p in power.items()})
 
 
-def _edge_point(values, deck, c: EdgeCopy, v: float, slews, loads, settle: bool, arcs: dict, power: dict) -> None:
+def _edge_point(values, deck, c: EdgeCopy, v: float, slews, loads, arcs: dict, power: dict) -> None:
     """Copy c's edges into its cell's arc tables or pin power (Unsettled if a window had not settled)."""
     times = _times(2, ramp(c.slew), window_of(deck, c.k))
     s, k = c.seq, c.k
@@ -349,7 +347,7 @@ def _edge_point(values, deck, c: EdgeCopy, v: float, slews, loads, settle: bool,
                                   f"{'to stay at' if want is None else 'to end at'} {rail:g} V")
         energy = window_energy(values, e, k, tw - te, v, c.load, oe > 0,
                                f"{deck.name}: {s.base} {c.role} {c.related} edge {e} (slew {c.slew} ns, "
-                               f"load {c.load} pF)", settle)
+                               f"load {c.load} pF)")
         if c.role == "err":
             key = (pin, out, c.variant)
             edge = "rise" if oe > 0 else "fall"
@@ -395,11 +393,11 @@ def _edge_point(values, deck, c: EdgeCopy, v: float, slews, loads, settle: bool,
                 pp.cap = (cap, pp.cap[1]) if lvl else (pp.cap[0], cap)
 
 
-def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True, err_both_edges: bool = True,
+def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True,
                 err_slews=ERR_SLEWS, err_loads=ERR_LOADS) -> list[EdgeCopy]:
     """Every EdgeCopy of a cell: the clocked arc (or each C-element input) over slews x loads,
     the clock / data pin power over slews, and (err) the ERR arcs over err_slews x err_loads, for
-    each of err_programs(s, err_both_edges)."""
+    each of err_programs(s)."""
     out = []
     if s.type == "celem":
         for rel in s.inputs:
@@ -410,7 +408,7 @@ def edge_copies(s: Seq, slews=SLEWS, loads=LOADS, err: bool = True, err_both_edg
     out += [EdgeCopy(s, "clock", s.clock, sl, CAP_POINT[1], progs["clock"]) for sl in slews]
     out += [EdgeCopy(s, "data", s.data, sl, CAP_POINT[1], progs["data"]) for sl in slews]
     if err and s.err and s.err_window in ("after", "before"):
-        for n, ep in enumerate(err_programs(s, err_both_edges)):
+        for n, ep in enumerate(err_programs(s)):
             out += [EdgeCopy(s, "err", s.clock, sl, ld, ep, variant=n) for sl in err_slews for ld in err_loads]
     return out
 
@@ -840,23 +838,21 @@ def leak_results(values: dict[str, float], index: list, corner: Corner, p: str =
     return out
 
 
-def leak_decks(items: list[tuple[Seq, Path]], corner: Corner, prefix: str,
-               gmin: float | None = LEAKAGE_GMIN) -> list[tuple[Deck, list]]:
+def leak_decks(items: list[tuple[Seq, Path]], corner: Corner, prefix: str) -> list[tuple[Deck, list]]:
     """One leakage deck per cell (named prefix_base). One deck for all ten latches and flops of a
     corner took 210 s; a deck per cell, 36 s in all (tt, extracted): every copy's edges force
     small steps on the whole matrix."""
-    return [leak_deck([(s, sp)], corner, f"{prefix}_{s.base}", gmin) for s, sp in items]
+    return [leak_deck([(s, sp)], corner, f"{prefix}_{s.base}") for s, sp in items]
 
 
-def leak_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str,
-              gmin: float | None = LEAKAGE_GMIN) -> tuple[Deck, list]:
-    """The leakage states of `items` in one deck, run with `gmin` (None: ngspice's default, the
-    old bench kept for planted-defect tests)."""
+def leak_deck(items: list[tuple[Seq, Path]], corner: Corner, name: str) -> tuple[Deck, list]:
+    """The leakage states of `items` in one deck, run with the leakage options
+    (spice.LEAKAGE_OPTIONS: gmin and abstol far below the leakage read)."""
     body, meas, index = leak_parts(items, corner)
     body = body + [".option method=gear", f".tran {TSTEP:g}n {LEAK_T[1] * 1.02:g} 0 {LEAK_T[1] / 20:g}"]
     body += [f".meas tran {n} {m}" for n, m in meas]
     return Deck(name, body, [n for n, _ in meas], corner, tuple(sorted({sp for _, sp in items})),
-                options=leakage_options(gmin), kind="leakage", cell=items[0][0].base if len(items) == 1 else ""), index
+                options=LEAKAGE_OPTIONS, kind="leakage", cell=items[0][0].base if len(items) == 1 else ""), index
 
 
 __all__ = ["edge_deck", "edge_decks", "edge_copies", "edge_results", "constraint_deck", "constraint_results", "leak_deck", "leak_decks",

@@ -58,11 +58,7 @@ CONSTRAINT_OPTIONS = ".option reltol=1e-5 trtol=3 chgtol=1e-16 klu"
 # Only the leakage decks (DC bench, sequential leakage states) use them; the others keep the defaults.
 LEAKAGE_GMIN = 1e-18      # S
 LEAKAGE_ABSTOL = 1e-15    # A
-
-
-def leakage_options(gmin: float | None = LEAKAGE_GMIN, base: str = OPTIONS) -> str:
-    """`base` with gmin and abstol set (gmin=None: ngspice's defaults, the old leakage bench)."""
-    return base if gmin is None else f"{base} gmin={gmin:g} abstol={LEAKAGE_ABSTOL:g}"
+LEAKAGE_OPTIONS = f"{OPTIONS} gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}"
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})(?:\s|$)", re.M)

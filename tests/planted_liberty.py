@@ -1,36 +1,49 @@
-"""Planted Liberty defects: the build's Liberty with one cell's entries made by an old bench.
+"""Planted Liberty defects: a copy of the build's Liberty with one cell's entries made by a
+deliberately defective copy of the characteriser.
 
-planted_cell_library characterises only what a defect touches, with the old (defective)
-behaviour, and writes a copy of the build's Liberty in which those entries of that cell are
-replaced; every other byte is the build's. An independent Liberty check must catch each:
-  non_unate_one_edge    ERR arcs (non_unate) benched with D rising only (seqchar.err_programs
-                        both_edges=False); replaces the ERR timing and internal-power tables.
-  energy_window_short   ERR arcs with the old fixed window (nldm.WINDOW) and no supply-current
-                        settle check (at ss ERR's weak pull-up is still charging 0.2 pF when
-                        it ends); replaces the ERR internal-power tables.
-  leakage_default_gmin  leakage at ngspice's default gmin and abstol (1e-12 S, 1e-12 A), not
-                        spice.LEAKAGE_GMIN / LEAKAGE_ABSTOL; replaces cell_leakage_power and
-                        every leakage_power value.
-ngspice CPU per call, measured: edff_1 non_unate_one_edge at tt 11 s, energy_window_short at ss
-17.5 s; inv_1 leakage_default_gmin 0.2 s.
+Test code, not product code. tests/test_liberty_bench.py applies a patch of tests/patches/ (each a
+deliberate test bug, tests/patched.py) to a copy of src/ and runs this module's main() in a process
+of its own against that copy: the entries the defect touches are characterised for one cell at one
+corner by the copy's own benches, called as the build calls them, and written into a copy of the
+build's Liberty in place of that cell's; every other byte is the build's. The Liberty bench must
+catch each:
+  non_unate_one_edge    ERR arcs benched with D rising alone; replaces the ERR timing and
+                        internal-power tables.
+  energy_window_short   ERR edges over the plain 20 ns window with no supply-current settle check
+                        (at ss ERR's weak pull-up is still charging 0.2 pF when it ends); replaces
+                        the ERR internal-power tables.
+  leakage_default_gmin  leakage at ngspice's default gmin and abstol (1e-12 S, 1e-12 A);
+                        replaces cell_leakage_power and every leakage_power value.
+Run against src/ itself, the same calls give the build's own entries: what the bench catches is the
+patch, not this module. ngspice CPU per call, measured: edff_1 non_unate_one_edge at tt 11 s,
+energy_window_short at ss 17.5 s; inv_1 leakage_default_gmin 0.2 s.
 """
 from __future__ import annotations
 
+import argparse
 import re
+import sys
 from pathlib import Path
 
-from ..views.liberty import fmt, library_path
-from .corners import CORNERS, corner as get_corner
-from .nldm import WINDOW
-from .spice import run_decks
+from ebpcell.build import CORNERS as BUILT
+from ebpcell.cells.library import cells
+from ebpcell.char import seqchar
+from ebpcell.char.characterize import LOGIC_KINDS, is_sequential
+from ebpcell.char.corners import CORNERS, corner as get_corner
+from ebpcell.char.dc import dc_deck, judge
+from ebpcell.char.seqcells import describe
+from ebpcell.char.spice import run_decks
+from ebpcell.files import atomic_write
+from ebpcell.views.liberty import fmt, library_path
 
-DEFECTS = ("non_unate_one_edge", "energy_window_short", "leakage_default_gmin")
+# defect (the patch of tests/patches/ of that name) -> the entries it touches
+ENTRIES = {"non_unate_one_edge": "err", "energy_window_short": "err_power", "leakage_default_gmin": "leakage"}
+DEFECTS = tuple(ENTRIES)
 _HEAD = re.compile(r'(\w+)\s*\(\s*"?([^()"]*)"?\s*\)\s*\{')
 
 
 def _corner(name: str):
     """A corner by full name, or by its models name (tt, ss) among the build's corners."""
-    from ..build import CORNERS as BUILT
     if name in CORNERS:
         return get_corner(name)
     hits = [c for c in BUILT if get_corner(c).models == name]
@@ -40,15 +53,10 @@ def _corner(name: str):
 
 
 def _err_cells() -> list[str]:
-    from .characterize import is_sequential
-    from .seqcells import describe
-    from ..cells.library import cells
     return sorted(b for b, c in cells().items() if is_sequential(c) and describe(c).err_window in ("after", "before"))
 
 
 def _leak_cells() -> list[str]:
-    from .characterize import LOGIC_KINDS, is_sequential
-    from ..cells.library import cells
     return sorted(b for b, c in cells().items() if is_sequential(c) or c.kind in LOGIC_KINDS)
 
 
@@ -56,7 +64,7 @@ def known_cells(defect: str) -> list[str]:
     """The cells a defect can be planted in (a ValueError names the known defects)."""
     if defect not in DEFECTS:
         raise ValueError(f"unknown defect {defect!r}; known defects: {', '.join(DEFECTS)}")
-    return _leak_cells() if defect == "leakage_default_gmin" else _err_cells()
+    return _leak_cells() if ENTRIES[defect] == "leakage" else _err_cells()
 
 
 # ------------------------------------------------------------------------------ Liberty text edits
@@ -150,39 +158,34 @@ def _replace_arcs(ed: _Edits, cell: tuple[int, int], arcs) -> int:
     return n
 
 
-# ------------------------------------------------------------------------------ the old benches
+# ------------------------------------------------------------------------------ the benches, as the build calls them
 
-def _err_arcs(seq, spice: Path, corner, work: Path, both_edges: bool, window, settle: bool):
+def _err_arcs(seq, spice: Path, corner, work: Path):
     """The ERR arcs of `seq` from its ERR copies alone, in the decks the build makes of them."""
-    from . import seqchar
-    copies = [c for c in seqchar.edge_copies(seq, err_both_edges=both_edges) if c.role == "err"]
-    decks = seqchar.edge_decks(seq, spice, corner, f"planted_err_{seq.base}_{corner.name}", copies=copies, window=window)
+    copies = [c for c in seqchar.edge_copies(seq) if c.role == "err"]
+    decks = seqchar.edge_decks(seq, spice, corner, f"planted_err_{seq.base}_{corner.name}", copies=copies)
     values = run_decks([d for d, _ in decks], work)
-    arcs, _ = seqchar.edge_results([(values[d.name], d, cs) for d, cs in decks], corner, settle=settle)
+    arcs, _ = seqchar.edge_results([(values[d.name], d, cs) for d, cs in decks], corner)
     return arcs[seq.base]
 
 
-def _old_leakage(cell, spice: Path, corner, work: Path) -> list[tuple[str, float]]:
-    from .characterize import is_sequential
+def _leakage(cell, spice: Path, corner, work: Path) -> list[tuple[str, float]]:
+    """(when, nW) of every leakage state of `cell`, from the bench the build reads leakage with."""
     if is_sequential(cell):
-        from .seqcells import describe
-        from .seqchar import leak_decks, leak_results
         s = describe(cell)
-        deck, index = leak_decks([(s, spice)], corner, f"planted_leak_{corner.name}", gmin=None)[0]
-        return leak_results(run_decks([deck], work)[deck.name], index, corner)[s.base]
-    from .dc import dc_deck, judge
-    deck, copies = dc_deck([(cell, spice)], corner, f"planted_dc_{cell.base}_{corner.name}", gmin=None)
+        deck, index = seqchar.leak_decks([(s, spice)], corner, f"planted_leak_{corner.name}")[0]
+        return seqchar.leak_results(run_decks([deck], work)[deck.name], index, corner)[s.base]
+    deck, copies = dc_deck([(cell, spice)], corner, f"planted_dc_{cell.base}_{corner.name}")
     return judge({cell.base: cell}, copies, run_decks([deck], work)[deck.name], corner)[cell.base].leakage
 
 
 def planted_cell_library(defect: str, base: str, corner: str, spice: Path, library: Path, out: Path) -> Path:
     """Characterise what `defect` touches of cell `base` at `corner` (full name, or tt / ss for the
-    build's corners) from its extracted netlist `spice` with the old behaviour, and write a copy
-    of the Liberty file `library` into folder `out` with those entries of that cell replaced.
-    Returns the new file's path (same file name as `library`). Unknown defect or cell: ValueError
-    naming the known ones; nothing is written before the inputs are checked."""
-    from ..cells.library import cells
-    from ..files import atomic_write
+    build's corners) from its extracted netlist `spice` with the ebpcell this process imported (a
+    patched copy: tests/patched.py), and write a copy of the Liberty file `library` into folder
+    `out` with those entries of that cell replaced. Returns the new file's path (same file name as
+    `library`). Unknown defect or cell: ValueError naming the known ones; nothing is written before
+    the inputs are checked."""
     known = known_cells(defect)
     if base not in known:
         raise ValueError(f"cell {base!r} cannot carry defect {defect}; known cells: {', '.join(known)}")
@@ -199,8 +202,8 @@ def planted_cell_library(defect: str, base: str, corner: str, spice: Path, libra
     ed = _Edits(text)
     span = _cell_span(text, cell.name)
     work = out / ".planted" / f"{defect}_{base}_{c.name}"
-    if defect == "leakage_default_gmin":
-        leak = _old_leakage(cell, spice, c, work)
+    if ENTRIES[defect] == "leakage":
+        leak = _leakage(cell, spice, c, work)
         ed.attr(*span, "cell_leakage_power", fmt(sum(v for _, v in leak) / len(leak), "leakage"))
         groups = {}
         for kind, _, a, b in _children(text, *span):
@@ -212,18 +215,27 @@ def planted_cell_library(defect: str, base: str, corner: str, spice: Path, libra
                 raise ValueError(f"{library}: cell {cell.name} has no leakage_power when \"{when}\"")
             ed.attr(*groups[when], "value", fmt(val, "leakage"))
     else:
-        from .seqcells import describe
-        s = describe(cell)
-        if defect == "non_unate_one_edge":
-            arcs = _err_arcs(s, spice, c, work, False, None, True)
-        else:
-            arcs = _err_arcs(s, spice, c, work, True, WINDOW, False)
+        arcs = _err_arcs(describe(cell), spice, c, work)
+        if ENTRIES[defect] == "err_power":
             for a in arcs:
                 a.tables = {q: v for q, v in a.tables.items() if q.endswith("_power")}
-        n = _replace_arcs(ed, span, arcs)
-        if not n:
+        if not _replace_arcs(ed, span, arcs):
             raise ValueError(f"{library}: cell {cell.name} has no ERR tables to replace")
     new = ed.apply()
     out.mkdir(parents=True, exist_ok=True)
     atomic_write(dest, lambda p: p.write_text(new))
     return dest
+
+
+def main(argv: list[str]) -> int:
+    """DEFECT CELL CORNER SPICE LIBRARY OUT: prints the written copy's path."""
+    ap = argparse.ArgumentParser(prog="planted_liberty")
+    for name in ("defect", "cell", "corner", "spice", "library", "out"):
+        ap.add_argument(name)
+    a = ap.parse_args(argv)
+    print(planted_cell_library(a.defect, a.cell, a.corner, Path(a.spice), Path(a.library), Path(a.out)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -208,6 +208,18 @@ scratches under its own folder (`build/work`), and checks its tools and the kit 
   compared with nothing: the library sets no max_fanout and has one operating point. Table points are
   sampled (2 per delay/transition/energy table, 1 per pin-energy and constraint table, the same on
   every run): a fault confined to a point not sampled is not caught by the bench.
+- A bug planted in the code for a test is a patch under `tests/patches/`, never a switch, mode or
+  module of the product: each patch's first line says it is a deliberate test bug and names the test
+  that applies it. That test copies `src/` into its scratch folder, applies the patch with GNU `patch`
+  (no fuzz: a patch that no longer applies exactly fails its test) and runs its calls against the copy
+  in a Python process of its own (`tests/patched.py`). The Liberty bench so catches the
+  characteriser's three known defects, each written into a copy of the build's Liberty for one cell by
+  the patched copy's own benches (`tests/planted_liberty.py`): the ERR arcs benched with D rising
+  alone (edff_1, tt), ERR energies over a 20 ns window with no supply-current settle check (edff_1,
+  ss) and leakage at ngspice's default gmin (inv_1, tt). The SEU charge of eq. 4.1 as printed, charge
+  sources not zeroed between held states, and a variation alter that misses its device are planted
+  the same way. `tests/test_patched.py` checks that every patch is marked, applies, changes only the
+  facts it names, and that `src/` and `block/` hold no planted switch.
 - The ERR windows (`src/ebpcell/char/errwindow.py`, in the Liberty build): D changes once at an
   offset from the active edge; both ends of the range that raises ERR by bisection to 1 ps on a
   fixed grid, per D edge; an "after" window's end is stated from the closing edge. Like the
