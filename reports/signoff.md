@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Run: `make check` at commit 0b1e81bea47d, 2026-12-18 13:45 UTC.
+Run: `make check` at commit 92ef3b8fbcf2, 2026-12-18 15:30 UTC.
 
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
