@@ -91,6 +91,31 @@ def run_patched(name: str, where: Path, script: str, *args: str) -> subprocess.C
     return run_against(patched_src(name, where), script, *args)
 
 
+# one call in a process of its own: prints "caught: <message>" when it raises RuntimeError, else
+# "returned: <its value>"
+CALL = """
+import sys
+from pathlib import Path
+{imports}
+try:
+    got = {call}
+except RuntimeError as e:
+    print("caught:", " ".join(str(e).split()))
+else:
+    print("returned:", got)
+"""
+
+
+def call_outcome(patch: str | None, where: Path, imports: str, call: str, *args: str) -> str:
+    """`call` (an expression; sys.argv[1:] = args, after `imports`) run against a copy of src/ with
+    `patch` applied, or against src/ as it is (patch None): "caught: <message>" or "returned: <value>".
+    A run that fails otherwise is an AssertionError carrying its output."""
+    script = CALL.format(imports=imports, call=call)
+    r = run_patched(patch, where, script, *args) if patch else run_against(SRC, script, *args)
+    assert r.returncode == 0, f"{patch or 'src/'}: the run failed (exit {r.returncode}):\n{r.stdout}{r.stderr}"
+    return r.stdout.strip().splitlines()[-1]
+
+
 def run_against(src: Path, script: str, *args: str) -> subprocess.CompletedProcess:
     """Run `script` in a process of its own with ebpcell imported from `src` (a patched copy, or
     SRC itself for the same run on the product as it is)."""

@@ -72,7 +72,7 @@ def test_the_patch_list_is_the_planted_list():
     assert patch_names() == sorted(PLANTS), "every patch under tests/patches/ is listed here with the facts it changes"
 
 
-def test_the_probe_reads_the_product_as_it_is(tmp_path):
+def test_the_probe_reads_the_product_as_it_is():
     assert _probe(run_against(SRC, PROBE)) == PRODUCT
 
 
@@ -95,7 +95,7 @@ def test_patch_says_it_is_a_deliberate_test_bug_and_is_run_by_a_test(name):
     test_file = ROOT / named.group(1)
     body = test_file.read_text()
     assert re.search(rf"def {named.group(2)}\(", body), f"{name}.patch names {named.group(0)}, which does not exist"
-    assert re.search(r"\brun_patched\(", body) and f'"{name}"' in body, \
+    assert re.search(r"\b(run_patched|call_outcome)\(", body) and f'"{name}"' in body, \
         f"{named.group(1)} does not apply {name}.patch"
 
 

@@ -14,7 +14,7 @@ import pytest
 from ebpcell.char import models, seu, seu_cells, seu_report
 from ebpcell.char import seu_spice as sp
 from ebpcell.char.seu_netlist import load
-from patched import SRC, run_against, run_patched
+from patched import call_outcome
 
 
 # ------------------------------------------------------------ no tools
@@ -58,27 +58,7 @@ def test_bad_inputs_are_named(tmp_path):
 
 # ------------------------------------------------------------ ngspice
 
-# one call run in a process of its own against a patched copy of the code (tests/patched.py), or
-# against src/ as it is (patch None): prints "caught: <message>" when it raises RuntimeError, else
-# "returned: <its value>"
-CALL = """
-import sys
-from pathlib import Path
-from ebpcell.char import seu, seu_cells
-try:
-    got = {call}
-except RuntimeError as e:
-    print("caught:", " ".join(str(e).split()))
-else:
-    print("returned:", got)
-"""
-
-
-def _call(patch: str | None, where: Path, call: str, *args: str) -> str:
-    script = CALL.format(call=call)
-    r = run_patched(patch, where, script, *args) if patch else run_against(SRC, script, *args)
-    assert r.returncode == 0, f"{patch or 'src/'}: the run failed (exit {r.returncode}):\n{r.stdout}{r.stderr}"
-    return r.stdout.strip().splitlines()[-1]
+SEU = "from ebpcell.char import seu, seu_cells"
 
 
 @pytest.mark.parametrize("tau", seu.TAUS_PS)
@@ -98,9 +78,9 @@ def test_injected_charge_equals_q(tau, scratch):
 def test_charge_as_printed_is_caught(tau, scratch):
     """The printed eq. 4.1 (factor 1: delivers Q/2), planted by tests/patches/seu_charge_as_printed.patch
     in a copy of the code, must be caught by the same check as test_injected_charge_equals_q's."""
-    got = _call("seu_charge_as_printed", scratch / f"charge_printed_{tau:g}",
-                "seu.strikes(seu_cells.dev_dice(), [('X1',), ('X2',)], 20.0, Path(sys.argv[2]), "
-                "states=(1,), taus=(float(sys.argv[1]),))", repr(tau), str(scratch / "charge_1"))
+    got = call_outcome("seu_charge_as_printed", scratch / f"charge_printed_{tau:g}", SEU,
+                       "seu.strikes(seu_cells.dev_dice(), [('X1',), ('X2',)], 20.0, Path(sys.argv[2]), "
+                       "states=(1,), taus=(float(sys.argv[1]),))", repr(tau), str(scratch / "charge_1"))
     assert re.match(r"caught: .*50\.0. % away from the charge", got), got
 
 
@@ -156,8 +136,8 @@ def test_held_states_share_a_deck(zeroed, scratch):
     second state 'does not hold'."""
     call = ("[(x.state, x.upset) for x in seu.strike_job(seu.StrikeJob(seu_cells.resolve('dicelat_1'), (0, 1), "
             "10.0, (('CK',),), (100.0,)), Path(sys.argv[1]))]")
-    got = _call(None if zeroed else "seu_stale_charge", scratch / f"stale_charge_{zeroed}", call,
-                str(scratch / f"stale_charge_{zeroed}" / "run"))
+    got = call_outcome(None if zeroed else "seu_stale_charge", scratch / f"stale_charge_{zeroed}", SEU, call,
+                       str(scratch / f"stale_charge_{zeroed}" / "run"))
     if zeroed:
         assert got == "returned: [(0, True), (1, True)]", got
     else:

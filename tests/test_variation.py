@@ -9,7 +9,7 @@ import pytest
 
 from ebpcell.char import seu_cells, seu_report
 from ebpcell.char import variation as var
-from patched import run_patched
+from patched import call_outcome
 
 
 def test_deviations_are_seeded_and_bounded():
@@ -52,18 +52,7 @@ def test_variation_runs_reduced(kind, scratch):
 def test_deviation_that_misses_the_device_is_an_error(scratch):
     """Planted (tests/patches/variation_device_path.patch, in a copy of the code): alter a device
     path that does not exist (as a wrong naming rule would); the run must stop, naming it."""
-    script = """
-import sys
-from pathlib import Path
-from ebpcell.char import seu_cells, variation as var
-try:
-    var.run_one(seu_cells.resolve("dlat_1"), "wl", 0.16, 2, Path(sys.argv[1]))
-except RuntimeError as e:
-    print("caught:", " ".join(str(e).split()))
-else:
-    print("not caught")
-"""
-    r = run_patched("variation_device_path", scratch / "var_planted", script, str(scratch / "var_planted" / "run"))
-    assert r.returncode == 0, f"the patched copy failed (exit {r.returncode}):\n{r.stdout}{r.stderr}"
-    got = r.stdout.strip().splitlines()[-1]
+    got = call_outcome("variation_device_path", scratch / "var_planted", "from ebpcell.char import seu_cells, variation as var",
+                       "var.run_one(seu_cells.resolve('dlat_1'), 'wl', 0.16, 2, Path(sys.argv[1]))",
+                       str(scratch / "var_planted" / "run"))
     assert re.match(r"caught: .*(not found|wanted)", got) and ".mwrong" in got, got
