@@ -14,9 +14,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
+from ebpcell.pcells import coerce, draw_pcell
+
 CASES = Path(__file__).resolve().parent / "cases" / "cli"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+SCHEMATICS = Path(__file__).resolve().parents[1] / "schematics"
 
 
 def run(args, tmp_path: Path, env: dict | None = None, umask: int | None = None, cwd: Path | None = None):
@@ -79,11 +84,75 @@ BAD = [
     ("build-out-is-a-file", "build inv_1 --out {out}/keep.txt", r"--out=\S+/keep.txt: is a file; it must name a folder"),
     ("qcrit-no-extraction", "qcrit dlat_1 --extracted --build {out}/nobuild",
      r"--build=\S+/nobuild has no extraction of ebpcell__dlat_1 \(\S+ is missing\): run `make` first"),
+    # a layout the tools would read as nothing (issue 41): refused before any tool runs or any
+    # --workdir is made; a --workdir this run made is gone again
+    ("lvs-empty-top-cell", "lvs {out}/empty_top.gds {inv} --workdir {out}/wd/a",
+     r"layout cell 'EMPTY' \(in \S+/empty_top.gds\) is empty: it holds no shape"),
+    ("drc-empty-top-cell", "drc {out}/empty_top.gds --workdir {out}/wd",
+     r"layout cell 'EMPTY' \(in \S+/empty_top.gds\) is empty: it holds no shape"),
+    ("drc-empty-child", "drc {out}/empty_child.gds", r"layout cell 'TOP' \(in \S+\) is empty: it holds no shape"),
+    ("lvs-texts-only", "lvs {out}/texts_only.gds {inv}", r"layout cell 'TXT' \(in \S+\) is empty: it holds texts and no shape"),
+    ("drc-unknown-layer", "drc {out}/layer_999.gds",
+     r"layout cell 'UNK' \(in \S+\): layer 999/0 \(1 shape\(s\)\) is not a layer of the kit \(\d+ layers in "
+     r"\$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp\)"),
+    ("lvs-one-unknown-layer-among-kit-shapes", "lvs {out}/fet_and_999.gds {inv} --workdir {out}/wd",
+     r"layout cell 'FET' \(in \S+\): layer 999/0 \(1 shape\(s\)\) is not a layer of the kit"),
+    ("lvs-unknown-text-layer", "lvs {out}/fet_and_text_999.gds {inv}", r"layer 999/5 \(1 shape\(s\)\) is not a layer of the kit"),
+    ("lvs-boundary-only", "lvs {out}/boundary_only.gds {inv} --workdir {out}/wd/b",
+     r"layout cell 'PRB': Magic found nothing to extract \(no device, wire or label on a layer it extracts\)"),
+    # numbers (issue 41): nan, inf and a value just past each limit of every numeric option
+    ("qcrit-tau-nan", "qcrit dlat_1 --tau nan", r"--tau='nan': must be a finite number >= 10 ps and <= 1000 ps"),
+    ("qcrit-tau-inf", "qcrit dlat_1 --tau inf --node M --state 1", r"--tau='inf': must be a finite number >= 10 ps"),
+    ("qcrit-tau-minus-inf", "qcrit dlat_1 --tau=-inf", r"--tau='-inf': must be a finite number >= 10 ps"),
+    ("qcrit-tau-1e400", "qcrit dlat_1 --tau 1e400", r"--tau='1e400': must be a finite number"),
+    ("qcrit-tau-9.999", "qcrit dlat_1 --tau 9.999 --cap 10", r"--tau='9.999': must be a finite number >= 10 ps and <= 1000 ps"),
+    ("qcrit-tau-1000.001", "qcrit dlat_1 --tau 1000.001", r"--tau='1000.001': must be a finite number >= 10 ps and <= 1000 ps"),
+    ("qcrit-tau-0", "qcrit dlat_1 --tau 0", r"--tau='0': must be a finite number >= 10 ps"),
+    ("qcrit-tau-word", "qcrit dlat_1 --tau ten", r"--tau='ten': must be a finite number >= 10 ps"),
+    ("qcrit-one-tau-of-two", "qcrit dlat_1 --tau 10 --tau 1000.001 --tau 50", r"--tau='1000.001': must be"),
+    ("qcrit-cap-nan", "qcrit dlat_1 --cap nan --node M --state 1", r"--cap='nan': must be a finite number > 0.5 fC and <= 1000 fC"),
+    ("qcrit-cap-inf", "qcrit dlat_1 --cap inf", r"--cap='inf': must be a finite number > 0.5 fC and <= 1000 fC"),
+    ("qcrit-cap-0.5", "qcrit dlat_1 --cap 0.5", r"--cap='0.5': must be a finite number > 0.5 fC and <= 1000 fC"),
+    ("qcrit-cap-1000.001", "qcrit dlat_1 --cap 1000.001", r"--cap='1000.001': must be a finite number > 0.5 fC and <= 1000 fC"),
+    ("qcrit-cap-minus-5", "qcrit dlat_1 --cap=-5", r"--cap='-5': must be a finite number > 0.5 fC"),
+    ("qcrit-corner-nokit", "qcrit dlat_1 --corner nokit --node M --state 1", r"corner='nokit': one of tt, ss, ff, sf, fs, tt_mm"),
+    ("qcrit-netlist-not-text", "qcrit x --netlist {out}/empty_top.gds", r"netlist \S+/empty_top.gds is not a text \(SPICE\) file"),
+    ("drc-show-minus-1", "drc {out}/empty_top.gds --show=-1", r"--show='-1': must be a whole number >= 0"),
+    ("drc-show-1.5", "drc {out}/empty_top.gds --show 1.5", r"--show='1.5': must be a whole number >= 0"),
+    ("sdf-slew-nan", "sdf {out}/none.lib ebpcell__inv_1 -o {out}/x.sdf --slew nan", r"--slew='nan': must be a finite number > 0 ns"),
+    ("sdf-slew-0", "sdf {out}/none.lib ebpcell__inv_1 -o {out}/x.sdf --slew 0", r"--slew='0': must be a finite number > 0 ns"),
+    ("sdf-load-inf", "sdf {out}/none.lib ebpcell__inv_1 -o {out}/x.sdf --load inf", r"--load='inf': must be a finite number > 0 pF"),
     # argparse's own usage errors, one line too
     ("pcell-no-output", "pcell fet", r"the following arguments are required: -o/--output \(see ebpcell pcell --help\)"),
     ("qcrit-no-cell", "qcrit", r"the following arguments are required: cell \(see ebpcell qcrit --help\)"),
     ("qcrit-state-2", "qcrit dlat_1 --state 2", r"argument --state: invalid choice: 2 \(choose from 0, 1\)"),
 ]
+
+
+def bad_layouts(out: Path) -> None:
+    """Layouts DRC and LVS must refuse: the case's empty top cell (tests/fixtures/c-bad-input), and
+    ones drawn here: texts only, an empty child, a kit-less layer alone, one beside a fet's kit
+    shapes (drawing and text), and a boundary alone (Magic reads it and extracts nothing)."""
+    shutil.copyfile(FIXTURES / "c-bad-input" / "empty_top_cell.gds", out / "empty_top.gds")
+
+    def write(name, top, shapes=(), fet=False, child=False):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell(top)
+        if fet:
+            draw_pcell("fet", ly, c, coerce("fet", {"labels": "1"}))
+        for (layer, dt), shape in shapes:
+            c.shapes(ly.layer(layer, dt)).insert(shape)
+        if child:
+            c.insert(kdb.CellInstArray(ly.create_cell("CHILD").cell_index(), kdb.Trans()))
+        ly.write(str(out / name))
+    box = kdb.Box(0, 0, 2000, 2000)
+    write("texts_only.gds", "TXT", [((67, 5), kdb.Text("A", 100, 100))])
+    write("empty_child.gds", "TOP", child=True)
+    write("layer_999.gds", "UNK", [((999, 0), box)])
+    write("fet_and_999.gds", "FET", [((999, 0), box)], fet=True)
+    write("fet_and_text_999.gds", "FET", [((999, 5), kdb.Text("X", 0, 0))], fet=True)
+    write("boundary_only.gds", "PRB", [((235, 4), box)])
 
 
 @pytest.mark.parametrize("argv,msg", [c[1:] for c in BAD], ids=[c[0] for c in BAD])
@@ -94,8 +163,9 @@ def test_bad_input_is_one_line_exit_2_and_writes_nothing(argv, msg, tmp_path):
     (out / "keep.txt").write_text("a file the user had\n")
     shutil.copyfile(CASES / "not_a_layout.txt", out / "text.gds")
     (out / "empty.gds").write_bytes(b"")
+    bad_layouts(out)
     before = tree(out)
-    args = argv.format(out=out, cases=CASES).split()
+    args = argv.format(out=out, cases=CASES, inv=SCHEMATICS / "ebpcell__inv_1.spice").split()
     line = one_error_line(run(args, tmp_path), args[0])
     assert re.search(msg, line), line
     assert tree(out) == before                  # nothing written, no temporary left

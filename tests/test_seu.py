@@ -11,6 +11,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from ebpcell import cli
 from ebpcell.char import models, seu, seu_cells, seu_report
 from ebpcell.char import seu_spice as sp
 from ebpcell.char.seu_netlist import load
@@ -52,8 +53,10 @@ def test_bad_inputs_are_named(tmp_path):
         seu.dut(seu_cells.DEV_DICE, "seu_dice", ["X1", "NOPE"])
     with pytest.raises(ValueError, match="does not exist"):
         load(tmp_path / "missing.spice", "x")
-    assert seu.qcrit_main(["seu_dice", "--tau", "-1"]) == 2
-    assert seu.qcrit_main(["dlat_1", "--node", "NOPE"]) == 2
+    with pytest.raises(SystemExit) as e:                  # refused by the parser (tests/test_cli_limits.py)
+        cli.main(["qcrit", "seu_dice", "--tau", "-1"])
+    assert e.value.code == 2
+    assert cli.main(["qcrit", "dlat_1", "--node", "NOPE"]) == 2
 
 
 # ------------------------------------------------------------ ngspice

@@ -353,8 +353,8 @@ def test_cli_writes_an_sdf(scratch):
 @pytest.mark.parametrize("args,why", [
     (["{nolib}", "{cell}"], "does not exist"),
     (["{lib}", "ebpcell__nokit_1"], "is not in the library"),
-    (["{lib}", "{cell}", "--slew", "nan"], "slew nan"),
-    (["{lib}", "{cell}", "--load", "0"], "load 0"),
+    (["{lib}", "{cell}", "--slew", "nan"], "--slew='nan': must be a finite number > 0 ns"),
+    (["{lib}", "{cell}", "--load", "0"], "--load='0': must be a finite number > 0 pF"),
     (["{lib}", "{cell}", "--slew", "9"], "outside the table index"),
     (["{lib}", "1bad=ebpcell__inv_1"], "must be CELL or PATH=CELL"),
     (["{lib}", "u1={cell}", "u1={cell}"], "given twice"),

@@ -17,10 +17,18 @@ import klayout.db as kdb
 
 from .build import VIEWS
 from .files import atomic_write, atomic_write_all, check_output
+from .limits import Limit
+from .signoff.target import check_target
+from .signoff.tools import ToolMissing
 
 
 class UsageError(Exception):
     pass
+
+
+# what a command raises on bad input (a parameter, file or path; a missing tool or kit): one line, exit 2
+BAD_INPUT = (UsageError, ValueError, ToolMissing)
+SHOW = Limit("--show", 0, None, whole=True)
 
 
 def parse_kv(items: list[str]) -> dict[str, str]:
@@ -93,11 +101,21 @@ def _read_top(path: str, top: str | None) -> tuple[kdb.Layout, kdb.Cell]:
 
 @contextlib.contextmanager
 def _workdir(a):
-    """--workdir (kept), else a temporary folder that is removed however the run ends."""
+    """--workdir (kept), else a temporary folder that is removed however the run ends. A --workdir
+    this run made is removed again when the run stops on bad input (nothing written)."""
     if a.workdir:
         d = check_output(a.workdir, "--workdir", folder=True)
+        made = d.absolute()
+        while not made.parent.exists():     # the outermost folder this run creates
+            made = made.parent
+        fresh = not made.exists()
         d.mkdir(parents=True, exist_ok=True)
-        yield d
+        try:
+            yield d
+        except BAD_INPUT:
+            if fresh:
+                shutil.rmtree(made, ignore_errors=True)
+            raise
         return
     d = Path(tempfile.mkdtemp(prefix="ebpcell_"))
     try:
@@ -114,6 +132,7 @@ def cmd_drc(a) -> int:
         tools.require(t)
     tools.magicrc()
     tools.klayout_deck()
+    check_target(ly, cell, f"in {a.gds}")
     with _workdir(a) as wd:
         res = run_drc({cell.name: (ly, cell)}, wd)
     n = 0
@@ -148,6 +167,7 @@ def cmd_lvs(a) -> int:
     for t in ("magic", "netgen"):           # before any scratch folder is made
         tools.require(t)
     tools.magicrc()
+    check_target(ly, cell, f"in {a.gds}")
     with _workdir(a) as wd:
         res = run_lvs({cell.name: (ly, cell, net.resolve(), ref)}, wd)[cell.name]
     where = f"report {res.report}" if a.workdir else "--workdir DIR keeps netgen's report"
@@ -247,11 +267,15 @@ class OneLineParser(argparse.ArgumentParser):
     input: one line naming the problem, exit 2 (argparse prints the usage too)."""
 
     def error(self, message: str):
+        # a Limit names its option itself: "argument --tau: --tau='nan': ..." says it once
+        m = re.fullmatch(r"argument (\S+): (.*)", message, re.S)
+        if m and m.group(2).startswith(m.group(1).split("/")[-1] + "="):
+            message = m.group(2)
         self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
 
 
-def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+def parser() -> OneLineParser:
+    """The `ebpcell` command line: every subcommand and its options."""
     ap = OneLineParser(prog="ebpcell", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
 
@@ -275,7 +299,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("gds")
     p.add_argument("--top", help="cell to check (default: the only top cell)")
     p.add_argument("--workdir", help="keep the tool files here (default: a temporary folder, removed after)")
-    p.add_argument("--show", type=int, default=20, help="how many violations to print")
+    p.add_argument("--show", type=SHOW, default=20, help=f"how many violations to print, {SHOW.range_text()}")
     p.set_defaults(func=cmd_drc)
 
     p = sub.add_parser("lvs", help="Magic extraction + netgen LVS against a SPICE netlist; exit 1 on mismatch",
@@ -315,6 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(func=cmd_build)
 
     from .char.seqbench import FUNC_LOAD, FUNC_SLEW
+    from .views.sdf import LOAD_LIMIT, SLEW_LIMIT
     p = sub.add_parser("sdf", help="an SDF from a corner's Liberty for the Verilog models of given cells",
                        description="Write an SDF that gives the library's Verilog models (build/verilog/ebpcell.v) "
                                    "one corner: every specify path its Liberty delay at one input slew and output "
@@ -326,8 +351,12 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("instances", nargs="+", metavar="CELL|PATH=CELL",
                    help="a cell name (the annotated scope is its instance) or PATH=CELL for an instance below it")
     p.add_argument("-o", "--output", required=True, help="SDF file to write")
-    p.add_argument("--slew", type=float, default=FUNC_SLEW, help=f"input slew, ns, 20-80 %% (default {FUNC_SLEW:g})")
-    p.add_argument("--load", type=float, default=FUNC_LOAD, help=f"output load, pF (default {FUNC_LOAD:g})")
+    p.add_argument("--slew", type=SLEW_LIMIT, default=FUNC_SLEW,
+                   help=f"input slew, ns, 20-80 %%, {SLEW_LIMIT.range_text()} and within the Liberty's table "
+                        f"index (default {FUNC_SLEW:g})")
+    p.add_argument("--load", type=LOAD_LIMIT, default=FUNC_LOAD,
+                   help=f"output load, pF, {LOAD_LIMIT.range_text()} and within the Liberty's table index "
+                        f"(default {FUNC_LOAD:g})")
     p.set_defaults(func=cmd_sdf)
 
     p = sub.add_parser("release", help="a versioned tarball of the views (refused while targets are unmet)",
@@ -338,11 +367,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--build", default="build", help="build folder with the Verilog and GDS (default: build)")
     p.set_defaults(func=cmd_release)
 
-    a = ap.parse_args(argv)
-    from .signoff.tools import ToolMissing
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    a = parser().parse_args(argv)
     try:
         return a.func(a)
-    except (UsageError, ValueError, ToolMissing) as e:
+    except BAD_INPUT as e:
         # one line, whatever the message holds
         print(f"ebpcell {a.cmd}: error: " + " / ".join(l for l in str(e).splitlines() if l.strip()), file=sys.stderr)
         return 2

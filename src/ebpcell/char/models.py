@@ -28,12 +28,19 @@ LEAN = True     # tests switch this off to compare with the kit's full section
 _MODEL = re.compile(r"\bsky130_fd_pr__\w+", re.I)
 
 
-def model_lib(corner: str, models: set[str] | None = None, lean: bool | None = None) -> str:
-    """Model library lines for `corner` (tt, ss, ff, sf, fs, or tt_mm: tt with the kit's mismatch).
-    `models`: the device models the deck uses; the lean set is used only if it holds them all."""
+def check_corner(corner: str) -> str:
+    """The kit section's base corner of `corner` (tt, ss, ff, sf, fs, or tt_mm: tt with the kit's
+    mismatch); ValueError naming it otherwise."""
     base = corner[:-3] if corner.endswith("_mm") else corner
     if base not in CORNERS or (corner.endswith("_mm") and base != "tt"):
         raise ValueError(f"corner={corner!r}: one of {', '.join(CORNERS)}, tt_mm")
+    return base
+
+
+def model_lib(corner: str, models: set[str] | None = None, lean: bool | None = None) -> str:
+    """Model library lines for `corner` (see check_corner). `models`: the device models the deck
+    uses; the lean set is used only if it holds them all."""
+    base = check_corner(corner)
     lib = tools.spice_lib()
     if not (LEAN if lean is None else lean) or (models is not None and not set(models) <= LEAN_MODELS):
         return f".lib {lib} {corner}"

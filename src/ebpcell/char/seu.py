@@ -31,8 +31,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..limits import Limit
 from ..signoff import tools
 from . import seu_spice as sp
+from .models import check_corner
 from .seu_netlist import Subckt, load
 
 TAUS_PS = (10.0, 50.0)  # a fast (drift) and a slower (with diffusion) collection; reports/seu.md says why
@@ -40,6 +42,30 @@ CAP_FC = 1000.0         # a node that does not upset at this charge is reported 
 FLOOR_FC = 0.5          # lowest charge tried; upset there is reported "<0.5"
 RATIO = 1.02            # bisection stops when hi/lo <= RATIO (2 % resolution)
 SETTLE = 2e-9           # time after the strike before the output is judged (at least 40 T)
+
+# What the bench can run: T from 10 to 1000 ps, charges up to the default cap of 1000 fC. Inside,
+# every run finished (dlat_1, dicelat_1, tpdicelat_1, cgclat_1, tdlat_1, dicedff_1, edff_1 and
+# canarydff_1 at T = 10, 15, 20, 30, 100, 300 and 1000 ps with the 1000 fC cap: each a bracket or
+# ">1000", the injected charge within 0.06 %, at most 58 s). Outside, the solver stalls or gives
+# up, so a value there is refused before anything runs (measured 2026-12-18 on the schematics,
+# every storage node, both held states, each under `timeout 300`):
+# - T below 10 ps: a run that did not finish in 300 s at dlat_1 T = 1 ps / 100 fC and 0.3 ps /
+#   30 fC, tdlat_1 1 ps / 100 fC, dicedff_1 2 ps / 200 fC and 0.2 ps / 20 fC; "timestep too
+#   small" at dlat_1 3 ps / 1000 fC after 143 s (the injected charge 87 % off). reports/seu.md
+#   says why the thesis's 0.1-0.3 ps (section 5.4, eq. 5.1; section 4.4.1) is not a SKY130
+#   collection time.
+# - a cap above 1000 fC: dlat_1 at T = 10 ps and 10000 fC had not finished one run in 14 min.
+# - T above 1000 ps: a run lasts 3 ns + 40 T at time steps of at most 20 ps, over 2150 steps at
+#   1000 ps, and a Qcrit is a fixed count of runs; the limit bounds the work by count.
+TAU_LIMIT = Limit("--tau", 10.0, 1000.0, "ps")
+CAP_LIMIT = Limit("--cap", FLOOR_FC, CAP_FC, "fC", lo_open=True)
+
+
+def check_pulse(tau_ps: float, cap: float) -> None:
+    """ValueError (a LimitError) naming --tau or --cap unless the bench can run T = tau_ps with
+    charges up to `cap`."""
+    TAU_LIMIT(tau_ps)
+    CAP_LIMIT(cap)
 
 
 def settle_time(tau_ps: float) -> float:
@@ -278,6 +304,7 @@ def qcrit_job(d: Dut, nodes: list[str], states: tuple[int, ...], tau_ps: float, 
     """Qcrit of `nodes` in each held state for one T: ONE ngspice process (the models load once;
     the inputs are switched between states by `alter`). A state whose baseline does not hold
     raises, or goes to `errors` as (cell, state, T, message) when that is a list."""
+    check_pulse(tau_ps, cap)       # nan, inf or out of range never reaches ngspice
     d.sub.check_nodes(nodes)
     body = []
     for st in states:
@@ -440,21 +467,23 @@ def pairs(d: Dut) -> list[tuple[str, str]]:
 
 
 def add_qcrit_args(ap) -> None:
-    """The arguments of `ebpcell qcrit` (the CLI's subcommand and qcrit_main share them)."""
+    """The arguments of `ebpcell qcrit` (ebpcell.cli's subcommand)."""
     ap.add_argument("cell", help="library cell (dlat_1, ebpcell__dicelat_1, ...), sky130_fd_sc_hd__dlxtp_1, "
                                  "or the subckt name of --netlist")
     ap.add_argument("--node", action="append", help="storage node (repeatable; default: all storage nodes)")
     ap.add_argument("--state", type=int, choices=(0, 1), action="append",
                     help="held Q (default: both; for a C-element, whose inversion the harness does not know, "
                          "the value written on its inputs)")
-    ap.add_argument("--tau", type=float, action="append", help=f"pulse T in ps (default: {TAUS_PS})")
+    ap.add_argument("--tau", type=TAU_LIMIT, action="append",
+                    help=f"pulse T in ps, {TAU_LIMIT.range_text()} (default: {TAUS_PS})")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--netlist", help="any SPICE netlist holding subckt CELL (e.g. a Magic extraction)")
     ap.add_argument("--storage", nargs="+", help="storage nodes of --netlist (default: its '* storage:' line)")
     ap.add_argument("--extracted", action="store_true",
                     help="library cell: the build's Magic extraction with C (BUILD/spice/<cell>.spice; run `make` first)")
     ap.add_argument("--build", default="build", help="build folder that --extracted reads (default: build)")
-    ap.add_argument("--cap", type=float, default=CAP_FC, help=f"largest charge tried, fC (default {CAP_FC:g})")
+    ap.add_argument("--cap", type=CAP_LIMIT, default=CAP_FC,
+                    help=f"largest charge tried, fC, {CAP_LIMIT.range_text()} (default {CAP_FC:g})")
     ap.add_argument("--workdir", help="keep decks and logs here (default: a temporary folder, removed after)")
 
 
@@ -464,30 +493,21 @@ QCRIT_DESCRIPTION = ("Critical charge (fC, delivered) of each storage node of a 
                      "build's Magic extraction with C, and prints which netlist it read.")
 
 
-def qcrit_main(argv: list[str] | None = None) -> int:
-    """`ebpcell qcrit CELL [--node NET] [--state 0|1] [--tau PS] [--corner tt]`: prints a table.
-    Exit 0 on success, 2 on bad input or a missing tool, 1 when a run fails (e.g. the cell does
-    not hold its state)."""
-    import argparse
-    ap = argparse.ArgumentParser(prog="ebpcell qcrit", description=QCRIT_DESCRIPTION)
-    add_qcrit_args(ap)
-    return run_qcrit(ap.parse_args(argv))
-
-
 def run_qcrit(a) -> int:
-    """qcrit_main on parsed arguments (add_qcrit_args)."""
+    """`ebpcell qcrit` on parsed arguments (add_qcrit_args): prints a table. Exit 0 on success, 2 on
+    bad input or a missing tool (nothing run), 1 when a run fails (e.g. the cell does not hold its
+    state, or the solver cannot finish a strike)."""
     import shutil
     import sys
     import tempfile
 
     from . import seu_cells
-    from ..signoff.tools import ToolMissing
+    # bad input raises ValueError (or ToolMissing) before anything runs; ebpcell.cli prints it as one line
     wd, scratch = None, False
     try:
-        if a.cap <= FLOOR_FC:
-            raise ValueError(f"--cap={a.cap}: must be above the floor {FLOOR_FC} fC")
-        if any(t <= 0 for t in a.tau or ()):
-            raise ValueError(f"--tau={a.tau}: time constants must be > 0 ps")
+        for t in a.tau or TAUS_PS:           # before the netlist is read or anything runs
+            check_pulse(t, a.cap)
+        check_corner(a.corner)
         if a.netlist:
             if a.extracted:
                 raise ValueError("--extracted is for a library cell; --netlist names the netlist itself")
@@ -507,9 +527,6 @@ def run_qcrit(a) -> int:
         errors: list = []
         res = qcrit([d], wd, nodes=a.node, states=tuple(a.state or (0, 1)), taus=tuple(a.tau or TAUS_PS),
                     corner=a.corner, errors=errors, cap=a.cap)
-    except (ValueError, ToolMissing) as e:
-        print(f"ebpcell qcrit: error: {e}", file=sys.stderr)
-        return 2
     finally:
         if scratch:
             shutil.rmtree(wd, ignore_errors=True)

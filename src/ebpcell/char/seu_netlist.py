@@ -142,8 +142,11 @@ def load(path: Path | str, name: str) -> Subckt:
     """The subckt `name` of the netlist file `path` (with the subckts of that file it instantiates)."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"netlist {path} does not exist")
-    text = path.read_text()
+        raise ValueError(f"netlist {path} " + ("is a folder" if path.is_dir() else "does not exist"))
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise ValueError(f"netlist {path} is not a text (SPICE) file") from None
     lines = _logical_lines(text)
     blocks = _blocks(lines)
     if name.lower() not in blocks:

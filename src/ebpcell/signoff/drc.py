@@ -18,6 +18,7 @@ import klayout.db as kdb
 
 from ..tech import tech
 from . import tools
+from .target import check_target
 
 # KLayout deck switches: the deck checks nothing without them (see ../shared/notes/toolchain.md)
 KLAYOUT_SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1"}
@@ -73,8 +74,6 @@ def build_batch(targets: dict[str, tuple[kdb.Layout, kdb.Cell]], gds: Path) -> d
     for i, (name, (src, cell)) in enumerate(targets.items()):
         tmp = _flat_copy(src, cell, ly, f"T{i}")
         bb = tmp.bbox()
-        if bb.empty():
-            raise ValueError(f"DRC target {name!r} is empty")
         if i and i % cols == 0:
             x = 0
             y += row_h + gap
@@ -184,6 +183,8 @@ def run_drc(targets: dict[str, tuple[kdb.Layout, kdb.Cell]], workdir: Path,
     """Both engines on a batch of targets; violations mapped back to targets."""
     import time
     t = tech()
+    for name, (src, cell) in targets.items():     # before anything is written
+        check_target(src, cell, f"DRC target {name}")
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     gds = workdir / "batch.gds"

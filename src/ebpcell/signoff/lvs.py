@@ -30,12 +30,14 @@ import klayout.db as kdb
 
 from ..geom import declared_ports
 from . import tools
+from .target import check_target
 
 SETUP = Path(__file__).with_name("netgen_setup.tcl")
 
 EXTRACT_TCL = r"""
 gds read {gds}
 foreach c {{{cells}}} {{
+  puts stderr "@@ebpcell extract $c"
   load $c
   select top cell
   extract path {extdir}
@@ -71,6 +73,15 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str = "lvs") -> di
                                          outdir=workdir.resolve(), ext2spice_opts=MODES[mode]))
     r = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tools.magicrc()), str(script.resolve())], cwd=workdir)
     missing = [c for c, p in outs.items() if not p.exists()]
+    # Magic says so when a cell has nothing it extracts (e.g. only a boundary or marker layer): the
+    # layout is bad input, not a failed tool. The script names each cell before its extraction on
+    # stderr, where Magic's warnings go (both unbuffered, so in order).
+    said = dict(re.findall(r"^@@ebpcell extract (\S+)\n(.*?)(?=^@@ebpcell extract |\Z)", r.stderr, re.M | re.S))
+    empty = [c for c in missing if "There is nothing here to extract" in said.get(c, "")
+             and "couldn't be read" not in said[c] and "Cannot open" not in r.stderr]
+    if empty:
+        raise ValueError(f"layout cell {', '.join(map(repr, empty))}: Magic found nothing to extract (no device, "
+                         f"wire or label on a layer it extracts)")
     if missing:
         raise RuntimeError(f"Magic extraction made no netlist for {', '.join(missing)}:\n{r.stdout[-3000:]}\n{r.stderr[-2000:]}")
     for p in outs.values():
@@ -226,6 +237,8 @@ def check_deviceless(ext: Path, cell: str, groups: list[set[str]], report: Path)
 
 def run_lvs(targets: dict[str, tuple[kdb.Layout, kdb.Cell, Path, str]], workdir: Path) -> dict[str, LvsResult]:
     """targets: name -> (layout, cell, reference SPICE path, reference subckt name)."""
+    for name, (src, cell, _, _) in targets.items():     # before anything is written
+        check_target(src, cell, f"LVS target {name}")
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()

@@ -29,10 +29,16 @@ from ..char.report_release1 import interp
 from ..char.seqbench import FUNC_LOAD, FUNC_SLEW
 from ..char.seqmodels import WINDOW_DELAY, window_delays
 from ..files import atomic_write
+from ..limits import Limit
 from .liberty import Group, err_window, read_library, table
 from .verilog import path_output, specify_paths
 
 DELAYS = (("cell_rise", "rise"), ("cell_fall", "fall"))
+
+
+# finite and > 0 here; the upper limit is the Liberty table's index, checked where each table is read
+SLEW_LIMIT = Limit("--slew", 0.0, None, "ns", lo_open=True)
+LOAD_LIMIT = Limit("--load", 0.0, None, "pF", lo_open=True)
 
 
 def _by_name() -> dict:
@@ -103,9 +109,8 @@ def sdf_text(liberty: Path, instances: list[tuple[str, str]], slew: float = FUNC
         raise ValueError(f"Liberty {liberty} " + ("is a folder" if liberty.is_dir() else "does not exist"))
     if not instances:
         raise ValueError("no instance to write an SDF for")
-    for what, v in (("slew", slew), ("load", load)):
-        if not (v == v and abs(v) != float("inf")) or v <= 0:
-            raise ValueError(f"{what} {v} ns/pF must be a finite number > 0")
+    SLEW_LIMIT(slew)
+    LOAD_LIMIT(load)
     known = _by_name()
     unknown = sorted({c for _, c in instances if c not in known})
     if unknown:

@@ -64,7 +64,7 @@ Reliability studies (our cells from the Magic extractions with parasitic C in bu
 first): `make seu` (Qcrit per storage node, node pairs, the pass mark, damaged copies:
 `reports/seu.md`), `make variation` (W/L and Vth deviation study: `reports/variation.md`), `make mc`
 (the kit's mismatch Monte Carlo: `reports/mc.md`), and `.venv/bin/ebpcell qcrit CELL [--node NET]
-[--state 0|1] [--tau PS] [--extracted [--build DIR]]`: from the cell's schematic, or with `--extracted`
+[--state 0|1] [--tau PS (10-1000)] [--cap FC (<= 1000)] [--extracted [--build DIR]]`: from the cell's schematic, or with `--extracted`
 from the build's Magic extraction (`build/spice/<cell>.spice`, or that of `--build DIR`; run `make`
 first: a build without it is an error, nothing is extracted elsewhere). It prints the netlist it read.
 
@@ -129,9 +129,19 @@ the value and the limit, exit code 2, and nothing written: every input and outpu
 first, every file is written to a temporary name and renamed when whole (`pcell` writes the GDS and
 `--netlist` both or neither), with the permissions the umask gives. The fet's upper limits are the
 kit's model bins (`w_total_max`, `l_max` in the rule table: W x nf <= 1010 um, L <= 20.2 um, as
-ngspice bins them); every PCell's extent must fit the layout's 32-bit coordinates. `drc`, `lvs` and
-`qcrit` scratch in a temporary folder that they remove, unless `--workdir DIR` keeps it; the build
-scratches under its own folder (`build/work`), and checks its tools and the kit before it writes.
+ngspice bins them); every PCell's extent must fit the layout's 32-bit coordinates. Every numeric
+option (`qcrit --tau/--cap`, `sdf --slew/--load`, `drc --show`) refuses nan, inf and a value past
+its range in the parser, before the command runs. `qcrit`'s range is what its bench can run: T from
+10 to 1000 ps and a cap of at most 1000 fC (the default). Below 10 ps, or above 1000 fC, ngspice
+stalls or gives up: runs of 300 s and more, measured, are listed in `src/ebpcell/char/seu.py`. So
+the thesis's 0.1-0.3 ps pulses cannot be run here. `drc` and `lvs` refuse a layout cell that holds
+no shape, only texts, or a shape on a layer the kit does not list (its `sky130A.lyp`), before any
+tool runs. Magic and the KLayout deck would read such a cell as nothing: a box on 999/0 alone came
+out DRC "clean". A cell in which Magic finds nothing to extract (a boundary alone) is refused after
+Magic's run. `drc`, `lvs` and `qcrit` scratch in a temporary folder that they remove, unless
+`--workdir DIR` keeps it; a `--workdir` the run made is removed again when it stops on bad input.
+The build scratches under its own folder (`build/work`), and checks its tools and the kit before
+it writes.
 
 ## Layout of the code
 
