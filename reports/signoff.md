@@ -1,12 +1,12 @@
 # Sign-off summary
 
-Run: `make check` at commit 92ef3b8fbcf2, 2026-12-18 15:30 UTC.
+Run: `make check` at commit a53aee0b750e, 2026-12-18 20:18 UTC.
 
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
 | check | cells | failing | first failure |
 |---|---:|---:|---|
-| CI time on 2 cores (reports/ci_time.md) | 1 | 1 | ci: 3638 s at 1e72f34, limit 3600 s |
+| CI time on 2 cores (reports/ci_time.md) | 1 | 0 |  |
 | DRC klayout | 23 | 0 |  |
 | DRC magic | 23 | 0 |  |
 | ERR arcs ss_100C_1v60 | 4 | 0 |  |
