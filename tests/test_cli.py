@@ -20,7 +20,6 @@ import pytest
 from ebpcell.pcells import coerce, draw_pcell
 
 CASES = Path(__file__).resolve().parent / "cases" / "cli"
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
 SCHEMATICS = Path(__file__).resolve().parents[1] / "schematics"
 
 
@@ -130,11 +129,9 @@ BAD = [
 
 
 def bad_layouts(out: Path) -> None:
-    """Layouts DRC and LVS must refuse: the case's empty top cell (tests/fixtures/c-bad-input), and
-    ones drawn here: texts only, an empty child, a kit-less layer alone, one beside a fet's kit
-    shapes (drawing and text), and a boundary alone (Magic reads it and extracts nothing)."""
-    shutil.copyfile(FIXTURES / "c-bad-input" / "empty_top_cell.gds", out / "empty_top.gds")
-
+    """Layouts DRC and LVS must refuse: the case's empty top cell (tests/fixtures/c-bad-input, written
+    as its empty_top_cell.md says), texts only, an empty child, a kit-less layer alone, one beside a
+    fet's kit shapes (drawing and text), and a boundary alone (Magic reads it and extracts nothing)."""
     def write(name, top, shapes=(), fet=False, child=False):
         ly = kdb.Layout()
         ly.dbu = 0.001
@@ -147,6 +144,7 @@ def bad_layouts(out: Path) -> None:
             c.insert(kdb.CellInstArray(ly.create_cell("CHILD").cell_index(), kdb.Trans()))
         ly.write(str(out / name))
     box = kdb.Box(0, 0, 2000, 2000)
+    write("empty_top.gds", "EMPTY")
     write("texts_only.gds", "TXT", [((67, 5), kdb.Text("A", 100, 100))])
     write("empty_child.gds", "TOP", child=True)
     write("layer_999.gds", "UNK", [((999, 0), box)])

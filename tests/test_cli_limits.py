@@ -1,7 +1,8 @@
 """Bad input stops before anything runs (issue 41): one stderr line naming the parameter or the
 file, the value and the limit; exit 2; no tool started, nothing written.
 
-Case c-bad-input (tests/fixtures/c-bad-input, copied from the shared cases): an empty-top-cell GDS
+Case c-bad-input (tests/fixtures/c-bad-input, copied from the shared cases; its GDS, which the
+project does not commit, is written at test time as empty_top_cell.md says): an empty-top-cell GDS
 and four commands. At a771f04 `ebpcell lvs` on the layout printed a 40-line traceback and exited 1;
 `qcrit --tau nan` and `--tau inf` ran ngspice; `qcrit --cap nan` failed without naming --cap.
 
@@ -69,31 +70,48 @@ def run(args, where: Path):
 
 
 # -- the case, as its README gives it ---------------------------------------------------------------
+def case_layout(where: Path) -> Path:
+    """The case's empty_top_cell.gds, written as tests/fixtures/c-bad-input/empty_top_cell.md says."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.create_cell("EMPTY")
+    where.mkdir(parents=True, exist_ok=True)
+    ly.write(str(where / "empty_top_cell.gds"))
+    return where / "empty_top_cell.gds"
+
+
+LAYOUT = "{case_layout}"
 CASE_COMMANDS = [
-    ("lvs-empty-top-cell", ["lvs", CASE / "empty_top_cell.gds", INV],
-     [r"layout cell 'EMPTY' \(in \S+/c-bad-input/empty_top_cell.gds\) is empty: it holds no shape"]),
+    ("lvs-empty-top-cell", ["lvs", LAYOUT, INV],
+     [r"layout cell 'EMPTY' \(in \S+/empty_top_cell.gds\) is empty: it holds no shape"]),
     ("qcrit-tau-nan", ["qcrit", "dlat_1", "--tau", "nan"], [r"--tau='nan': must be a finite number >= 10 ps and <= 1000 ps"]),
     ("qcrit-tau-inf", ["qcrit", "dlat_1", "--tau", "inf", "--node", "M", "--state", "1"],
      [r"--tau='inf': must be a finite number >= 10 ps and <= 1000 ps"]),
     ("qcrit-cap-nan", ["qcrit", "dlat_1", "--cap", "nan", "--node", "M", "--state", "1"],
      [r"--cap='nan': must be a finite number > 0.5 fC and <= 1000 fC"]),
     # the case's controls: the same refusals for drc on the layout, --tau 0 and --cap -5
-    ("drc-empty-top-cell", ["drc", CASE / "empty_top_cell.gds"], [r"layout cell 'EMPTY' \(in \S+\) is empty"]),
+    ("drc-empty-top-cell", ["drc", LAYOUT], [r"layout cell 'EMPTY' \(in \S+\) is empty"]),
     ("qcrit-tau-0", ["qcrit", "dlat_1", "--tau", "0"], [r"--tau='0': must be"]),
     ("qcrit-cap-minus-5", ["qcrit", "dlat_1", "--cap=-5"], [r"--cap='-5': must be"]),
 ]
 
 
-def test_case_fixture_is_the_shared_cases_empty_layout():
+def test_case_layout_is_the_cases_layout(tmp_path):
+    """What case_layout writes holds what the fixture's note says of the case's file: 108 bytes,
+    database unit 0.001 um, one cell EMPTY, no layer, no shape."""
+    path = case_layout(tmp_path)
     ly = kdb.Layout()
-    ly.read(str(CASE / "empty_top_cell.gds"))
-    assert [c.name for c in ly.top_cells()] == ["EMPTY"] and ly.top_cells()[0].bbox().empty()
-    assert "empty_top_cell.gds" in (CASE / "README.md").read_text()
+    ly.read(str(path))
+    assert path.stat().st_size == 108 and ly.dbu == 0.001 and ly.layers() == 0
+    assert [c.name for c in ly.each_cell()] == ["EMPTY"] and ly.top_cells()[0].bbox().empty()
+    note = (CASE / "empty_top_cell.md").read_text()
+    assert "108 bytes" in note and "`EMPTY`" in note and "empty_top_cell.gds" in (CASE / "README.md").read_text()
 
 
 @pytest.mark.parametrize("args,msgs", [c[1:] for c in CASE_COMMANDS], ids=[c[0] for c in CASE_COMMANDS])
 def test_case_bad_input_stops_before_any_tool(args, msgs, scratch):
     where = scratch / "case_bad_input" / args[0] / re.sub(r"\W", "_", "_".join(map(str, args[1:])))[-60:]
+    args = [case_layout(where / "case") if a == LAYOUT else a for a in args]
     r, started, left = run(args, where)
     assert r.returncode == 2, (r.returncode, r.stdout, r.stderr[-2000:])
     lines = r.stderr.splitlines()
