@@ -14,9 +14,16 @@ catch each:
                         the ERR internal-power tables.
   leakage_default_gmin  leakage at ngspice's default gmin and abstol (1e-12 S, 1e-12 A);
                         replaces cell_leakage_power and every leakage_power value.
+  criterion_push_out_*  setup/hold searched with another delay push-out than the stated 10 %
+                        (11 %, 9 %, and 30 %: case c-constraint-criterion); replaces the
+                        setup tables of a latch, the setup and hold tables of a flop.
+  criterion_held_q_*    latch hold searched with another held-Q move than the stated 10 % of VDD
+                        (11 %, 9 %); replaces the latch's hold tables.
 Run against src/ itself, the same calls give the build's own entries: what the bench catches is the
 patch, not this module. ngspice CPU per call, measured: edff_1 non_unate_one_edge at tt 11 s,
-energy_window_short at ss 17.5 s; inv_1 leakage_default_gmin 0.2 s.
+energy_window_short at ss 17.5 s; inv_1 leakage_default_gmin 0.2 s; the searches, with the committed
+views' entries as hints (as the build): dlat_1 tt setup 7.7 s, hold 3.8 s; edff_1 ss setup 27.6 s,
+hold 24.6 s (criterion 11 %, 2026-12-19).
 """
 from __future__ import annotations
 
@@ -25,7 +32,7 @@ import re
 import sys
 from pathlib import Path
 
-from ebpcell.build import CORNERS as BUILT
+from ebpcell.build import CORNERS as BUILT, VIEWS
 from ebpcell.cells.library import cells
 from ebpcell.char import seqchar
 from ebpcell.char.characterize import LOGIC_KINDS, is_sequential
@@ -34,10 +41,13 @@ from ebpcell.char.dc import dc_deck, judge
 from ebpcell.char.seqcells import describe
 from ebpcell.char.spice import run_decks
 from ebpcell.files import atomic_write
-from ebpcell.views.liberty import fmt, library_path
+from ebpcell.views.liberty import constraint_hints, fmt, library_path
 
 # defect (the patch of tests/patches/ of that name) -> the entries it touches
-ENTRIES = {"non_unate_one_edge": "err", "energy_window_short": "err_power", "leakage_default_gmin": "leakage"}
+ENTRIES = {"non_unate_one_edge": "err", "energy_window_short": "err_power", "leakage_default_gmin": "leakage",
+           "criterion_push_out_11pct": "push_out", "criterion_push_out_9pct": "push_out",
+           "criterion_push_out_30pct": "push_out", "criterion_held_q_11pct": "held_q",
+           "criterion_held_q_9pct": "held_q"}
 DEFECTS = tuple(ENTRIES)
 _HEAD = re.compile(r'(\w+)\s*\(\s*"?([^()"]*)"?\s*\)\s*\{')
 
@@ -60,10 +70,21 @@ def _leak_cells() -> list[str]:
     return sorted(b for b, c in cells().items() if is_sequential(c) or c.kind in LOGIC_KINDS)
 
 
+def _constrained_cells(kinds: tuple[str, ...]) -> list[str]:
+    return sorted(b for b, c in cells().items() if is_sequential(c) and describe(c).type in kinds)
+
+
+# the searches a criterion term decides, by cell type: the push-out every flop search and a latch's
+# setup; the held-Q move a latch's hold
+CRITERION_CHECKS = {"push_out": {"latch": ("setup",), "ff": ("setup", "hold")}, "held_q": {"latch": ("hold",)}}
+
+
 def known_cells(defect: str) -> list[str]:
     """The cells a defect can be planted in (a ValueError names the known defects)."""
     if defect not in DEFECTS:
         raise ValueError(f"unknown defect {defect!r}; known defects: {', '.join(DEFECTS)}")
+    if ENTRIES[defect] in CRITERION_CHECKS:
+        return _constrained_cells(tuple(CRITERION_CHECKS[ENTRIES[defect]]))
     return _leak_cells() if ENTRIES[defect] == "leakage" else _err_cells()
 
 
@@ -179,6 +200,36 @@ def _leakage(cell, spice: Path, corner, work: Path) -> list[tuple[str, float]]:
     return judge({cell.base: cell}, copies, run_decks([deck], work)[deck.name], corner)[cell.base].leakage
 
 
+def _constraints(seq, spice: Path, corner, checks: tuple[str, ...], work: Path) -> list:
+    """The setup/hold tables (seqchar.Constraint) of `checks` from the searches the build runs,
+    hinted by the committed views' entries as the build's are."""
+    hints = constraint_hints(VIEWS, [corner.name]).get(corner.name, {}).get(seq.name, {})
+    decks = [seqchar.constraint_deck(seq, spice, corner, chk, f"planted_{chk}_{seq.base}_{corner.name}",
+                                     hints={k[1:]: v for k, v in hints.items() if k[0] == chk}) + (chk,)
+             for chk in checks]
+    values = run_decks([d for d, _, _ in decks], work)
+    return [seqchar.constraint_results(seq, values[d.name], todo, chk, d.name) for d, todo, chk in decks]
+
+
+def _replace_constraints(ed: _Edits, cell: tuple[int, int], seq, cons) -> int:
+    """Put each Constraint's rise/fall tables into the constrained pin's timing group of the same
+    related pin and timing_type. Returns how many tables were replaced."""
+    text, n = ed.text, 0
+    pins = {arg: (a, b) for kind, arg, a, b in _children(text, *cell) if kind == "pin"}
+    if seq.data not in pins:
+        raise ValueError(f"the Liberty cell has no pin {seq.data}")
+    for con in cons:
+        for kind, _, a, b in _children(text, *pins[seq.data]):
+            tt = re.search(r'timing_type\s*:\s*"?(\w+)"?\s*;', text[a:b])
+            if kind != "timing" or _related(text, a, b) != con.related or not tt or tt.group(1) != con.timing_type:
+                continue
+            for q, _, ta, tb in _children(text, a, b):
+                if q in ("rise_constraint", "fall_constraint"):
+                    ed.values(ta, tb, con.rise if q == "rise_constraint" else con.fall, "time")
+                    n += 1
+    return n
+
+
 def planted_cell_library(defect: str, base: str, corner: str, spice: Path, library: Path, out: Path) -> Path:
     """Characterise what `defect` touches of cell `base` at `corner` (full name, or tt / ss for the
     build's corners) from its extracted netlist `spice` with the ebpcell this process imported (a
@@ -214,6 +265,11 @@ def planted_cell_library(defect: str, base: str, corner: str, spice: Path, libra
             if when not in groups:
                 raise ValueError(f"{library}: cell {cell.name} has no leakage_power when \"{when}\"")
             ed.attr(*groups[when], "value", fmt(val, "leakage"))
+    elif ENTRIES[defect] in CRITERION_CHECKS:
+        seq = describe(cell)
+        cons = _constraints(seq, spice, c, CRITERION_CHECKS[ENTRIES[defect]][seq.type], work)
+        if not _replace_constraints(ed, span, seq, cons):
+            raise ValueError(f"{library}: cell {cell.name} has no setup/hold tables to replace")
     else:
         arcs = _err_arcs(describe(cell), spice, c, work)
         if ENTRIES[defect] == "err_power":

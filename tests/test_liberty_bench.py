@@ -66,7 +66,7 @@ def test_every_numeric_entry_is_judged(bench, corner, base, record_property):
     assert got[0].ok, got[0].detail
 
 
-HEADER_TYPES = ("units", "operating_conditions", "max_transition", "defaults", "inventory")
+HEADER_TYPES = ("units", "operating_conditions", "max_transition", "defaults", "inventory", "criterion")
 
 
 @pytest.mark.parametrize("corner,typ", [(k, t) for k in CORNERS for t in HEADER_TYPES],

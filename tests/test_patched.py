@@ -25,12 +25,18 @@ PLANTS = {"non_unate_one_edge": {"err_programs": 1},
           "leakage_default_gmin": {"leakage_gmin": False},
           "seu_charge_as_printed": {"charge_factor": 1.0},
           "seu_stale_charge": {"zero_charges": []},
-          "variation_device_path": {"device_path": "m.xdut.m0.mwrong"}}
+          "variation_device_path": {"device_path": "m.xdut.m0.mwrong"},
+          "criterion_push_out_11pct": {"push_out": 0.11}, "criterion_push_out_9pct": {"push_out": 0.09},
+          "criterion_push_out_30pct": {"push_out": 0.30}, "criterion_held_q_11pct": {"held_q": 0.11},
+          "criterion_held_q_9pct": {"held_q": 0.09}, "bench_push_out_11pct": {"bench_push_out": 0.11},
+          "bench_push_out_9pct": {"bench_push_out": 0.09}, "bench_held_q_11pct": {"bench_held_q": 0.11},
+          "bench_held_q_9pct": {"bench_held_q": 0.09}}
 
 # what src/ reads: the product as it is
 PRODUCT = {"err_programs": 2, "err_window_ns": 40.0, "unsettled_err_energy": "refused", "leakage_gmin": True,
            "charge_factor": 2.0, "zero_charges": ["alter vqc0 dc = 0", "alter vqc1 dc = 0"],
-           "device_path": "m.xdut.m0.msky130_fd_pr__nfet_01v8"}
+           "device_path": "m.xdut.m0.msky130_fd_pr__nfet_01v8",
+           "push_out": 0.10, "held_q": 0.10, "bench_push_out": 0.10, "bench_held_q": 0.10}
 
 # the facts, read by the ebpcell the process imported (no ngspice: each run well under a second)
 PROBE = """
@@ -38,6 +44,7 @@ import json
 from ebpcell.cells.library import cells
 from ebpcell.char import nldm, seqchar, seu, spice, variation
 from ebpcell.char.seqcells import describe
+from ebpcell.signoff import libcheck
 
 edff = describe(cells()["edff_1"])
 err = [c for c in seqchar.edge_copies(edff) if c.role == "err"]
@@ -51,7 +58,9 @@ except nldm.Unsettled:
 print(json.dumps({"err_programs": len(seqchar.err_programs(edff)), "err_window_ns": seqchar.edge_window(err),
                   "unsettled_err_energy": unsettled, "leakage_gmin": "gmin=" in spice.LEAKAGE_OPTIONS,
                   "charge_factor": seu.CHARGE_FACTOR, "zero_charges": seu._zero_charges(2),
-                  "device_path": variation.device_path("M0", "sky130_fd_pr__nfet_01v8")}))
+                  "device_path": variation.device_path("M0", "sky130_fd_pr__nfet_01v8"),
+                  "push_out": seqchar.DEGRADE, "held_q": seqchar.GLITCH, "bench_push_out": libcheck.PUSH_OUT,
+                  "bench_held_q": libcheck.HELD_MOVE}))
 """
 
 

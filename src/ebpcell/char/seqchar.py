@@ -85,6 +85,9 @@ BRACKET = RESOLUTION / 2          # ns, final bisection bracket
 GUARD = RESOLUTION / 4            # ns added to the passing end (see the docstring)
 NARROW = 0.125                    # ns, half-width of the bracket around the previous search's result
                                   # (8 bisection steps instead of 13 when the guess holds)
+# The setup/hold criterion (with SEARCH, the reference's offset, and RESOLUTION) as the README and
+# the Liberty header state it. The Liberty bench holds its own copy (signoff/libcheck.py PUSH_OUT,
+# HELD_MOVE, SAFE_SIDE, STEP) and tests/test_constraint_criterion.py both to the stated values.
 DEGRADE = 0.10                    # delay push-out that fails setup/hold
 GLITCH = 0.10                     # fraction of VDD the held Q may move (latch hold)
 CONSTRAINT_LOAD = CAP_POINT[1]    # pF on Q during the searches

@@ -17,14 +17,15 @@ integral and settle check done here in Python. It measures what the Liberty says
                 reverse junction); cell_leakage_power: the mean over the states (a tie: its one state);
   limits        max_transition of an input pin / max_capacitance of an output pin: the greatest
                 transition / load its tables are indexed by (table_ranges), to the printed digit;
-  header        units, the corner's voltage and temperature, default_max_transition, defaults at 0
-                (header_checks);
+  header        units, the corner's voltage and temperature, default_max_transition, defaults at 0,
+                and the setup/hold criterion its comment states: the bench's own (header_checks);
   setup/hold    entry v is right if D placed at v passes the criterion and D placed one STEP past it
                 (toward violation: v - STEP) fails, i.e. the boundary the bench finds lies in
-                (v - STEP, v]: an entry one STEP too small or too large fails. Criterion (seqchar's,
-                its constants): Q ends settled at the intended value (CONSTRAINT_TAIL) and its delay (latch setup: D 50 % ->
-                Q 50 %; flop: clock 50 % -> Q 50 %) is at most (1 + DEGRADE) x the delay with D SEARCH
-                ns on the safe side; latch hold: the held Q never moves more than GLITCH x VDD from its
+                (v - STEP, v]: an entry one STEP too small or too large fails. Criterion (the bench's
+                own constants, never the characteriser's: entries searched with another criterion fail
+                here): Q ends settled at the intended value (CONSTRAINT_TAIL) and its delay (latch setup: D 50 % ->
+                Q 50 %; flop: clock 50 % -> Q 50 %) is at most (1 + PUSH_OUT) x the delay with D SAFE_SIDE
+                ns on the safe side; latch hold: the held Q never moves more than HELD_MOVE x VDD from its
                 rail after GATE falls. These runs use CONSTRAINT_OPTIONS (reltol 1e-6, gear: the
                 reference; 1e-5 gear put knife-edge boundaries up to 0.53 ps off it, where the delay
                 moves 0.1-0.2 ps of its limit per ps of offset: cgclat_1 ss setup_rise, tdlat_1 ss
@@ -71,7 +72,6 @@ from ..char.netlist import instance, subckt_ports
 from ..char.nldm import CAP_POINT, ramp
 from ..char.seqbench import ERR_SAMPLE, FUNC_LOAD, FUNC_SLEW
 from ..char.seqcells import describe
-from ..char.seqchar import DEGRADE, GLITCH, RESOLUTION, SEARCH
 from ..char.spice import SimulationError
 from ..views.liberty import ERR_WINDOW_KIND, ROUNDING, Group, floats, read_library, table
 from . import tools
@@ -79,7 +79,15 @@ from . import tools
 TOLERANCE = 0.10            # relative agreement of every numeric entry with its measurement, or
                             # (values too small for it) within half a unit of the printed last decimal
 UNITS = {"ns": "time", "pF": "cap", "pJ": "energy", "nW": "leakage"}    # unit -> views.liberty ROUNDING kind
-STEP = RESOLUTION           # ns: a constraint entry must pass and fail one STEP toward violation
+# The setup/hold criterion, as the README and every Liberty header state it. The bench's own: the
+# characteriser (char/seqchar.py DEGRADE, GLITCH, SEARCH, RESOLUTION) has its own copy, and
+# tests/test_constraint_criterion.py holds both, and the README, to the stated values.
+PUSH_OUT = 0.10             # a delay more than this fraction over the reference delay fails
+                            # (the kit's violation_delay_degrade_pct, 10)
+HELD_MOVE = 0.10            # latch hold: the held Q moving this fraction of VDD toward D fails
+SAFE_SIDE = 3.0             # ns: D this far on the safe side of the clock gives the reference delay
+STEP = 0.001                # ns: a constraint entry must pass and fail one STEP toward violation
+                            # (the entries' stated resolution)
 GMIN = 1e-15                # S, leakage decks (1e-15 and 1e-18 agree within 1 %)
 ABSTOL = 1e-15              # A, leakage decks: ngspice's default 1e-12 A is the size of the currents read
 OPTIONS = ".option reltol=1e-4 trtol=3 chgtol=1e-16 klu method=gear"   # gear: no trapezoidal ringing
@@ -572,7 +580,7 @@ class ConstraintRun:
 def constraint_outcome(cr: ConstraintRun, offset: float, ref: dict | None, workdir: Path, th: Thresholds) -> dict:
     """One run with D's 50 % point `offset` ns before (setup) / after (hold) the clock's 50 % point
     (latch: GATE falling; flop: CLK rising). Returns what the criterion reads and, given the
-    reference run `ref` (D SEARCH ns on the safe side), whether it passes."""
+    reference run `ref` (D SAFE_SIDE ns on the safe side), whether it passes."""
     from ..cells.library import get
     cell = get(cr.base)
     s = describe(cell)
@@ -612,7 +620,7 @@ def constraint_outcome(cr: ConstraintRun, offset: float, ref: dict | None, workd
     if latch and cr.check == "hold":
         after = t >= T_CLOCK * 1e-9
         out["excursion"] = float(np.max(np.abs(q[after] - old * v)))
-        out["passes"] = out["right"] and out["excursion"] < GLITCH * v
+        out["passes"] = out["right"] and out["excursion"] < HELD_MOVE * v
         return out
     t_ref = td if (latch and cr.check == "setup") else T_CLOCK
     try:
@@ -623,23 +631,23 @@ def constraint_outcome(cr: ConstraintRun, offset: float, ref: dict | None, workd
     if ref is None:
         out["passes"] = out["right"]
     else:
-        out["passes"] = out["right"] and out["delay"] <= (1 + DEGRADE) * ref["delay"]
+        out["passes"] = out["right"] and out["delay"] <= (1 + PUSH_OUT) * ref["delay"]
     return out
 
 
 def constraint_judge(cr: ConstraintRun, value: float, workdir: Path, th: Thresholds,
                      step: float = STEP) -> tuple[bool, str, dict]:
     """The entry `value` (ns) is right if D at value passes and at value - step fails."""
-    ref = constraint_outcome(cr, SEARCH, None, workdir, th)
+    ref = constraint_outcome(cr, SAFE_SIDE, None, workdir, th)
     if not ref["right"] or not np.isfinite(ref.get("delay", 0.0)):
-        raise SimulationError(f"{cr.base} {cr.check} at {cr.corner}: fails even with D {SEARCH} ns on the safe side")
+        raise SimulationError(f"{cr.base} {cr.check} at {cr.corner}: fails even with D {SAFE_SIDE} ns on the safe side")
     at = constraint_outcome(cr, value, ref, workdir, th)
     past = constraint_outcome(cr, value - step, ref, workdir, th)
     ok = at["passes"] and not past["passes"]
 
     def say(o):
         what = (f"excursion {o['excursion'] / get_corner(cr.corner).vdd * 100:.1f} % VDD" if "excursion" in o
-                else f"delay {o['delay'] * 1e3:.1f} ps (limit {(1 + DEGRADE) * ref['delay'] * 1e3:.1f})")
+                else f"delay {o['delay'] * 1e3:.1f} ps (limit {(1 + PUSH_OUT) * ref['delay'] * 1e3:.1f})")
         return f"{'passes' if o['passes'] else 'fails'} ({'Q right' if o['right'] else 'Q WRONG'}, {what})"
     detail = (f"entry {value * 1e3:.2f} ps: D there {say(at)}; one step ({step * 1e3:g} ps) past it {say(past)}"
               f" -> {'right' if ok else 'WRONG'}")
@@ -1249,12 +1257,49 @@ def greatest_template_transition(th: Thresholds) -> float | None:
     return max(slews) if slews else None
 
 
+# the setup/hold criterion as the header comment states it (views.liberty.header_comment), by term:
+# (pattern, the bench's own value in the statement's unit)
+_NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+CRITERION_STATED = {
+    "push-out": (rf"delay pushed out more than {_NUMBER} % over its delay", PUSH_OUT * 100),
+    "reference offset": (rf"over its delay with D {_NUMBER} ns on the safe side", SAFE_SIDE),
+    "held Q move": (rf"held Q moves more than {_NUMBER} % of VDD", HELD_MOVE * 100),
+    "resolution": (rf"so that it passes and {_NUMBER} ps past it fails", STEP * 1e3)}
+
+
+def stated_criterion(text: str) -> dict[str, float | None]:
+    """The setup/hold criterion a Liberty text's leading comment states, by term of
+    CRITERION_STATED (None: the comment does not state that term), in the statement's units."""
+    m = re.match(r"\s*/\*(.*?)\*/", text, re.S)
+    comment = " ".join(line.strip().lstrip("*").strip() for line in (m.group(1) if m else "").splitlines())
+    return {term: (float(hit.group(1)) if (hit := re.search(pattern, comment)) else None)
+            for term, (pattern, _) in CRITERION_STATED.items()}
+
+
+def criterion_checks(path: Path, corner: str) -> list[Check]:
+    """A library holding setup/hold tables states in its header the criterion they were searched
+    with: each term must be the bench's own (a Liberty searched with another one says so here, and
+    its entries fail the constraint probes)."""
+    text = Path(path).read_text()
+    if not re.search(r'timing_type\s*:\s*"?(setup|hold)_', text):
+        return []
+    got = stated_criterion(text)
+    out = []
+    for term, (_, want) in CRITERION_STATED.items():
+        ok = got[term] is not None and abs(got[term] - want) <= 1e-9 * abs(want)
+        out.append(Check(get_corner(corner).name, "library", "criterion", f"criterion {term}", None, None, ok,
+                         f"library {Path(path).name}: the setup/hold criterion's {term} "
+                         f"{'is not stated' if got[term] is None else f'stated {got[term]:g}'}, the bench's "
+                         f"{want:g} -> {'right' if ok else 'WRONG'}", table="header comment"))
+    return out
+
+
 def header_checks(path: Path, corner: str) -> list[Check]:
     """The library group's own numbers: units (those the bench measures in), the corner's voltage
     (nom_voltage, operating_conditions, voltage_map: VPWR/VPB at VDD, VGND/VNB at 0) and temperature,
     default_max_transition (the greatest transition any template is indexed by), the defaults
     HEADER_ZERO at 0; every other number of the header is HEADER_READ or HEADER_NO_FIGURE, else a
-    failure naming it."""
+    failure naming it; and the setup/hold criterion the comment states (criterion_checks)."""
     c = get_corner(corner)
     head = library_head(path)
     a = head.attrs
@@ -1294,7 +1339,7 @@ def header_checks(path: Path, corner: str) -> list[Check]:
     loose += sorted(f"operating_conditions {k}" for k, v in oa.items()
                     if _is_number(v) and k not in ("voltage", "temperature") and k not in HEADER_NO_FIGURE)
     check("inventory", "every numeric header attribute", loose, [], not loose)
-    return out
+    return out + criterion_checks(path, corner)
 
 
 # entries the bench does not simulate, and the test that judges each in full

@@ -18,7 +18,7 @@ from ..char.nldm import (CAP_POINT, CURRENT_SETTLE, DELAY_TH, LOADS, SLEW_HI, SL
 from ..char.spice import LEAKAGE_ABSTOL, LEAKAGE_GMIN
 from ..char.errwindow import CLOSING as WINDOW_CLOSING, RESOLUTION as WINDOW_RESOLUTION
 from ..char.seqbench import ERR_SAMPLE, FUNC_LOAD, FUNC_SLEW
-from ..char.seqchar import BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, DEGRADE, GLITCH, GUARD, RESOLUTION, TAIL
+from ..char.seqchar import BRACKET, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, DEGRADE, GLITCH, GUARD, RESOLUTION, SEARCH, TAIL
 
 # decimals per quantity (units: ns, pF, pJ, nW, um^2)
 ROUNDING = {"time": 5, "cap": 6, "energy": 6, "leakage": 6, "area": 4}
@@ -112,9 +112,10 @@ def header_comment(corner_name: str, sequential: bool = False) -> list[str]:
         " * energy with Q unchanged; leakage per stored state. Setup/hold: bisection to "
         f"{BRACKET * 1e3:g} ps on the D-to-clock",
         f" * 50 % offset; fail = Q not settled at the intended rail {TAIL:g} ns after the later edge (tail",
-        f" * doubled while Q is between the rails), or its delay pushed out more than {DEGRADE * 100:g} % (latch hold: held Q",
-        f" * moves more than {GLITCH * 100:g} % of VDD); the table holds the passing end + {GUARD * 1e3:g} ps, so that it",
-        f" * passes and {RESOLUTION * 1e3:g} ps past it fails, each with {GUARD * 1e3:g} ps to spare.",
+        f" * doubled while Q is between the rails), or its delay pushed out more than {DEGRADE * 100:g} % over its delay",
+        f" * with D {SEARCH:g} ns on the safe side (latch hold: held Q moves more than {GLITCH * 100:g} % of VDD); the",
+        f" * table holds the passing end + {GUARD * 1e3:g} ps, so that it passes and {RESOLUTION * 1e3:g} ps past it fails,",
+        f" * each with {GUARD * 1e3:g} ps to spare.",
         " * Error cells' ERR window (ebpcell.char.errwindow), pin ERR: err_window \"before\" (canary: D",
         " * changing shortly before CLK rises raises ERR) or \"after\" (D changing after the opening edge);",
         " * err_window_start_<D edge> = the earliest D 50 % time that raises ERR, from the active edge's 50 %",

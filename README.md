@@ -215,13 +215,29 @@ it writes.
   pin's `capacitance` against the mean of its measured rise and fall charge, `cell_leakage_power`
   against the mean of every state simulated, each pin's `max_transition` / `max_capacitance` against
   the greatest index of its tables (to the printed digit), and the header (units, the corner's voltage
-  and temperature, `default_max_transition`, defaults at 0). Every number of every cell group must be
+  and temperature, `default_max_transition`, defaults at 0, the setup/hold criterion its comment
+  states). Every number of every cell group must be
   judged by some check (`area` by the layout's boundary in `tests/test_liberty_views.py`): a number the
   bench has no check for fails, named (case c-liberty-capacitance: every pin's `capacitance` halved
   fails at each pin, at both corners). The header's `default_fanout_load` and `nom_process` are
   compared with nothing: the library sets no max_fanout and has one operating point. Table points are
   sampled (2 per delay/transition/energy table, 1 per pin-energy and constraint table, the same on
   every run): a fault confined to a point not sampled is not caught by the bench.
+- The setup/hold criterion, stated: D fails when Q does not end settled at the intended value, or
+  its delay is pushed out more than 10 % over its delay with D 3 ns on the safe side (a latch's
+  hold: its held Q moves more than 10 % of VDD); an entry passes and 1 ps past it fails. The
+  push-out is the kit's `violation_delay_degrade_pct` (10 in every constraint group of
+  sky130_fd_sc_hd's Liberty at both corners). The characteriser (`char/seqchar.py`) and the Liberty
+  bench (`signoff/libcheck.py`) each hold a copy of their own, every Liberty header states it, and
+  the bench fails a header that states another (`criterion_checks`). `tests/test_constraint_criterion.py`
+  holds both copies, the headers of `views/` and of the build, and this paragraph to the stated
+  values. Planted (case c-constraint-criterion: a push-out of 30 %; and each copy's push-out and
+  held-Q move one point off either way): each is named by the comparison; the patched
+  characteriser's own searches fail the bench (dlat_1 at tt; the case also edff_1 at ss), and the
+  patched bench fails the build's entries. A criterion one point off moves some entries by less than
+  the 1 ps resolution (edff_1 setup with D rising: 0.1-1.5 ps at 11 % and 9 %), so whether the bench
+  alone fails such a Liberty depends on the table points it samples; the comparison of the copies
+  with the statement catches any change.
 - A bug planted in the code for a test is a patch under `tests/patches/`, never a switch, mode or
   module of the product: each patch's first line says it is a deliberate test bug and names the test
   that applies it. That test copies `src/` into its scratch folder, applies the patch with GNU `patch`
