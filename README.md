@@ -23,14 +23,15 @@ phases and ends with `python -m ebpcell.citime`, which prints `CI took N s on C 
 8-core machine, clean clones, 2026-12-18: 2975 s at eb09737, 3426 s at fcd429b (make setup 17 s,
 make check 3409 s, of which the build 1073 s), 3638 s at 1e72f34 (make setup 28 s, make check
 3610 s, of which the build 1346 s), 3367 s at 92ef3b8 (make setup 23 s, make check 3344 s, of
-which the build 1123 s; 3115 tests passed) and 3201 s at a53aee0 (make setup 23 s, make check
-3178 s, of which the build 1084 s; 3204 tests passed). The committed figure is a53aee0's, within
-the limit, so `unmet_targets.toml` does not list `ci.time_2_cores`. The margin (399 s, 11 %) is
-smaller than the spread of the same code's runs: they differ by 15-30 % with the load the host puts
-on the machine (the Liberty step, which none of these commits changes, took 1696, 1955, 2455, 2021
-and 1954 ngspice CPU-s in them), and with other work on
-the machine's other cores a run took 4900 s at a771f04 (the issue that set the limit). A 2-core run
-over 3600 s fails CI while the row is not listed.
+which the build 1123 s; 3115 tests passed), 3201 s at a53aee0 (make setup 23 s, make check
+3178 s, of which the build 1084 s; 3204 tests passed) and, 2026-12-19, 6449 s at 8828882 (make
+setup 35 s, make check 6414 s, of which the build 1979 s; 3268 tests passed). The same code's runs
+differ with the load the host puts on the machine: the Liberty step, which none of these commits
+changes, took 1696, 1955, 2455, 2021, 1954 and 3554 ngspice CPU-s in them, and with other work on
+the machine's other cores a run took 4900 s at a771f04 (the issue that set the limit). The
+committed figure is 8828882's, over the limit, so CI is not within 60 minutes on 2 cores on such a
+host: `unmet_targets.toml` lists it (`ci.time_2_cores`), and a run over the limit passes only while
+it is listed.
 
 ebpcell draws SKY130 device primitives as klayout.db PCells of its own and builds from them a 12-track
 standard-cell library for reliability users: hardened latches and flops beside a plain reference, with

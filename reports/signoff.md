@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Run: `make check` at commit a53aee0b750e, 2026-12-18 20:18 UTC.
+Run: `make check` at commit 8828882cd593, 2026-12-19 20:22 UTC.
 
 Written by `make check` (tests/conftest.py). Each row: a check over every cell of the library; errors = failing cells (or rule hits); details name the first failure.
 
@@ -35,6 +35,7 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | Liberty bench fall_capacitance | 30 | 0 |  |
 | Liberty bench fall_power | 30 | 0 |  |
 | Liberty bench fall_transition | 30 | 0 |  |
+| Liberty bench header criterion | 2 | 0 |  |
 | Liberty bench header defaults | 2 | 0 |  |
 | Liberty bench header inventory | 2 | 0 |  |
 | Liberty bench header max_transition | 2 | 0 |  |
@@ -101,6 +102,18 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | LVS reference port order: supplies_fill_1 | fill_1 | LVS | yes |
 | LVS reference port order: undeclared_buf_2 | buf_2 | LVS | yes |
 | LVS reference port order: wells_dlat_1 | dlat_1 | LVS | yes |
+| Liberty header criterion held Q move unstated | header | Liberty bench | yes |
+| Liberty header criterion held Q move x0.99 | header | Liberty bench | yes |
+| Liberty header criterion held Q move x1.01 | header | Liberty bench | yes |
+| Liberty header criterion push-out unstated | header | Liberty bench | yes |
+| Liberty header criterion push-out x0.99 | header | Liberty bench | yes |
+| Liberty header criterion push-out x1.01 | header | Liberty bench | yes |
+| Liberty header criterion reference offset unstated | header | Liberty bench | yes |
+| Liberty header criterion reference offset x0.99 | header | Liberty bench | yes |
+| Liberty header criterion reference offset x1.01 | header | Liberty bench | yes |
+| Liberty header criterion resolution unstated | header | Liberty bench | yes |
+| Liberty header criterion resolution x0.99 | header | Liberty bench | yes |
+| Liberty header criterion resolution x1.01 | header | Liberty bench | yes |
 | SDC clock period +0.001 | block | STA read back | yes |
 | SDC clock period -0.001 | block | STA read back | yes |
 | SDC early derate +0.001 | block | STA read back | yes |
@@ -123,6 +136,10 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | SDC setup uncertainty -0.001 | block | STA read back | yes |
 | a kit cell in the netlist | block | census | yes |
 | all tap cells removed | block | DRC magic | yes |
+| bench judging with held Q move 11 % of VDD | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| bench judging with held Q move 9 % of VDD | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| bench judging with push-out 11 % | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| bench judging with push-out 9 % | dlat_1 tt_025C_1v80 | Liberty bench | yes |
 | c-liberty-capacitance: every input pin's capacitance x0.5 | ss_100C_1v60 | Liberty bench | yes |
 | c-liberty-capacitance: every input pin's capacitance x0.5 | tt_025C_1v80 | Liberty bench | yes |
 | capacitance x0.5 at celem2_1 B | tt_025C_1v80 | Liberty bench | yes |
@@ -285,6 +302,12 @@ Written by `make check` (tests/conftest.py). Each row: a check over every cell o
 | rise_transition x1.11 | inv_1 | Liberty bench | yes |
 | routed met2 wire cut | block | LVS | yes |
 | setup/hold groups removed | canarydff_1 | sta setup/hold checks | yes |
+| setup/hold searched with held Q move 11 % of VDD | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| setup/hold searched with held Q move 9 % of VDD | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| setup/hold searched with push-out 11 % | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| setup/hold searched with push-out 30 % | dlat_1 tt_025C_1v80 | Liberty bench | yes |
+| setup/hold searched with push-out 30 % | edff_1 ss_100C_1v60 | Liberty bench | yes |
+| setup/hold searched with push-out 9 % | dlat_1 tt_025C_1v80 | Liberty bench | yes |
 | setup_fall entry +1 ps | dlat_1 | Liberty bench | yes |
 | setup_fall entry -1 ps | dlat_1 | Liberty bench | yes |
 | setup_rise entry +1 ps | dlat_1 | Liberty bench | yes |
