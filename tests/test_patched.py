@@ -19,6 +19,8 @@ import pytest
 from patched import (MARK, PATCHES, PRELUDE, ROOT, SRC, TESTS, PatchError, patch_names, patched_src,
                      run_against, run_patched)
 
+DECK_SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1"}
+
 # every patch and the probe facts it changes (all others must read as src/'s)
 PLANTS = {"non_unate_one_edge": {"err_programs": 1},
           "energy_window_short": {"err_window_ns": 20.0, "unsettled_err_energy": "accepted"},
@@ -30,13 +32,23 @@ PLANTS = {"non_unate_one_edge": {"err_programs": 1},
           "criterion_push_out_30pct": {"push_out": 0.30}, "criterion_held_q_11pct": {"held_q": 0.11},
           "criterion_held_q_9pct": {"held_q": 0.09}, "bench_push_out_11pct": {"bench_push_out": 0.11},
           "bench_push_out_9pct": {"bench_push_out": 0.09}, "bench_held_q_11pct": {"bench_held_q": 0.11},
-          "bench_held_q_9pct": {"bench_held_q": 0.09}}
+          "bench_held_q_9pct": {"bench_held_q": 0.09},
+          **{f"drc_{g}_off": {"deck_switches": {**DECK_SWITCHES, g: "0"}}
+             for g in ("feol", "beol", "offgrid", "floating_met")},
+          "drc_floating_met_unset": {"deck_switches": {"feol": "1", "beol": "1", "offgrid": "1"}},
+          "drc_seal_on_no_probe": {"deck_switches": {**DECK_SWITCHES, "seal": "1"}},
+          "drc_probe_unplaced": {"probes_placed": ["beol", "feol", "floating_met"]},
+          "drc_probe_extra_rule": {"floating_met_probe_bbox": [0, 0, 100, 100]},
+          "drc_log_section_garbled": {"deck_log_sections": ["FEOL-rules section", "BEOL section", "OFFGRID-ANGLES section"]}}
 
 # what src/ reads: the product as it is
 PRODUCT = {"err_programs": 2, "err_window_ns": 40.0, "unsettled_err_energy": "refused", "leakage_gmin": True,
            "charge_factor": 2.0, "zero_charges": ["alter vqc0 dc = 0", "alter vqc1 dc = 0"],
            "device_path": "m.xdut.m0.msky130_fd_pr__nfet_01v8",
-           "push_out": 0.10, "held_q": 0.10, "bench_push_out": 0.10, "bench_held_q": 0.10}
+           "push_out": 0.10, "held_q": 0.10, "bench_push_out": 0.10, "bench_held_q": 0.10,
+           "deck_switches": DECK_SWITCHES, "probes_placed": ["beol", "feol", "floating_met", "offgrid"],
+           "floating_met_probe_bbox": [0, 0, 600, 600],
+           "deck_log_sections": ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]}
 
 # the facts, read by the ebpcell the process imported (no ngspice: each run well under a second)
 PROBE = """
@@ -44,7 +56,8 @@ import json
 from ebpcell.cells.library import cells
 from ebpcell.char import nldm, seqchar, seu, spice, variation
 from ebpcell.char.seqcells import describe
-from ebpcell.signoff import libcheck
+from ebpcell.signoff import drc, libcheck
+import klayout.db as kdb
 
 edff = describe(cells()["edff_1"])
 err = [c for c in seqchar.edge_copies(edff) if c.role == "err"]
@@ -55,12 +68,19 @@ try:
     unsettled = "accepted"
 except nldm.Unsettled:
     unsettled = "refused"
+# an empty batch with one box, for the placed probes
+batch = kdb.Layout()
+batch.create_cell("BATCH").shapes(batch.layer(68, 20)).insert(kdb.Box(0, 0, 1000, 1000))
 print(json.dumps({"err_programs": len(seqchar.err_programs(edff)), "err_window_ns": seqchar.edge_window(err),
                   "unsettled_err_energy": unsettled, "leakage_gmin": "gmin=" in spice.LEAKAGE_OPTIONS,
                   "charge_factor": seu.CHARGE_FACTOR, "zero_charges": seu._zero_charges(2),
                   "device_path": variation.device_path("M0", "sky130_fd_pr__nfet_01v8"),
                   "push_out": seqchar.DEGRADE, "held_q": seqchar.GLITCH, "bench_push_out": libcheck.PUSH_OUT,
-                  "bench_held_q": libcheck.HELD_MOVE}))
+                  "bench_held_q": libcheck.HELD_MOVE, "deck_switches": drc.KLAYOUT_SWITCHES,
+                  "probes_placed": sorted(drc.place_group_probes(batch)),
+                  "floating_met_probe_bbox": list(drc.deck_group_probes()["floating_met"].points[0])
+                                             + list(drc.deck_group_probes()["floating_met"].points[2]),
+                  "deck_log_sections": list(drc.DECK_LOG_SECTIONS)}))
 """
 
 

@@ -294,7 +294,8 @@ def parser() -> OneLineParser:
     p = sub.add_parser("drc", help="Magic (full) and KLayout-deck DRC of a layout; exit 1 on any error",
                        description="Design-rule check of a layout's top cell with Magic (style drc(full), which "
                                    "has the latch-up and well-tap rules) and the kit's KLayout deck with every "
-                                   "rule group switched on. Prints the violations and a count per engine; exit 1 "
+                                   "rule group switched on, each seen to run by a probe shape that only it "
+                                   "reports. Prints the violations and a count per engine; exit 1 "
                                    "on any error.")
     p.add_argument("gds")
     p.add_argument("--top", help="cell to check (default: the only top cell)")

@@ -5,10 +5,18 @@ Many targets (cells) are flattened side by side into one layout, spaced farther 
 latch-up distance so no target borrows another's taps, and each engine runs once on the lot.
 Every violation box is mapped back to the target it lies in; one outside every target is kept
 under "<unplaced>" so it can never vanish.
+
+The deck's rule groups are switches, and a group that is off checks nothing and says nothing (the
+floating-metal rules m1.x ... m5.x run inside the BEOL section and log no section of their own). So
+KLayout runs on the batch with one probe beside it per group the sign-off claims (deck_group_probes):
+a shape that only that group reports. A probe that goes unreported, or is reported by another rule,
+fails the run: the group did not run as switched on.
 """
 from __future__ import annotations
 
 import math
+import re
+import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -22,6 +30,45 @@ from .target import check_target
 
 # KLayout deck switches: the deck checks nothing without them (see ../shared/notes/toolchain.md)
 KLAYOUT_SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1"}
+# what the deck logs on entering each group's section (floating_met logs nothing of its own)
+DECK_LOG_SECTIONS = ("FEOL section", "BEOL section", "OFFGRID-ANGLES section")
+
+
+@dataclass(frozen=True)
+class GroupProbe:
+    """A shape that one rule group of the kit's KLayout deck reports and no other rule does."""
+    layer: str                                  # rule-table layer name (drawing purpose)
+    points: tuple[tuple[int, int], ...]         # polygon, dbu, from the probe's own origin
+    rules: frozenset[str]                       # the deck's categories it raises, all and only these
+    what: str
+
+
+def _box_points(w: int, h: int) -> tuple[tuple[int, int], ...]:
+    return ((0, 0), (w, 0), (w, h), (0, h))
+
+
+def deck_group_probes() -> dict[str, GroupProbe]:
+    """The probe of every rule group the sign-off claims to run. A fixed list: it does not follow
+    KLAYOUT_SWITCHES, so a group switched off there goes unreported here and fails the run. Each probe
+    is reported by its group alone: tests/test_drc_groups.py runs the deck with each group off in turn
+    (the floating-metal rules sit inside the BEOL section, so beol off silences that probe too)."""
+    t = tech()
+    half = lambda rule: t.snap_up(t.r(rule) / 2)
+    g, one = t.grid_dbu, 1                      # one dbu: off the manufacturing grid
+    side = t.dbu(0.6, "floating met1 probe")    # well above m1.1 width and m1.6 area
+    return {
+        "feol": GroupProbe("nwell", _box_points(half("nwell.1"), t.dbu(2.0)), frozenset({"nwell.1"}),
+                           "nwell half as wide as nwell.1"),
+        "beol": GroupProbe("li1", _box_points(half("li.1"), t.dbu(1.0)), frozenset({"li.1"}),
+                           "li1 half as wide as li.1"),
+        # an L of li1 whose inner corner lies one dbu off the grid; its outline (and so where the batch
+        # places it) stays on the grid, its widths and area pass li.1 and li.6
+        "offgrid": GroupProbe("li1", ((0, 0), (200 * g, 0), (200 * g, 200 * g), (100 * g, 200 * g),
+                                      (100 * g, 100 * g + one), (0, 100 * g + one)),
+                              frozenset({"li_OFFGRID"}), "li1 with a vertex one dbu off the grid"),
+        "floating_met": GroupProbe("met1", _box_points(side, side), frozenset({"m1.x"}),
+                                   "met1 square touching no mcon and no via"),
+    }
 
 
 @dataclass
@@ -58,9 +105,10 @@ def _flat_copy(src: kdb.Layout, cell: kdb.Cell, into: kdb.Layout, name: str) -> 
     return new
 
 
-def build_batch(targets: dict[str, tuple[kdb.Layout, kdb.Cell]], gds: Path) -> dict[str, kdb.Box]:
-    """Place flattened copies of the targets in a grid in one top cell BATCH; return each target's
-    placed box (dbu). Targets are flattened into BATCH itself, so both engines see one flat cell."""
+def build_batch(targets: dict[str, tuple[kdb.Layout, kdb.Cell]]) -> tuple[kdb.Layout, dict[str, kdb.Box]]:
+    """Place flattened copies of the targets in a grid in one top cell BATCH; return the layout and
+    each target's placed box (dbu). Targets are flattened into BATCH itself, so both engines see one
+    flat cell."""
     t = tech()
     gap = t.dbu(round(t.latchup["max_distance"] + 1.0, 3), "gap")
     ly = kdb.Layout()
@@ -84,7 +132,23 @@ def build_batch(targets: dict[str, tuple[kdb.Layout, kdb.Cell]], gds: Path) -> d
         x += bb.width() + gap
         row_h = max(row_h, bb.height())
     top.flatten(True)
-    ly.write(str(gds))
+    return ly, placed
+
+
+def place_group_probes(ly: kdb.Layout) -> dict[str, kdb.Box]:
+    """Add every group's probe to BATCH, in a row right of what it holds, each a latch-up distance
+    from the rest (on the grid, whatever the targets are); return each probe's placed box (dbu)."""
+    t = tech()
+    top = ly.cell("BATCH")
+    gap = t.dbu(round(t.latchup["max_distance"] + 1.0, 3), "gap")
+    bb = top.bbox()
+    x, y = t.snap_up(bb.right + gap), t.snap_up(bb.bottom)
+    placed = {}
+    for group, probe in deck_group_probes().items():
+        poly = kdb.Polygon([kdb.Point(x + px, y + py) for px, py in probe.points])
+        top.shapes(ly.layer(*t.layer(probe.layer))).insert(poly)
+        placed[group] = poly.bbox()
+        x = t.snap_up(poly.bbox().right + gap)
     return placed
 
 
@@ -137,7 +201,11 @@ def magic_drc(gds: Path, workdir: Path) -> list[tuple[str, tuple[float, float, f
     return res
 
 
-def klayout_drc(gds: Path, workdir: Path, threads: int | None = None) -> list[tuple[str, tuple[float, float, float, float]]]:
+def klayout_drc(gds: Path, workdir: Path, probes: dict[str, tuple[float, float, float, float]],
+                threads: int | None = None) -> list[tuple[str, tuple[float, float, float, float]]]:
+    """The kit's deck on `gds`, which holds the group probes at `probes` (um boxes, as
+    place_group_probes placed them); the violations off the probes. RuntimeError when the deck did not
+    finish, or a probe shows that its group did not run as switched on."""
     tools.require("klayout")
     report = (workdir / "klayout_drc.lyrdb").resolve()
     if report.exists():
@@ -149,11 +217,48 @@ def klayout_drc(gds: Path, workdir: Path, threads: int | None = None) -> list[tu
     r = tools.run(cmd, cwd=workdir)
     if not report.exists():
         raise RuntimeError(f"KLayout DRC did not finish on {gds}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
-    # the deck must really have run its groups: its log names each section it entered
-    for section in ("FEOL section", "BEOL section", "OFFGRID-ANGLES section"):
-        if section not in r.stdout:
-            raise RuntimeError(f"KLayout deck did not run its {section!r}; switches not taken?")
-    return parse_lyrdb(report)
+    # the deck must really have run its groups: its log names each section it entered (floating_met
+    # has none), and each group's probe raised its rules
+    problems = [f"its log names no {section!r}" for section in DECK_LOG_SECTIONS if section not in r.stdout]
+    rest, probe_problems = check_group_probes(parse_lyrdb(report), probes)
+    problems += probe_problems
+    if problems:
+        switches = " ".join(f"{k}={v}" for k, v in KLAYOUT_SWITCHES.items())
+        raise RuntimeError(f"KLayout deck rule groups not run as the sign-off claims ({switches}): " + "; ".join(problems))
+    return rest
+
+
+def check_group_probes(items: list[tuple[str, tuple[float, float, float, float]]],
+                       probes: dict[str, tuple[float, float, float, float]]
+                       ) -> tuple[list[tuple[str, tuple[float, float, float, float]]], list[str]]:
+    """Hold each probe's findings to its group's rules: the items off the probes, and one line per
+    problem. Every group of deck_group_probes() must have its probe placed, every group switched on
+    must have a probe, and each probe must raise all of its rules and nothing else: a rule missing
+    means its group did not run (switched off, or the deck changed), a rule more means the probe no
+    longer tells one group from the rest."""
+    expected = deck_group_probes()
+    problems = [f"{g}: switched on ({g}={KLAYOUT_SWITCHES[g]}) but has no probe"
+                for g in KLAYOUT_SWITCHES if KLAYOUT_SWITCHES[g] in ("1", "true") and g not in expected]
+    problems += [f"{g}: its probe was not placed" for g in expected if g not in probes]
+    found: dict[str, set[str]] = {g: set() for g in probes}
+    rest = []
+    for rule, box in items:
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        home = next((g for g, (x1, y1, x2, y2) in probes.items()
+                     if x1 - 1 <= cx <= x2 + 1 and y1 - 1 <= cy <= y2 + 1), None)
+        if home is None:
+            rest.append((rule, box))
+        else:
+            found[home].add(rule)
+    for g, probe in expected.items():
+        if g not in found:
+            continue
+        missing, more = sorted(probe.rules - found[g]), sorted(found[g] - probe.rules)
+        if missing:
+            problems.append(f"{g}: its probe ({probe.what}) raised no {', '.join(missing)}: the group did not run")
+        if more:
+            problems.append(f"{g}: its probe ({probe.what}) also raised {', '.join(more)}")
+    return rest, problems
 
 
 def parse_lyrdb(path: Path) -> list[tuple[str, tuple[float, float, float, float]]]:
@@ -170,7 +275,6 @@ def parse_lyrdb(path: Path) -> list[tuple[str, tuple[float, float, float, float]
 def _bbox_of_value(text: str) -> tuple[float, float, float, float]:
     """The bounding box of a KLayout marker value: 'polygon: (x,y;x,y;...)', 'edge-pair: (..)/(..)',
     'box: (x,y;x,y)' etc. All numbers in the value are coordinates in um."""
-    import re
     nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", text.split(":", 1)[-1])]
     if len(nums) < 2:
         return (math.nan,) * 4
@@ -181,14 +285,22 @@ def _bbox_of_value(text: str) -> tuple[float, float, float, float]:
 def run_drc(targets: dict[str, tuple[kdb.Layout, kdb.Cell]], workdir: Path,
             engines: tuple[str, ...] = ("magic", "klayout")) -> DrcResult:
     """Both engines on a batch of targets; violations mapped back to targets."""
-    import time
     t = tech()
     for name, (src, cell) in targets.items():     # before anything is written
         check_target(src, cell, f"DRC target {name}")
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     gds = workdir / "batch.gds"
-    placed = build_batch(targets, gds)
+    ly, placed = build_batch(targets)
+    ly.write(str(gds))
+    # KLayout's copy of the batch carries the group probes; Magic's does not: the offgrid probe's
+    # vertex is finer than Magic's grid, and Magic then rescales the whole batch (measured: "units
+    # rescaled by factor of 5 / 1"), which magic_drc's 0.005 um unit does not allow for
+    probe_gds = workdir / "batch_probed.gds"
+    probes = {}
+    if "klayout" in engines:
+        probes = {g: (t.um(b.left), t.um(b.bottom), t.um(b.right), t.um(b.top)) for g, b in place_group_probes(ly).items()}
+        ly.write(str(probe_gds))
     result = DrcResult(targets=list(targets))
     raw: dict[str, list] = {}
     def timed(fn):
@@ -196,7 +308,7 @@ def run_drc(targets: dict[str, tuple[kdb.Layout, kdb.Cell]], workdir: Path,
         r = fn()
         return r, time.monotonic() - t0
 
-    jobs = {"magic": lambda: magic_drc(gds, workdir), "klayout": lambda: klayout_drc(gds, workdir)}
+    jobs = {"magic": lambda: magic_drc(gds, workdir), "klayout": lambda: klayout_drc(probe_gds, workdir, probes)}
     with ThreadPoolExecutor(max_workers=len(engines)) as ex:
         futs = {e: ex.submit(timed, jobs[e]) for e in engines}
         for e, f in futs.items():

@@ -162,8 +162,15 @@ it writes.
 ## Sign-off facts worth knowing
 
 - Magic's default DRC style skips the latch-up and well-tap rules: we always run `drc(full)`.
-- The kit's KLayout deck `sky130A_mr.drc` checks nothing without its switches: we run it with
-  `feol=1 beol=1 offgrid=1 floating_met=1` and check its log shows each section ran.
+- The kit's KLayout deck `sky130A_mr.drc` checks nothing without its switches, and a rule group
+  switched off says nothing (the floating-metal rules m1.x ... m5.x run inside BEOL and log no
+  section of their own): we run it with `feol=1 beol=1 offgrid=1 floating_met=1`, check its log shows
+  the FEOL, BEOL and OFFGRID-ANGLES sections ran, and place beside the checked layout one probe per
+  group, a shape that only that group reports: an nwell half as wide as nwell.1 (feol), li1 half as
+  wide as li.1 (beol), li1 with a vertex 1 nm off the grid (offgrid), a met1 square touching no mcon
+  or via (floating_met). A probe left unreported, or reported by another rule, fails the run
+  (`src/ebpcell/signoff/drc.py`; `tests/test_drc_groups.py` switches each group off in turn, case
+  c-drc-floating-met).
 - netgen prints "Circuits match uniquely" even with wrong sizes: a match needs no property errors too.
   We use our own netgen set-up for the four MOSFETs (`src/ebpcell/signoff/netgen_setup.tcl`): like the
   kit's, but nf is kept and summed over parallel fingers, so a finger count that differs fails.
