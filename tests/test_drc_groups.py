@@ -21,7 +21,6 @@ time by the case's README):
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -38,8 +37,9 @@ GROUPS = ("feol", "beol", "offgrid", "floating_met")       # what README and drc
 SQUARE = (3000, 1500, 3600, 2100)                          # nm: the case's lone met1 box
 
 # KLayout alone on the case layout; the target's KLayout findings, or the runner's refusal
-CALL_IMPORTS = "from ebpcell.signoff.drc import run_drc\nimport klayout.db as kdb"
-CALL_IMPORTS += """
+CALL_IMPORTS = """
+import klayout.db as kdb
+from ebpcell.signoff.drc import run_drc
 ly = kdb.Layout()
 ly.read(sys.argv[1])
 top = ly.top_cell()

@@ -105,12 +105,19 @@ def _flat_copy(src: kdb.Layout, cell: kdb.Cell, into: kdb.Layout, name: str) -> 
     return new
 
 
+def _batch_gap() -> int:
+    """Space between the batch's targets and probes (dbu): past the latch-up distance, so none
+    borrows another's taps or meets another's shapes."""
+    t = tech()
+    return t.dbu(round(t.latchup["max_distance"] + 1.0, 3), "gap")
+
+
 def build_batch(targets: dict[str, tuple[kdb.Layout, kdb.Cell]]) -> tuple[kdb.Layout, dict[str, kdb.Box]]:
     """Place flattened copies of the targets in a grid in one top cell BATCH; return the layout and
     each target's placed box (dbu). Targets are flattened into BATCH itself, so both engines see one
     flat cell."""
     t = tech()
-    gap = t.dbu(round(t.latchup["max_distance"] + 1.0, 3), "gap")
+    gap = _batch_gap()
     ly = kdb.Layout()
     ly.dbu = t.dbu_um
     top = ly.create_cell("BATCH")
@@ -140,7 +147,7 @@ def place_group_probes(ly: kdb.Layout) -> dict[str, kdb.Box]:
     from the rest (on the grid, whatever the targets are); return each probe's placed box (dbu)."""
     t = tech()
     top = ly.cell("BATCH")
-    gap = t.dbu(round(t.latchup["max_distance"] + 1.0, 3), "gap")
+    gap = _batch_gap()
     bb = top.bbox()
     x, y = t.snap_up(bb.right + gap), t.snap_up(bb.bottom)
     placed = {}
