@@ -1,4 +1,4 @@
-* ebpcell__buf_2 -- buffer, drive 2 (hand-written LVS reference)
+* ebpcell__buf_2 -- buffer, drive 2 (LVS reference)
 * Sizing: an inv_1-sized first stage (Wn 0.65, Wp 1.0 um) driving an inv_2-sized output stage
 * (2 x (0.65/1.0) um), a stage ratio of 2; equal finger widths let the stages share diffusion.
 * L = 0.15 um.

@@ -1,4 +1,4 @@
-* ebpcell__buf_4 -- buffer, drive 4 (hand-written LVS reference)
+* ebpcell__buf_4 -- buffer, drive 4 (LVS reference)
 * Sizing: an inv_1-sized first stage (Wn 0.65, Wp 1.0 um) driving an inv_4-sized output stage
 * (4 x (0.65/1.0) um), a stage ratio of 4; L = 0.15 um.
 .subckt ebpcell__buf_4 A X VGND VNB VPB VPWR

@@ -1,4 +1,4 @@
-* ebpcell__inv_1 -- inverter, drive 1 (hand-written LVS reference)
+* ebpcell__inv_1 -- inverter, drive 1 (LVS reference)
 * Sizing: Wp/Wn = 1.0/0.65 um at L = 0.15 um (hvt pfet ~1.5x the nfet width to balance the rise and
 * fall of a hvt pfet against an svt nfet); one finger each.
 .subckt ebpcell__inv_1 A Y VGND VNB VPB VPWR

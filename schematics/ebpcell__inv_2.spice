@@ -1,4 +1,4 @@
-* ebpcell__inv_2 -- inverter, drive 2 (hand-written LVS reference)
+* ebpcell__inv_2 -- inverter, drive 2 (LVS reference)
 * Sizing: twice inv_1: two fingers of Wn 0.65 um and Wp 1.0 um at L = 0.15 um.
 .subckt ebpcell__inv_2 A Y VGND VNB VPB VPWR
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2

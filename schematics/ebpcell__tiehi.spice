@@ -1,4 +1,4 @@
-* ebpcell__tiehi -- tie-high (hand-written LVS reference)
+* ebpcell__tiehi -- tie-high (LVS reference)
 * The output is held by a device, never strapped to the rail: XMP (gate at n1) pulls HI to VPWR;
 * n1 is held low by the diode-connected XMN, so no gate is tied to a rail directly.
 * Sizing: minimum devices (Wn 0.42, Wp 0.65 um, L = 0.15 um).

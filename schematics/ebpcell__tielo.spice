@@ -1,4 +1,4 @@
-* ebpcell__tielo -- tie-low (hand-written LVS reference)
+* ebpcell__tielo -- tie-low (LVS reference)
 * The output is held by a device: XMN (gate at n2) pulls LO to VGND; n2 is held high by the
 * diode-connected XMP. Sizing: minimum devices (Wn 0.42, Wp 0.65 um, L = 0.15 um).
 .subckt ebpcell__tielo LO VGND VNB VPB VPWR

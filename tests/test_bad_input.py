@@ -166,7 +166,7 @@ def test_cell_wider_than_the_room_between_taps_is_refused():
 
 
 def test_missing_schematic_is_an_error_naming_it():
-    """A cell without its hand-written schematic (the LVS reference) stops with the path, not a skip."""
+    """A cell without its schematic (the LVS reference) stops with the path, not a skip."""
     from ebpcell.cells.schematic import read_schematic
     with pytest.raises(ValueError, match=r"ebpcell__nope.*has no schematic: .*schematics/ebpcell__nope\.spice is missing"):
         read_schematic("ebpcell__nope")

@@ -1,4 +1,4 @@
-"""Release sign-off, LVS: each cell's Magic extraction (from build/gds) against its hand-written
+"""Release sign-off, LVS: each cell's Magic extraction (from build/gds) against its
 schematic in schematics/ (devices, W, L, nf, pins)."""
 import pytest
 
@@ -21,7 +21,7 @@ def test_cell_lvs(lvs, base, record_property):
 
 
 def test_schematics_are_not_extracted():
-    """The references are hand-written: none carries Magic's extraction header or its X0.. naming."""
+    """The references are written directly as SPICE, not derived from the layout: none carries Magic's extraction header or its X0.. naming."""
     from ebpcell.cells.schematic import schematic_path
     for c in cells().values():
         text = schematic_path(c.name).read_text()

@@ -1,4 +1,4 @@
-"""Sequential cells behave on ngspice (tt, 1.80 V): the hand-written schematics (and later any
+"""Sequential cells behave on ngspice (tt, 1.80 V): the schematics (and later any
 netlist of the same subckt, e.g. a Magic extraction) run the transient bench of their case,
 tests/cases/seq_<base>/ (bench.spice: supplies and stimulus on nets named as the ports;
 checks.toml: what must hold, the storage-node disturb, the planted faults).
@@ -109,7 +109,7 @@ def load_case(base: str) -> tuple[dict, str]:
 
 def build_deck(base: str, netlist: Path, workdir: Path, schematic: bool = True) -> tuple[Path, list[Copy], dict]:
     """Write the ngspice deck for cell `base` with `netlist` as the DUT; schematic=True adds the
-    storage-node and fault copies (they need the hand schematic's device names and nodes)."""
+    storage-node and fault copies (they need the schematic's device names and nodes)."""
     checks, bench = load_case(base)
     name = PREFIX + base
     text = Path(netlist).read_text()

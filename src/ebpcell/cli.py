@@ -226,7 +226,7 @@ def cmd_qcrit(a) -> int:
     return run_qcrit(a)
 
 
-RELEASE_VIEWS = ("views/ebpcell.lef", "views/ebpcell__*.lib")     # committed, reviewed views
+RELEASE_VIEWS = ("views/ebpcell.lef", "views/ebpcell__*.lib")     # committed views
 RELEASE_BUILT = ("verilog/ebpcell.v", "gds/ebpcell.gds")             # from the build folder
 
 

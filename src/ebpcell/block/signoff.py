@@ -1,5 +1,5 @@
 """Sign-off of the routed block: cell census, DRC (Magic full + the kit's KLayout deck), LVS
-(Magic extraction against the routed Verilog expanded with our hand-written cell schematics,
+(Magic extraction against the routed Verilog expanded with the cells' schematics,
 compared by netgen) and OpenSTA at each Liberty corner.
 
 Each check returns a JSON-able dict with "ok"; the CLI writes it to <out>/<check>.json and exits 1
@@ -134,7 +134,7 @@ lvs "$l {top}" "$r {top}" {setup} {report} -json
 
 
 def reference_cells(schematics: Path, names: list[str]) -> str:
-    """The hand-written schematics of the cells the netlist uses, in one SPICE text."""
+    """The schematics (LVS references) of the cells the netlist uses, in one SPICE text."""
     parts = []
     for n in sorted(set(names)):
         p = Path(schematics) / f"{n}.spice"

@@ -1,7 +1,7 @@
 """Error-detecting sequential cells (Release 3): Razor-style shadow-latch flops, the
 transition-detecting latch, the canary flop and the DICE flop with error output.
 
-Same scheme as latch.py: a column placement per cell over its hand-written schematic. A clocked
+Same scheme as latch.py: a column placement per cell over its schematic. A clocked
 stage's n and p devices with the same clock net are paired in one column (e.g. the master
 transmission gate's nfet, gated by CKB, with the master feedback's pfet, also gated by CKB) so
 that they share one poly instead of needing two gate contacts in one column.
@@ -32,7 +32,7 @@ CLOCK = [("XMN1", "XMP1"), ("XMN2", "XMP2")]
 SPECS: dict[str, tuple] = {}
 SPECS["edff_1"] = (
     # the annealed placement (columns="auto", seed 1), fixed here: 38 sites against 42 for the
-    # hand order (clock, D, main flop, Q, xor, shadow latch), which now routes with a met1 sliver
+    # signal-flow order (clock, D, main flop, Q, xor, shadow latch), which now routes with a met1 sliver
     # (met1.1) near the clock columns
     [("XMN3", "XMP3"), ("XMNMI", "XMPMI"), ("XMNMFb", "XMPMT"), ("XMNMT", "XMPMFb"),
      ("XMNMFa", "XMPMFa"), ("XMNSFa", "XMPSFa"), ("XMNST", "XMPSFb"), ("XMNSFb", "XMPST"),
@@ -45,7 +45,7 @@ SPECS["edff_1"] = (
     # block's detailed router left spacing violations on the clock net there
     {"net_order": ["CLK"]})
 SPECS["edff_2"] = (
-    # the annealed placement (columns="auto", seed 1), fixed here: the hand order with a second
+    # the annealed placement (columns="auto", seed 1), fixed here: the signal-flow order with a second
     # Q finger routed but left a met1 hole below 0.14 um2 (KLayout m1.7)
     [("XMNMI", "XMPMI"), ("XMNMFa", "XMPMFa"), ("XMNMFb", "XMPMT"), ("XMNMT", "XMPMFb"),
      ("XMN2", "XMP2"), ("XMN1", "XMP1"), ("XMNST", "XMPSFb"), ("XMNSFb", "XMPST"),
@@ -69,7 +69,7 @@ SPECS["canarydff_1"] = (
 
 SPECS["tdlat_1"] = (
     # the annealed placement (columns="auto", seed 3: 50 sites), fixed here, with the XOR's s3
-    # inverter (XMNS3/XMPS3) put beside the SD inverter (53 sites); the hand order (clock, latch,
+    # inverter (XMNS3/XMPS3) put beside the SD inverter (53 sites); the signal-flow order (clock, latch,
     # detector, flag, delay line) took 61 sites once ERR got its own inverter, too wide to stand
     # between two taps
     [("XMNG2", "XMPG2"), ("XMNG3", "XMPG3"), ("XMNG1", "XMPG1"), ("XMNG4", "XMPG4"), ("XMN1", "XMP1"),
@@ -85,7 +85,7 @@ SPECS["dicedff_1"] = (
     # the annealed placement (columns="auto", seed 2: 59 sites), fixed here, routed with Y1, CK
     # and Q first (70 s; in no order CK clashes with Q, X1, X2). Once met2 kept off the edge
     # tracks the seed-1 order (58 sites) no longer routed in any order tried, and the loose form
-    # (66 sites, 30.4 um) is wider than the latch-up tap pitch allows; hand orders did not route
+    # (66 sites, 30.4 um) is wider than the latch-up tap pitch allows; signal-flow orders did not route
     [('XMN1', 'XMP1'), ('XMN5', 'XMP5'), ('XMN4', 'XMP4'), ('XMN2', 'XMP2'), ('XMN3', 'XMP3'),
      ('XMNMT2', None), ('XMNMT4', None), ('XMNM4', 'XMPM2'), ('XMNM1', 'XMPM3'), ('XMNMT1', None),
      ('XMNMT3', None), ('XMNM3', 'XMPM1'), ('XMNM2', 'XMPM4'), ('XMNST2', None),

@@ -1,4 +1,4 @@
-"""Cell layout from a hand-written schematic and a hand-chosen column placement.
+"""Cell layout from a schematic and a column placement given in the code.
 
 A cell is described by its schematic (schematics/<cell>.spice) and a list of columns; each column
 holds at most one n finger (bottom row) and one p finger (top row), named by schematic device.

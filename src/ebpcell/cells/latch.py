@@ -1,6 +1,6 @@
 """Latches (Release 2): the static reference latch, the C-element, and the hardened latches.
 
-Each is drawn by the generator from its hand-written schematic (schematics/ebpcell__<base>.spice)
+Each is drawn by the generator from its schematic (schematics/ebpcell__<base>.spice)
 and a column placement: (n finger, p finger) per column, n and p of one gate net paired in a column
 so that they share a poly, and the series stacks of a C-element in order so that their inner nodes
 share diffusion. The schematic headers give the topology, storage nodes and sizing.
@@ -15,7 +15,7 @@ LATCH_SEQ = {"type": "latch", "enable": "GATE", "data": "D", "q": "Q"}
 SPECS: dict[str, tuple] = {
     "dlat_1": (
         # the annealed placement (columns="auto", seed 1), fixed here: 16 sites against 19 for
-        # the hand order (clock, D, TG/feedback pairs, S, M -> S, M -> Q), which the current
+        # the signal-flow order (clock, D, TG/feedback pairs, S, M -> S, M -> Q), which the current
         # router no longer completes (CKB against GATE)
         [("XMN1", "XMP1"), ("XMN2", "XMP2"),            # GATE -> CKB -> CK
          ("XMN4", "XMP7"), ("XMN7", "XMP4"),           # input TG and feedback tristate (CK, CKB)
@@ -33,7 +33,7 @@ SPECS: dict[str, tuple] = {
         {"type": "celement", "inputs": ["A", "B"], "q": "Y", "inverting": True},
         "Two-input Muller C-element, inverting, static"),
     "dicelat_1": (
-        # the annealed placement (columns="auto", seed 1), fixed here; hand orders (clock,
+        # the annealed placement (columns="auto", seed 1), fixed here; signal-flow orders (clock,
         # inputs, access, ring by gate net, output; or access interleaved with the ring) did not
         # route: X2 and X4 clashed
         [("XMN1", "XMP1"), ("XMN2", "XMP2"), ("XMN14", "XMP12"), ("XMN13", "XMP11"),

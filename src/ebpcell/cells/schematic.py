@@ -1,6 +1,7 @@
-"""Read the hand-written SPICE schematics in schematics/ (the LVS references).
+"""Read the SPICE schematics in schematics/ (the LVS references).
 
-A schematic is one .subckt of sky130_fd_pr devices written by hand:
+A schematic is one .subckt of sky130_fd_pr devices, written directly as SPICE and not derived from
+the layout:
 
     * ebpcell__inv_1 -- inverter, drive 1 (header comments: purpose, sizing, storage nodes)
     * storage: Q QB          (latches: the storage nodes the SEU tools strike)

@@ -183,7 +183,7 @@ def render(r: dict) -> str:
           f"template is {t.tracks} tracks for its hardened latches and flops (more devices and internal nets per "
           "cell than hd's combinational cells need), and the combinational cells share it so that they abut in "
           "the same rows. Widths: our generator places the device fingers in columns on a fixed grid with one "
-          "gate-contact band across the template and no per-cell hand packing, which costs one site more on each "
+          "gate-contact band across the template and no packing chosen per cell, which costs one site more on each "
           "multi-finger cell here; the two tie functions are separate cells where hd has one conb_1 for both.",
           "", "## Sign-off of the views", "",
           f"- OpenSTA `read_liberty` of both files: {'clean' if r['sta'][0] else 'FAILED: ' + r['sta'][1]}.",

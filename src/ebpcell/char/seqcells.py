@@ -136,7 +136,7 @@ def describe(base_or_cell) -> Seq:
 
 
 def schematic_pins(base: str) -> tuple[list[str], list[str]]:
-    """(inputs, outputs) of a cell from its hand-written schematic: port order is inputs,
+    """(inputs, outputs) of a cell from its schematic: port order is inputs,
     outputs, supplies; the seq description says which are outputs."""
     from ..cells.schematic import read_schematic
     ports = [p for p in read_schematic(tech().template.prefix + base).ports if p not in SUPPLY_PINS]

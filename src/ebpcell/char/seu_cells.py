@@ -1,7 +1,7 @@
 """Which cells the SEU and variation studies run on, and how a cell name becomes a netlist.
 
 A name resolves to (netlist file, subckt, storage nodes):
-- a library cell (with or without the ebpcell__ prefix): its hand-written schematic, storage from
+- a library cell (with or without the ebpcell__ prefix): its schematic, storage from
   the schematic's '* storage:' line; with extracted=True the Magic extraction of the drawn cell
   with parasitic C (ebpcell.signoff.lvs.extract mode "c"), the same storage names (the layout
   must label them);

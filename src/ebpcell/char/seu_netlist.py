@@ -1,6 +1,6 @@
 """Read one subckt out of any SPICE netlist and make the copies the SEU and variation tools simulate.
 
-The tools must work on hand-written schematics, the kit's libs.ref netlists and Magic extractions
+The tools must work on the library's schematics, the kit's libs.ref netlists and Magic extractions
 (with parasitic C lines and ports in any order), so everything here goes by NAME: ports are taken
 from the .subckt line, storage nodes must be nets of the body, devices are the X lines whose model
 is a sky130_fd_pr__* subcircuit.

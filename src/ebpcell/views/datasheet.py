@@ -1,4 +1,4 @@
-"""One-page datasheets of the sequential cells, generated from a build (never edited by hand).
+"""One-page datasheets of the sequential cells, generated from a build.
 
     python -m ebpcell.views.datasheet --build build --out reports/datasheets edff_1 ...
 

@@ -45,7 +45,7 @@ Our template is 12 tracks of 0.34 um = 4.08 um high; hd's site unithd is 0.46 x 
 | buf_4 | 7 | buf_4 | 6 | 1.75 |
 | tiehi (and tielo) | 3 | conb_1 | 3 | 1.50 |
 
-The height alone makes every cell 1.50x larger at equal width. The library's template is 12 tracks for its hardened latches and flops (more devices and internal nets per cell than hd's combinational cells need), and the combinational cells share it so that they abut in the same rows. Widths: our generator places the device fingers in columns on a fixed grid with one gate-contact band across the template and no per-cell hand packing, which costs one site more on each multi-finger cell here; the two tie functions are separate cells where hd has one conb_1 for both.
+The height alone makes every cell 1.50x larger at equal width. The library's template is 12 tracks for its hardened latches and flops (more devices and internal nets per cell than hd's combinational cells need), and the combinational cells share it so that they abut in the same rows. Widths: our generator places the device fingers in columns on a fixed grid with one gate-contact band across the template and no packing chosen per cell, which costs one site more on each multi-finger cell here; the two tie functions are separate cells where hd has one conb_1 for both.
 
 ## Sign-off of the views
 
