@@ -92,7 +92,7 @@ def outcome_of(patch: str | None, case_gds: Path, scratch: Path) -> str:
 
 def test_the_claim_names_the_groups_the_runner_switches_on():
     readme = " ".join((ROOT / "README.md").read_text().split())
-    assert "we run it with `feol=1 beol=1 offgrid=1 floating_met=1`" in readme
+    assert "the sign-off runs it with `feol=1 beol=1 offgrid=1 floating_met=1`" in readme
     doc = " ".join((SRC / "ebpcell" / "signoff" / "drc.py").read_text().split())
     assert "with every rule group switched on (feol, beol, offgrid, floating_met)" in doc
     assert {g for g, v in KLAYOUT_SWITCHES.items() if v == "1"} == set(GROUPS) == set(deck_group_probes())
