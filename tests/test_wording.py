@@ -98,7 +98,8 @@ def test_case_fixture_is_the_shared_case():
 
 
 def test_schematic_headers_say_what_the_reference_is():
-    """Every reference's first line names the cell; the simple cells' say '(LVS reference)'."""
+    """Every reference's first line names its cell and no reference credits a hand; buf_2's first line
+    is the case's ('(LVS reference)')."""
     for path in sorted((ROOT / "schematics").glob("ebpcell__*.spice")):
         first = path.read_text().splitlines()[0]
         assert first.startswith(f"* {path.stem} -- "), (path.name, first)
