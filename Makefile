@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 # the library build the reports read (`make release2 BUILD=other/build`); they write decks under $(BUILD)/work
 BUILD ?= build
 
-.PHONY: all setup library check test fast views reports block seu variation mc release1 release2 release3 release targets clean
+.PHONY: all setup library check test fast views reports block seu variation mc release1 release2 release3 kit-netlists release targets clean
 
 all: library
 
@@ -92,6 +92,11 @@ RELEASE3 := edff_1 edff_2 tdlat_1 canarydff_1 dicedff_1
 release3: setup
 	$(PY) -m ebpcell.char.report_release3 --out reports/release3.md --build $(BUILD)
 	$(PY) -m ebpcell.views.datasheet $(RELEASE3) --build $(BUILD) --out reports/datasheets
+
+# The kit's device-only libs.ref netlist beside its extraction (build/kit/), on the reports' bench:
+# reports/kit_netlists.md, whose table "By kind" the README quotes (reads $(BUILD): run `make` first).
+kit-netlists: setup
+	EBPCELL_BUILD=$(BUILD) $(PY) -m ebpcell.char.report_kit_netlists --out reports/kit_netlists.md --build $(BUILD)
 
 reports/primitives.md: setup
 	$(PY) -m ebpcell.signoff.sweep --workdir build/sweep --report $@

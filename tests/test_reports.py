@@ -1,8 +1,8 @@
-"""Every figure the tables of reports/release1.md, release2.md, release3.md, seu.md, variation.md and
-mc.md print is regenerated here from the build (EBPCELL_BUILD, by the report's own functions, decks
-in this worker's scratch folder) and compared with the committed report within the resolution the
-report states (ebpcell.char.report_check): a figure missing, a row extra or missing, or a value
-outside its resolution fails and is named.
+"""Every figure the tables of reports/release1.md, release2.md, release3.md, seu.md, variation.md,
+mc.md and kit_netlists.md print is regenerated here from the build (EBPCELL_BUILD, by the report's
+own functions, decks in this worker's scratch folder) and compared with the committed report within
+the resolution the report states (ebpcell.char.report_check): a figure missing, a row extra or
+missing, or a value outside its resolution fails and is named.
 
 The gate at its limit: one figure of each report moved by just over its resolution (1.01 units, on
 each side) must fail, by just under (0.99 units) must pass, on a copy of the committed text; a
@@ -22,7 +22,7 @@ from ebpcell.char import report_check as rc
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORTS = ROOT / "reports"
-NAMES = ("release1", "release2", "release3", "seu", "variation", "mc")
+NAMES = ("release1", "release2", "release3", "seu", "variation", "mc", "kit_netlists")
 
 
 def _build() -> Path:
@@ -62,16 +62,17 @@ def _mc(build: Path, work: Path) -> str:
 
 
 def _regenerators():
-    from ebpcell.char import report_release2, report_release3
+    from ebpcell.char import report_kit_netlists, report_release2, report_release3
     return {"release1": _release1, "release2": _release(report_release2), "release3": _release(report_release3),
-            "seu": _seu, "variation": _variation, "mc": _mc}
+            "seu": _seu, "variation": _variation, "mc": _mc, "kit_netlists": _release(report_kit_netlists)}
 
 
 def resolution(name: str) -> rc.Resolution:
-    from ebpcell.char import mc, report_release1, report_release2, report_release3, seu_report
+    from ebpcell.char import mc, report_kit_netlists, report_release1, report_release2, report_release3, seu_report
     return {"release1": report_release1.REPORT_RESOLUTION, "release2": report_release2.REPORT_RESOLUTION,
             "release3": report_release3.REPORT_RESOLUTION, "seu": seu_report.SEU_RESOLUTION,
-            "variation": seu_report.VARIATION_RESOLUTION, "mc": mc.RESOLUTION}[name]
+            "variation": seu_report.VARIATION_RESOLUTION, "mc": mc.RESOLUTION,
+            "kit_netlists": report_kit_netlists.RESOLUTION}[name]
 
 
 def _cpu() -> float:
@@ -113,7 +114,7 @@ def test_report_figures_match_the_build(name, regenerated, record_property):
 # ---- the gate at its limit ---------------------------------------------------------------------
 # case -> (table heading, table index under it, row's first cells, column, figure index in the cell,
 # resolution: ("printed", unit) or ("ratio", r) or ("exact", 0), label, unit); the case's report is
-# the case's name up to its first '_'
+# the longest name of NAMES the case's name starts with (report_of)
 FIGURES = {
     "release1": ("Release 1: characterisation and comparison with sky130_fd_sc_hd", 0, ("ebpcell__inv_1",),
                  "rise ps", 0, ("printed", 0.1), "inv_1_rise", "ps"),
@@ -133,7 +134,16 @@ FIGURES = {
                        "lowest Qcrit fC (node, held state)", 0, ("ratio", 1.02), "dicedff_1_qcrit_T10", "fC"),
     "release2_exact": ("Netlists", 0, ("dlat_1",), "transistors", 0, ("exact", 0.0), "dlat_1_transistors", ""),
     "release1_exact": ("Area", 0, ("inv_2",), "our sites", 0, ("exact", 0.0), "inv_2_sites", ""),
+    "kit_netlists": ("The kit's libs.ref netlist beside its extraction", 0, ("inv_1",), "libs.ref rise ps", 0,
+                     ("printed", 0.1), "inv_1_libs_ref_rise", "ps"),
+    "kit_netlists_kind": ("By kind", 0, ("latch and flop",), "libs.ref faster, most %", 0, ("printed", 0.1),
+                          "latch_and_flop_most_faster", "pct"),
 }
+
+
+def report_of(fig: str) -> str:
+    """The report a FIGURES case moves a figure of: the longest name of NAMES the case starts with."""
+    return max((n for n in NAMES if fig == n or fig.startswith(n + "_")), key=len)
 
 
 def locate(text: str, heading: str, index: int, key: tuple[str, ...], column: str):
@@ -159,7 +169,7 @@ def _cases():
     seu-dlat_1_M_0_qcrit_T10_x1.02^-0.99_within_x1.02_passes, release2-dlat_1_transistors_+1_not_equal_fails."""
     out = []
     for fig, (*_, (kind, r), label, unit) in FIGURES.items():
-        report = fig.split("_")[0]
+        report = report_of(fig)
         if kind == "exact":
             for step in (1, -1):
                 out.append(pytest.param(report, fig, step, False, id=f"{report}-{label}_{step:+d}_not_equal_fails"))

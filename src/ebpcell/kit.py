@@ -4,11 +4,11 @@ Every report that puts a sky130_fd_sc_hd cell beside ours simulates the kit cell
 <build>/kit/<cell>.spice: Magic's extraction of the kit's own GDS (read by its $PDK_ROOT path,
 never copied), with parasitic capacitance, by the same function and mode as our cells
 (signoff.lvs.extract, mode "c"), written by the build's step "kit" in one Magic run for all of
-them. The kit's libs.ref spice netlist has the devices only, no wiring and no junction areas: on
-the comparison bench (tt, 0.1 ns, 5 fF) it is 20-40 % fast (dlxtp_1 D->Q 270/200 ps against
-375/274 extracted, dfxtp_1 CLK->Q 235/202 against 341/343; the kit's Liberty says 352/257 and
-335/321), so no report reads it; tests/test_kit_extracted.py reads it as the device fact check of
-the extraction and as the fault its bench must catch.
+them. The kit's libs.ref spice netlist has the devices only, no wiring and no junction areas, so
+it is faster than the extraction on the comparison bench, by a range per kind of cell that
+reports/kit_netlists.md measures (char.report_kit_netlists) and the README quotes; no report
+compares with it. tests/test_kit_extracted.py reads it as the device fact check of the extraction
+and as the fault its bench must catch.
 """
 from __future__ import annotations
 

@@ -65,6 +65,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kit
+from ..cells.library import get
 from ..char.corners import Corner, corner as get_corner
 from ..char.logic import evaluate, states, variables
 from ..char.models import deck_models
@@ -249,9 +251,15 @@ _CACHE_LOCK = threading.Lock()
 _DECK_LOCKS: dict[str, threading.Lock] = {}    # one per deck: two threads never write one .txt
 
 
+def bench_cell(name: str):
+    """The cell a bench runs: one of ours (base or full name), or a kit cell the reports compare
+    with (its full name; pins and function from the kit's own Liberty, ebpcell.kit.cell), so that
+    the kit's figures are re-measured on the same single-copy decks as ours."""
+    return kit.cell(name) if name.startswith(kit.PREFIX) else get(name)
+
+
 def _ports_and_name(base: str, spice: str) -> tuple[str, list[str], object]:
-    from ..cells.library import get
-    cell = get(base)
+    cell = bench_cell(base)
     return cell.name, subckt_ports(Path(spice), cell.name), cell
 
 
@@ -383,9 +391,8 @@ def _settled(t, i_dd, v_out, rail: float, a: float, b: float, e_pj: float, vdd: 
 def run_program(run: Run, workdir: Path, th: Thresholds) -> list[EdgeResult]:
     """Measure every phase of a program; a window that has not settled is doubled (DOUBLINGS
     times at most), then an error."""
-    from ..cells.library import get
     c = get_corner(run.corner)
-    cell = get(run.base)
+    cell = bench_cell(run.base)
     v = c.vdd
     window, why = WINDOW, ""
     for _ in range(DOUBLINGS + 1):
@@ -536,8 +543,7 @@ def leak_state(cell, when: str) -> tuple[dict[str, int], list[tuple[str, int]], 
 
 def leakage(base: str, spice: str, corner: str, when: str, workdir: Path) -> float:
     """nW drawn from VPWR in state `when` after it has settled (GMIN)."""
-    from ..cells.library import get
-    cell = get(base)
+    cell = bench_cell(base)
     c = get_corner(corner)
     start, moves, expect = leak_state(cell, when)
     events: dict[str, list] = {p: [] for p in cell.inputs}
@@ -581,8 +587,7 @@ def constraint_outcome(cr: ConstraintRun, offset: float, ref: dict | None, workd
     """One run with D's 50 % point `offset` ns before (setup) / after (hold) the clock's 50 % point
     (latch: GATE falling; flop: CLK rising). Returns what the criterion reads and, given the
     reference run `ref` (D SAFE_SIDE ns on the safe side), whether it passes."""
-    from ..cells.library import get
-    cell = get(cr.base)
+    cell = bench_cell(cr.base)
     s = describe(cell)
     c = get_corner(cr.corner)
     v = c.vdd
@@ -907,7 +912,6 @@ def plan(cell, spice: str, corner: str, cg: Group) -> list[Probe]:
 
 def evaluate_probe(probe: Probe, cg: Group, th: Thresholds, workdir: Path) -> list[Check]:
     """Simulate (cached) and judge one probe against the Liberty cell group `cg`."""
-    from ..cells.library import get
     cell = get(probe.base)
     fn = {"sense": _sense_checks, "arc": _arc_checks, "pin": _pin_checks, "leak": _leak_checks,
           "constraint": _constraint_checks, "window": _window_checks, "range": _range_checks}[probe.kind]
@@ -1156,7 +1160,6 @@ def window_outcome(base: str, spice: str, corner: str, kind: str, d_rise: bool, 
     `offset` ns from the active edge (WINDOW_EDGE) or, for the end of an "after" window, from the
     closing edge WINDOW_HIGH later. side "start_after_err": D starts at the new value and goes to the
     old one err_late before the first edge, so that the cycle before the measured edge flags."""
-    from ..cells.library import get
     cell = get(base)
     s = describe(cell)
     c = get_corner(corner)
@@ -1206,7 +1209,6 @@ def _window_checks(probe, cell, cg, th, workdir) -> list[Check]:
 # ------------------------------------------------------------------------------ whole libraries
 
 def cell_group(library: Path, base: str) -> Group:
-    from ..cells.library import get
     name = get(base).name
     return read_library(Path(library), [name]).one("cell", name)
 
@@ -1216,7 +1218,6 @@ def check_cells(items: list[tuple[str, str]], libraries: dict[str, Path], spice:
     """items: (base, corner) pairs; libraries: corner -> Liberty file; spice: base -> extracted
     netlist. All probes (or the given ones) run in one pool of `jobs` (default nproc) threads,
     each driving one single-threaded ngspice."""
-    from ..cells.library import get
     groups = {(b, get_corner(c).name): cell_group(libraries[get_corner(c).name], b) for b, c in items}
     ths = {c: thresholds(library_head(p)) for c, p in libraries.items()}
     full = probes is None

@@ -50,8 +50,14 @@ Every comparison with the kit (`reports/release1.md`, `release2.md`, `release3.m
 `seu.md`, `variation.md`, `mc.md`) simulates the kit's cells from their Magic extraction with parasitic
 C, made from the kit's own GDS (by its `$PDK_ROOT` path, never copied) by the same function as ours:
 the build writes them to `build/kit/` (the list of compared kit cells is `src/ebpcell/kit.py`). The
-kit's libs.ref spice netlist has devices only and is 20-40 % fast on the same bench
-(`tests/test_kit_extracted.py` fails if a comparison goes back to it).
+kit's libs.ref spice netlist has devices only (no wiring, no junction areas). On the reports' bench
+(tt_025C_1v80, input 0.1 ns 20-80 %, 5 fF on the output, 50 % to 50 %, output rise and fall) it is
+faster than the extraction by 5.6-14.8 % on the combinational cells (inv_1, inv_2, inv_4, buf_2,
+buf_4) and by 26.8-41.0 % on the latch and flop (dlxtp_1 D->Q, dfxtp_1 CLK->Q); conb_1 has no arc.
+These ranges are the table "By kind" of `reports/kit_netlists.md` (`make kit-netlists`, run at
+commit COMMIT, 2026-12-20), and `tests/test_kit_netlists.py` holds them to a fresh run; other slews,
+loads and corners are not measured. `tests/test_kit_extracted.py` fails if a comparison goes back
+to the libs.ref netlist.
 
 The Release-3 error-detecting and timing-monitor cells are released the same way: `edff_1`,
 `edff_2` (Razor-style shadow-latch flops, ERR on late data), `tdlat_1` (latch with a transition
