@@ -55,7 +55,7 @@ kit's libs.ref spice netlist has devices only (no wiring, no junction areas). On
 faster than the extraction by 5.6-14.8 % on the combinational cells (inv_1, inv_2, inv_4, buf_2,
 buf_4) and by 26.8-41.0 % on the latch and flop (dlxtp_1 D->Q, dfxtp_1 CLK->Q); conb_1 has no arc.
 These ranges are the table "By kind" of `reports/kit_netlists.md` (`make kit-netlists`, run at
-commit COMMIT, 2026-12-20), and `tests/test_kit_netlists.py` holds them to a fresh run; other slews,
+commit 2e59299, 2026-12-20), and `tests/test_kit_netlists.py` holds them to a fresh run; other slews,
 loads and corners are not measured. `tests/test_kit_extracted.py` fails if a comparison goes back
 to the libs.ref netlist.
 
