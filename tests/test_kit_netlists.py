@@ -16,16 +16,17 @@ all, which held for the latch and flop and not for the inverters and buffers (5.
   faster" figure within FASTER_TOL percentage points of the one the bench's delays give.
 - the report's bench is the reports' bench: its extracted delays equal the "(extracted)" rows of
   reports/release1.md (inverters, buffers), release2.md (dlxtp_1 D->Q) and release3.md (dfxtp_1
-  CLK->Q) within one unit of their printed digit.
+  CLK->Q) within one unit of their printed digit; one delay moved 1.01 units either way fails,
+  0.99 units passes; a report row or figure missing, or a cell without a report row, fails.
 - kit.py's docstring names the report and states no figure of its own (one home: the report).
 
 Measured (0fdd502+, build of 42dcb8a, tt_025C_1v80): the independent bench and the report differ
-by at most 0.27 % on a delay (inv_4 libs.ref fall) and 0.12 percentage points on a "faster" figure
-(inv_2 fall). FASTER_TOL = 0.5 points lies above that and below the smallest change the gate must see:
-a cell's rise and fall swapped moves inv_1's figures by 1.0 point (inv_4's delays by 49-103 %),
-libs.ref and the extraction swapped turn every figure negative, a factor 2 on a delay moves it by
-far more than 10 %. dfxtp_1's extracted rise and fall differ by 0.4 %, and buf_4's figures are
-12.6/12.6, so their swaps cannot be seen; the swap is caught on the inverters.
+by at most 0.27 % on a delay (inv_4 libs.ref fall) and 0.12 percentage points on a "faster"
+figure (inv_2 fall). FASTER_TOL = 0.5 points lies above that and below the smallest change the
+gate must see: inv_1's rise and fall swapped move its delays by 41-70 % and its "faster" figures
+by 1.0 point, libs.ref and the extraction swapped turn every figure negative, a factor 2 on a
+delay moves it by far more than 10 %. dfxtp_1's extracted rise and fall differ by 0.4 %, and
+buf_4's figures are 12.6/12.6, so their swaps cannot be seen; the swap is caught on the inverters.
 
 The gate at its limit (on a copy of the README's paragraph and of the fresh rows): each end of
 each kind's range moved by one printed unit (0.1), up and down, fails; one figure of one cell that
@@ -420,32 +421,81 @@ def test_planted_report_fault_is_caught(fault, measured, bench):
 # kit cell -> (report, heading of its table, row, columns of (rise, fall) or one "rise/fall" column)
 REPORT_ROWS = {
     **{K.name(b): ("release1", "Release 1: characterisation and comparison with sky130_fd_sc_hd",
-                   f"hd {b} (extracted)", ("rise ps", "fall ps")) for b in ("inv_1", "inv_2", "inv_4", "buf_2", "buf_4")},
+                   f"hd {b} (extracted)", ("rise ps", "fall ps"))
+       for b in ("inv_1", "inv_2", "inv_4", "buf_2", "buf_4")},
     K.LATCH: ("release2", "tt_025C_1v80", "hd dlxtp_1 (extracted)", ("D->Q rise/fall ps",)),
     K.FLOP: ("release3", "tt_025C_1v80", "hd dfxtp_1 (extracted)", ("CLK->Q rise/fall ps",)),
 }
 
 
-def reported(cell: str) -> tuple[list[str], str]:
-    """(the printed rise and fall, where) of `cell`'s extracted delay in its release report."""
+def reported(cell: str, texts: dict[str, str]) -> tuple[list[str], str]:
+    """(the printed rise and fall, where) of `cell`'s extracted delay in its release report, from
+    texts: report name -> its text."""
     name, heading, label, cols = REPORT_ROWS[cell]
-    t = next(t for t in rc.tables((ROOT / "reports" / f"{name}.md").read_text()) if t.heading == heading)
-    row = next(r for r in t.rows if r[0] == label)
+    t = next((t for t in rc.tables(texts[name]) if t.heading == heading), None)
+    row = next((r for r in t.rows if r[0] == label), None) if t else None
+    if row is None:
+        raise ValueError(f"reports/{name}.md has no row '{label}' under '{heading}'")
     figs = [f for c in cols for f in rc.split_figures(row[t.header.index(c)])[1]]
-    assert len(figs) == 2, f"{name}.md {label}: {figs}"
+    if len(figs) != 2:
+        raise ValueError(f"reports/{name}.md '{label}': {figs}, not a rise and a fall")
     return figs, f"reports/{name}.md '{label}'"
 
 
-def test_extracted_delays_are_the_reports(measured):
-    assert {r.cell for r in measured} == set(REPORT_ROWS), "a compared kit cell has no release-report row here"
+def release_texts() -> dict[str, str]:
+    return {n: (ROOT / "reports" / f"{n}.md").read_text() for n in dict.fromkeys(v[0] for v in REPORT_ROWS.values())}
+
+
+def same_bench_problems(rows: list[R.Row], texts: dict[str, str]) -> list[str]:
+    """Each extracted delay of the rows that differs from its release report's by more than one
+    unit of that report's printed digit."""
+    if {r.cell for r in rows} != set(REPORT_ROWS):
+        return [f"cells {sorted(r.cell for r in rows)}, release-report rows for {sorted(REPORT_ROWS)}"]
     bad = []
-    for r in measured:
-        figs, where = reported(r.cell)
+    for r in rows:
+        figs, where = reported(r.cell, texts)
         for edge, x, f in zip(("rise", "fall"), r.ext, figs):
             unit = 10.0 ** -rc.decimals(f)
             if abs(x * 1e3 - float(f)) > unit * (1 + 1e-9):
                 bad.append(f"{R.short(r.cell)} {edge}: {x * 1e3:.2f} ps here, {f} ps in {where}")
+    return bad
+
+
+def test_extracted_delays_are_the_reports(measured):
+    bad = same_bench_problems(measured, release_texts())
     assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell", [K.name("inv_4"), K.LATCH, K.FLOP], ids=lambda c: R.short(c))
+@pytest.mark.parametrize("units, passes", [(1.01, False), (0.99, True), (-1.01, False), (-0.99, True)],
+                         ids=["+1.01unit_fails", "+0.99unit_passes", "-1.01unit_fails", "-0.99unit_passes"])
+def test_same_bench_at_its_limit(cell, units, passes, measured):
+    """One extracted delay moved from its release report's printed figure by `units` of its digit
+    (0.1 ps in release1, 1 ps in release2 and 3), the rest as measured."""
+    texts = release_texts()
+    figs, _ = reported(cell, texts)
+    i = next(k for k, r in enumerate(measured) if r.cell == cell)
+    r = measured[i]
+    x = (float(figs[0]) + units * 10.0 ** -rc.decimals(figs[0])) * 1e-3
+    rows = measured[:i] + [replace(r, ext=(x, r.ext[1]))] + measured[i + 1:]
+    bad = same_bench_problems(rows, texts)
+    assert (not bad) == passes and all(b.startswith(f"{R.short(cell)} rise:") for b in bad), "\n".join(bad) or "passed"
+
+
+@pytest.mark.parametrize("damage", ["row_missing", "figure_missing", "cell_missing"])
+def test_same_bench_damaged_input_fails(damage, measured):
+    texts = release_texts()
+    if damage == "cell_missing":
+        assert same_bench_problems(measured[1:], texts)
+        return
+    name, _, label, _ = REPORT_ROWS[K.LATCH]
+    (rise, fall), _ = reported(K.LATCH, texts)
+    line = next(ln for ln in texts[name].splitlines() if ln.startswith(f"| {label} |"))
+    texts[name] = texts[name].replace(line, "" if damage == "row_missing" else
+                                      line.replace(f"| {rise}/{fall} |", f"| {rise}/- |", 1))
+    assert texts[name] != release_texts()[name]
+    with pytest.raises(ValueError, match="no row" if damage == "row_missing" else "not a rise and a fall"):
+        same_bench_problems(measured, texts)
 
 
 # ------------------------------------------------------------------ one home for the figures
