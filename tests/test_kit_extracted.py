@@ -37,10 +37,6 @@ ARCS = {kit.LATCH: ("d_q", "D"), kit.FLOP: ("clk_q", "CLK")}        # Point fiel
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
-def short(cell: str) -> str:
-    return cell.removeprefix(kit.PREFIX)
-
-
 # ------------------------------------------------------------ the extraction: C and devices
 
 def _subckt(netlist: Path, cell: str) -> list[list[str]]:
@@ -88,13 +84,13 @@ def same_devices(a: dict, b: dict) -> bool:
     return a.keys() == b.keys() and all(a[m][0] == b[m][0] and abs(a[m][1] - b[m][1]) < 1e-9 for m in a)
 
 
-@pytest.mark.parametrize("cell", kit.CELLS, ids=short)
+@pytest.mark.parametrize("cell", kit.CELLS, ids=kit.short)
 def test_extraction_carries_parasitic_capacitance(cell):
     assert capacitors(kit.spice(cell), cell) > 0, f"{kit.spice(cell)}: no capacitors"
     assert capacitors(tools.kit(kit.NETLIST), cell) == 0          # what the device-only netlist lacks
 
 
-@pytest.mark.parametrize("cell", kit.CELLS, ids=short)
+@pytest.mark.parametrize("cell", kit.CELLS, ids=kit.short)
 def test_extraction_has_the_kit_netlists_devices(cell):
     got, want = devices(kit.spice(cell), cell), devices(tools.kit(kit.NETLIST), cell)
     assert want and same_devices(got, want), f"{cell}: extracted {got}, the kit's netlist {want}"
@@ -156,20 +152,20 @@ def _dev(got, ref) -> str:
     return "/".join(f"{(g / r - 1) * 100:+.1f} %" for g, r in zip(got, ref))
 
 
-@pytest.mark.parametrize("cell", list(ARCS), ids=lambda c: f"{short(c)}_{ARCS[c][1]}->Q_extracted_within_10pct")
+@pytest.mark.parametrize("cell", list(ARCS), ids=lambda c: f"{kit.short(c)}_{ARCS[c][1]}->Q_extracted_within_10pct")
 def test_extracted_cell_meets_the_kits_liberty(cell, bench):
     got, ref = bench["extracted"][cell], liberty(cell)
     assert within(got, ref), f"{cell}: bench {got} ns vs the kit's Liberty {ref} ns ({_dev(got, ref)})"
 
 
-@pytest.mark.parametrize("cell", list(ARCS), ids=lambda c: f"{short(c)}_{ARCS[c][1]}->Q_devices_only_outside_10pct")
+@pytest.mark.parametrize("cell", list(ARCS), ids=lambda c: f"{kit.short(c)}_{ARCS[c][1]}->Q_devices_only_outside_10pct")
 def test_device_only_netlist_is_caught(cell, bench):
     got, ref = bench["devices_only"][cell], liberty(cell)
     assert not within(got, ref), f"{cell}: the device-only netlist {got} ns passes against {ref} ({_dev(got, ref)})"
 
 
 @pytest.mark.parametrize("cell, fault", [(kit.LATCH, "doubled"), (kit.LATCH, "rise_fall_swapped"),
-                                         (kit.FLOP, "doubled")], ids=lambda x: short(x) if x in ARCS else x)
+                                         (kit.FLOP, "doubled")], ids=lambda x: kit.short(x) if x in ARCS else x)
 def test_planted_fault_on_the_extracted_figures_is_caught(cell, fault, bench):
     r, f = bench["extracted"][cell]
     got = (2 * r, 2 * f) if fault == "doubled" else (f, r)

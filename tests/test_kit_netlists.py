@@ -48,7 +48,6 @@ import pytest
 from ebpcell import kit as K
 from ebpcell.char import report_check as rc
 from ebpcell.char import report_kit_netlists as R
-from ebpcell.char.nldm import CAP_POINT
 from ebpcell.char.report_release1 import POINT as RELEASE1_POINT
 from ebpcell.char.seqcompare import POINT
 from ebpcell.signoff import libcheck as L
@@ -101,7 +100,7 @@ def claim_problems(par: str, rows: list[R.Row]) -> list[str]:
         bad.append(f"the README claims a range for '{kind}', which no compared kit cell is (kinds: {', '.join(kinds)})")
     for kind, (cells, (least, most)) in kinds.items():
         if kind not in got:
-            bad.append(f"the README states no range for the {kind} ({', '.join(map(R.short, cells))})")
+            bad.append(f"the README states no range for the {kind} ({', '.join(map(K.short, cells))})")
             continue
         lo_s, hi_s, named = got[kind]
         for s in (lo_s, hi_s):
@@ -112,7 +111,7 @@ def claim_problems(par: str, rows: list[R.Row]) -> list[str]:
         lo, hi = float(lo_s), float(hi_s)
         if lo > hi:
             bad.append(f"{kind}: the README's least {lo_s} is above its most {hi_s}")
-        arcs = {R.short(r.cell): r.arc for r in rows if r.kind == kind}
+        arcs = {K.short(r.cell): r.arc for r in rows if r.kind == kind}
         names = [c for c, _ in named]
         if sorted(names) != sorted(arcs) or len(set(names)) != len(names):
             bad.append(f"{kind}: the README names {', '.join(names)}; the kind's cells are {', '.join(arcs)}")
@@ -122,7 +121,7 @@ def claim_problems(par: str, rows: list[R.Row]) -> list[str]:
         for r in rows:
             for edge, x in zip(("rise", "fall"), r.faster):
                 if r.kind == kind and not lo <= printed(x) <= hi:
-                    bad.append(f"{R.short(r.cell)} {r.arc} {edge}: libs.ref faster by {x:.1f} %, outside the "
+                    bad.append(f"{K.short(r.cell)} {r.arc} {edge}: libs.ref faster by {x:.1f} %, outside the "
                                f"README's {lo_s}-{hi_s} % for the {kind}")
         for word, stated, meas in (("least", lo, least), ("most", hi, most)):
             if stated != printed(meas):
@@ -149,7 +148,7 @@ def test_every_compared_kit_cell_is_measured_or_has_no_arc(measured):
     assert set(timed) | set(ties) == set(K.CELLS)
     assert {r.cell for r in measured} == set(timed)
     assert all(not K.cell(t).inputs for t in ties), f"a cell without an arc has inputs: {ties}"
-    assert {R.short(t) for t in ties} == {"conb_1"}
+    assert {K.short(t) for t in ties} == {"conb_1"}
 
 
 def test_the_bench_is_the_reports_point():
@@ -208,7 +207,7 @@ def test_one_cell_outside_the_range_fails_alone(kind, where, delta, passes, meas
     if passes:
         assert not bad, "\n".join(bad)
     else:
-        cell = R.short(measured[i].cell)
+        cell = K.short(measured[i].cell)
         assert any(b.startswith(f"{cell} {measured[i].arc} {('rise', 'fall')[e]}:") for b in bad), "\n".join(bad)
         assert all(cell in b or where in b for b in bad), "\n".join(bad)
 
@@ -325,10 +324,8 @@ def independent(cell: str, netlist: Path, work: Path) -> tuple[str, tuple[float,
     point, thresholds from the kit's own Liberty; a non-unate arc's worse scenario per edge."""
     kc = K.cell(cell)
     arc = _bench_arc(kc)
-    others = None if arc.kind in ("comb", "transparent") else CAP_POINT[1]
-    loads = tuple((o, POINT[1] if o == arc.pin else others) for o in kc.outputs)
     th = L.thresholds(L.library_head(tools.kit(K.LIBERTY)))
-    res = L.run_program(L.Run(cell, R.CORNER, str(netlist), L.arc_program(kc, arc), POINT[0], loads), work, th)
+    res = L.run_program(L.arc_run(cell, R.CORNER, str(netlist), kc, arc, *POINT), work, th)
     mine = [r for r in res if r.phase.pin == arc.related]
     return f"{arc.related}->{arc.pin}", tuple(max(r.delay for r in mine if (r.phase.out_dir > 0) == rise)
                                               for rise in (True, False))
@@ -355,7 +352,7 @@ def independent_problems(report: list[R.Row], bench: list[R.Row]) -> list[str]:
     if [(r.cell, r.arc) for r in report] != [(b.cell, b.arc) for b in bench]:
         return [f"rows differ: {[(r.cell, r.arc) for r in report]} / {[(b.cell, b.arc) for b in bench]}"]
     for r, b in zip(report, bench):
-        where = f"{R.short(r.cell)} {r.arc}"
+        where = f"{K.short(r.cell)} {r.arc}"
         for net, rv, bv in (("libs.ref", r.ref, b.ref), ("extracted", r.ext, b.ext)):
             for edge, x, y in zip(("rise", "fall"), rv, bv):
                 if abs(x / y - 1) > L.TOLERANCE:
@@ -457,7 +454,7 @@ def same_bench_problems(rows: list[R.Row], texts: dict[str, str]) -> list[str]:
         for edge, x, f in zip(("rise", "fall"), r.ext, figs):
             unit = 10.0 ** -rc.decimals(f)
             if abs(x * 1e3 - float(f)) > unit * (1 + 1e-9):
-                bad.append(f"{R.short(r.cell)} {edge}: {x * 1e3:.2f} ps here, {f} ps in {where}")
+                bad.append(f"{K.short(r.cell)} {edge}: {x * 1e3:.2f} ps here, {f} ps in {where}")
     return bad
 
 
@@ -466,7 +463,7 @@ def test_extracted_delays_are_the_reports(measured):
     assert not bad, "\n".join(bad)
 
 
-@pytest.mark.parametrize("cell", [K.name("inv_4"), K.LATCH, K.FLOP], ids=lambda c: R.short(c))
+@pytest.mark.parametrize("cell", [K.name("inv_4"), K.LATCH, K.FLOP], ids=lambda c: K.short(c))
 @pytest.mark.parametrize("units, passes", [(1.01, False), (0.99, True), (-1.01, False), (-0.99, True)],
                          ids=["+1.01unit_fails", "+0.99unit_passes", "-1.01unit_fails", "-0.99unit_passes"])
 def test_same_bench_at_its_limit(cell, units, passes, measured):
@@ -479,7 +476,7 @@ def test_same_bench_at_its_limit(cell, units, passes, measured):
     x = (float(figs[0]) + units * 10.0 ** -rc.decimals(figs[0])) * 1e-3
     rows = measured[:i] + [replace(r, ext=(x, r.ext[1]))] + measured[i + 1:]
     bad = same_bench_problems(rows, texts)
-    assert (not bad) == passes and all(b.startswith(f"{R.short(cell)} rise:") for b in bad), "\n".join(bad) or "passed"
+    assert (not bad) == passes and all(b.startswith(f"{K.short(cell)} rise:") for b in bad), "\n".join(bad) or "passed"
 
 
 @pytest.mark.parametrize("damage", ["row_missing", "figure_missing", "cell_missing"])

@@ -36,6 +36,11 @@ def name(base: str) -> str:
     return full
 
 
+def short(cell: str) -> str:
+    """A kit cell's name without the kit's prefix ('sky130_fd_sc_hd__dlxtp_1' -> 'dlxtp_1')."""
+    return cell.removeprefix(PREFIX)
+
+
 def extract(workdir: Path, cells=CELLS) -> dict[str, Path]:
     """The kit's `cells` extracted from the kit's GDS (by path) exactly as ours are: one Magic run
     of signoff.lvs.extract, mode "c" (devices, capacitance to substrate and coupling, capacitors in

@@ -144,10 +144,6 @@ def build(build_dir: Path, jobs: int | None, work: Path | None = None) -> dict:
                 ties=ties, jobs=jobs)
 
 
-def short(cell: str) -> str:
-    return cell.removeprefix(K.PREFIX)
-
-
 def render(r: dict) -> str:
     ps, pc = (lambda x: f"{x * 1e3:.1f}"), (lambda x: f"{x:.1f}")
     L = ["# The kit's libs.ref netlist beside its extraction", "",
@@ -159,7 +155,7 @@ def render(r: dict) -> str:
          f"netlists of the kit: libs.ref = `$PDK_ROOT/sky130A/{K.NETLIST}` (devices only: no wiring, no junction "
          "areas or perimeters); extracted = the library build's Magic extraction with parasitic C of the kit's GDS "
          "(build/kit/, what every report simulates)."
-         + "".join(f" {short(t)} (a tie cell: no input) has no arc." for t in r["ties"]), "",
+         + "".join(f" {K.short(t)} (a tie cell: no input) has no arc." for t in r["ties"]), "",
          f"Bench (the reports' own): {CORNER}, a linear input edge of {POINT[0]:g} ns (20-80 %), {POINT[1] * 1e3:g} fF "
          "on the output, delay from the input's 50 % to the output's 50 %; rise and fall are the output's edges "
          "(Liberty cell_rise, cell_fall). The combinational cells on their characterisation's NLDM deck at that one "
@@ -171,13 +167,13 @@ def render(r: dict) -> str:
          "| libs.ref faster rise % | libs.ref faster fall % |",
          "|---|---|---|---|---|---|---|---|"]
     for row in r["rows"]:
-        L.append(f"| {short(row.cell)} | {row.arc} | {ps(row.ref[0])} | {ps(row.ref[1])} | {ps(row.ext[0])} | "
+        L.append(f"| {K.short(row.cell)} | {row.arc} | {ps(row.ref[0])} | {ps(row.ref[1])} | {ps(row.ext[0])} | "
                  f"{ps(row.ext[1])} | {pc(row.faster[0])} | {pc(row.faster[1])} |")
     L += ["", "## By kind", "",
           "Over the rise and fall of every arc of the kind's cells; the README quotes this table.", "",
           "| kind | cells | libs.ref faster, least % | libs.ref faster, most % |", "|---|---|---|---|"]
     for kind, (cells, (lo, hi)) in by_kind(r["rows"]).items():
-        L.append(f"| {kind} | {', '.join(short(c) for c in cells)} | {pc(lo)} | {pc(hi)} |")
+        L.append(f"| {kind} | {', '.join(K.short(c) for c in cells)} | {pc(lo)} | {pc(hi)} |")
     return "\n".join(L) + "\n"
 
 

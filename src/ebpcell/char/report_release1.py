@@ -155,7 +155,7 @@ def render(r: dict) -> str:
          "| cell | area um2 | Cin fF | rise ps | fall ps | rise tr ps | fall tr ps | energy fJ | leak pW |",
          "|---|---|---|---|---|---|---|---|---|"]
     for base, kname, pin in PAIRS:
-        hd = f"hd {kname.split('__')[1]}{' ' + pin if base.startswith('tie') else ''}"
+        hd = f"hd {K.short(kname)}{' ' + pin if base.startswith('tie') else ''}"
         for label, lib, name, p in ((f"ebpcell__{base}", ours, f"{t.prefix}{base}", None),
                                     (f"{hd} (extracted)", kit, kname, pin), (f"{hd} (kit Liberty)", kit_own, kname, pin)):
             cell = lib.one("cell", name)
@@ -177,7 +177,7 @@ def render(r: dict) -> str:
         a_o = float(ours.one("cell", f"{t.prefix}{base}").attrs["area"])
         a_k = float(kit_own.one("cell", kname).attrs["area"])
         ks = a_k / (kh * kw)
-        L.append(f"| {base}{' (and tielo)' if base == 'tiehi' else ''} | {r['sites'][base]} | {kname.split('__')[1]} | "
+        L.append(f"| {base}{' (and tielo)' if base == 'tiehi' else ''} | {r['sites'][base]} | {K.short(kname)} | "
                  f"{ks:.0f} | {a_o / a_k:.2f} |")
     L += ["", f"The height alone makes every cell {t.height / kh:.2f}x larger at equal width. The library's "
           f"template is {t.tracks} tracks for its hardened latches and flops (more devices and internal nets per "

@@ -954,16 +954,20 @@ def _loads(cell, out_pin: str, load: float, others: float | None = CAP_POINT[1])
     return tuple((o, load if o == out_pin else others) for o in cell.outputs)
 
 
+def arc_run(base: str, corner: str, spice: str, cell, arc: Arc, slew: float, load: float) -> Run:
+    """The single-copy run of `arc` with the measured output at `load`. The characteriser's
+    combinational bench (comb cells, a latch's D->Q) leaves the other outputs unloaded; its
+    sequential benches load them with CAP_POINT's load (tdlat_1 D->Q: ERR switches)."""
+    others = None if arc.kind in ("comb", "transparent") else CAP_POINT[1]
+    return Run(base, corner, spice, arc_program(cell, arc), slew, _loads(cell, arc.pin, load, others))
+
+
 def _arc_checks(probe, cell, cg, th, workdir) -> list[Check]:
     arc = probe.arc
     tg, pg = arc_groups(cg, arc)
     i1, i2 = _axes(tg)
     slew, load = i1[probe.i], i2[probe.j]
-    # the characteriser's combinational bench (comb cells, a latch's D->Q) leaves the other outputs
-    # unloaded; its sequential benches load them with CAP_POINT's load (tdlat_1 D->Q: ERR switches)
-    others = None if arc.kind in ("comb", "transparent") else CAP_POINT[1]
-    run = Run(probe.base, probe.corner, probe.spice, arc_program(cell, arc), slew, _loads(cell, arc.pin, load, others))
-    res = run_program(run, workdir, th)
+    res = run_program(arc_run(probe.base, probe.corner, probe.spice, cell, arc, slew, load), workdir, th)
     mine = [r for r in res if r.phase.pin == arc.related]
     where = f"{arc.related}->{arc.pin} [{probe.i}][{probe.j}] (slew {slew:g} ns, load {load:g} pF)"
     out = []
